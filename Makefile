@@ -1,0 +1,87 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT
+
+KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech
+XSCHEMRC = $(KIT)/xschem/xschemrc
+MAGICRC = $(KIT)/magic/ihp-sg13g2.magicrc
+
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+VENV_STAMP = $(VENV)/requirements.txt
+TESTS = tests
+
+SIZES = design/tia10/sizes.toml
+GENERATOR = $(wildcard tools/*.py)
+
+# first Python 3.11 or newer with venv wins
+PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
+	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
+
+.PHONY: all setup apt schematic params layout signoff test
+.DELETE_ON_ERROR:
+
+all: setup signoff
+
+setup: apt $(VENV_STAMP)
+
+apt:
+	@missing=""; \
+	for package in $$(cat apt-packages.txt); do \
+		dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -q 'ok installed' || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+		echo "apt: installing$$missing"; \
+		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$missing; \
+	fi
+
+$(VENV_STAMP): requirements.txt
+	@base=""; \
+	for candidate in $(PYTHON_CANDIDATES); do \
+		if $$candidate -c 'import sys, ensurepip, venv; sys.exit(sys.version_info < (3, 11))' >/dev/null 2>&1; then \
+			base=$$candidate; break; \
+		fi; \
+	done; \
+	if [ -z "$$base" ]; then \
+		echo "setup: no Python 3.11 or newer with venv and ensurepip among: $(PYTHON_CANDIDATES)" >&2; exit 1; \
+	fi; \
+	echo "setup: $(VENV) from $$base ($$($$base --version 2>&1))"; \
+	$$base -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# schematic and its netlist
+schematic: build/tia10.spice
+
+design/tia10/tia10.sch: $(SIZES) $(GENERATOR) | $(VENV_STAMP)
+	$(PYTHON) tools/tia10_views.py schematic $(SIZES) $@
+
+build/tia10.spice: design/tia10/tia10.sch tools/xschem_netlist.sh $(XSCHEMRC)
+	tools/xschem_netlist.sh $< build
+
+# layout
+params: build/tia10/params.tcl
+
+build/tia10/params.tcl: $(SIZES) $(GENERATOR) | $(VENV_STAMP)
+	$(PYTHON) tools/tia10_views.py params $(SIZES) $@
+
+layout: build/tia10.gds
+
+build/tia10.gds: build/tia10/params.tcl layout/tia10/tia10.tcl layout/tia10/finish_gds.py \
+		$(wildcard layout/tia10/*.tcl layout/tia10/*.py) $(MAGICRC)
+	@mkdir -p build/tia10/magic
+	@rm -f build/tia10/magic/tia10.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia10/tia10.tcl </dev/null
+	@test -s build/tia10/magic/tia10.gds || { echo "layout: magic wrote no build/tia10/magic/tia10.gds" >&2; exit 1; }
+	$(PYTHON_EXE) layout/tia10/finish_gds.py build/tia10/magic/tia10.gds $@
+
+# sign-off on what was just built
+signoff: build/tia10.spice build/tia10.gds
+	@mkdir -p build/tia10
+	@echo "signoff run signoff/tia10.toml (output in build/tia10/signoff.log)"
+	@signoff run signoff/tia10.toml >build/tia10/signoff.log 2>&1; status=$$?; \
+	tail -n 40 build/tia10/signoff.log; \
+	exit $$status
+
+test: setup
+	$(PYTHON) -m pytest -q $(TESTS)

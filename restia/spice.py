@@ -1,0 +1,96 @@
+"""Runs ngspice decks in run folders of their own and reads the figures they print."""
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S*)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / KIT).is_dir():
+        raise SpiceError(f"PDK_ROOT ({root!r}) has no {KIT}")
+    return Path(root) / KIT
+
+
+def read_corners(limits):
+    try:
+        corners = tomllib.loads(Path(limits).read_text())["corner"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SpiceError(f"{limits}: no corners can be read ({error})")
+    return {corner["name"]: corner for corner in corners}
+
+
+def header(corner):
+    params = {"vdd": corner["vdd"]} | corner.get("params", {})
+    lines = [
+        f".lib cornerMOSlv.lib mos_{corner['process']}",
+        f".lib cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".temp {corner['temp']}",
+    ]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def parse_figures(text, expected=()):
+    """Figures printed as 'name = number'; every expected one must be there and finite."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"figure {name} is not a number: {value!r}")
+        if not math.isfinite(number):
+            raise SpiceError(f"figure {name} is not finite: {value!r}")
+        figures[name] = number
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SpiceError(f"figures not printed: {', '.join(missing)}")
+    return figures
+
+
+def run_deck(text, folder, timeout=600):
+    """Runs one deck in its own folder with one thread; returns what ngspice printed."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice took longer than {timeout} s in {folder}")
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} in {folder}")
+    return result.stdout
+
+
+def run_bench(bench, netlist, corner, folder, expected=()):
+    """The bench deck with the corner's models and parameters and the cell's netlist."""
+    try:
+        title, body = Path(bench).read_text().split("\n", 1)
+        cell = Path(netlist).read_text()
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"cannot read the bench or the netlist ({error})")
+    deck = f"{title}\n{header(corner)}{cell}\n{body}"
+    return parse_figures(run_deck(deck, folder), expected)

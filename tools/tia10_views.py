@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Writes the views of tia10 that follow from design/tia10/sizes.toml.
+
+    tia10_views.py params SIZES OUT.tcl      layout parameters for layout/tia10/tia10.tcl
+    tia10_views.py schematic SIZES OUT.sch   xschem schematic with the kit's sg13g2_pr symbols
+"""
+import sys
+import tomllib
+from pathlib import Path
+
+STAGES = ("stage1", "replica", "stage2", "stage3")
+STAGE_KEYS = ("l", "nmos_w", "pmos_w", "diode_w", "fingers")
+PASSIVES = {"rf": ("segments", "w", "l"), "c": ("w", "l"), "cf": ("w", "l")}
+COUNTS = ("fingers", "segments")
+
+
+class SizesError(Exception):
+    pass
+
+
+def read_sizes(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: cannot read the sizes file ({error.strerror})")
+    try:
+        sizes = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})")
+
+    groups = {name: STAGE_KEYS for name in STAGES} | PASSIVES
+    for group, keys in groups.items():
+        table = sizes.get(group)
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: table [{group}] is missing")
+        for key in keys:
+            value = table.get(key)
+            where = f"{path}: {group}.{key}"
+            if value is None:
+                raise SizesError(f"{where} is missing")
+            if key in COUNTS:
+                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                    raise SizesError(f"{where} must be a whole number of at least 1, not {value!r}")
+            elif not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                raise SizesError(f"{where} must be a positive number of um, not {value!r}")
+        extra = set(table) - set(keys)
+        if extra:
+            raise SizesError(f"{path}: unknown key {group}.{sorted(extra)[0]}")
+    extra = set(sizes) - set(groups)
+    if extra:
+        raise SizesError(f"{path}: unknown table [{sorted(extra)[0]}]")
+    return sizes
+
+
+def tcl_params(sizes):
+    lines = ["# written by tools/tia10_views.py from design/tia10/sizes.toml"]
+    for group, table in sizes.items():
+        pairs = " ".join(f"{key} {value}" for key, value in table.items())
+        lines.append(f"set {group} {{{pairs}}}")
+    return "\n".join(lines) + "\n"
+
+
+def um(value):
+    return f"{value:.6g}u"
+
+
+def schematic(sizes):
+    header = "v {xschem version=3.4.8RC file_version=1.3\n* written by tools/tia10_views.py from design/tia10/sizes.toml\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    lines = []
+
+    def label(x, y, net):
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{len(lines)} lab={net}}}")
+
+    def mos(kind, name, x, y, drain, gate, source, bulk, stage, width):
+        lines.append(
+            f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 "
+            f"{{name={name} l={um(stage['l'])} w={um(width * stage['fingers'])} ng={stage['fingers']} m=1 "
+            f"model=sg13_lv_{kind} spiceprefix=X}}")
+        top, bottom = (drain, source) if kind == "nmos" else (source, drain)
+        label(x + 20, y - 30, top)
+        label(x + 20, y + 30, bottom)
+        label(x - 20, y, gate)
+        label(x + 20, y, bulk)
+
+    # ports
+    for index, (symbol, net) in enumerate(
+            [("ipin", "in"), ("opin", "out"), ("opin", "ref"), ("iopin", "vdd"), ("iopin", "vss")]):
+        lines.append(f"C {{{symbol}.sym}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    # inverter stages with diode loads
+    stages = [("1", "in", "n1", "stage1"), ("2", "n1", "n2", "stage2"),
+              ("3", "n2", "out", "stage3"), ("R", "ref", "ref", "replica")]
+    for column, (tag, net_in, net_out, key) in enumerate(stages):
+        stage = sizes[key]
+        x = 200 + 400 * column
+        mos("pmos", f"MP{tag}", x, 0, net_out, net_in, "vdd", "vdd", stage, stage["pmos_w"])
+        mos("pmos", f"MD{tag}", x + 180, 0, net_out, net_out, "vdd", "vdd", stage, stage["diode_w"])
+        mos("nmos", f"MN{tag}", x, 200, net_out, net_in, "vss", "vss", stage, stage["nmos_w"])
+
+    # feedback resistor in equal rppd segments, out to in
+    rf = sizes["rf"]
+    nets = ["out"] + [f"rf{i}" for i in range(1, rf["segments"])] + ["in"]
+    for index in range(rf["segments"]):
+        x = 200 + 120 * index
+        lines.append(
+            f"C {{sg13g2_pr/rppd.sym}} {x} 500 0 0 "
+            f"{{name=R{index + 1} w={um(rf['w'])} l={um(rf['l'])} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+        label(x, 470, nets[index])
+        label(x, 530, nets[index + 1])
+
+    # feedback and Miller capacitors, top plate first
+    for index, (name, top, key) in enumerate([("CF", "out", "cf"), ("CM", "n2", "c")]):
+        x = 200 + 120 * (rf["segments"] + index + 1)
+        cap = sizes[key]
+        lines.append(
+            f"C {{sg13g2_pr/cap_cmim.sym}} {x} 500 0 0 "
+            f"{{name={name} model=cap_cmim w={um(cap['w'])} l={um(cap['l'])} m=1 spiceprefix=X}}")
+        label(x, 470, top)
+        label(x, 530, "in")
+
+    return header + "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+def main(argv):
+    if len(argv) != 4 or argv[1] not in ("params", "schematic"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        sizes = read_sizes(argv[2])
+    except SizesError as error:
+        print(f"tia10_views: {error}; nothing written", file=sys.stderr)
+        return 1
+    if argv[1] == "params":
+        write(argv[3], tcl_params(sizes))
+    else:
+        write(argv[3], schematic(sizes))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

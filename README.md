@@ -1,0 +1,34 @@
+# restia
+
+restia is a Python sizing tool for inverter-based shunt-feedback transimpedance amplifiers (TIAs) behind large-area photodiodes. Its analysis follows Negative capacitances in TIA applications (Laube, TU Wien, 2021). The blocks it sizes are drawn and signed off on IHP SG13G2.
+
+## tia10
+
+tia10 is a 1.2 V TIA of three cascaded inverter stages for 14 Mbit/s behind a 50 pF photodiode. A capacitor from the input to the output of stage two places a negative Miller capacitance at the input, and a replica of stage one drives the reference output. The device sizes are kept in design/tia10/sizes.toml, from which the schematic and the layout parameters are generated.
+
+| port | direction | description |
+|---|---|---|
+| in | input | photodiode current, photodiode from in to vss |
+| out | output | single-ended output, at the trip point of stage one in the dark and about 100 mV above it under 1 uA |
+| ref | output | replica output, equal to the dark level of out |
+| vdd | supply | 1.2 V |
+| vss | ground | substrate and ground |
+
+ref is the dark level of out, not a decision threshold. The photodiode drives current in one direction only, so a dark bit leaves out at ref, within the offset, and a lit bit raises it by the photocurrent times Rf. The next stage must set its threshold near mid-swing, for example by DC restoration or by adding half the swing to ref. The op bench prints the swing under 1 uA as swing_mv.
+
+## Building
+
+| command | result |
+|---|---|
+| `make` | builds the schematic netlist build/tia10.spice and the layout build/tia10.gds from source, then runs `signoff run signoff/tia10.toml` |
+| `make test` | runs the tests in tests/ |
+| `make setup` | installs the Debian packages of apt-packages.txt that are missing, and creates .venv from requirements.txt |
+| `make schematic`, `make params`, `make layout` | one step of the build |
+
+Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
+
+The netlist is written by xschem and the layout by Magic, and the GDS is finished with KLayout's Python module under $PYTHON_EXE (default /opt/eda/bin/python3). Through `signoff`, KLayout runs the kit's DRC deck, Magic and netgen run LVS and extraction, and ngspice runs the benches. These tools and the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk) are taken from the machine and are not part of the project.
+
+## Sign-off
+
+`signoff` must be on PATH. It is a tool the project needs and is not part of it. Only a last line of `SIGNOFF PASS` means the block is signed off. Items that are not met yet are listed in signoff/pending with their reasons, and `SIGNOFF OPEN` means that everything that failed is on that list. `make` fails when signoff reports `SIGNOFF FAIL` or `SIGNOFF ERROR`. It prints the last lines of the run, and the full output is kept in build/tia10/signoff.log.

@@ -1,0 +1,56 @@
+# tia10 first cut
+
+The first sizing of tia10 was made before restia exists, from schematic runs of the block at all seven corners. This page gives the reasoning and the figures of those runs. Figures after extraction are in the spec table that `signoff run signoff/tia10.toml` writes.
+
+## Sizes
+
+Every stage is built from one unit finger at L = 1 um: an sg13_lv_nmos finger of 2 um, an sg13_lv_pmos finger of 4 um and a diode-connected sg13_lv_pmos finger of 1 um. The stages differ only in finger count.
+
+| part | fingers or size | note |
+|---|---|---|
+| stage one | 20 | sets the front-end noise |
+| replica | 2 | one tenth of stage one's current |
+| stages two and three | 3 each | |
+| Rf | 8 rppd segments, 0.5 um x 24 um | 384 squares, about 100 kOhm |
+| C | cap_cmim 6.32 um x 6.32 um | about 60 fF, in to the output of stage two |
+| Cf | cap_cmim 4.5 um x 4.5 um | about 30 fF, out to in |
+
+design/tia10/sizes.toml holds these values, and the schematic and the layout parameters are written from it.
+
+## Reasoning
+
+All stages share the unit and its channel length, so the three trip points and the replica's agree at every corner. A schematic run of the plan's starting point, with stages two and three at 0.3 um under a stage one at 1 um, lost 12 to 15 mV of offset to the trip-point difference (design review, R7). With one length the offset without mismatch stays under 0.1 mV at every corner.
+
+The supply current is largest at ff_cold for L = 1 um (design review, R5). The plan's first design of 20 + 4 + 4 + 4 fingers drew 1.55 mA there, over the 1.5 mA row. The replica was cut to 2 fingers and stages two and three to 3, which brings ff_cold to 1.36 mA and tt to 0.66 mA. The replica's mismatch still gives only 3.8 mV at 3 sigma.
+
+The noise row binds at ss_hot (design review, R6), where stage one's flicker noise is highest. Stage one keeps 20 fingers of 1 um length, which gives 16.2 nA there against the 20 nA row. The 12 nA stretch row is missed at ss_hot and ss_cold and met elsewhere. Rf's own noise is about 0.4 nA over the band, so raising Rf does not help, and the amplifier's noise referred through the 50 pF photodiode dominates.
+
+C is set for bandwidth, not for in-band noise (design review, R1). A sweep of C at schematic level gave, at the worst corner of each row:
+
+| C (fF) | bandwidth at ss_hot (MHz) | peaking at ss_cold (dB) | noise at ss_hot (nA) |
+|---|---|---|---|
+| 0 | 10.76 | 0.00 | 15.31 |
+| 60 | 12.40 | 0.36 | 16.15 |
+| 120 | 14.04 | 1.14 | 17.10 |
+| 200 | 15.57 | 2.60 | 18.60 |
+
+The peaking row binds at ss_cold under 1 uA of photocurrent, where stage three's diode load loses drive and the loop's crossover rises. C of 60 fF takes the bandwidth at ss_hot from 10.8 to 12.4 MHz and keeps the peaking at 0.36 dB, which leaves room for the wiring capacitance that extraction adds at n1 and n2. The in-band noise rises slightly with C, as design review R1 expects.
+
+## Figures on the schematic
+
+From `signoff run signoff/tia10.toml --only spec` with the schematic netlist as the cell and no layout, on 2026-12-21. The offset row gave 3.79 mV (mean + 3 sigma of 30 mismatch samples at tt).
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| transimpedance (dBOhm) | 99.86 | 100.8 | 100.6 | 99.04 | 98.88 | 99.86 | 99.86 |
+| bandwidth (MHz) | 14.94 | 12.40 | 15.81 | 13.92 | 18.81 | 14.59 | 15.16 |
+| peaking (dB) | 0 | 0 | 0.36 | 0 | 0 | 0 | 0 |
+| noise (nA) | 11.91 | 16.15 | 12.30 | 12.56 | 8.74 | 11.90 | 11.90 |
+| offset at corners (mV) | -0.022 | -0.007 | -0.004 | -0.078 | -0.050 | -0.042 | -0.004 |
+| supply current (mA) | 0.659 | 0.316 | 0.252 | 1.152 | 1.359 | 0.663 | 0.656 |
+| stability (%) | 5e-8 | 1.3e-6 | 7e-8 | 2.1e-7 | 1.0e-6 | 2.0e-7 | 4.8e-7 |
+| bandwidth under 1 uA (MHz) | 19.61 | 18.42 | 26.50 | 16.13 | 21.97 | 19.10 | 19.97 |
+| peaking under 1 uA (dB) | 0 | 0 | 0.36 | 0 | 0 | 0 | 0 |
+| swing under 1 uA (mV) | 98.4 | 109.2 | 107.2 | 89.5 | 87.9 | 98.4 | 98.4 |
+
+The C sweep above came from the same benches run directly in ngspice at each corner with the same models and parameters.

@@ -1,0 +1,1 @@
+This folder holds no test, so that a pytest run on it collects nothing.
