@@ -88,3 +88,11 @@ def test_bench_output_parsed():
 def test_missing_or_garbled_output_fails(text):
     with pytest.raises(SpiceError):
         parse_figures(text, FIGURES)
+
+
+def test_unreadable_corners_fail(tmp_path):
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[corner]\nname = 'tt'\n")
+    for path in (garbled, tmp_path / "none.toml"):
+        with pytest.raises(SpiceError):
+            read_corners(path)

@@ -12,7 +12,7 @@ Every stage is built from one unit finger at L = 1 um: an sg13_lv_nmos finger of
 | replica | 2 | one tenth of stage one's current |
 | stages two and three | 3 each | |
 | Rf | 8 rppd segments, 0.5 um x 24 um | 384 squares, about 100 kOhm |
-| C | cap_cmim 6.32 um x 6.32 um | about 60 fF, in to the output of stage two |
+| C | cap_cmim 5.16 um x 5.16 um | about 40 fF, in to the output of stage two |
 | Cf | cap_cmim 4.5 um x 4.5 um | about 30 fF, out to in |
 
 design/tia10/sizes.toml holds these values, and the schematic and the layout parameters are written from it.
@@ -34,23 +34,40 @@ C is set for bandwidth, not for in-band noise (design review, R1). A sweep of C 
 | 120 | 14.04 | 1.14 | 17.10 |
 | 200 | 15.57 | 2.60 | 18.60 |
 
-The peaking row binds at ss_cold under 1 uA of photocurrent, where stage three's diode load loses drive and the loop's crossover rises. C of 60 fF takes the bandwidth at ss_hot from 10.8 to 12.4 MHz and keeps the peaking at 0.36 dB, which leaves room for the wiring capacitance that extraction adds at n1 and n2. The in-band noise rises slightly with C, as design review R1 expects.
+The peaking row binds at ss_cold under 1 uA of photocurrent, where stage three's diode load loses drive and the loop's crossover rises. On the schematic, 60 fF kept the peaking at 0.36 dB. The extracted layout raised it to 1.00 dB, over the row. The wiring adds coupling across each inverter (5.9 fF from in to n1, 3.3 fF from n1 to n2 and 6.4 fF from n2 to out) on top of the devices' own gate-drain capacitance. C was therefore cut to 40 fF, which gives 0.75 dB at ss_cold and 12.4 MHz at ss_hot after extraction. With C of 30 fF the extracted peaking is still 0.64 dB, so most of what remains comes from the wiring and not from C. The ac bench on the extracted netlist of 40 fF at ss_cold, run directly in ngspice, gave 0.75 dB as extracted, 0.32 dB with those three couplings taken out, and 0.11 dB with every wiring capacitor taken out. A layout that keeps the inputs and outputs of the inverters further apart would buy back peaking margin for C. The in-band noise rises slightly with C, as design review R1 expects.
 
-## Figures on the schematic
+## Figures
 
-From `signoff run signoff/tia10.toml --only spec` with the schematic netlist as the cell and no layout, on 2026-12-21. The offset row gave 3.79 mV (mean + 3 sigma of 30 mismatch samples at tt).
+Both tables come from `signoff run signoff/tia10.toml` on 2026-12-21 with the sizes above. The schematic figures are from a run with the schematic netlist as the cell and no layout (`--only spec`), the extracted ones from `make`, which runs signoff on the netlist that Magic extracts from build/tia10.gds. The offset row gave 3.79 mV on the schematic and 3.47 mV extracted (mean + 3 sigma of 30 mismatch samples at tt), and the drawn area is 3374 um2.
+
+On the schematic:
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|---|
 | transimpedance (dBOhm) | 99.86 | 100.8 | 100.6 | 99.04 | 98.88 | 99.86 | 99.86 |
-| bandwidth (MHz) | 14.94 | 12.40 | 15.81 | 13.92 | 18.81 | 14.59 | 15.16 |
-| peaking (dB) | 0 | 0 | 0.36 | 0 | 0 | 0 | 0 |
-| noise (nA) | 11.91 | 16.15 | 12.30 | 12.56 | 8.74 | 11.90 | 11.90 |
+| bandwidth (MHz) | 14.32 | 11.84 | 15.05 | 13.46 | 18.12 | 13.99 | 14.53 |
+| peaking (dB) | 0 | 0 | 0.18 | 0 | 0 | 0 | 0 |
+| noise (nA) | 11.79 | 15.86 | 12.10 | 12.45 | 8.69 | 11.77 | 11.77 |
 | offset at corners (mV) | -0.022 | -0.007 | -0.004 | -0.078 | -0.050 | -0.042 | -0.004 |
 | supply current (mA) | 0.659 | 0.316 | 0.252 | 1.152 | 1.359 | 0.663 | 0.656 |
-| stability (%) | 5e-8 | 1.3e-6 | 7e-8 | 2.1e-7 | 1.0e-6 | 2.0e-7 | 4.8e-7 |
-| bandwidth under 1 uA (MHz) | 19.61 | 18.42 | 26.50 | 16.13 | 21.97 | 19.10 | 19.97 |
-| peaking under 1 uA (dB) | 0 | 0 | 0.36 | 0 | 0 | 0 | 0 |
+| stability (%) | 5e-8 | 9.7e-7 | 2.0e-7 | 2.5e-7 | 9.6e-7 | 1.3e-7 | 5.6e-7 |
+| bandwidth under 1 uA (MHz) | 18.81 | 17.84 | 25.97 | 15.58 | 21.15 | 18.32 | 19.15 |
+| peaking under 1 uA (dB) | 0 | 0 | 0.18 | 0 | 0 | 0 | 0 |
 | swing under 1 uA (mV) | 98.4 | 109.2 | 107.2 | 89.5 | 87.9 | 98.4 | 98.4 |
 
-The C sweep above came from the same benches run directly in ngspice at each corner with the same models and parameters.
+Extracted:
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| transimpedance (dBOhm) | 99.86 | 100.8 | 100.6 | 99.04 | 98.88 | 99.86 | 99.86 |
+| bandwidth (MHz) | 15.05 | 12.44 | 15.76 | 14.05 | 18.92 | 14.70 | 15.28 |
+| peaking (dB) | 0 | 0.06 | 0.75 | 0 | 0 | 0 | 0 |
+| noise (nA) | 11.98 | 16.31 | 12.42 | 12.62 | 8.76 | 11.96 | 11.96 |
+| offset at corners (mV) | -0.021 | -0.006 | -0.004 | -0.070 | -0.047 | -0.039 | -0.004 |
+| supply current (mA) | 0.659 | 0.316 | 0.252 | 1.152 | 1.359 | 0.663 | 0.656 |
+| stability (%) | 8.9e-7 | 7.9e-8 | 3.7e-8 | 1.8e-7 | 8.1e-7 | 3.3e-7 | 2.0e-7 |
+| bandwidth under 1 uA (MHz) | 19.75 | 17.93 | 24.92 | 16.35 | 22.21 | 19.25 | 20.10 |
+| peaking under 1 uA (dB) | 0 | 0.06 | 0.75 | 0 | 0 | 0 | 0 |
+| swing under 1 uA (mV) | 98.4 | 109.2 | 107.2 | 89.5 | 87.9 | 98.4 | 98.4 |
+
+The noise stretch row (12 nA) is missed at ss_hot, ss_cold and ff_hot. The C sweep in the reasoning above came from the same benches run directly in ngspice at each corner, with the first-cut finger counts and C of 0 to 200 fF on the schematic.
