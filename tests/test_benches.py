@@ -21,7 +21,7 @@ def bench(name, tt, folder):
     return run_bench(ROOT / f"benches/{name}.sp", CELL, tt, folder / name)
 
 
-def test_ac_by_hand(tmp_path, tt):
+def test_ac_closed_form(tmp_path, tt):
     figures = bench("ac", tt, tmp_path)
     zt = RF * GAIN / (1 + GAIN)
     # one pole at (1 + A) / (2 pi Rf Cpd), read 3 dB down rather than at 1/sqrt(2)
@@ -32,7 +32,7 @@ def test_ac_by_hand(tmp_path, tt):
     assert figures["peaking_db"] == pytest.approx(0, abs=0.01)
 
 
-def test_noise_by_hand(tmp_path, tt):
+def test_noise_closed_form(tmp_path, tt):
     figures = bench("noise", tt, tmp_path)
     temperature = tt["temp"] + 273.15
     # Rf's own noise current over the band; the amplifier's pole is far above it
@@ -41,7 +41,7 @@ def test_noise_by_hand(tmp_path, tt):
     assert figures["irn_wide_na"] > 5 * figures["irn_na"]
 
 
-def test_op_by_hand(tmp_path, tt):
+def test_op_closed_form(tmp_path, tt):
     figures = bench("op", tt, tmp_path)
     out = 0.5 * GAIN / (1 + GAIN)
     assert figures["offset_mv"] == pytest.approx((out - 0.49) * 1000, rel=1e-3)
@@ -49,7 +49,7 @@ def test_op_by_hand(tmp_path, tt):
     assert figures["swing_mv"] == pytest.approx(1e-6 * RF * GAIN / (1 + GAIN) * 1000, rel=1e-3)
 
 
-def test_step_by_hand(tmp_path, tt):
+def test_step_closed_form(tmp_path, tt):
     figures = bench("step", tt, tmp_path)
     assert figures["tail_pct"] == pytest.approx(0, abs=0.01)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=0.5)

@@ -1,4 +1,4 @@
-* stand-in for tia10 whose figures follow by hand: a noiseless amplifier of
+* stand-in for tia10 whose figures have closed forms: a noiseless amplifier of
 * gain 1e4 with Rf = 100 kOhm, 1 mA drawn from vdd, ref 10 mV below out
 .subckt tia10 in out ref vdd vss
 Vbias bias vss 0.5
