@@ -75,3 +75,11 @@ def test_bad_sizes_leave_an_existing_output(views, tmp_path, name, key):
     assert result.returncode != 0
     assert output.read_text() == "set stage1 {fingers 1}\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["params.tcl"]
+
+
+def test_committed_schematic_follows_the_sizes(views, tmp_path):
+    # a clean clone gives sizes.toml and tia10.sch the same time, so make may not rewrite it
+    output = tmp_path / "tia10.sch"
+    result = views("schematic", ROOT / "design" / "tia10" / "sizes.toml", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (ROOT / "design" / "tia10" / "tia10.sch").read_text()
