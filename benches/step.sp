@@ -15,9 +15,10 @@ meas tran final avg v(out) from=1.9u to=2u
 meas tran tail_pp pp v(out) from=1.5u to=2u
 meas tran top max v(out) from=100n to=2u
 let settled = final - before
+let step_mv = settled * 1000
 let tail_pct = tail_pp / abs(settled) * 100
 let overshoot_pct = (top - final) / abs(settled) * 100
-echo "settled step = $&settled V"
+echo "step_mv = $&step_mv"
 echo "tail_pct = $&tail_pct"
 echo "overshoot_pct = $&overshoot_pct"
 .endc

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from restia.spice import read_corners
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -27,3 +29,8 @@ def views():
         command = [sys.executable, str(ROOT / "tools" / "tia10_views.py"), *map(str, arguments)]
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     return run
+
+
+@pytest.fixture(scope="session")
+def tt():
+    return read_corners(ROOT / "signoff" / "tia10.limits.toml")["tt"]

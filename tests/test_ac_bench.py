@@ -17,10 +17,6 @@ def netlist(sizes, folder):
     return folder / "tia10.spice"
 
 
-@pytest.fixture(scope="module")
-def tt():
-    return read_corners(ROOT / "signoff/tia10.limits.toml")["tt"]
-
 
 def test_unstable_case_prints_99(tmp_path, tt):
     cell = netlist(ROOT / "tests/cases/unstable_sizes.toml", tmp_path)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from restia.spice import read_corners, run_bench
+from restia.spice import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "tests/cases/ideal_tia10.spice"
@@ -12,13 +12,9 @@ GAIN = 1e4
 RF = 100e3
 
 
-@pytest.fixture(scope="module")
-def tt():
-    return read_corners(ROOT / "signoff/tia10.limits.toml")["tt"]
 
-
-def bench(name, tt, folder):
-    return run_bench(ROOT / f"benches/{name}.sp", CELL, tt, folder / name)
+def bench(name, tt, folder, cell=CELL):
+    return run_bench(ROOT / f"benches/{name}.sp", cell, tt, folder / name)
 
 
 def test_ac_closed_form(tmp_path, tt):
@@ -51,5 +47,20 @@ def test_op_closed_form(tmp_path, tt):
 
 def test_step_closed_form(tmp_path, tt):
     figures = bench("step", tt, tmp_path)
+    # photocurrent drawn from in raises out by I Rf
+    assert figures["step_mv"] == pytest.approx(1e-6 * RF * GAIN / (1 + GAIN) * 1000, rel=1e-3)
     assert figures["tail_pct"] == pytest.approx(0, abs=0.01)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_step_with_ringing(tmp_path, tt):
+    # 1 mV of 10 MHz on out: 2 mV peak to peak in the tail and 1 mV above the settled level,
+    # which averages a whole period; the level before the step averages the half period from
+    # 50 to 100 ns, -2/pi mV, so the step reads that much larger
+    cell = tmp_path / "ringing.spice"
+    cell.write_text(CELL.read_text().replace("Vring out loop 0", "Vring out loop sin(0 1m 10meg)"))
+    figures = bench("step", tt, tmp_path, cell)
+    step = 1e-6 * RF * GAIN / (1 + GAIN) + 2e-3 / math.pi
+    assert figures["step_mv"] == pytest.approx(step * 1000, rel=2e-3)
+    assert figures["tail_pct"] == pytest.approx(2e-3 / step * 100, rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(1e-3 / step * 100, rel=0.01)

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -40,15 +39,14 @@ def params(folder, text):
     path.write_text(text)
 
 
-def good_params(folder):
+def good_params(views, folder):
     path = folder / "good_params.tcl"
-    subprocess.run(["python3", ROOT / "tools/tia10_views.py", "params", ROOT / "design/tia10/sizes.toml", path],
-                   check=True)
+    assert views("params", ROOT / "design/tia10/sizes.toml", path).returncode == 0
     return path.read_text()
 
 
-def test_generator_draws_the_design(tmp_path):
-    params(tmp_path, good_params(tmp_path))
+def test_generator_draws_the_design(views, tmp_path):
+    params(tmp_path, good_params(views, tmp_path))
     result = draw(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (tmp_path / "build/tia10/magic/tia10.gds").stat().st_size > 0
@@ -61,9 +59,9 @@ def test_generator_draws_the_design(tmp_path):
     ("segments 8", ""),
     ("set cf {w 4.5", "set cf {w -4.5"),
 ])
-def test_generator_refuses_bad_params(tmp_path, change):
+def test_generator_refuses_bad_params(views, tmp_path, change):
     if change is not None:
-        text = good_params(tmp_path)
+        text = good_params(views, tmp_path)
         assert change[0] in text
         params(tmp_path, text.replace(*change, 1))
     result = draw(tmp_path)
