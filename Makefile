@@ -12,16 +12,16 @@ VENV_STAMP = $(VENV)/requirements.txt
 TESTS = tests
 
 SIZES = design/tia10/sizes.toml
-GENERATOR = $(wildcard tools/*.py)
+GENERATOR = tools/tia10_views.py
 
 # first Python 3.11 or newer with venv wins
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout signoff test
+.PHONY: all setup apt schematic params layout antenna signoff test crossings
 .DELETE_ON_ERROR:
 
-all: setup signoff
+all: setup antenna signoff
 
 setup: apt $(VENV_STAMP)
 
@@ -75,6 +75,10 @@ build/tia10.gds: build/tia10/params.tcl layout/tia10/tia10.tcl layout/tia10/fini
 	@test -s build/tia10/magic/tia10.gds || { echo "layout: magic wrote no build/tia10/magic/tia10.gds" >&2; exit 1; }
 	$(PYTHON_EXE) layout/tia10/finish_gds.py build/tia10/magic/tia10.gds $@
 
+# the kit's antenna deck, which signoff does not run
+antenna: build/tia10.gds
+	$(PYTHON_EXE) tools/check_antenna.py build/tia10.gds --top-cell tia10 --run-dir build/tia10/antenna
+
 # sign-off on what was just built
 signoff: build/tia10.spice build/tia10.gds
 	@mkdir -p build/tia10
@@ -82,6 +86,19 @@ signoff: build/tia10.spice build/tia10.gds
 	@signoff run signoff/tia10.toml >build/tia10/signoff.log 2>&1; status=$$?; \
 	tail -n 40 build/tia10/signoff.log; \
 	exit $$status
+
+# every crossing of the specification's ranges as a corner, run once outside CI
+crossings: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
+	@mkdir -p build/crossings
+	@rm -f build/crossings/table.md build/crossings/table.csv
+	$(PYTHON) tools/crossings.py config signoff/tia10.toml build/crossings/tia10.toml
+	@echo "signoff run build/crossings/tia10.toml --only spec (output in build/crossings/signoff.log)"
+	@# a missed row fails the run (exit 1), and the table shows it; an error (exit 2) stops here
+	@signoff run build/crossings/tia10.toml --only spec >build/crossings/signoff.log 2>&1; status=$$?; \
+	tail -n 20 build/crossings/signoff.log; \
+	test $$status -le 1
+	$(PYTHON) tools/crossings.py table build/crossings/tia10.toml build/signoff/tia10-crossings/spec/values.csv \
+		build/crossings/table.md --csv build/crossings/table.csv
 
 test: setup
 	$(PYTHON) -m pytest -q $(TESTS)

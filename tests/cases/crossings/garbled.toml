@@ -1,0 +1,4 @@
+include = "signoff/tia10.limits.toml"
+
+[[corner]
+name = "slow"
