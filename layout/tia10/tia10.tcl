@@ -676,16 +676,21 @@ proc tia10::resistor {rf upright x y} {
         top [+ $cy $half_y $well]]
 }
 
-# a cap_cmim cell centred at x y; plates read back from the cell
-proc tia10::capacitor {name w l x y} {
+# a cap_cmim cell; its plates are read back about the origin
+proc tia10::cap_cell {name w l} {
     cellname create $name
     load $name -silent
     sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l nx 1 ny 1 doports 0]]
     lassign [extent $name m5] left bottom right top
     set plate [extent $name mimcc]
-    place $name $x $y
-    return [dict create x $x left [+ $x $left] right [+ $x $right] bottom [+ $y $bottom] \
-        top [+ $y $top] plate_top [+ $y [lindex $plate 3]]]
+    return [dict create name $name left $left right $right bottom $bottom top $top plate_top [lindex $plate 3]]
+}
+
+proc tia10::capacitor {cell x y} {
+    place [dict get $cell name] $x $y
+    return [dict create x $x left [+ $x [dict get $cell left]] right [+ $x [dict get $cell right]] \
+        bottom [+ $y [dict get $cell bottom]] top [+ $y [dict get $cell top]] \
+        plate_top [+ $y [dict get $cell plate_top]]]
 }
 
 # metal4 up to a top plate: via4 and TopVia1 (0.62 um with its Metal5
@@ -707,122 +712,123 @@ proc tia10::build {} {
     variable strap_pitch
     variable overhang
     variable ring
+    variable pad
     file delete -force $folder/tia10.gds
     read_params
     file mkdir $folder
     cellname create $tree
 
-    # stage one and the replica share one common-centroid array
+    # left to right: stage one with the replica, stage two, C, stage three,
+    # Cf, rf. Each stage has an array of its own, so that no bus of a stage's
+    # output runs beside a bus of its input, and n2 and out stay short.
     set first [dict create name "stage one and replica" \
         stages {A stage1 B replica} \
         units [units [centroid [size stage1 fingers] [size replica fingers]]] \
         nets {nmos_gA in nmos_gB ref pmos_gA in pmos_gB ref nmos_dA n1 nmos_dB ref \
               pmos_dA n1 pmos_dB ref diode_dA n1 diode_dB ref} \
-        straps {left {n1 ref in} right {in ref n1}}]
-    set second [dict create name "stages two and three" \
-        stages {A stage2 B stage3} \
-        units [units [grouped [size stage2 fingers] [size stage3 fingers]]] \
-        nets {nmos_gA n1 nmos_gB n2 pmos_gA n1 pmos_gB n2 nmos_dA n2 nmos_dB out \
-              pmos_dA n2 pmos_dB out diode_dA n2 diode_dB out} \
-        straps {left {out n2 n1} right {}}]
+        straps {left {ref in} right {n1}}]
+    set second [dict create name "stage two" stages {A stage2} \
+        units [units [grouped [size stage2 fingers] 0]] \
+        nets {nmos_gA n1 pmos_gA n1 nmos_dA n2 pmos_dA n2 diode_dA n2} \
+        straps {left {n1} right {n2}}]
+    set third [dict create name "stage three" stages {A stage3} \
+        units [units [grouped [size stage3 fingers] 0]] \
+        nets {nmos_gA n2 pmos_gA n2 nmos_dA out pmos_dA out diode_dA out} \
+        straps {left {n2} right {out}}]
+
+    set c_cell [cap_cell tia10_c [size c w] [size c l]]
+    set cf_cell [cap_cell tia10_cf [size cf w] [size cf l]]
+    set rf [rf_cell]
+    set clear_cap 1.2
 
     set first [draw_array $first 0.0 0.0]
-    set n1_near [dict get $first straps right n1]
-    set far_straps [llength [dict get $second straps left]]
-    set second_x [+ [lindex $n1_near 0] 1.5 [* $far_straps $strap_pitch] [ring_reach [lay_out $second]]]
+    set n1_first [dict get $first straps right n1]
+    set second_x [+ [lindex $n1_first 0] 1.5 $strap_pitch [ring_reach [lay_out $second]]]
     set second [draw_array $second $second_x 0.0]
-    puts "tia10: stage one (A) and replica (B): [pattern $first]"
-    puts "tia10: stage two (A) and three (B): [pattern $second]"
-
-    # n1 between the arrays
-    set n1_far [dict get $second straps left n1]
-    hwire m3 [lindex $n1_near 0] [lindex $n1_far 0] [/ [+ [lindex $n1_far 1] [lindex $n1_far 2]] 2.0] $strap
+    set n2_second [dict get $second straps right n2]
+    set c_width [- [dict get $c_cell right] [dict get $c_cell left]]
+    set c_x [+ [lindex $n2_second 0] [/ $strap 2.0] $clear_cap [- [dict get $c_cell left]]]
+    set third_left_strap [+ $c_x [dict get $c_cell right] $clear_cap [/ $strap 2.0]]
+    set third_x [+ $third_left_strap $strap_pitch [ring_reach [lay_out $third]]]
+    set third [draw_array $third $third_x 0.0]
+    foreach array [list $first $second $third] {
+        puts "tia10: [dict get $array name]: [pattern $array]"
+    }
 
     # supply rails over the outer ring sides
     set ring_top [dict get $first ring_top]
     set in_strap [dict get $first straps left in]
     set array_left [- [lindex $in_strap 0] 0.5]
-    set array_right [+ [dict get $second right] 0.5]
-    foreach array [list $first $second] {
+    set array_right [+ [dict get $third right] 0.5]
+    foreach array [list $first $second $third] {
         ring_to_rail [dict get $array left] [dict get $array right] [/ $ring 2.0]
         ring_to_rail [dict get $array left] [dict get $array right] [- $ring_top [/ $ring 2.0]]
     }
     set vdd_y [+ $ring_top [/ $rail 2.0] [- $ring]]
-    set vdd_top [+ $vdd_y [/ $rail 2.0]]
     set vss_y [- $ring [/ $rail 2.0]]
     hwire m3 $array_left $array_right $vdd_y $rail
 
-    # capacitors left of stage one, bottom plates just above the in wire
-    set in_y [/ [+ [lindex $in_strap 1] [lindex $in_strap 2]] 2.0]
-    set cf_x [- $array_left 2.6 [/ [size cf w] 2.0]]
-    set cf [capacitor tia10_cf [size cf w] [size cf l] $cf_x [+ $in_y 1.6 [/ [size cf l] 2.0]]]
-    set c_x [- [dict get $cf left] 3.0 [/ [size c w] 2.0]]
-    set c [capacitor tia10_c [size c w] [size c l] $c_x [+ $in_y 1.6 [/ [size c l] 2.0]]]
-    set in_x [- [dict get $c left] 1.5]
+    # n1 between the first two arrays, at the height of stage two's strap
+    set n1_second [dict get $second straps left n1]
+    set n1_y [/ [+ [lindex $n1_second 1] [lindex $n1_second 2]] 2.0]
+    hwire m3 [lindex $n1_first 0] [lindex $n1_second 0] $n1_y $strap
 
-    # rf upright beside the capacitors, or on its side under the vss rail,
-    # whichever gives the smaller block by a rough estimate
-    set rf [rf_cell]
-    set across [+ [* 2 [dict get $rf ring_x]] 0.92]
-    set along [+ [* 2 [dict get $rf ring_y]] 0.92]
-    set width [- $array_right $in_x]
-    set height [+ $vdd_top $rail 2.0]
-    set upright_area [* [+ $width $across 1.5] [max $height [+ $along $rail 3.0]]]
-    set side_area [* [max $width [+ $along 3.0]] [+ $height $across]]
-    set upright [expr {$upright_area <= $side_area}]
-    if {$upright} {
-        set rf [resistor $rf 1 [- $in_x 1.5 [/ $across 2.0]] 0.0]
-    } else {
-        set rf [resistor $rf 0 [- $in_x 3.0] [- [* 2 $ring] $rail]]
+    # in on metal4 over the vss rail, where it couples to vss alone
+    set in_y $vss_y
+    set in_x [lindex $in_strap 0]
+    set in_mid [/ [+ [lindex $in_strap 1] [lindex $in_strap 2]] 2.0]
+    stack $in_x $in_mid 3 4
+    vwire m4 $in_x $in_y $in_mid $track
+
+    # C between stages two and three, bottom plate on in just above the rail
+    # and top plate straight up to the n2 straps
+    set low [+ $in_y 1.6]
+    set c [capacitor $c_cell $c_x [- $low [dict get $c_cell bottom]]]
+    set n2_third [dict get $third straps left n2]
+    set n2_y [max [/ [+ [lindex $n2_third 1] [lindex $n2_third 2]] 2.0] [+ [dict get $c top] 1.5]]
+    if {$n2_y + $overhang > [lindex $n2_third 2]} {
+        vwire m3 [lindex $n2_third 0] [lindex $n2_third 1] [+ $n2_y $overhang] $strap
     }
-    hwire m3 [min [- [dict get $rf left] 0.5] [- $in_x 0.5]] $array_right $vss_y $rail
+    if {$n2_y + $overhang > [lindex $n2_second 2]} {
+        fail "C of [size c w] x [size c l] um reaches above stage two's n2 strap"
+    }
+    hwire m3 [lindex $n2_second 0] [lindex $n2_third 0] $n2_y $strap
+    plate_tab $c $c_x $n2_y
+    stack $c_x $n2_y 3 4
 
-    # in: strap, bottom plates, the last rf segment
-    stack [lindex $in_strap 0] $in_y 3 4
-    hwire m4 $in_x [lindex $in_strap 0] $in_y $track
+    # rf upright right of Cf; out is its upper left end
+    set out_strap [dict get $third straps right out]
+    set cf_x [+ [lindex $out_strap 0] [/ $strap 2.0] $clear_cap [- [dict get $cf_cell left]]]
+    set rf_across [+ [dict get $rf ring_x] [/ $ring 2.0]]
+    set rf_x [+ $cf_x [dict get $cf_cell right] $clear_cap $rf_across [rule sub_surround]]
+    set rf [resistor $rf 1 $rf_x 0.0]
+    lassign [dict get $rf out] out_x out_end
+    lassign [dict get $rf in] end_x end_y
+
+    # out: from the top of stage three's strap to rf, with Cf hung below
+    set out_y [max $out_end [+ [lindex $out_strap 2] 1.0]]
+    set strap_top [- [lindex $out_strap 2] $overhang]
+    stack [lindex $out_strap 0] $strap_top 3 4
+    vwire m4 [lindex $out_strap 0] $strap_top [+ $out_y [/ $track 2.0]] $track
+    hwire m4 [lindex $out_strap 0] $out_x $out_y $track
+    vwire m4 $out_x [- $out_end [/ $track 2.0]] [+ $out_y [/ $track 2.0]] $track
+    stack $out_x $out_end 1 4
+    set cf_top [- $out_y 1.2 0.82]
+    set cf [capacitor $cf_cell $cf_x [- $cf_top [dict get $cf_cell top]]]
+    plate_tab $cf $cf_x $out_y
+
+    # in along the rail to both bottom plates and round rf's right side to its end
+    set in_right [+ [dict get $rf right] 1.0]
+    hwire m4 $in_x $in_right $in_y $track
     foreach cap [list $c $cf] {
         set x [dict get $cap x]
-        rect m5 [- $x 0.5] [- $in_y 0.4] [+ $x 0.5] [dict get $cap bottom]
+        rect m5 [- $x 0.5] [- $in_y 0.4] [+ $x 0.5] [+ [dict get $cap bottom] 0.5]
         cut 4 $x $in_y
     }
-    lassign [dict get $rf in] end_x end_y
-    vwire m4 $in_x $in_y $end_y $track
-    hwire m4 $end_x $in_x $end_y $track
+    vwire m4 $in_right $in_y [+ $end_y [/ $track 2.0]] $track
+    hwire m4 $end_x $in_right $end_y $track
     stack $end_x $end_y 1 4
-
-    # n2 and out on tracks along the top, over the vdd rail
-    set top_y [max $vdd_top [+ [dict get $rf top] 1.0] [+ [dict get $c top] 2.6] [+ [dict get $cf top] 2.6]]
-    set n2_y [- $top_y 1.5]
-    set out_y [+ $top_y 2.5]
-    foreach net {n2 out} track_y [list $n2_y $out_y] {
-        lassign [dict get $second straps left $net] x low high
-        stack $x [- $high $overhang] 3 4
-        vwire m4 $x [- $high $overhang] [+ $track_y [/ $track 2.0]] $track
-    }
-    set out_strap [dict get $second straps left out]
-    hwire m4 [dict get $c x] [lindex [dict get $second straps left n2] 0] $n2_y $track
-    plate_tab $c [dict get $c x] $n2_y
-    plate_tab $cf [dict get $cf x] $out_y
-
-    # out to the first rf segment, from the track or from below stage three
-    lassign [dict get $rf out] out_x out_end
-    if {$upright} {
-        hwire m4 $out_x [lindex $out_strap 0] $out_y $track
-        vwire m4 $out_x $out_end $out_y $track
-    } elseif {$out_x < $in_x} {
-        set drop [- [dict get $rf left] 1.0]
-        hwire m4 $drop [lindex $out_strap 0] $out_y $track
-        vwire m4 $drop $out_end $out_y $track
-        hwire m4 $drop $out_x $out_end $track
-    } else {
-        hwire m4 [dict get $cf x] [lindex $out_strap 0] $out_y $track
-        set drop [lindex $out_strap 0]
-        set low [+ [lindex $out_strap 1] $overhang]
-        stack $drop $low 3 4
-        vwire m4 $drop $out_end $low $track
-        hwire m4 $drop $out_x $out_end $track
-    }
-    stack $out_x $out_end 1 4
+    hwire m3 [- $array_left 0.5] [+ $in_right 0.5] $vss_y $rail
 
     # one flat cell, ports labelled on metal
     load $tree -silent
@@ -832,8 +838,8 @@ proc tia10::build {} {
     label_port vss m3 [/ [+ $array_left $array_right] 2.0] $vss_y
     set ref [dict get $first straps left ref]
     label_port ref m3 [lindex $ref 0] [/ [+ [lindex $ref 1] [lindex $ref 2]] 2.0]
-    label_port in m4 [- [lindex $in_strap 0] 0.5] $in_y
-    label_port out m4 [- [lindex $out_strap 0] 1.0] $out_y
+    label_port in m4 [+ $in_x 0.5] $in_y
+    label_port out m4 [+ [lindex $out_strap 0] 1.0] $out_y
 
     set part $folder/tia10_part.gds
     gds write $part

@@ -11,24 +11,28 @@ Both run from the project root. Each step exits non-zero with a message and writ
 
 ## Floorplan
 
-Two transistor arrays stand side by side between a vss rail and a vdd rail, both 3 um of Metal3. The left array holds stage one and the replica, the right one stages two and three. Cf and C sit left of the first array with their bottom plates just above the in wire. Rf stands upright left of the capacitors, or lies on its side under the vss rail when that gives the smaller block. n2 and out run on Metal4 tracks above the vdd rail, so neither crosses the first array.
+From left to right the block holds the array of stage one and the replica, the array of stage two, C, the array of stage three, Cf and Rf. Every array stands between a vss rail and a vdd rail of 3 um Metal3, and Rf stands upright on the vss rail.
 
 Each array has three rows: nmos in a closed p+ ring tied to vss, pmos and the diode loads in a closed n+ ring in NWell tied to vdd. Every row ends in a dummy finger at each side, with gate, source and drain on the row's supply. Fingers are drawn in pairs around a shared drain, so sources abut. A break in the diffusion is left only where two drains would meet or where neighbouring fingers differ in width.
+
+Stages two and three have arrays of their own, so that no bus of a stage's output runs beside a bus of its input. Within a row the gate bus and the drain bus lie on opposite sides of the fingers, and each array has its input strap on its left side and its output strap on its right. The nets between the stages are therefore short and run between neighbours only: n1 crosses the gap from the first array to the second, n2 from the second to the third with C in that gap, and out from the third array to Cf and Rf.
+
+in is the photodiode's node, which 50 pF hold still, so it takes the long route. It leaves the first array's left strap on Metal4, runs along the vss rail to the bottom plates of C and Cf, and rises along the right side of Rf to its end. Over the rail it couples to vss alone.
 
 | layer | use |
 |---|---|
 | Metal1 | contacts to the buses, ring metal, rf joints |
 | Metal2 | one bus per net along each row |
-| Metal3 | straps joining the buses of a net beside the rings, supply rails |
-| Metal4 | in, n2 and out between the blocks |
+| Metal3 | straps joining the buses of a net beside the rings, n1 and n2 between the arrays, supply rails |
+| Metal4 | in along the vss rail, out from stage three to Rf |
 | Metal5, TopMetal1 | capacitor plates |
 
 ## Common-centroid pattern
 
-Stage one (A) and the replica (B) share every row in one pattern, mirrored about the row centre. Replica pairs are spread over each half, and an odd pair or finger is placed in the middle. Magic's log prints the pattern; the sizes of 20 and 4 fingers give
+Stage one (A) and the replica (B) share every row in one pattern, mirrored about the row centre. Replica pairs are spread over each half, and an odd pair or finger is placed in the middle. Magic's log prints the pattern. The sizes of 20 and 2 fingers give
 
 ```
-d AA AA AA BB AA AA AA AA BB AA AA AA d
+d AA AA AA AA AA BB AA AA AA AA AA d
 ```
 
 where `d` is a dummy and `|` marks a diffusion break. When both finger counts are odd, no pattern is exactly symmetric and the two middle fingers differ.
@@ -37,8 +41,8 @@ where `d` is a dummy and `|` marks a diffusion break. When both finger counts ar
 
 | port | layer | place |
 |---|---|---|
-| in | Metal4 | wire from the first array's left strap to the capacitors |
-| out | Metal4 | upper track |
+| in | Metal4 | left end of the wire along the vss rail |
+| out | Metal4 | wire from stage three's strap to Rf |
 | ref | Metal3 | replica strap left of the first array |
 | vdd | Metal3 | top rail |
 | vss | Metal3 | bottom rail, which also ties every p+ ring |
