@@ -1,20 +1,143 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each checked with the shortest simulation that shows it. A case that held for the plan is entered here with what was done about it.
+The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
 
-Photocurrent raises the loop's crossover
-----------------------------------------
+The Design review gives no severity for R1 to R10, B1 and B2, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
 
-The specification's bandwidth and peaking rows are measured in the dark, but the step row drives 1 uA into the block, and a lit receiver spends half its time there. Under 1 uA, out rises by about 100 mV, the diode load of stage three loses drive, and the loop's crossover moves up.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 20
 
-The case held. At schematic level with the first-cut sizes at ss_cold, the dark state gave 15.8 MHz and no peaking, and the lit state 26.5 MHz and 0.36 dB (the ac bench's two state lines, run directly in ngspice). At every corner the lit state had the higher bandwidth and the equal or higher peaking.
-
-The ac bench runs both states and prints the worse bandwidth and peaking of the two as the specification's figures, and prints the lit state apart as bw_lit_mhz and peaking_lit_db. The project's configuration holds these to the specification's limits in its own rows bandwidth_lit and peaking_lit. Sizing must meet both states once restia sizes the block.
-
-ref is the dark level, not the decision threshold
--------------------------------------------------
-
-The photodiode drives current in one direction only, so out sits at ref for a dark bit and about 100 mV above it for a lit one. A comparator that decides on out against ref sees only the offset and the noise for a dark bit.
-
-The case held as a fault of the plan's port table; no simulation is needed beyond the swing itself, which the op bench prints. The project's port table states that ref is the dark level of out and that the next stage must set its threshold near mid-swing, for example by DC restoration or by an offset of half the swing. The op bench prints the swing of out under 1 uA (swing_mv), and the project's row decision_swing holds it to at least 40 mV, twice the offset bound, so that a threshold at mid-swing clears the largest offset the specification allows.
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - R1
+     - The thesis's input-referred noise credits the negative capacitance with lower front-end noise. At 50 pF and 12 MHz ngspice gives 10.37, 10.40 and 10.48 nA for C of 0, 160 and 320 fF.
+     - medium
+     - A complete two-port noise model, with the thesis's forms kept as named variants. C in tia10 is set for bandwidth.
+     - the C sweep, both noise figures, both cases
+     - Not built (restia:sweep). The first cut's schematic sweep gave 15.3, 16.2 and 17.1 nA at ss_hot for 0, 60 and 120 fF (benches run directly in ngspice, 2026-12-21).
+   * - R2
+     - PSP reports overlap capacitance apart. For sg13_lv_nmos 1/0.13 um at 0.6 V the instance gives cgg of 0.36 fF and an AC run 1.60 fF.
+     - high
+     - The tables add cgsol and cgdol.
+     - a table test against an AC run at one point
+     - Not built (restia:tables).
+   * - R3
+     - At 50 pF the window of unstable loop gain and stable transimpedance is a few tens of fF wide, and closed when Cf is small.
+     - medium
+     - The pole study runs its own case at 7 pF with Cf of 30 fF. Cf is always drawn.
+     - the pole study
+     - Not built (restia:poles).
+   * - R4
+     - An ac analysis shows an unstable circuit as flat. With C of 2 pF or 4 pF .ac prints 0 dB of peaking while the transient swings rail to rail.
+     - high
+     - The ac bench kicks each state in a transient run and prints peaking_db = 99 where the kick does not die away. double_c is also declared against stability where 2C is unstable.
+     - tests/test_ac_bench.py with C of about 4 pF (tests/cases/unstable_sizes.toml), the double_c fault
+     - The test passes (``.venv/bin/python -m pytest tests/test_ac_bench.py``, 2026-12-21). double_c is not planted (restia:faults:double_c).
+   * - R5
+     - Supply current is not worst at ff_cold for short channels. At L = 0.13 um a design of 0.7 mA at tt draws 2.2 mA at ff_hot.
+     - high
+     - Sizing takes the largest current of all seven corners.
+     - the supply_current row at every corner, a sizing test
+     - At L = 1 um ff_cold draws most, 1.359 mA against 1.152 mA at ff_hot (``make``, 2026-12-21). The sizing test is not built (restia:sizing).
+   * - R6
+     - The noise row binds at ss_hot, where flicker noise is a large part of the in-band noise.
+     - high
+     - Sizing evaluates noise, flicker included, at every corner.
+     - the noise row at every corner, a sizing test
+     - Binds at ss_hot, 16.3 nA against 12.0 nA at tt (``make``, 2026-12-21). The sizing test is not built (restia:sizing).
+   * - R7
+     - The offset is not set by stage one and the replica alone. Stage two at another L shifts out − ref by 12 to 33 mV at the corners before any mismatch.
+     - high
+     - All stages use stage one's unit and length. Sizing adds the systematic offset at every corner and stage two's mismatch over A1.
+     - the offset_corners row, the offset row
+     - Met. Without mismatch at most 0.07 mV at any corner, and 3.47 mV at mean + 3 sigma of 30 samples (``make``, 2026-12-21).
+   * - R8
+     - With a low-gain design the C sweep cannot tell a right model from a wrong one. With A1·A2 near 12 the (1 + A)·C fault moves the input capacitance by 8 %, inside the 20 % band.
+     - medium
+     - The sweep also runs at the thesis's scale of 7 pF.
+     - the miller_plus_one fault on both cases
+     - Not built (restia:sweep, restia:faults:miller_plus_one).
+   * - R9
+     - A locked open row ``tia10:*`` lets a met row regress without failing CI. A landing that drops ss_cold bandwidth to 9 MHz adds tia10:spec:bandwidth and CI stays green.
+     - high
+     - After the first landing the lock names each open item, and a met item leaves it.
+     - the lock check
+     - Open. signoff/pending names each open tia10 item, but the locked list still holds ``tia10:*``, so a new tia10 row passes until the lock is narrowed (signoff/pending, 2026-12-21).
+   * - R10
+     - The README's two commands cannot set anything up on a fresh machine. Without scipy, matplotlib and pytest ``make test`` fails, and ngspice finds no .spiceinit under an empty HOME.
+     - medium
+     - ``make`` and ``make test`` depend on setup (virtual environment, pinned requirements, apt). Every ngspice run gets PDK and a copy of the kit's .spiceinit.
+     - .ci/run with an empty HOME on a clean clone
+     - Both targets depend on setup, and every ngspice run of the tests gets PDK and .spiceinit in its run folder (2026-12-21).
+   * - R11
+     - At ss, −40 °C and 1.08 V with rppd and cmim at bcs the peaking is 1.27 dB, dark and lit, against 1 dB. The locked corners pair slow transistors with slow passives only.
+     - high
+     - The crossings are run outside CI and the design is mended. Each missed or thin crossing is kept as a corner of the project's configuration.
+     - ``make crossings`` (build/crossings/table.md), the added corners in CI
+     - In progress in this change.
+   * - R12
+     - signoff extracted C only, its default, while the specification asks for the block after RC extraction.
+     - medium
+     - parasitics = "rc" on the cell in signoff/tia10.toml. The review's run kept the rows met (noise 16.6 nA, current 1.335 mA).
+     - ``make``
+     - Being fixed in this change (parasitics = "rc").
+   * - R13
+     - signoff's DRC leaves out the antenna rules of the kit's deck.
+     - medium
+     - The kit's antenna deck (run_drc.py --antenna_only) as a make target in CI, with its own tests.
+     - ``make antenna`` on build/tia10.gds
+     - In progress in this change.
+   * - R14
+     - The kit's KLayout LVS deck is not run, since signoff's LVS uses Magic and netgen.
+     - low
+     - None. signoff's LVS stands in and no LVS of the project's own is written.
+     - signoff's lvs row
+     - Open as the 'tool:' row restia:kit_lvs:tia10 on signoff/pending.
+   * - R15
+     - Sizing holds every row at the locked corners only, but three rows are worst at crossings. With Rf 8 % higher every locked corner passes (ss_hot 10.75 MHz), while ff, 85 °C, wcs gives 9.3 to 9.4 MHz.
+     - high
+     - restia reads its corners from the project's configuration and also evaluates the whole product of the ranges, with rppd and cmim values at each passive corner.
+     - a sizing test over the product of the ranges, ``make crossings``
+     - In progress in this change.
+   * - R16
+     - Sizing solves the dark operating point only, while peaking binds under 1 uA. Over 40 schematic points the dark state read 0 dB and the lit state up to 1.02 dB.
+     - high
+     - Sizing solves the DC point for 0 and 1 uA, holds bandwidth and peaking in both states and predicts double_c in the worse one.
+     - a sizing test, the bandwidth_lit and peaking_lit rows, the double_c fault
+     - In progress in this change.
+   * - R17
+     - The sizing model has no wiring capacitance. C of 80 fF reads 0.58 dB lit at ss_cold on the schematic and 1.05 dB with the three extracted couplings added.
+     - high
+     - restia's nodal model carries the couplings and node capacitances of the last extraction, an estimate before the first layout.
+     - one point of the model against the extracted netlist
+     - In progress in this change.
+   * - R18
+     - Once crossings and wiring are held, the layout's coupling leaves about 0.84 dB of peaking at C = 0 at the ss, bcs, cold crossing, so C falls to a few fF.
+     - medium
+     - The layout keeps each inverter's input and output apart, shields in and runs n2 straight to C.
+     - the extracted peaking at C = 0 at the worst crossing, reported
+     - In progress in this change.
+   * - R19
+     - At 50 pF the C sweep's noise minimum is decided by restia's bandwidth error. An 8 % error at 160 fF moves ngspice's minimum from 0 to 160 fF.
+     - medium
+     - ngspice's curve for the minimum is re-tuned against ngspice's own bandwidth, and restia's bandwidth is compared with the first run separately. The report gives each curve's depth beside the bandwidth error.
+     - the C sweep
+     - Not built (restia:sweep).
+   * - B1
+     - The bandwidth and peaking rows are dark, but under 1 uA the diode load of stage three loses drive and the crossover rises. At ss_cold on the schematic the dark state gave 15.8 MHz and 0 dB, the lit state 26.5 MHz and 0.36 dB.
+     - high
+     - The ac bench runs both states, prints the worse as the specification's figures and the lit state as bw_lit_mhz and peaking_lit_db. Sizing must meet both (R16).
+     - the bandwidth_lit and peaking_lit rows, tests/test_ac_bench.py (worse state in both orders)
+     - Met at the locked corners, at most 0.75 dB at ss_cold and at least 16.35 MHz at ff_hot (``make``, 2026-12-21).
+   * - B2
+     - ref is the dark level of out, not the decision threshold. Since the photocurrent flows one way only, a comparator against ref sees only the offset and the noise for a dark bit.
+     - high
+     - The port table gives ref as the dark level. The next stage sets its threshold near mid-swing, by DC restoration or by adding half the swing to ref.
+     - the op bench's swing_mv, the decision_swing row (at least 40 mV, twice the offset bound)
+     - Met, at least 87.9 mV at ff_cold (``make``, 2026-12-21).
