@@ -44,19 +44,19 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - Sizing takes the largest current of all seven corners.
      - the supply_current row at every corner, a sizing test
-     - At L = 1 um ff_cold draws most, 1.359 mA against 1.152 mA at ff_hot (``make``, 2026-12-21). The sizing test is not built (restia:sizing).
+     - At L = 1 um ff_cold draws most, 1.332 mA against 1.136 mA at ff_hot, and no crossing draws more (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21; ``make crossings``, 2026-12-21). The sizing test is not built (restia:sizing).
    * - R6
      - The noise row binds at ss_hot, where flicker noise is a large part of the in-band noise.
      - high
      - Sizing evaluates noise, flicker included, at every corner.
      - the noise row at every corner, a sizing test
-     - Binds at ss_hot, 16.3 nA against 12.0 nA at tt (``make``, 2026-12-21). The sizing test is not built (restia:sizing).
+     - Binds at ss, 1.08 V, 85 °C, bcs with 18.15 nA, a corner of the project's configuration, against 16.93 nA at ss_hot and 12.51 nA at tt (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21). The sizing test is not built (restia:sizing).
    * - R7
      - The offset is not set by stage one and the replica alone. Stage two at another L shifts out − ref by 12 to 33 mV at the corners before any mismatch.
      - high
      - All stages use stage one's unit and length. Sizing adds the systematic offset at every corner and stage two's mismatch over A1.
      - the offset_corners row, the offset row
-     - Met. Without mismatch at most 0.07 mV at any corner, and 3.47 mV at mean + 3 sigma of 30 samples (``make``, 2026-12-21).
+     - Met. Without mismatch at most 0.18 mV at any corner, and 3.74 mV at mean + 3 sigma of 30 samples (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21).
    * - R8
      - With a low-gain design the C sweep cannot tell a right model from a wrong one. With A1·A2 near 12 the (1 + A)·C fault moves the input capacitance by 8 %, inside the 20 % band.
      - medium
@@ -68,7 +68,7 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - After the first landing the lock names each open item, and a met item leaves it.
      - the lock check
-     - Open. signoff/pending names each open tia10 item, but the locked list still holds ``tia10:*``, so a new tia10 row passes until the lock is narrowed (signoff/pending, 2026-12-21).
+     - Met. The locked list names each open tia10 item in place of ``tia10:*``, so a new tia10 row fails ``signoff lock`` (2026-12-21).
    * - R10
      - The README's two commands cannot set anything up on a fresh machine. Without scipy, matplotlib and pytest ``make test`` fails, and ngspice finds no .spiceinit under an empty HOME.
      - medium
@@ -80,19 +80,19 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - The crossings are run outside CI and the design is mended. Each missed or thin crossing is kept as a corner of the project's configuration.
      - ``make crossings`` (build/crossings/table.md), the added corners in CI
-     - In progress in this change.
+     - Fixed. The layout was changed and C, Cf and Rf resized (Crossings of the specification's ranges). Every row is met at all 63 points, peaking at worst 0.465 dB at this point (``make crossings``, 2026-12-21). This point and the worst points of bandwidth and noise are corners of signoff/tia10.toml.
    * - R12
      - signoff extracted C only, its default, while the specification asks for the block after RC extraction.
      - medium
      - parasitics = "rc" on the cell in signoff/tia10.toml. The review's run kept the rows met (noise 16.6 nA, current 1.335 mA).
      - ``make``
-     - Being fixed in this change (parasitics = "rc").
+     - Fixed. parasitics = "rc" on the cell, and every row is met (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21).
    * - R13
      - signoff's DRC leaves out the antenna rules of the kit's deck.
      - medium
      - The kit's antenna deck (run_drc.py --antenna_only) as a make target in CI, with its own tests.
      - ``make antenna`` on build/tia10.gds
-     - In progress in this change.
+     - Fixed. ``make antenna`` is part of ``make`` and finds no violation on build/tia10.gds (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21). tests/test_antenna.py passes.
    * - R14
      - The kit's KLayout LVS deck is not run, since signoff's LVS uses Magic and netgen.
      - low
@@ -104,25 +104,25 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - restia reads its corners from the project's configuration and also evaluates the whole product of the ranges, with rppd and cmim values at each passive corner.
      - a sizing test over the product of the ranges, ``make crossings``
-     - In progress in this change.
+     - Sizing is not built (restia:sizing). Meanwhile ``make crossings`` runs the whole product outside CI, and three crossings are corners of the project's configuration in CI.
    * - R16
      - Sizing solves the dark operating point only, while peaking binds under 1 uA. Over 40 schematic points the dark state read 0 dB and the lit state up to 1.02 dB.
      - high
      - Sizing solves the DC point for 0 and 1 uA, holds bandwidth and peaking in both states and predicts double_c in the worse one.
      - a sizing test, the bandwidth_lit and peaking_lit rows, the double_c fault
-     - In progress in this change.
+     - Sizing is not built (restia:sizing). The ac bench holds both states at every corner in the bandwidth_lit and peaking_lit rows.
    * - R17
      - The sizing model has no wiring capacitance. C of 80 fF reads 0.58 dB lit at ss_cold on the schematic and 1.05 dB with the three extracted couplings added.
      - high
      - restia's nodal model carries the couplings and node capacitances of the last extraction, an estimate before the first layout.
      - one point of the model against the extracted netlist
-     - In progress in this change.
+     - Not built (restia:sizing). The mended layout's couplings are given in Crossings of the specification's ranges (n2 to out 1.0 fF).
    * - R18
      - Once crossings and wiring are held, the layout's coupling leaves about 0.84 dB of peaking at C = 0 at the ss, bcs, cold crossing, so C falls to a few fF.
      - medium
      - The layout keeps each inverter's input and output apart, shields in and runs n2 straight to C.
      - the extracted peaking at C = 0 at the worst crossing, reported
-     - In progress in this change.
+     - Fixed. The extracted block peaks by 0.038 dB with C removed and by 0.465 dB with C of 61 fF at ss, 1.08 V, −40 °C, bcs (ac bench run directly in ngspice on the extracted netlist, 2026-12-21).
    * - R19
      - At 50 pF the C sweep's noise minimum is decided by restia's bandwidth error. An 8 % error at 160 fF moves ngspice's minimum from 0 to 160 fF.
      - medium
@@ -134,10 +134,10 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - The ac bench runs both states, prints the worse as the specification's figures and the lit state as bw_lit_mhz and peaking_lit_db. Sizing must meet both (R16).
      - the bandwidth_lit and peaking_lit rows, tests/test_ac_bench.py (worse state in both orders)
-     - Met at the locked corners, at most 0.75 dB at ss_cold and at least 16.35 MHz at ff_hot (``make``, 2026-12-21).
+     - Met at every corner of the configuration. Peaking at worst 0.465 dB at x_ss_108_m40_bcs, and bandwidth under 1 uA at least 13.15 MHz at x_ff_132_t85_wcs (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21).
    * - B2
      - ref is the dark level of out, not the decision threshold. Since the photocurrent flows one way only, a comparator against ref sees only the offset and the noise for a dark bit.
      - high
      - The port table gives ref as the dark level. The next stage sets its threshold near mid-swing, by DC restoration or by adding half the swing to ref.
      - the op bench's swing_mv, the decision_swing row (at least 40 mV, twice the offset bound)
-     - Met, at least 87.9 mV at ff_cold (``make``, 2026-12-21).
+     - Met, at least 73.6 mV at ff_cold and x_ss_108_m40_bcs (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21).

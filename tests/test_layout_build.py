@@ -57,7 +57,8 @@ def test_generator_draws_the_design(views, tmp_path):
     ("fingers 20", "fingers 0"),
     ("fingers 20", "fingers 2.5"),
     ("segments 8", ""),
-    ("set cf {w 4.5", "set cf {w -4.5"),
+    ("set cf {w 5.54", "set cf {w -5.54"),
+    ("set c {w 6.32 l 6.32}", "set c {w 6.32 l 30}"),
 ])
 def test_generator_refuses_bad_params(views, tmp_path, change):
     if change is not None:

@@ -9,7 +9,7 @@ tia10 is a 1.2 V TIA of three cascaded inverter stages for 14 Mbit/s behind a 50
 | port | direction | description |
 |---|---|---|
 | in | input | photodiode current, photodiode from in to vss |
-| out | output | single-ended output, at the trip point of stage one in the dark and about 100 mV above it under 1 uA |
+| out | output | single-ended output, at the trip point of stage one in the dark and about 80 mV above it under 1 uA |
 | ref | output | replica output, equal to the dark level of out |
 | vdd | supply | 1.2 V |
 | vss | ground | substrate and ground |

@@ -1,6 +1,6 @@
 # tia10 first cut
 
-The first sizing of tia10 was made before restia exists, from schematic runs of the block at all seven corners. This page gives the reasoning and the figures of those runs. Figures after extraction are in the spec table that `signoff run signoff/tia10.toml` writes.
+The first sizing of tia10 was made before restia exists, from schematic runs of the block at all seven corners. This page gives the reasoning and the figures of those runs, with C extraction only. The crossings of the specification's ranges later showed a miss of the peaking row, and the layout, C, Cf and Rf were changed (Crossings of the specification's ranges, in this folder). The sizes and figures below are those of the first cut.
 
 ## Sizes
 
