@@ -613,47 +613,26 @@ proc tia10::rf_cell {} {
         ring_x [- [lindex $taps 2] $half] ring_y [- [lindex $taps 3] $half]]
 }
 
-# upright: ring bottom at y, centred on x; on its side (turned 270), ring top
-# at y and ring left at x
-proc tia10::resistor {rf upright x y} {
+# upright, ring bottom at y and centred on x; out is the upper end of the
+# leftmost segment, in the end of the rightmost one that the joints leave free
+proc tia10::resistor {rf x y} {
     variable ring
     set segments [dict get $rf segments]
-    set reach_x [+ [dict get $rf ring_x] [/ $ring 2.0]]
-    set reach_y [+ [dict get $rf ring_y] [/ $ring 2.0]]
-    if {$upright} {
-        set cx $x
-        set cy [+ $y $reach_y]
-        place [dict get $rf name] $cx $cy
-        lassign {1 0 0 1} a b c d
-        set half_x $reach_x
-        set half_y $reach_y
-        set first_free 1
-    } else {
-        set cx [+ $x $reach_y]
-        set cy [- $y $reach_x]
-        place [dict get $rf name] $cx $cy 270
-        lassign {0 -1 1 0} a b c d
-        set half_x $reach_y
-        set half_y $reach_x
-        set first_free [expr {$segments % 2 == 0 ? 1 : -1}]
-    }
+    set half_x [+ [dict get $rf ring_x] [/ $ring 2.0]]
+    set half_y [+ [dict get $rf ring_y] [/ $ring 2.0]]
+    set cy [+ $y $half_y]
+    place [dict get $rf name] $x $cy
 
-    # segment ends in place, the upper end of the upright cell first
+    # segment ends in place, upper end first
     set ends {}
     foreach sx [dict get $rf xs] {
-        set pair {}
-        foreach sy [list [dict get $rf end] [- [dict get $rf end]]] {
-            lappend pair [list [+ $cx [* $a $sx] [* $b $sy]] [+ $cy [* $c $sx] [* $d $sy]]]
-        }
-        lappend ends $pair
+        lappend ends [list [list [+ $x $sx] [+ $cy [dict get $rf end]]] [list [+ $x $sx] [- $cy [dict get $rf end]]]]
     }
-    set pad_x [+ [/ [dict get $rf w] 2.0] [- [rule poly_surround]] [rule metal_surround]]
-    set pad_y 0.1
-    set hx [expr {abs($a * $pad_x + $b * $pad_y)}]
-    set hy [expr {abs($c * $pad_x + $d * $pad_y)}]
+    set hx [+ [/ [dict get $rf w] 2.0] [- [rule poly_surround]] [rule metal_surround]]
+    set hy 0.1
 
-    # series joints alternate between the two ends
-    set free $first_free
+    # series joints alternate between the lower and the upper ends
+    set free 1
     for {set i 0} {$i + 1 < $segments} {incr i} {
         set joint [expr {$free == 1 ? 1 : 0}]
         lassign [lindex $ends $i $joint] x1 y1
@@ -661,13 +640,13 @@ proc tia10::resistor {rf upright x y} {
         rect m1 [- [min $x1 $x2] $hx] [- [min $y1 $y2] $hy] [+ [max $x1 $x2] $hx] [+ [max $y1 $y2] $hy]
         set free [- $free]
     }
-    set out [lindex $ends 0 [expr {$first_free == 1 ? 0 : 1}]]
+    set out [lindex $ends 0 0]
     set in [lindex $ends end [expr {$free == 1 ? 1 : 0}]]
 
     # the ring side under the vss rail, widened to take the vias
-    set left [- $cx $half_x]
-    set right [+ $cx $half_x]
-    set side_y [expr {$upright ? $cy - $half_y + $ring / 2.0 : $cy + $half_y - $ring / 2.0}]
+    set left [- $x $half_x]
+    set right [+ $x $half_x]
+    set side_y [+ $y [/ $ring 2.0]]
     hwire m1 $left $right $side_y $ring
     ring_to_rail $left $right $side_y
 
@@ -712,7 +691,6 @@ proc tia10::build {} {
     variable strap_pitch
     variable overhang
     variable ring
-    variable pad
     file delete -force $folder/tia10.gds
     read_params
     file mkdir $folder
@@ -746,7 +724,6 @@ proc tia10::build {} {
     set second_x [+ [lindex $n1_first 0] 1.5 $strap_pitch [ring_reach [lay_out $second]]]
     set second [draw_array $second $second_x 0.0]
     set n2_second [dict get $second straps right n2]
-    set c_width [- [dict get $c_cell right] [dict get $c_cell left]]
     set c_x [+ [lindex $n2_second 0] [/ $strap 2.0] $clear_cap [- [dict get $c_cell left]]]
     set third_left_strap [+ $c_x [dict get $c_cell right] $clear_cap [/ $strap 2.0]]
     set third_x [+ $third_left_strap $strap_pitch [ring_reach [lay_out $third]]]
@@ -801,7 +778,7 @@ proc tia10::build {} {
     set cf_x [+ [lindex $out_strap 0] [/ $strap 2.0] $clear_cap [- [dict get $cf_cell left]]]
     set rf_across [+ [dict get $rf ring_x] [/ $ring 2.0]]
     set rf_x [+ $cf_x [dict get $cf_cell right] $clear_cap $rf_across [rule sub_surround]]
-    set rf [resistor $rf 1 $rf_x 0.0]
+    set rf [resistor $rf $rf_x 0.0]
     lassign [dict get $rf out] out_x out_end
     lassign [dict get $rf in] end_x end_y
 
