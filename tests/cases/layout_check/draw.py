@@ -1,0 +1,190 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
+METAL1_TEXT = (8, 25)
+
+# one row in its ring, in um, drawn as the nmos half with the ring's outer corner at the origin
+DIFFUSION = 0.6
+LENGTH = 0.5
+RING = 0.5
+CONTACT = 0.16
+CONTACT_PITCH = 0.34
+HEIGHT = 5.4
+ROW_LEFT = 1.5
+FINGERS = 6
+DRAINS = {2, 4}
+ROW_RIGHT = ROW_LEFT + (FINGERS + 1) * DIFFUSION + FINGERS * LENGTH
+WIDTH = ROW_RIGHT + 1.5
+
+# pmos half mirrored above it, in NWell
+PMOS_BOTTOM = 6.4
+WELL_OVER = 0.4
+PMOS_FRAME = db.DTrans(db.DTrans.M0, db.DVector(0, PMOS_BOTTOM + HEIGHT))
+PLACEMENT = db.DTrans(db.DVector(5.0, 3.0))
+
+# a ring gap of 0.19 um is just wider than the contact spacing of 0.18 um (Cnt.b)
+DEFAULTS = {
+    "nmos_ring": "closed", "pmos_ring": "closed", "gap": 0.19, "bare_side": None,
+    "nmos_left": "supply", "nmos_right": "supply", "pmos_left": "supply", "pmos_right": "top",
+    "top_tie": True, "rows": True, "well": (WELL_OVER, WELL_OVER), "placements": 1, "without": None,
+}
+CASES = {
+    "clean": {},
+    "p_ring_gap": {"nmos_ring": "gap"},
+    "p_ring_slit": {"nmos_ring": "gap", "gap": 0.005},
+    "n_ring_gap": {"pmos_ring": "gap"},
+    "p_ring_open_side": {"nmos_ring": "open"},
+    "p_ring_corners": {"nmos_ring": "corners"},
+    "n_ring_bare_side": {"bare_side": "pmos"},
+    "n_ring_out_of_well": {"well": (WELL_OVER, -0.25)},
+    "p_ring_in_well": {"well": (PMOS_BOTTOM - HEIGHT + 0.2, WELL_OVER)},
+    "well_across_row": {"well": (PMOS_BOTTOM - 3.0, WELL_OVER)},
+    "no_rings": {"nmos_ring": None, "pmos_ring": None},
+    "nmos_no_left_dummy": {"nmos_left": None},
+    "nmos_no_right_dummy": {"nmos_right": None},
+    "pmos_no_left_dummy": {"pmos_left": None},
+    "pmos_no_right_dummy": {"pmos_right": None},
+    "dummy_gate_on_signal": {"nmos_left": "in"},
+    "dummy_gate_floating": {"top_tie": False},
+    "no_gates": {"rows": False},
+    "unplaced": {"placements": 0},
+    "placed_twice": {"placements": 2},
+    **{f"without_{name}": {"without": name} for name in ["Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1"]},
+}
+
+
+def contacts(box, shapes):
+    """Contacts along the long axis of a ring side, centred across it."""
+    along_x = box.width() >= box.height()
+    start, end = (box.left, box.right) if along_x else (box.bottom, box.top)
+    middle = box.center().y if along_x else box.center().x
+    position = start + 0.17
+    while position + CONTACT + 0.17 <= end + 1e-9:
+        low, high = middle - CONTACT / 2, middle + CONTACT / 2
+        if along_x:
+            shapes.append(("Cont", db.DBox(position, low, position + CONTACT, high)))
+        else:
+            shapes.append(("Cont", db.DBox(low, position, high, position + CONTACT)))
+        position += CONTACT_PITCH
+
+
+def ring_sides(style, gap):
+    bottom = db.DBox(0, 0, WIDTH, RING)
+    top = db.DBox(0, HEIGHT - RING, WIDTH, HEIGHT)
+    left = db.DBox(0, RING, RING, HEIGHT - RING)
+    right = db.DBox(WIDTH - RING, RING, WIDTH, HEIGHT - RING)
+    if style == "closed":
+        return {"bottom": [bottom], "top": [top], "left": [left], "right": [right]}
+    if style == "gap":
+        middle = HEIGHT / 2
+        lower = db.DBox(right.left, right.bottom, right.right, middle - gap / 2)
+        upper = db.DBox(right.left, middle + gap / 2, right.right, right.top)
+        return {"bottom": [bottom], "top": [top], "left": [left], "right": [lower, upper]}
+    if style == "open":
+        return {"bottom": [bottom], "top": [top], "right": [right]}
+    if style == "corners":
+        # the left side meets the others at two corner points only
+        return {"bottom": [bottom], "top": [top], "left": [left.moved(-RING, 0)], "right": [right]}
+    return {}
+
+
+def half(kind, options):
+    """Shapes of one row and its ring, and the points of a gate tie left to the top cell."""
+    shapes = []
+    ring_layers = ["Activ", "pSD", "Metal1"] if kind == "nmos" else ["Activ", "Metal1"]
+
+    # ring
+    for side, boxes in ring_sides(options[f"{kind}_ring"], options["gap"]).items():
+        for box in boxes:
+            shapes += [(layer, box) for layer in ring_layers]
+            if not (options["bare_side"] == kind and side == "left"):
+                contacts(box, shapes)
+    shapes.append(("Metal1", db.DBox(RING, RING, WIDTH - RING, 1.1)))
+    if not options["rows"]:
+        shapes.append(("GatPoly", db.DBox(ROW_LEFT, 2.8, ROW_RIGHT, 3.2)))
+        return shapes, []
+
+    # diffusion
+    shapes.append(("Activ", db.DBox(ROW_LEFT, 2.5, ROW_RIGHT, 3.5)))
+    if kind == "pmos":
+        shapes.append(("pSD", db.DBox(ROW_LEFT - 0.2, 2.3, ROW_RIGHT + 0.2, 3.7)))
+    for column in range(FINGERS + 1):
+        x = ROW_LEFT + column * (DIFFUSION + LENGTH) + DIFFUSION / 2
+        shapes.append(("Cont", db.DBox(x - CONTACT / 2, 2.92, x + CONTACT / 2, 3.08)))
+        bottom = 2.8 if column in DRAINS else 1.0
+        shapes.append(("Metal1", db.DBox(x - 0.15, bottom, x + 0.15, 3.2)))
+
+    # gates
+    ties = ["in"] * FINGERS
+    ties[0], ties[-1] = options[f"{kind}_left"], options[f"{kind}_right"]
+    signal = []
+    top_ties = []
+    for finger, tie in enumerate(ties):
+        left = ROW_LEFT + DIFFUSION + finger * (DIFFUSION + LENGTH)
+        middle = left + LENGTH / 2
+        if tie is None:
+            continue
+        if tie == "in":
+            shapes.append(("GatPoly", db.DBox(left, 2.2, left + LENGTH, 4.5)))
+            shapes.append(("Cont", db.DBox(middle - CONTACT / 2, 4.17, middle + CONTACT / 2, 4.33)))
+            signal.append(left)
+            continue
+        shapes.append(("GatPoly", db.DBox(left, 1.3, left + LENGTH, 3.8)))
+        shapes.append(("Cont", db.DBox(middle - CONTACT / 2, 1.52, middle + CONTACT / 2, 1.68)))
+        if tie == "supply":
+            shapes.append(("Metal1", db.DBox(left, 1.0, left + LENGTH, 1.9)))
+        else:
+            shapes.append(("Metal1", db.DBox(left, 1.25, left + LENGTH, 1.9)))
+            top_ties.append(middle)
+    if signal:
+        shapes.append(("Metal1", db.DBox(min(signal), 4.0, max(signal) + LENGTH, 4.5)))
+    return shapes, top_ties
+
+
+def draw(path, overrides):
+    options = dict(DEFAULTS, **overrides)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("tia10")
+    array = layout.create_cell("tia10_centroid")
+
+    def insert(cell, layer, box):
+        if layer != options["without"]:
+            cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+    # array
+    nmos, _ = half("nmos", options)
+    pmos, top_ties = half("pmos", options)
+    for layer, box in nmos:
+        insert(array, layer, box)
+    for layer, box in pmos:
+        insert(array, layer, box.transformed(PMOS_FRAME))
+    below, above = options["well"]
+    well = db.DBox(-WELL_OVER, PMOS_BOTTOM - below, WIDTH + WELL_OVER, PMOS_BOTTOM + HEIGHT + above)
+    insert(array, "NWell", well)
+
+    # placements, the gate tie of the right pmos dummy and the supply labels, all in the top cell
+    for index in range(options["placements"]):
+        placement = PLACEMENT * db.DTrans(db.DVector(index * 20.0, 0))
+        top.insert(db.DCellInstArray(array.cell_index(), placement))
+        frame = placement * PMOS_FRAME
+        for x in top_ties if options["top_tie"] else []:
+            for y in [0.8, 1.6]:
+                insert(top, "Via1", db.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095).transformed(frame))
+            insert(top, "Metal2", db.DBox(x - 0.15, 0.6, x + 0.15, 1.8).transformed(frame))
+        labels = top.shapes(layout.layer(*METAL1_TEXT))
+        labels.insert(db.DText("vss", placement * db.DTrans(WIDTH / 2, RING / 2)))
+        labels.insert(db.DText("vdd", frame * db.DTrans(WIDTH / 2, RING / 2)))
+
+    layout.write(str(path))
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, overrides in CASES.items():
+        draw(folder / f"{name}.gds", overrides)
