@@ -18,10 +18,10 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout antenna signoff test crossings
+.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings
 .DELETE_ON_ERROR:
 
-all: setup antenna signoff
+all: setup antenna layout-check signoff
 
 setup: apt $(VENV_STAMP)
 
@@ -75,12 +75,23 @@ build/tia10.gds: build/tia10/params.tcl layout/tia10/tia10.tcl layout/tia10/fini
 	@test -s build/tia10/magic/tia10.gds || { echo "layout: magic wrote no build/tia10/magic/tia10.gds" >&2; exit 1; }
 	$(PYTHON_EXE) layout/tia10/finish_gds.py build/tia10/magic/tia10.gds $@
 
+# guard rings and dummies of the stage one and replica array
+layout-check: build/tia10.gds
+	$(PYTHON_EXE) tools/check_layout.py build/tia10.gds
+
+# the abstract; lef/tia10.lef is a committed copy of build/lef/tia10.lef
+lef: build/lef/tia10.lef
+
+build/lef/tia10.lef: build/tia10.gds layout/tia10/write_lef.tcl $(MAGICRC)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia10/write_lef.tcl </dev/null
+	@test -s $@ || { echo "lef: magic wrote no $@" >&2; exit 1; }
+
 # the kit's antenna deck, which signoff does not run
 antenna: build/tia10.gds
 	$(PYTHON_EXE) tools/check_antenna.py build/tia10.gds --top-cell tia10 --run-dir build/tia10/antenna
 
 # sign-off on what was just built
-signoff: build/tia10.spice build/tia10.gds
+signoff: build/tia10.spice build/tia10.gds build/lef/tia10.lef
 	@mkdir -p build/tia10
 	@echo "signoff run signoff/tia10.toml (output in build/tia10/signoff.log)"
 	@signoff run signoff/tia10.toml >build/tia10/signoff.log 2>&1; status=$$?; \

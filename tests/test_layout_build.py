@@ -45,11 +45,54 @@ def good_params(views, folder):
     return path.read_text()
 
 
+def write_lef(folder):
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, ROOT / "layout/tia10/write_lef.tcl"],
+                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+
+
 def test_generator_draws_the_design(views, tmp_path):
     params(tmp_path, good_params(views, tmp_path))
     result = draw(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (tmp_path / "build/tia10/magic/tia10.gds").stat().st_size > 0
+
+    # the abstract of what was drawn
+    result = finish(tmp_path / "build/tia10/magic/tia10.gds", tmp_path / "build/tia10.gds")
+    assert result.returncode == 0, result.stderr
+    result = write_lef(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = (tmp_path / "build/lef/tia10.lef").read_text().splitlines()
+    assert lines[0].startswith("# tia10 abstract, written by layout/tia10/write_lef.tcl")
+    pins = sorted(line.split()[1] for line in lines if line.strip().startswith("PIN "))
+    assert pins == ["in", "out", "ref", "vdd", "vss"]
+    assert "  OBS" in lines
+
+
+def gds_without_labels(path, cell):
+    script = ("import sys, klayout.db as db\n"
+              "layout = db.Layout()\n"
+              "top = layout.create_cell(sys.argv[2])\n"
+              "top.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 2, 2))\n"
+              "layout.write(sys.argv[1])\n")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run([PYTHON_EXE, "-c", script, path, cell], check=True, timeout=60)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "build/tia10.gds is missing"),
+    ("other cell", "build/tia10.gds has no cell tia10"),
+    ("no labels", "build/tia10.gds has no label for port in in cell tia10"),
+])
+def test_lef_writer_refuses_bad_input(tmp_path, case, message):
+    gds = tmp_path / "build/tia10.gds"
+    if case == "other cell":
+        gds_without_labels(gds, "other")
+    elif case == "no labels":
+        gds_without_labels(gds, "tia10")
+    result = write_lef(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "build/lef/tia10.lef").exists()
 
 
 @pytest.mark.parametrize("change", [

@@ -75,8 +75,13 @@ proc tia10::stack {x y low high} {
     }
 }
 
-proc tia10::label_port {name layer x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+# a point label, or one over a rectangle, such as a whole rail
+proc tia10::label_port {name layer x y {x2 ""} {y2 ""}} {
+    if {$x2 eq ""} {
+        set x2 $x
+        set y2 $y
+    }
+    box values [snap $x]um [snap $y]um [snap $x2]um [snap $y2]um
     label $name c $layer
     select area label
     port make
@@ -589,6 +594,21 @@ proc tia10::draw_array {array x0 y} {
     return $array
 }
 
+# an array drawn into a flat cell of its own at the origin, which the
+# layout check finds by name
+proc tia10::array_cell {name array} {
+    variable tree
+    set top $tree
+    set tree ${name}_tree
+    cellname create $tree
+    set array [draw_array $array 0.0 0.0]
+    load $tree -silent
+    flatten $name
+    set tree $top
+    load $tree -silent
+    return $array
+}
+
 # rf: the segments side by side in one rppd cell; the ring and the ends
 # are read back from its contacts
 proc tia10::rf_cell {} {
@@ -719,7 +739,7 @@ proc tia10::build {} {
     set rf [rf_cell]
     set clear_cap 1.2
 
-    set first [draw_array $first 0.0 0.0]
+    set first [array_cell tia10_centroid $first]
     set n1_first [dict get $first straps right n1]
     set second_x [+ [lindex $n1_first 0] 1.5 $strap_pitch [ring_reach [lay_out $second]]]
     set second [draw_array $second $second_x 0.0]
@@ -807,14 +827,20 @@ proc tia10::build {} {
     stack $end_x $end_y 1 4
     hwire m3 [- $array_left 0.5] [+ $in_right 0.5] $vss_y $rail
 
-    # one flat cell, ports labelled on metal
+    # one flat cell but for the array, ports labelled on metal
     load $tree -silent
     flatten tia10
     load tia10 -silent
-    label_port vdd m3 [/ [+ $array_left $array_right] 2.0] $vdd_y
-    label_port vss m3 [/ [+ $array_left $array_right] 2.0] $vss_y
+    box values 0 0 0 0
+    getcell tia10_centroid child 0 0 parent 0um 0um
+    set half_rail [/ $rail 2.0]
+    label_port vdd m3 $array_left [- $vdd_y $half_rail] $array_right [+ $vdd_y $half_rail]
+    label_port vss m3 [- $array_left 0.5] [- $vss_y $half_rail] [+ $in_right 0.5] [+ $vss_y $half_rail]
+    # ref's strap is in the array cell, and a port label needs metal of the top cell under it
     set ref [dict get $first straps left ref]
-    label_port ref m3 [lindex $ref 0] [/ [+ [lindex $ref 1] [lindex $ref 2]] 2.0]
+    set ref_y [/ [+ [lindex $ref 1] [lindex $ref 2]] 2.0]
+    vwire m3 [lindex $ref 0] [- $ref_y 0.5] [+ $ref_y 0.5] $strap
+    label_port ref m3 [lindex $ref 0] $ref_y
     label_port in m4 [+ $in_x 0.5] $in_y
     label_port out m4 [+ [lindex $out_strap 0] 1.0] $out_y
 

@@ -1,11 +1,13 @@
 # tia10 layout
 
-The layout is generated in Magic by `tia10.tcl` from `build/tia10/params.tcl` and written as one flat cell, tia10. Every transistor, resistor and capacitor comes from the kit's Magic generators (`sg13g2::sg13_lv_nmos_draw`, `sg13_lv_pmos_draw`, `rppd_draw`, `cap_cmim_draw`). Rings, vias and wiring are plain rectangles. `finish_gds.py` then adds the layer that Magic leaves out of its GDS.
+The layout is generated in Magic by `tia10.tcl` from `build/tia10/params.tcl` and written as the cell tia10, flat but for one child, tia10_centroid, which holds the array of stage one and the replica so that the layout check can find it. Every transistor, resistor and capacitor comes from the kit's Magic generators (`sg13g2::sg13_lv_nmos_draw`, `sg13_lv_pmos_draw`, `rppd_draw`, `cap_cmim_draw`). Rings, vias and wiring are plain rectangles. `finish_gds.py` then adds the layer that Magic leaves out of its GDS.
 
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia10/tia10.tcl </dev/null
 $PYTHON_EXE layout/tia10/finish_gds.py build/tia10/magic/tia10.gds build/tia10.gds
 ```
+
+`write_lef.tcl` reads build/tia10.gds back into Magic and writes the abstract build/lef/tia10.lef, with the labels of the top cell as pins and every other shape under OBS (`make lef`). lef/tia10.lef is its committed copy, which signoff holds equal to the one just written.
 
 Both run from the project root. Each step exits non-zero with a message and writes nothing when its input is missing or unreadable.
 
@@ -13,7 +15,7 @@ Both run from the project root. Each step exits non-zero with a message and writ
 
 From left to right the block holds the array of stage one and the replica, the array of stage two, C, the array of stage three, Cf and Rf. Every array stands between a vss rail and a vdd rail of 3 um Metal3, and Rf stands upright on the vss rail.
 
-Each array has three rows: nmos in a closed p+ ring tied to vss, pmos and the diode loads in a closed n+ ring in NWell tied to vdd. Every row ends in a dummy finger at each side, with gate, source and drain on the row's supply. Fingers are drawn in pairs around a shared drain, so sources abut. A break in the diffusion is left only where two drains would meet or where neighbouring fingers differ in width.
+Each array has three rows: nmos in a closed p+ ring tied to vss, pmos and the diode loads in a closed n+ ring in NWell tied to vdd. Every row ends in a dummy finger at each side, with gate, source and drain on the row's supply. tools/check_layout.py reads both rings and the dummies of tia10_centroid back from the GDS (`make layout-check`). Fingers are drawn in pairs around a shared drain, so sources abut. A break in the diffusion is left only where two drains would meet or where neighbouring fingers differ in width.
 
 Stages two and three have arrays of their own, so that no bus of a stage's output runs beside a bus of its input. Within a row the gate bus and the drain bus lie on opposite sides of the fingers, and each array has its input strap on its left side and its output strap on its right. The nets between the stages are therefore short and run between neighbours only: n1 crosses the gap from the first array to the second, n2 from the second to the third with C in that gap, and out from the third array to Cf and Rf.
 
@@ -43,9 +45,9 @@ where `d` is a dummy and `|` marks a diffusion break. When both finger counts ar
 |---|---|---|
 | in | Metal4 | left end of the wire along the vss rail |
 | out | Metal4 | wire from stage three's strap to Rf |
-| ref | Metal3 | replica strap left of the first array |
-| vdd | Metal3 | top rail |
-| vss | Metal3 | bottom rail, which also ties every p+ ring |
+| ref | Metal3 | replica strap left of the first array, with a short piece of the top cell's Metal3 under the label |
+| vdd | Metal3 | top rail, labelled over its whole length |
+| vss | Metal3 | bottom rail, labelled over its whole length, which also ties every p+ ring |
 
 ## What the GDS step adds
 
