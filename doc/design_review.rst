@@ -38,7 +38,7 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - The ac bench kicks each state in a transient run and prints peaking_db = 99 where the kick does not die away. double_c is also declared against stability where 2C is unstable.
      - tests/test_ac_bench.py with C of about 4 pF (tests/cases/unstable_sizes.toml), the double_c fault
-     - The test passes (``.venv/bin/python -m pytest tests/test_ac_bench.py``, 2026-12-21). double_c is not planted (restia:faults:double_c).
+     - The test passes (``.venv/bin/python -m pytest tests/test_ac_bench.py``, 2026-12-21). double_c is planted and caught by the peaking row, 1.221 dB at x_ss_108_m40_bcs (``signoff run signoff/tia10.toml --only faults``, 2026-12-21). The schematic with 2C is stable at all ten corners, step tail at most 1.7e-6 %, so there is no double_c_stability entry (Planted faults).
    * - R5
      - Supply current is not worst at ff_cold for short channels. At L = 0.13 um a design of 0.7 mA at tt draws 2.2 mA at ff_hot.
      - high

@@ -25,6 +25,8 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make setup` | installs the Debian packages of apt-packages.txt that are missing, and creates .venv from requirements.txt |
 | `make schematic`, `make params`, `make layout` | one step of the build |
 | `make antenna` | runs the kit's antenna deck on build/tia10.gds, and is part of `make` |
+| `make layout-check` | checks the guard rings and the dummy fingers of the array of stage one and the replica in build/tia10.gds, and is part of `make` |
+| `make lef` | writes the abstract build/lef/tia10.lef from build/tia10.gds; lef/tia10.lef is its committed copy, which `make` holds equal to it |
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
@@ -34,5 +36,7 @@ The netlist is written by xschem and the layout by Magic, and the GDS is finishe
 ## Sign-off
 
 `signoff` must be on PATH. It is a tool the project needs and is not part of it. Only a last line of `SIGNOFF PASS` means the block is signed off. Items that are not met yet are listed in signoff/pending with their reasons, and `SIGNOFF OPEN` means that everything that failed is on that list. `make` fails when signoff reports `SIGNOFF FAIL` or `SIGNOFF ERROR`. It prints the last lines of the run, and the full output is kept in build/tia10/signoff.log.
+
+The run includes signoff's faults check, which plants each fault of tests/faults/ in a copy of the project and must see it caught. The faults and what catches each are listed in Planted faults (doc/).
 
 The lvs check of `signoff` extracts the layout with Magic and matches it with netgen under its own setup, so the kit's KLayout LVS deck that the specification names is not run. The lvs check stands in for that deck and the project writes no LVS of its own, as the row restia:kit_lvs:tia10 on signoff/pending says.
