@@ -1,0 +1,3 @@
+from restia.cli import main
+
+raise SystemExit(main())

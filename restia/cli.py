@@ -1,0 +1,82 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from restia import bias, gmid, openloop
+from restia.spice import SpiceError
+
+
+def tables(arguments):
+    started = time.monotonic()
+    written = gmid.build(out=arguments.out, work=arguments.work, jobs=arguments.jobs,
+                         devices=arguments.device, corners=arguments.corner, temperatures=arguments.temp,
+                         lengths=arguments.length, widths=arguments.width, drain_voltages=arguments.vds)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"{len(written)} tables in {time.monotonic() - started:.1f} s")
+
+
+def open_loop(arguments):
+    corner = openloop.Corner(arguments.corner, arguments.temp, arguments.vdd, arguments.cap, arguments.load)
+    predicted, simulated = openloop.compare(arguments.sizes, arguments.work, corner)
+    print(f"{'':10} {'gain dB':>9} {'f3 MHz':>9} {'in V':>8}")
+    for name, result in (("restia", predicted), ("ngspice", simulated)):
+        print(f"{name:10} {result.gain_db:9.3f} {result.f3_hz / 1e6:9.3f} {result.nodes[0]:8.4f}")
+    ratio = 10 ** ((predicted.gain_db - simulated.gain_db) / 20)
+    print(f"{'ratio':10} {ratio:9.3f} {predicted.f3_hz / simulated.f3_hz:9.3f}")
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="restia", description="Sizing of inverter-based TIAs on IHP SG13G2.")
+    commands = main.add_subparsers(dest="command", required=True, metavar="command")
+
+    sweep = commands.add_parser("tables", help="sweep the sg13_lv devices in ngspice and write the gm/ID tables",
+                                description="Sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one "
+                                            "CSV per device and corner. The options below pick a subset of "
+                                            "the full set.")
+    sweep.add_argument("--out", type=Path, default=gmid.TABLES, help="folder of the tables (default: tables/)")
+    sweep.add_argument("--work", type=Path, default=gmid.WORK,
+                       help="folder of the ngspice run folders (default: build/tables/)")
+    sweep.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                       help="ngspice runs at a time (default: the number of cores)")
+    sweep.add_argument("--device", nargs="+", choices=gmid.DEVICES)
+    sweep.add_argument("--corner", nargs="+", choices=gmid.CORNERS)
+    sweep.add_argument("--temp", nargs="+", type=float, metavar="C",
+                       help=f"temperatures among {' '.join(map(str, gmid.TEMPERATURES))}")
+    sweep.add_argument("--length", nargs="+", type=float, metavar="UM",
+                       help=f"channel lengths among {' '.join(map(str, gmid.LENGTHS))}")
+    sweep.add_argument("--width", nargs="+", type=float, metavar="UM",
+                       help=f"finger widths among {' '.join(map(str, gmid.WIDTHS))}")
+    sweep.add_argument("--vds", nargs="+", type=float, metavar="V",
+                       help=f"drain voltages among {' '.join(map(str, gmid.DRAIN_VOLTAGES))}")
+    sweep.set_defaults(run=tables)
+
+    gain = commands.add_parser("openloop", help="open-loop gain from the tables against ngspice .ac",
+                               description="Predicts the open-loop gain of the three-inverter amplifier at "
+                                           "its operating point from the tables (equation 3.2 of Negative "
+                                           "capacitances in TIA applications) and runs ngspice .ac on the "
+                                           "same amplifier.")
+    gain.add_argument("sizes", type=Path, help="sizes file, e.g. design/tia10/sizes.toml")
+    gain.add_argument("--corner", default="tt", choices=gmid.CORNERS)
+    gain.add_argument("--temp", type=float, default=27.0, metavar="C")
+    gain.add_argument("--vdd", type=float, default=1.2, metavar="V")
+    gain.add_argument("--cap", default="typ", choices=("typ", "bcs", "wcs"), help="cmim corner")
+    gain.add_argument("--load", type=float, default=100e-15, metavar="F", help="load on out (default 100 fF)")
+    gain.add_argument("--work", type=Path, default=Path("build/openloop"), help="ngspice run folder")
+    gain.set_defaults(run=open_loop)
+    return main
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if getattr(arguments, "jobs", 1) < 1:
+        print(f"restia {arguments.command}: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        arguments.run(arguments)
+    except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, SpiceError) as error:
+        print(f"restia {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
