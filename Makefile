@@ -18,7 +18,7 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings
+.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings tables
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check signoff
@@ -110,6 +110,10 @@ crossings: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 	test $$status -le 1
 	$(PYTHON) tools/crossings.py table build/crossings/tia10.toml build/signoff/tia10-crossings/spec/values.csv \
 		build/crossings/table.md --csv build/crossings/table.csv
+
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, rebuilt from ngspice sweeps, outside CI
+tables: | $(VENV_STAMP)
+	$(PYTHON) -m restia tables
 
 test: setup
 	$(PYTHON) -m pytest -q $(TESTS)

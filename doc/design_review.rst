@@ -26,7 +26,7 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - high
      - The tables add cgsol and cgdol.
      - a table test against an AC run at one point
-     - Not built (restia:tables).
+     - Met. At tt, L = 0.13 um, 2 um fingers and VGS = VDS = 0.6 V the table's cgg and cgd agree with the gate currents of an ngspice AC run within 0.1 % for both devices (tests/test_gmid.py, 2026-12-22).
    * - R3
      - At 50 pF the window of unstable loop gain and stable transimpedance is a few tens of fF wide, and closed when Cf is small.
      - medium

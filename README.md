@@ -27,11 +27,23 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make antenna` | runs the kit's antenna deck on build/tia10.gds, and is part of `make` |
 | `make layout-check` | checks the guard rings and the dummy fingers of the array of stage one and the replica in build/tia10.gds, and is part of `make` |
 | `make lef` | writes the abstract build/lef/tia10.lef from build/tia10.gds; lef/tia10.lef is its committed copy, which `make` holds equal to it |
+| `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
 
 The netlist is written by xschem and the layout by Magic, and the GDS is finished with KLayout's Python module under $PYTHON_EXE (default /opt/eda/bin/python3). Through `signoff`, KLayout runs the kit's DRC deck, Magic and netgen run LVS and extraction, and ngspice runs the benches. These tools and the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk) are taken from the machine and are not part of the project.
+
+## restia
+
+The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
+
+| command | result |
+|---|---|
+| `tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five MOS corners and three temperatures and writes one CSV per device and corner under tables/ |
+| `openloop SIZES` | predicts the open-loop gain of the three-inverter amplifier from the tables and runs ngspice .ac on the same amplifier, printing both |
+
+The tables, the lookup and the models are described in restia reference (doc/).
 
 ## Sign-off
 
