@@ -76,7 +76,7 @@ def test_gate_capacitances_match_an_ac_run(tmp_path, device):
     for column in ("cgg", "cgd"):
         table = lookup(device, "tt", column, l=0.13, w=2, vds=0.6, temp=27, vgs=0.6)
         assert measured[column] > 0
-        assert table * 4 == pytest.approx(measured[column], rel=0.05), column
+        assert table * 4 == pytest.approx(measured[column], rel=0.05, abs=0), column
 
 
 NOISE_DECK = """* drain noise of two 2 um fingers of sg13_lv_nmos at VGS = VDS = 0.6 V
@@ -102,29 +102,29 @@ def test_noise_columns_match_a_noise_run(tmp_path):
     measured = parse_figures(run_deck(NOISE_DECK, tmp_path / "noise"), ("at_1hz", "at_1meg"))
     sid, sfl = (4 * lookup(NMOS, "tt", column, l=0.13, w=2, vds=0.6, temp=27, vgs=0.6)
                 for column in ("sid", "sfl"))
-    assert sfl + sid == pytest.approx(measured["at_1hz"], rel=0.01)
-    assert sfl / 1e6 + sid == pytest.approx(measured["at_1meg"], rel=0.01)
+    assert sfl + sid == pytest.approx(measured["at_1hz"], rel=0.01, abs=0)
+    assert sfl / 1e6 + sid == pytest.approx(measured["at_1meg"], rel=0.01, abs=0)
 
 
 # interpolation on the closed-form case
 
 def test_a_grid_point_reads_back_exactly():
-    assert case("id", l=0.5, w=1, vds=0.9, temp=85, vgs=0.4) == pytest.approx(1.1e-5)
-    assert case("gmid", l=0.5, w=1, vds=0.9, temp=85, vgs=0.4) == pytest.approx(4.8)
+    assert case("id", l=0.5, w=1, vds=0.9, temp=85, vgs=0.4) == pytest.approx(1.1e-5, rel=1e-6, abs=0)
+    assert case("gmid", l=0.5, w=1, vds=0.9, temp=85, vgs=0.4) == pytest.approx(4.8, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("column, value", [
     ("id", 9.35e-6), ("gm", 4.488e-5), ("gds", 0.55e-6), ("cgg", 2.725e-15), ("sid", 1.4e-24), ("sfl", 1.4e-17),
 ])
 def test_columns_read_back_in_si_units(column, value):
-    assert case(column, l=0.5, w=4, vds=0.9, temp=85, vgs=0.4) == pytest.approx(value)
+    assert case(column, l=0.5, w=4, vds=0.9, temp=85, vgs=0.4) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("column, low, high", [("id", 9e-6, 16e-6), ("gmid", 20 / 3, 5)])
 def test_vgs_between_two_points(column, low, high):
     # id rises and gm/ID falls from 0.2 to 0.3 V
     value = case(column, l=0.13, w=1, vds=0.3, temp=27, vgs=0.23)
-    assert value == pytest.approx(0.7 * low + 0.3 * high)
+    assert value == pytest.approx(0.7 * low + 0.3 * high, rel=1e-6, abs=0)
     assert min(low, high) < value < max(low, high)
 
 
@@ -144,22 +144,22 @@ def test_between_two_neighbours(name, low, high, column, form):
     point[name] = low + 0.3 * (high - low)
     value = case(column, **point)
     ends = [form(**(point | {name: end})) for end in (low, high)]
-    assert value == pytest.approx(0.7 * ends[0] + 0.3 * ends[1])
+    assert value == pytest.approx(0.7 * ends[0] + 0.3 * ends[1], rel=1e-6, abs=0)
     assert min(ends) < value < max(ends)
 
 
 def test_gmid_is_inverted_on_each_neighbour():
     # gm/ID = 8 lies at 0.16 V for L = 0.13 um and at 0.2 V for 0.5 um
-    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=8) == pytest.approx(0.16)
-    assert case("vgs", l=0.5, w=1, vds=0.3, temp=27, gmid=8) == pytest.approx(0.2)
+    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=8) == pytest.approx(0.16, rel=1e-6, abs=0)
+    assert case("vgs", l=0.5, w=1, vds=0.3, temp=27, gmid=8) == pytest.approx(0.2, rel=1e-6, abs=0)
     value = case("cgg", l=0.241, w=1, vds=0.3, temp=27, gmid=8)
     expected = 0.7 * cgg(0.13, 1, 0.3, 27, 0.16) + 0.3 * cgg(0.5, 1, 0.3, 27, 0.2)
-    assert value == pytest.approx(expected)
+    assert value == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_gmid_and_vgs_agree():
     vgs = case("vgs", l=0.13, w=2.5, vds=0.9, temp=85, gmid=12.5)
-    assert case("gmid", l=0.13, w=2.5, vds=0.9, temp=85, vgs=vgs) == pytest.approx(12.5)
+    assert case("gmid", l=0.13, w=2.5, vds=0.9, temp=85, vgs=vgs) == pytest.approx(12.5, rel=1e-6, abs=0)
 
 
 # bad input
@@ -187,10 +187,10 @@ def test_outside_the_table(point, named):
 
 
 def test_limits_of_the_table_are_inside():
-    assert case("cgg", l=0.5, w=4, vds=0.9, temp=85, vgs=0.4) == pytest.approx(cgg(0.5, 4, 0.9, 85, 0.4))
-    assert case("cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0) == pytest.approx(cgg(0.13, 1, 0.3, 27, 0))
+    assert case("cgg", l=0.5, w=4, vds=0.9, temp=85, vgs=0.4) == pytest.approx(cgg(0.5, 4, 0.9, 85, 0.4), rel=1e-6, abs=0)
+    assert case("cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0) == pytest.approx(cgg(0.13, 1, 0.3, 27, 0), rel=1e-6, abs=0)
     assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=20) == pytest.approx(0)
-    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=4) == pytest.approx(0.4)
+    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=4) == pytest.approx(0.4, rel=1e-6, abs=0)
 
 
 def test_gmid_outside_one_neighbour_only():

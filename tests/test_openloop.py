@@ -25,14 +25,14 @@ def test_one_pole():
     # 3 dB exactly, not 3.01 dB, lies at sqrt(10^0.3 - 1) of the pole
     frequency = openloop.frequencies()
     expected = 1e6 * np.sqrt(10**0.3 - 1)
-    assert openloop.minus_3db(frequency, pole(frequency, 1e6)) == pytest.approx(expected, rel=1e-4)
+    assert openloop.minus_3db(frequency, pole(frequency, 1e6)) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("poles", [(2e6, 30e6), (30e6, 2e6)])
 def test_two_poles_in_either_order(poles):
     frequency = openloop.frequencies()
     expected = brentq(lambda f: pole(np.array([f]), *poles)[0] + 3, 1e5, 1e8)
-    assert openloop.minus_3db(frequency, pole(frequency, *poles)) == pytest.approx(expected, rel=1e-4)
+    assert openloop.minus_3db(frequency, pole(frequency, *poles)) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_first_crossing_is_taken():
@@ -49,7 +49,7 @@ def test_just_short_of_3db_is_not_a_crossing():
     with pytest.raises(openloop.OpenLoopError, match="does not fall 3 dB"):
         openloop.minus_3db(frequency, gain)
     gain = np.where(frequency > 1e6, -3.01, 0.0)
-    assert openloop.minus_3db(frequency, gain) == pytest.approx(1e6, rel=0.02)
+    assert openloop.minus_3db(frequency, gain) == pytest.approx(1e6, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -86,7 +86,7 @@ def test_gain_agrees_with_ngspice(compared):
 
 def test_bandwidth_agrees_with_ngspice(compared):
     predicted, simulated = compared
-    assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.10), (predicted, simulated)
+    assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.10, abs=0), (predicted, simulated)
 
 
 # bad input
@@ -118,8 +118,8 @@ def test_unknown_capacitor_corner_fails():
 
 def test_cmim_against_its_model():
     # cap_carea of 1.5 fF/um2 and a sidewall of 40 aF/um at typ
-    assert bias.cmim(6.32, 6.32) == pytest.approx(1.5e-15 * 6.32**2 + 40e-18 * 4 * 6.32, rel=1e-9)
-    assert bias.cmim(10, 10, "bcs") == pytest.approx(0.9 * 150e-15 + 1.6e-15, rel=1e-9)
+    assert bias.cmim(6.32, 6.32) == pytest.approx(1.5e-15 * 6.32**2 + 40e-18 * 4 * 6.32, rel=1e-9, abs=0)
+    assert bias.cmim(10, 10, "bcs") == pytest.approx(0.9 * 150e-15 + 1.6e-15, rel=1e-9, abs=0)
 
 
 def test_command_line_names_a_missing_sizes_file(tmp_path):

@@ -123,22 +123,22 @@ def test_table_gains(table):
     stages, figures = table
     one, two, three = tp.stage_gains(2j * np.pi * 1e3, stages, figures["c_ff"] * FEMTO)
     total = tp.open_loop_gain(2j * np.pi * 1e3, stages, figures["c_ff"] * FEMTO)
-    assert (one * two).real == pytest.approx(figures["a1_a2"], rel=0.01)
-    assert total.real == pytest.approx(figures["a0"], rel=0.01)
-    assert (one * two * three).real == pytest.approx(figures["a0"], rel=0.01)
+    assert (one * two).real == pytest.approx(figures["a1_a2"], rel=0.01, abs=0)
+    assert total.real == pytest.approx(figures["a0"], rel=0.01, abs=0)
+    assert (one * two * three).real == pytest.approx(figures["a0"], rel=0.01, abs=0)
 
 
 def test_table_gain_minimum(table):
     stages, figures = table
     c = figures["c_ff"] * FEMTO
     frequency = tp.gain_minimum_frequency(stages, c)
-    assert frequency / 1e9 == pytest.approx(figures["gain_minimum_ghz"], rel=0.01)
+    assert frequency / 1e9 == pytest.approx(figures["gain_minimum_ghz"], rel=0.01, abs=0)
 
     # the least |g_m1 g_m2 + sCY_1| on a fine grid lies where equation 4.1 puts it
     grid = np.linspace(3e9, 6e9, 30001)
     y1 = tp.stage_admittances(2j * np.pi * grid, stages)[0]
     factor = np.abs(stages[0].gm * stages[1].gm + 2j * np.pi * grid * c * y1)
-    assert grid[np.argmin(factor)] == pytest.approx(frequency, rel=1e-4)
+    assert grid[np.argmin(factor)] == pytest.approx(frequency, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("c", [0.0, 70 * FEMTO])
