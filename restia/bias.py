@@ -202,6 +202,18 @@ def small_signal(corner, stage, vin, vout):
     return Stage(gm=gm, g_out=g_out, c_gs=c_gs, c_gd=c_gd, c_out=c_out)
 
 
+def drain_noise(corner, stage, vin, vout):
+    """Thermal and 1 Hz flicker drain noise of a stage into its output, in A^2/Hz, nmos, pmos and diode summed."""
+    vdd = corner.vdd
+    common = dict(fingers=stage.fingers, l=stage.l)
+    devices = (dict(device=NMOS, width=stage.nmos_w, vgs=vin, vds=vout, **common),
+               dict(device=PMOS, width=stage.pmos_w, vgs=vdd - vin, vds=vdd - vout, **common),
+               dict(device=PMOS, width=stage.diode_w, vgs=vdd - vout, vds=vdd - vout, **common))
+    thermal = sum(corner.value(column="sid", **device) for device in devices)
+    flicker = sum(corner.value(column="sfl", **device) for device in devices)
+    return thermal, flicker
+
+
 def amplifier(corner, stages, load=0.0):
     """Node voltages and the three Stages at the closed-loop operating point; load adds to the output."""
     nodes = closed_loop(corner, stages)
