@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
+The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification, and B3 and B4 in the thesis while coding its models. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
 
-The Design review gives no severity for R1 to R10, B1 and B2, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
+The Design review gives no severity for R1 to R10, and B1 to B4 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - medium
      - A complete two-port noise model, with the thesis's forms kept as named variants. C in tia10 is set for bandwidth.
      - the C sweep, both noise figures, both cases
-     - Not built (restia:sweep). The first cut's schematic sweep gave 15.3, 16.2 and 17.1 nA at ss_hot for 0, 60 and 120 fF (benches run directly in ngspice, 2026-12-21).
+     - The complete model is built, with the thesis's forms as named variants (restia noise). On the thesis's Table 4.1 case at C = 70 fF the thesis's form gives 13 times too little of stage one's noise at 10 MHz, and the complete form equals ngspice .noise on the same small-signal circuit to 1e-4 (tests/test_noise.py, 2026-12-22). The C sweep is not built (restia:sweep). The first cut's schematic sweep gave 15.3, 16.2 and 17.1 nA at ss_hot for 0, 60 and 120 fF (benches run directly in ngspice, 2026-12-21).
    * - R2
      - PSP reports overlap capacitance apart. For sg13_lv_nmos 1/0.13 um at 0.6 V the instance gives cgg of 0.36 fF and an AC run 1.60 fF.
      - high
@@ -141,3 +141,15 @@ The Design review gives no severity for R1 to R10, B1 and B2, so theirs were jud
      - The port table gives ref as the dark level. The next stage sets its threshold near mid-swing, by DC restoration or by adding half the swing to ref.
      - the op bench's swing_mv, the decision_swing row (at least 40 mV, twice the offset bound)
      - Met, at least 73.6 mV at ff_cold and x_ss_108_m40_bcs (``make`` in ``.ci/run`` on a clean clone of af1d10e, 2026-12-21).
+   * - B3
+     - The thesis's output noise (equations 3.27 to 3.29, input-referred 3.40) carries only the output short-circuit noise current, so it also misses the noise that stage one drives back into the input through its gate-drain capacitance. On the thesis's Table 4.1 case at C = 0 it is up to 34 % high in the output PSD and 8 % high over the band.
+     - medium
+     - restia's default is the complete two-port noise model, and the thesis's forms are named variants whose results are reported, never used for a decision.
+     - tests/test_noise.py, the complete form against ngspice .noise on the same small-signal circuit at C = 0 and 70 fF
+     - Met. The complete form equals ngspice to 1e-4 from 0.1 to 100 MHz (tests/test_noise.py, 2026-12-22).
+   * - B4
+     - Five printed equations of the thesis disagree with a nodal derivation: 2.43 adds a term that must be subtracted, 3.8 multiplies the C term by Y_DPI1, 3.28 gives the resistor's noise factor the wrong sign, 3.58 has 8π² where 16π² follows from 3.55 and 3.57, and A.10 drops the sign of Z and keeps a factor that cancels in Z.
+     - medium
+     - restia follows the sympy derivation of Figure 2.3's circuit and says so beside each equation in restia reference and restia noise.
+     - tests/test_twoport.py, tests/test_loop.py and tests/test_noise.py, each closed form held to the derivation or to ngspice
+     - Met (the three test files, 2026-12-22).

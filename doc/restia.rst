@@ -1,7 +1,7 @@
 restia reference
 ================
 
-restia predicts the small-signal behaviour of the three-inverter amplifier from gm/ID tables that it builds itself, and evaluates the models of Negative capacitances in TIA applications on them. This page covers the tables, the operating point and the amplifier models. The loop gain, the stability limits and the noise follow in later modules.
+restia predicts the small-signal behaviour of the three-inverter amplifier from gm/ID tables that it builds itself, and evaluates the models of Negative capacitances in TIA applications on them. This page covers the tables, the operating point, the amplifier models, the loop gain, the stability limits and the closed loop against ngspice. The noise models are described in restia noise.
 
 gm/ID tables
 ------------
@@ -113,3 +113,138 @@ Open-loop gain against ngspice
      -
 
 The figures are from ``python -m restia openloop design/tia10/sizes.toml`` (2026-12-22). tests/test_openloop.py holds both ratios within 10 % and each node voltage within 10 mV.
+
+Loop gain and transimpedance
+----------------------------
+
+restia/loop.py closes the loop around an amplifier two-port of restia/twoport.py by the Z-method of section 2.4 of the thesis. A ``Tia`` holds the three stages, C, the feedback, the photodiode capacitance C_PD and the load C_load. The feedback is Rf with Cf in parallel, and Rf is either an ideal series element (``segments = 0``) or the RC chain of ``twoport.rc_chain`` with its total capacitance C_R. The source admittance is s(C_PD + c_gs1), because the amplifier two-port leaves stage one's gate-source capacitance out, and the load admittance is s·C_load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - function
+     - equations
+     - result
+   * - feedback_two_port
+     - 2.59 to 2.61
+     - Y matrix of Rf and Cf
+   * - z_method, loop_gain, transimpedance
+     - 2.69 to 2.72
+     - Z_in, Z_out, AB and Z on a frequency grid
+   * - port_admittances, port_impedances
+     - A.13
+     - the summed 2×2 admittance matrix of in and out, and its inverse
+   * - polynomials
+     - A.7 to A.10
+     - 1 + AB as a ratio of polynomials, poles of Z and of AB
+   * - nyquist, nyquist_rational
+     - A.20, A.21
+     - Nyquist count of AB
+
+Z is v_out/i_in with i_in injected into in, so it is close to −Rf at low frequency. The amplifier model is an argument of the grid functions (``twoport.three_inverter`` unless given), while the polynomials and the Nyquist count of a ``Tia`` always use the full model of equations 2.41 to 2.44. The tests hold Z to entry [1, 0] of the inverse of the summed matrix at random complex frequencies, to a relative 1e-9, and a one-segment chain to the ideal Rf up to 1 kHz, to a relative 1e-3.
+
+Poles
+~~~~~
+
+``polynomials`` builds the amplifier's nodal matrix G + sC from restia/derive.py with the numbers in place and works on polynomials in x = s/10⁹ rad/s, since the coefficients of an eight-segment chain in s itself come near 1e-290. Every entry of the summed two-port is p_ij over a common denominator, the amplifier's own denominator times the chain's B. Then AB = −p12·p21/(p11·p22), and 1 + AB is that denominator times the determinant of the whole circuit's nodal matrix, over p11·p22. The poles of Z are the roots of that determinant (Z = −p21 over it), and the poles of AB are the roots of p11 and p22, which are the circuit's natural frequencies with out and with in grounded. The common denominator has its roots in the left half-plane for non-negative element values. They are zeros of 1 + AB that cancel in Z and change no verdict.
+
+Equation A.10 of the thesis differs from this in two points. Its last step drops the minus sign of Z. Written with the factors of equation A.9, its D_AB + N_AB carries the amplifier's denominator and B as a factor, so not every root of it is a pole of Z. restia keeps that factor apart. The tests hold the polynomial form to the Z-method at random complex frequencies (relative 1e-9), and the poles to the generalized eigenvalues of the nodal matrix of the whole circuit, chain nodes included, for chains of 0, 1 and 8 segments (relative 1e-7).
+
+With Table 4.1, C_PD = 7 pF, Cf = 30 fF, C_load = 60 fF and an ideal Rf of 150 kΩ, Z has four poles and AB six, as in the thesis's Figures 3.2 and 3.3.
+
+Nyquist count
+~~~~~~~~~~~~~
+
+P is the number of right-half-plane poles of AB, and N the net number of counter-clockwise encirclements of −1 by AB(jω) as ω runs from −∞ to +∞. Z then has P − N right-half-plane poles. AB is stable when P = 0, and Z is stable when P − N = 0. This is the convention of equation A.20, over the whole axis rather than half of it.
+
+N is counted from the phase of 1 + AB(jω) on a grid from ω = 0 to 10⁴ times the largest root, 40 points per decade from 10⁻⁴ times the smallest root. A step in which the phase turns by more than π/8 is halved, at most 30 times. For a ``Tia``, AB on the grid comes from the Z-method and the roots from the polynomials, so that each checks the other. The count fails, and never passes, when:
+
+- a pole of AB or a zero of 1 + AB lies within 1e-9 of its magnitude from the imaginary axis,
+- AB comes within the set distance of −1 (1e-3 unless given),
+- a step still turns by more than π/8 after the last halving,
+- the phase change from 0 to the end of the grid is not a whole multiple of π,
+- N differs from P minus the right-half-plane zeros of 1 + AB.
+
+At the three values of the thesis's Figure 3.4 (Table 4.1 as above), the count gives P = 0 and N = 0 at 70 fF, P = 2 and N = 2 at 120 fF (AB unstable, Z stable), and P = 2 and N = 0 at 205 fF (Z unstable), as the thesis reads from its plot.
+
+Stability limits
+----------------
+
+restia/limits.py holds the closed forms of section 3.2 and the noise optimum of section 3.3.3, and finds both limits numerically from the poles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - function
+     - equation
+     - with the thesis's values
+   * - closed_loop_limit
+     - 3.15
+     - 207.1 fF (thesis: 207 fF)
+   * - loop_gain_limit
+     - 3.25
+     - 95.14 fF (thesis: 95.1 fF)
+   * - a2_condition
+     - 3.26
+     - C > −1665 fF with R2 = R3 = 2 kΩ and C_load = 60 fF (thesis: −1665 fF)
+   * - noise_coefficients, noise_optimum
+     - 3.55 to 3.59
+     - equal to 3.25 without the resistor term
+
+The thesis's values are Cf = 30 fF, C_PD = 7 pF, C_I = 1 pF, A0 = −316 and A_C = A1·A2 = 84.4. ``noise_optimum`` is equation 3.57 with ξ0 and ξ2 of equation 3.55. Written out, its second term has 16π² in the denominator where equation 3.58 prints 8π², and restia follows 3.55 and 3.57. The thesis drops that term (equation 3.59), which makes the optimum equal to the loop-gain limit.
+
+``numerical_loop_gain_limit`` and ``numerical_closed_loop_limit`` search a range of C for the least C at which AB, or Z, has a right-half-plane pole. The range is first scanned in ``scan`` equal steps (16 unless given), and the first step that turns unstable is then halved ``steps`` times (12 unless given). The result is the last stable and the first unstable C. A range that is unstable at its low end, or stable throughout, stops with a message. An unstable window narrower than one scan step can be missed.
+
+On the Table 4.1 case with an ideal Rf of 150 kΩ, 20 to 400 fF scanned in 16 steps and halved 12 times, the limits and the Nyquist counts 1 fF on either side are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Cf
+     - loop-gain limit
+     - (P, N) below, above
+     - closed-loop limit
+     - (P, N) below, above
+   * - 30 fF
+     - 112.93 fF
+     - (0, 0), (2, 2)
+     - 201.36 fF
+     - (2, 2), (2, 0)
+   * - 0 fF
+     - 112.57 fF
+     - (0, −2), (2, 0)
+     - 96.06 fF
+     - (0, 0), (0, −2)
+
+With Cf = 30 fF the loop gain goes unstable first, and between the two limits AB is unstable while Z is stable. The thesis reads about 112 and 200 fF from its pole plots, against 95.1 and 207 fF from the closed forms. With Cf = 0 the order reverses, and Z goes unstable while AB is still stable. The Nyquist count is taken 1 fF away from each limit because within about 0.1 fF of the closed-loop limit AB passes within 1e-3 of −1 and the count is undecided. These figures are from tests/test_limits.py with the case tests/cases/loop/table_4_1.toml, and the search and counts of both cases take about 0.5 s.
+
+Closed loop against ngspice
+---------------------------
+
+``python -m restia closedloop design/tia10/sizes.toml NETLIST`` builds the closed loop of tia10 at a corner of the specification and compares it with ngspice on the netlist of the same sizes. restia takes the stages from the tables at their operating point, C and Cf from the kit's cmim model, and Rf as an RC chain of the drawn segment count, whose resistance and substrate capacitance come from one ngspice run of a single rppd segment (restia/passives.py). The photodiode and the load are the corner's cpd and cload. The transimpedance follows from the Z-method and the output noise from the complete model of restia noise. ngspice runs .ac and .noise on the cell with the same photodiode and load, as the ac and noise benches do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - tt, schematic
+     - transimpedance at 10 kHz
+     - −3 dB frequency
+     - output noise at 1 MHz
+   * - restia
+     - 82.14 kΩ
+     - 15.11 MHz
+     - 90.38 nV/√Hz
+   * - ngspice
+     - 82.15 kΩ
+     - 16.00 MHz
+     - 89.97 nV/√Hz
+   * - ratio
+     - 1.000
+     - 0.944
+     - 1.009 in power
+
+The figures are from ``python -m restia closedloop design/tia10/sizes.toml`` on the netlist of design/tia10/tia10.sch (2026-12-22). tests/test_closedloop.py holds each of the three within 10 %. The rppd segment of 0.5 × 20 um reads 10.30 kΩ and 2.01 fF at typ, and tests/test_passives.py holds both to the kit's sheet resistance, contact resistance and area and edge capacitances within 2 %. On the same schematic restia gives 12.03 nA of noise over the band, where the noise bench on the extracted block reads 12.51 nA at tt.

@@ -4,7 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from restia import bias, gmid, openloop
+from restia import bias, closedloop, gmid, openloop
+from restia.spice import read_corners
 from restia.spice import SpiceError
 
 
@@ -26,6 +27,24 @@ def open_loop(arguments):
         print(f"{name:10} {result.gain_db:9.3f} {result.f3_hz / 1e6:9.3f} {result.nodes[0]:8.4f}")
     ratio = 10 ** ((predicted.gain_db - simulated.gain_db) / 20)
     print(f"{'ratio':10} {ratio:9.3f} {predicted.f3_hz / simulated.f3_hz:9.3f}")
+
+
+def closed_loop(arguments):
+    try:
+        corners = read_corners(arguments.limits)
+    except SpiceError as error:
+        raise closedloop.ClosedLoopError(str(error))
+    if arguments.corner not in corners:
+        raise closedloop.ClosedLoopError(f"{arguments.limits} has no corner {arguments.corner}")
+    corner = corners[arguments.corner]
+    predicted = closedloop.predict(arguments.sizes, corner, arguments.work / "restia")
+    simulated = closedloop.simulate(arguments.netlist, corner, arguments.work / "ngspice")
+    print(f"{'':10} {'Zt kohm':>9} {'f3 MHz':>9} {'noise nV/rtHz':>14}")
+    for name, result in (("restia", predicted), ("ngspice", simulated)):
+        print(f"{name:10} {result.zt_ohm / 1e3:9.3f} {result.f3_hz / 1e6:9.3f} {result.noise_v2_hz ** 0.5 * 1e9:14.3f}")
+    print(f"{'ratio':10} {predicted.zt_ohm / simulated.zt_ohm:9.3f} {predicted.f3_hz / simulated.f3_hz:9.3f} "
+          f"{predicted.noise_v2_hz / simulated.noise_v2_hz:14.3f}")
+    print("noise is the output density at 1 MHz; its ratio is of power")
 
 
 def parser():
@@ -66,6 +85,19 @@ def parser():
     gain.add_argument("--load", type=float, default=100e-15, metavar="F", help="load on out (default 100 fF)")
     gain.add_argument("--work", type=Path, default=Path("build/openloop"), help="ngspice run folder")
     gain.set_defaults(run=open_loop)
+
+    loop = commands.add_parser("closedloop", help="transimpedance and output noise from restia against ngspice",
+                               description="Predicts the transimpedance at 10 kHz, its -3 dB frequency and the "
+                                           "output noise density at 1 MHz of the TIA with the Z-method and the "
+                                           "complete two-port noise model, and runs ngspice .ac and .noise on "
+                                           "the netlist of the same sizes.")
+    loop.add_argument("sizes", type=Path, help="sizes file, e.g. design/tia10/sizes.toml")
+    loop.add_argument("netlist", type=Path, help="netlist with the subcircuit tia10 of those sizes")
+    loop.add_argument("--limits", type=Path, default=Path("signoff/tia10.limits.toml"),
+                      help="file whose [[corner]] tables give the corner")
+    loop.add_argument("--corner", default="tt")
+    loop.add_argument("--work", type=Path, default=Path("build/closedloop"), help="ngspice run folders")
+    loop.set_defaults(run=closed_loop)
     return main
 
 
@@ -76,7 +108,8 @@ def main(argv=None):
         return 2
     try:
         arguments.run(arguments)
-    except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, SpiceError) as error:
+    except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, SpiceError,
+            ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,61 @@
+from pathlib import Path
+
+import pytest
+
+from restia import passives
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design/tia10/sizes.toml"
+
+
+def hand(w, l, sheet=260.0):
+    """rppd at typ as the kit's subcircuit sets its r3_cmc: 260 ohm per square over a width 6 nm wider
+    than drawn, 35 ohm um of contact at each end, and 90 aF/um2 of area and 25 aF/um of edge on each
+    half of the body and its 0.86 um of heads."""
+    resistance = sheet * l / (w + 0.006) + 2 * 35.0 / w
+    half = l + 0.86
+    capacitance = 2 * (0.5 * half * w * 90e-18 + (half + w) * 25e-18)
+    return resistance, capacitance
+
+
+@pytest.mark.parametrize("w, l", [(0.5, 20.0), (1.0, 5.0)])
+def test_segment_against_a_hand_calculation(tmp_path, w, l):
+    resistance, capacitance = passives.rppd(w, l, tmp_path / "run")
+    expected_r, expected_c = hand(w, l)
+    assert resistance == pytest.approx(expected_r, rel=0.02, abs=0)
+    assert capacitance == pytest.approx(expected_c, rel=0.02, abs=0)
+
+
+def test_corners_move_the_sheet_resistance(tmp_path):
+    low, _ = passives.rppd(0.5, 20.0, tmp_path / "bcs", res="bcs")
+    high, _ = passives.rppd(0.5, 20.0, tmp_path / "wcs", res="wcs")
+    assert low == pytest.approx(hand(0.5, 20.0, 234.0)[0], rel=0.02, abs=0)
+    assert high == pytest.approx(hand(0.5, 20.0, 286.0)[0], rel=0.02, abs=0)
+
+
+def test_feedback_resistor_of_the_sizes(tmp_path):
+    rf = passives.feedback_resistor(SIZES, tmp_path / "run")
+    one = passives.rppd(0.5, 20.0, tmp_path / "one")
+    assert rf.segments == 8
+    assert rf.resistance == pytest.approx(8 * one[0], rel=1e-9, abs=0)
+    assert rf.capacitance == pytest.approx(8 * one[1], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("[rf]", "[resistor]"), "no \\[rf\\] can be read"),
+    (("segments = 8", "segments = 0"), "segments is 0"),
+    (("segments = 8", "segments = 2.5"), "segments is 2.5"),
+    (("w = 0.5", "w = -0.5"), "w is -0.5"),
+])
+def test_bad_sizes_fail(tmp_path, change, message):
+    text = SIZES.read_text()
+    assert change[0] in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(*change, 1))
+    with pytest.raises(passives.PassiveError, match=message):
+        passives.feedback_resistor(path, tmp_path / "run")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(passives.PassiveError, match="ngspice"):
+        passives.rppd(0.5, 20.0, tmp_path / "run", res="nocorner")

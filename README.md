@@ -42,8 +42,9 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 |---|---|
 | `tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five MOS corners and three temperatures and writes one CSV per device and corner under tables/ |
 | `openloop SIZES` | predicts the open-loop gain of the three-inverter amplifier from the tables and runs ngspice .ac on the same amplifier, printing both |
+| `closedloop SIZES NETLIST` | predicts the transimpedance, its −3 dB frequency and the output noise of the TIA and runs ngspice .ac and .noise on the netlist, printing both |
 
-The tables, the lookup and the models are described in restia reference (doc/).
+The tables, the lookup, the models and the stability limits are described in restia reference, and the noise models in restia noise (both in doc/).
 
 ## Sign-off
 
