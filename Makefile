@@ -18,7 +18,7 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings tables
+.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings tables sweep
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check signoff
@@ -114,6 +114,10 @@ crossings: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, rebuilt from ngspice sweeps, outside CI
 tables: | $(VENV_STAMP)
 	$(PYTHON) -m restia tables
+
+# the C sweep study of restia against ngspice, outside CI; writes studies/c_sweep
+sweep: | $(VENV_STAMP)
+	$(PYTHON) -m restia sweep tests/cases/c_sweep/tia10_50pf.toml tests/cases/c_sweep/tia10_7pf.toml
 
 test: setup
 	$(PYTHON) -m pytest -q $(TESTS)

@@ -27,13 +27,18 @@ Each fault of the block is a patch in tests/faults/ with an entry in signoff/tia
      - ``make layout``
      - lvs
      - lvs, two rppd pieces in the layout against one in the schematic
+   * - miller_plus_one
+     - the sign of the C term of Y11 in restia's full amplifier model (equation 2.43) changed, so that C adds about (1 + A1·A2)·C to the input capacitance instead of (1 − A1·A2)·C
+     - none
+     - the C sweep study's test
+     - the study's test, "2 failed": restia's bandwidth 23 to 38 % off at 80 to 160 fF behind 50 pF, and 23 to 76 % off at 40 to 160 fF behind 7 pF
    * - no_guard_ring
      - the layout generator draws neither the p+ nor the n+ guard ring in any array
      - ``make layout``
      - ``make layout-check``
      - the layout check, "p+ ring around the nmos rows: not closed"
 
-The figures come from ``signoff run signoff/tia10.toml --only faults`` (2026-12-21), which took 161 s on 8 cores for all four.
+The figures come from ``signoff run signoff/tia10.toml --only faults``, on 2026-12-21 for the first four (161 s on 8 cores) and on 2026-12-22 for miller_plus_one, when all five took 385 s.
 
 Doubled C
 ---------

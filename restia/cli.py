@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from restia import bias, closedloop, gmid, openloop
+from restia import bias, closedloop, csweep, gmid, openloop
 from restia.spice import read_corners
 from restia.spice import SpiceError
 
@@ -45,6 +45,24 @@ def closed_loop(arguments):
     print(f"{'ratio':10} {predicted.zt_ohm / simulated.zt_ohm:9.3f} {predicted.f3_hz / simulated.f3_hz:9.3f} "
           f"{predicted.noise_v2_hz / simulated.noise_v2_hz:14.3f}")
     print("noise is the output density at 1 MHz; its ratio is of power")
+
+
+def c_sweep(arguments):
+    import datetime
+    import subprocess
+    results = []
+    for path in arguments.cases:
+        case = csweep.read_case(path)
+        started = time.monotonic()
+        rows = csweep.run(case, arguments.work / case.name, arguments.jobs)
+        wide_rows, wide_end = csweep.wide(case, arguments.work / f"{case.name}_wide", arguments.wide_steps,
+                                          arguments.jobs)
+        print(f"{case.name}: {len(rows)} steps and {len(wide_rows)} wider ones in {time.monotonic() - started:.0f} s; "
+              f"complete model {'passes' if csweep.judge(case, rows)['passed'] else 'fails'}")
+        results.append((case, rows, wide_rows, wide_end))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    stamp = f"{datetime.date.today().isoformat()}, at commit {commit.stdout.strip() or 'unknown'}"
+    print(f"wrote {csweep.report(results, arguments.out, stamp)}")
 
 
 def parser():
@@ -98,6 +116,17 @@ def parser():
     loop.add_argument("--corner", default="tt")
     loop.add_argument("--work", type=Path, default=Path("build/closedloop"), help="ngspice run folders")
     loop.set_defaults(run=closed_loop)
+
+    study = commands.add_parser("sweep", help="the C sweep of restia against ngspice, with its report",
+                                description="Runs the C sweep of each case file, then the wider sweep on to "
+                                            "restia's closed-loop limit, and writes the CSV files, plots and "
+                                            "report.md.")
+    study.add_argument("cases", type=Path, nargs="+", help="case files, e.g. tests/cases/c_sweep/*.toml")
+    study.add_argument("--out", type=Path, default=Path("studies/c_sweep"))
+    study.add_argument("--work", type=Path, default=Path("build/c_sweep"), help="run folders")
+    study.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    study.add_argument("--wide-steps", type=int, default=100, help="most steps of the wider sweep")
+    study.set_defaults(run=c_sweep)
     return main
 
 
@@ -108,8 +137,8 @@ def main(argv=None):
         return 2
     try:
         arguments.run(arguments)
-    except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, SpiceError,
-            ValueError) as error:
+    except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
+            SpiceError, ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

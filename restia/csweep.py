@@ -1,0 +1,629 @@
+"""The C sweep: restia's bandwidth and noise against ngspice, with Rf re-tuned for constant bandwidth at each C."""
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from restia import bias, closedloop, loop, noise, openloop, passives
+from restia.spice import SpiceError, header, read_corners, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# restia's own bisection halves the length range this many times; ngspice's stops sooner once within tolerance
+RESTIA_HALVINGS = 40
+SPICE_HALVINGS = 16
+
+# ngspice grid: 1 Hz to 10 GHz, so that 1 kHz, 10 kHz and 10 MHz are grid points
+START, STOP, PER_DECADE = 1.0, 1e10, 50
+BAND = (1e3, 10e6)
+REFERENCE = 10e3
+FIGURES = ("bandwidth", "band_noise", "thesis_noise")
+
+
+class SweepError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    sizes: Path
+    schematic: Path
+    limits: Path
+    corner: str
+    cpd: float
+    cload: float
+    bandwidth: float
+    capacitances: tuple
+    lengths: tuple
+    tolerance: float = 0.20
+    bandwidth_tolerance: float = 0.005
+
+
+def read_case(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: cannot be read ({error})")
+
+    def number(key, positive=True):
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or (value <= 0 if positive else value < 0):
+            raise SweepError(f"{path}: {key} is {value!r}, not a {'positive' if positive else 'non-negative'} number")
+        return float(value)
+
+    for key in ("name", "sizes", "schematic", "limits", "corner"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise SweepError(f"{path}: {key} is missing")
+    c_start, c_stop, c_step = number("c_start_ff", positive=False), number("c_stop_ff"), number("c_step_ff")
+    steps = (c_stop - c_start) / c_step
+    if c_stop <= c_start or abs(steps - round(steps)) > 1e-9:
+        raise SweepError(f"{path}: C from {c_start:g} to {c_stop:g} fF is no whole number of {c_step:g} fF steps")
+    capacitances = tuple((c_start + index * c_step) * 1e-15 for index in range(int(round(steps)) + 1))
+    lengths = data.get("rf_length_um")
+    if not (isinstance(lengths, list) and len(lengths) == 2 and all(isinstance(v, (int, float)) for v in lengths)
+            and 0 < lengths[0] < lengths[1]):
+        raise SweepError(f"{path}: rf_length_um is {lengths!r}, not a rising pair of positive lengths")
+    return Case(data["name"], ROOT / data["sizes"], ROOT / data["schematic"], ROOT / data["limits"], data["corner"],
+                number("cpd"), number("cload"), number("bandwidth"), capacitances, tuple(map(float, lengths)),
+                number("tolerance") if "tolerance" in data else 0.20,
+                number("bandwidth_tolerance") if "bandwidth_tolerance" in data else 0.005)
+
+
+def corner_of(case):
+    try:
+        corners = read_corners(case.limits)
+    except SpiceError as error:
+        raise SweepError(str(error))
+    if case.corner not in corners:
+        raise SweepError(f"{case.limits} has no corner {case.corner}")
+    corner = dict(corners[case.corner])
+    corner["params"] = dict(corner.get("params", {}), cpd=case.cpd, cload=case.cload)
+    return corner
+
+
+# rppd segments of any length, from two ngspice runs
+
+@dataclass(frozen=True)
+class Segments:
+    """Resistance and substrate capacitance of an rppd segment as straight lines in its length."""
+    count: int
+    width: float
+    lengths: tuple
+    resistances: tuple
+    capacitances: tuple
+
+    def at(self, length):
+        (l1, l2), (r1, r2), (c1, c2) = self.lengths, self.resistances, self.capacitances
+        share = (length - l1) / (l2 - l1)
+        return r1 + share * (r2 - r1), c1 + share * (c2 - c1)
+
+
+def segments_of(case, corner, folder):
+    try:
+        count, width, _ = passives.read_rf(case.sizes)
+        measured = [passives.rppd(width, length, Path(folder) / f"rppd{index}", corner.get("res", "typ"),
+                                  corner["temp"]) for index, length in enumerate(case.lengths)]
+    except passives.PassiveError as error:
+        raise SweepError(str(error))
+    return Segments(count, width, case.lengths, tuple(r for r, _ in measured), tuple(c for _, c in measured))
+
+
+# restia's side
+
+def receiver_at(base, segments, c, length, temperature):
+    """The base receiver with C and Rf's segment length changed."""
+    resistance, capacitance = segments.at(length)
+    feedback = dataclasses.replace(base.feedback, resistance=segments.count * resistance,
+                                   chain=segments.count * capacitance, segments=segments.count,
+                                   temperature=temperature)
+    return dataclasses.replace(base, c=c, feedback=feedback)
+
+
+def tia_of(receiver):
+    feedback = receiver.feedback
+    return loop.Tia(receiver.stages, receiver.c,
+                    loop.Feedback(feedback.resistance, feedback.capacitance, feedback.chain, feedback.segments),
+                    receiver.photodiode, receiver.load)
+
+
+def restia_bandwidth(receiver):
+    frequency = np.logspace(3, 10, 7 * 200 + 1)
+    gain = 20 * np.log10(np.abs(loop.transimpedance(2j * np.pi * frequency, tia_of(receiver))))
+    return openloop.minus_3db(frequency, gain, REFERENCE)
+
+
+def restia_figures(receiver):
+    figures = {"bandwidth": restia_bandwidth(receiver)}
+    for form, suffix in (("complete", ""), ("3.40", "_thesis_form")):
+        figures[f"band_noise{suffix}"] = noise.specification_noise(receiver, form).rms
+        figures[f"thesis_noise{suffix}"] = noise.thesis_noise(receiver, form).rms
+    return figures
+
+
+def bisect(measure, target, low, high, halvings, tolerance=0.0, what="bandwidth"):
+    """Length in [low, high] at which measure(length), falling with length, meets target.
+
+    Stops after halvings steps, or once within tolerance of target when tolerance is given.
+    Fails when the target is not between the values at the two ends, or is not reached within tolerance.
+    """
+    at_low, at_high = measure(low), measure(high)
+    if not at_high <= target <= at_low:
+        raise SweepError(f"{what} of {target:g} is not between {at_high:g} and {at_low:g}, "
+                         f"its values at {high:g} and {low:g} um")
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        found = measure(middle)
+        if tolerance and abs(found / target - 1) <= tolerance:
+            return middle, found
+        if found > target:
+            low = middle
+        else:
+            high = middle
+    middle = (low + high) / 2
+    found = measure(middle)
+    if tolerance and abs(found / target - 1) > tolerance:
+        raise SweepError(f"{what} is {found:g} after {halvings} halvings, not within {tolerance:.1%} of {target:g}")
+    return middle, found
+
+
+# ngspice's side
+
+def cmim_side(c):
+    """Side in um of a square cap_cmim of capacitance c at typ."""
+    area, edge = 1.5e-15, bias.CMIM_SIDEWALL
+    return (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * c)) / (2 * area)
+
+
+def netlist_at(text, c, length):
+    """The schematic netlist with C, and every rppd segment's length, changed; C = 0 removes XCM."""
+    lines, found_c, found_r = [], 0, 0
+    for line in text.splitlines():
+        if re.match(r"^XCM\s", line):
+            found_c += 1
+            if c > 0:
+                side = cmim_side(c)
+                line = re.sub(r"\bw=\S+", f"w={side:.4f}u", re.sub(r"\bl=\S+", f"l={side:.4f}u", line))
+            else:
+                continue
+        elif re.match(r"^XR\d+\s.*\brppd\b", line):
+            found_r += 1
+            line = re.sub(r"\bl=\S+", f"l={length:.5g}u", line)
+        lines.append(line)
+    if found_c != 1 or found_r < 1:
+        raise SweepError(f"the netlist has {found_c} XCM and {found_r} rppd segments, not one XCM and at least one")
+    return "\n".join(lines) + "\n"
+
+
+def deck(cell, corner, with_noise):
+    body = [
+        "tia10 in the C sweep",
+        header(corner).rstrip(),
+        cell.rstrip(),
+        "xdut in out ref vdd vss tia10",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "cpd in vss {cpd}",
+        "cout out vss {cload}",
+        "cref ref vss {cload}",
+        "iph in vss dc 0 ac 1",
+        ".control",
+        f"ac dec {PER_DECADE} {START:g} {STOP:g}",
+        "wrdata zt.txt mag(v(out))",
+    ]
+    if with_noise:
+        body += [f"noise v(out) iph dec {PER_DECADE} {START:g} {STOP:g}", "setplot noise1",
+                 "wrdata onoise.txt onoise_spectrum"]
+    return "\n".join(body + [".endc", ".end", ""])
+
+
+def read_columns(path):
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        data = np.array([[float(value) for value in row] for row in rows])
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: cannot be read ({error})")
+    except ValueError:
+        raise SweepError(f"{path}: a line is not a row of numbers")
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
+        raise SweepError(f"{path}: not two columns of at least two rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
+        raise SweepError(f"{path}: frequencies must rise and values be finite and not negative")
+    return data[:, 0], data[:, 1]
+
+
+def band(frequency, values, low, high):
+    """Grid points from low to high, both of which must be grid points to a part in 1e6."""
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    chosen = frequency[inside]
+    if not chosen.size or abs(chosen[0] / low - 1) > 1e-6 or abs(chosen[-1] / high - 1) > 1e-6:
+        raise SweepError(f"{low:g} Hz or {high:g} Hz is not a point of the grid")
+    return chosen, values[inside]
+
+
+def spice_figures(folder, with_noise):
+    frequency, magnitude = read_columns(Path(folder) / "zt.txt")
+    if np.any(magnitude <= 0):
+        raise SweepError(f"{folder}/zt.txt: the transimpedance has a zero")
+    gain = 20 * np.log10(magnitude)
+    try:
+        figures = {"bandwidth": openloop.minus_3db(frequency, gain, REFERENCE)}
+        zt = 10 ** (openloop.gain_at(frequency, gain, REFERENCE) / 20)
+    except openloop.OpenLoopError as error:
+        raise SweepError(f"{folder}/zt.txt: {error}")
+    if with_noise:
+        dc = magnitude[0]
+        spectrum, density = read_columns(Path(folder) / "onoise.txt")
+        power = density**2
+        figures["band_noise"] = math.sqrt(noise.integrate(*band(spectrum, power, *BAND))) / zt
+        figures["thesis_noise"] = math.sqrt(noise.integrate(spectrum, power)) / dc
+    return figures
+
+
+def simulate(cell, corner, folder, with_noise=True):
+    try:
+        run_deck(deck(cell, corner, with_noise), folder)
+    except SpiceError as error:
+        raise SweepError(f"ngspice: {error}")
+    return spice_figures(folder, with_noise)
+
+
+# one step of the sweep
+
+def step(task):
+    case, corner, base, segments, netlist, c, index, folder = task
+    work = Path(folder) / f"worker{os.getpid()}"
+    temperature = corner["temp"]
+    row = {"c_ff": c * 1e15}
+
+    # restia re-tunes Rf against its own bandwidth
+    length, _ = bisect(lambda l: restia_bandwidth(receiver_at(base, segments, c, l, temperature)),
+                       case.bandwidth, *case.lengths, RESTIA_HALVINGS, what="restia's bandwidth")
+    receiver = receiver_at(base, segments, c, length, temperature)
+    row["restia_length_um"] = length
+    row["restia_rf_ohm"] = receiver.feedback.resistance
+    row.update({f"restia_{name}": value for name, value in restia_figures(receiver).items()})
+
+    # ngspice at restia's Rf
+    row.update({f"spice_{name}": value
+                for name, value in simulate(netlist_at(netlist, c, length), corner, work).items()})
+
+    # ngspice with Rf re-tuned against its own bandwidth
+    spice_length, _ = bisect(lambda l: simulate(netlist_at(netlist, c, l), corner, work, False)["bandwidth"],
+                             case.bandwidth, *case.lengths, SPICE_HALVINGS, case.bandwidth_tolerance,
+                             "ngspice's bandwidth")
+    row["tuned_length_um"] = spice_length
+    row.update({f"tuned_{name}": value
+                for name, value in simulate(netlist_at(netlist, c, spice_length), corner, work).items()})
+    return index, row
+
+
+def netlist_of(case, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = ROOT / "tools/xschem_netlist.sh"
+    result = subprocess.run([script, case.schematic, folder], capture_output=True, text=True, timeout=300)
+    path = folder / f"{case.schematic.stem}.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise SweepError(f"xschem could not netlist {case.schematic}: {result.stderr.strip()[-300:]}")
+    return path.read_text()
+
+
+def run(case, folder, jobs=None):
+    """Every step of a case; rows in order of C."""
+    folder = Path(folder)
+    corner = corner_of(case)
+    segments = segments_of(case, corner, folder / "rppd")
+    try:
+        _, base, _ = closedloop.tia_of(case.sizes, corner, folder / "base")
+    except (closedloop.ClosedLoopError, bias.BiasError) as error:
+        raise SweepError(str(error))
+    netlist = netlist_of(case, folder / "schematic")
+    tasks = [(case, corner, base, segments, netlist, c, index, str(folder / "runs"))
+             for index, c in enumerate(case.capacitances)]
+    rows = [None] * len(tasks)
+    with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        for index, row in pool.map(step, tasks):
+            rows[index] = row
+    return rows
+
+
+# judgement
+
+def within(predicted, simulated, tolerance):
+    """predicted lies within tolerance of simulated, as a fraction of simulated."""
+    if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated == 0:
+        raise SweepError(f"cannot compare {predicted!r} with {simulated!r}")
+    return abs(predicted / simulated - 1) <= tolerance
+
+
+def argmin(values):
+    """Index of the least value, the first of equal ones."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise SweepError(f"no least value among {values!r}")
+    return values.index(min(values))
+
+
+def depth(values):
+    """How far a curve falls below its highest point, as a fraction of the highest."""
+    return 1 - min(values) / max(values)
+
+
+def judge(case, rows, suffix=""):
+    """Verdicts of one form: each figure at each step against ngspice's first run, and each noise minimum."""
+    step_ff = (case.capacitances[1] - case.capacitances[0]) * 1e15 if len(case.capacitances) > 1 else 0
+    misses = []
+    errors = {}
+    for name in FIGURES:
+        predicted_name = f"restia_{name}{suffix}" if name != "bandwidth" else "restia_bandwidth"
+        worst = 0.0
+        for row in rows:
+            predicted, simulated = row[predicted_name], row[f"spice_{name}"]
+            inside = within(predicted, simulated, case.tolerance)
+            error = predicted / simulated - 1
+            worst = error if abs(error) > abs(worst) else worst
+            if not inside:
+                misses.append(f"{name} at {row['c_ff']:g} fF: {predicted:.4g} against {simulated:.4g} "
+                              f"({error:+.1%})")
+        errors[name] = worst
+    minima = {}
+    for name in FIGURES[1:]:
+        predicted_c = rows[argmin(row[f"restia_{name}{suffix}"] for row in rows)]["c_ff"]
+        simulated_c = rows[argmin(row[f"tuned_{name}"] for row in rows)]["c_ff"]
+        minima[name] = (predicted_c, simulated_c)
+        if abs(predicted_c - simulated_c) > step_ff * (1 + 1e-9):
+            misses.append(f"least {name} at {predicted_c:g} fF, ngspice's at {simulated_c:g} fF")
+    return {"passed": not misses, "misses": misses, "errors": errors, "minima": minima}
+
+
+# the wider sweep, reported and not judged
+
+def step_deck(cell, corner, current):
+    return "\n".join([
+        "tia10 step response in the C sweep",
+        header(corner).rstrip(),
+        cell.rstrip(),
+        "xdut in out ref vdd vss tia10",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "cpd in vss {cpd}",
+        "cout out vss {cload}",
+        "cref ref vss {cload}",
+        f"iph in vss dc 0 pulse(0 {current:g} 100n 1n 1n 10u 20u)",
+        ".control",
+        "tran 1n 2u",
+        "meas tran before find v(out) at=90n",
+        "meas tran final find v(out) at=2u",
+        "meas tran tail pp v(out) from=1.5u to=2u",
+        "let tail_pct = 100 * tail / abs(final - before)",
+        "echo tail_pct = $&tail_pct",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settles(cell, corner, resistance, folder, swing=0.02, limit=1.0):
+    """A step of photocurrent that moves out by about swing settles: the last 500 ns of 2 us move under limit %."""
+    try:
+        printed = run_deck(step_deck(cell, corner, swing / resistance), folder)
+    except SpiceError as error:
+        raise SweepError(f"ngspice: {error}")
+    tail = parse_tail(printed)
+    return tail <= limit, tail
+
+
+def parse_tail(printed):
+    from restia.spice import parse_figures
+    try:
+        return parse_figures(printed, ("tail_pct",))["tail_pct"]
+    except SpiceError as error:
+        raise SweepError(f"step run: {error}")
+
+
+def wide_point(task):
+    case, corner, netlist, c, length, resistance, index, folder = task
+    work = Path(folder) / f"worker{os.getpid()}"
+    cell = netlist_at(netlist, c, length)
+    row = {f"spice_{name}": value for name, value in simulate(cell, corner, work).items()}
+    stable, tail = settles(cell, corner, resistance, work)
+    row.update(step_stable=stable, step_tail_pct=tail)
+    return index, row
+
+
+def wide(case, folder, steps=40, jobs=None):
+    """C on from the end of the sweep, Rf re-tuned by restia, until restia finds Z unstable, cannot hold the
+    bandwidth, or steps run out. Each point gets restia's figures, ngspice's at restia's Rf and a step run."""
+    folder = Path(folder)
+    corner = corner_of(case)
+    segments = segments_of(case, corner, folder / "rppd")
+    try:
+        _, base, _ = closedloop.tia_of(case.sizes, corner, folder / "base")
+    except (closedloop.ClosedLoopError, bias.BiasError) as error:
+        raise SweepError(str(error))
+    netlist = netlist_of(case, folder / "schematic")
+    spacing = case.capacitances[1] - case.capacitances[0]
+    rows, end = [], f"the {steps} steps ran out"
+    for number in range(1, steps + 1):
+        c = case.capacitances[-1] + number * spacing
+        try:
+            length, _ = bisect(lambda l: restia_bandwidth(receiver_at(base, segments, c, l, corner["temp"])),
+                               case.bandwidth, *case.lengths, RESTIA_HALVINGS, what="restia's bandwidth")
+        except SweepError as error:
+            end = f"restia cannot hold the bandwidth at {c * 1e15:g} fF ({error})"
+            break
+        receiver = receiver_at(base, segments, c, length, corner["temp"])
+        try:
+            verdict = loop.nyquist(tia_of(receiver))
+        except (loop.NyquistError, ValueError) as error:
+            end = f"restia's Nyquist count is undecided at {c * 1e15:g} fF ({error})"
+            break
+        if not verdict.transimpedance_stable:
+            end = f"restia finds Z unstable at {c * 1e15:g} fF, its numerical closed-loop limit along the sweep"
+            break
+        row = {"c_ff": c * 1e15, "restia_length_um": length, "restia_rf_ohm": receiver.feedback.resistance,
+               "restia_loop_gain_stable": verdict.loop_gain_stable}
+        row.update({f"restia_{name}": value for name, value in restia_figures(receiver).items()})
+        rows.append(row)
+    tasks = [(case, corner, netlist, row["c_ff"] * 1e-15, row["restia_length_um"], row["restia_rf_ohm"], index,
+              str(folder / "runs")) for index, row in enumerate(rows)]
+    with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        for index, found in pool.map(wide_point, tasks):
+            rows[index].update(found)
+    return rows, end
+
+
+# report
+
+def write_csv(path, rows):
+    names = list(dict.fromkeys(name for row in rows for name in row))
+    lines = [",".join(names)]
+    for row in rows:
+        lines.append(",".join(format_value(row.get(name, "")) for name in names))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def format_value(value):
+    if isinstance(value, (bool, np.bool_)):
+        return "1" if value else "0"
+    if isinstance(value, (int, float, np.floating)):
+        return f"{float(value):.5g}"
+    return str(value)
+
+
+def plot(path, case, rows, wide_rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    every = rows + wide_rows
+    c = [row["c_ff"] for row in every]
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 8.4), sharex=True)
+    panels = (("bandwidth", 1e-6, "bandwidth (MHz)"), ("band_noise", 1e9, "noise 1 kHz to 10 MHz (nA)"),
+              ("thesis_noise", 1e9, "noise, equation 2.88 (nA)"))
+    for axis, (name, scale, label) in zip(axes, panels):
+        axis.plot(c, [row[f"restia_{name}"] * scale for row in every], "o-", label="restia, complete")
+        if name != "bandwidth":
+            axis.plot(c, [row[f"restia_{name}_thesis_form"] * scale for row in every], "s--",
+                      label="restia, equation 3.40")
+        axis.plot(c, [row[f"spice_{name}"] * scale for row in every], "x-", label="ngspice at restia's Rf")
+        if name != "bandwidth":
+            axis.plot([row["c_ff"] for row in rows], [row[f"tuned_{name}"] * scale for row in rows], "^:",
+                      label="ngspice, Rf tuned by ngspice")
+        if wide_rows:
+            axis.axvline(rows[-1]["c_ff"], color="0.6", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=7)
+    axes[-1].set_xlabel("C (fF)")
+    figure.suptitle(f"{case.name}: C_PD {case.cpd * 1e12:g} pF, bandwidth held at {case.bandwidth / 1e6:g} MHz")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def percent(value):
+    return f"{value * 100:+.1f} %"
+
+
+def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_error):
+    lines = [f"## {case.name}", ""]
+    lines.append(f"C_PD = {case.cpd * 1e12:g} pF, load {case.cload * 1e15:g} fF, corner {case.corner}, bandwidth held "
+                 f"at {case.bandwidth / 1e6:g} MHz by Rf's segment length ({case.lengths[0]:g} to {case.lengths[1]:g} "
+                 f"um), C from {rows[0]['c_ff']:g} to {rows[-1]['c_ff']:g} fF.")
+    lines.append("")
+    verdict = "passes" if complete["passed"] else "fails"
+    lines.append(f"The complete model {verdict}. The thesis's form (equation 3.40) "
+                 f"{'would pass' if thesis['passed'] else 'would fail'}; it is reported and not judged.")
+    lines.append("")
+    lines += ["| figure | largest error, complete | largest error, equation 3.40 | least C, restia complete "
+              "| least C, restia 3.40 | least C, ngspice tuned | depth, restia | depth, ngspice tuned |",
+              "|---|---|---|---|---|---|---|---|"]
+    for name in FIGURES:
+        if name == "bandwidth":
+            lines.append(f"| bandwidth | {percent(complete['errors'][name])} | {percent(thesis['errors'][name])} "
+                         f"| | | | | |")
+            continue
+        restia_depth = depth([row[f"restia_{name}"] for row in rows])
+        spice_depth = depth([row[f"tuned_{name}"] for row in rows])
+        lines.append(f"| {name.replace('_', ' ')} | {percent(complete['errors'][name])} "
+                     f"| {percent(thesis['errors'][name])} | {complete['minima'][name][0]:g} fF "
+                     f"| {thesis['minima'][name][0]:g} fF | {complete['minima'][name][1]:g} fF "
+                     f"| {restia_depth * 100:.1f} % | {spice_depth * 100:.1f} % |")
+    lines.append("")
+    lines.append(f"restia's largest bandwidth error is {percent(bandwidth_error)}.")
+    for name in FIGURES[1:]:
+        values = [row[f"tuned_{name}"] for row in rows]
+        spice_depth = depth(values)
+        least = rows[argmin(values)]["c_ff"]
+        notes = []
+        if spice_depth < case.tolerance:
+            notes.append(f"is flat within the comparison's tolerance ({spice_depth * 100:.1f} % deep against "
+                         f"{case.tolerance * 100:g} %)")
+        if least in (rows[0]["c_ff"], rows[-1]["c_ff"]):
+            notes.append(f"has its least value at the end of the sweep ({least:g} fF)")
+        if notes:
+            lines.append(f"ngspice's {name.replace('_', ' ')} curve {' and '.join(notes)}.")
+    for form, judged in (("complete", complete), ("equation 3.40", thesis)):
+        if judged["misses"]:
+            lines.append("")
+            lines.append(f"Misses of the {form} form:")
+            lines.append("")
+            lines += [f"- {miss}" for miss in judged["misses"]]
+    lines += ["", "### Wider sweep", ""]
+    if wide_rows:
+        unstable_ab = [row["c_ff"] for row in wide_rows if not row["restia_loop_gain_stable"]]
+        settled = all(row["step_stable"] for row in wide_rows)
+        restia_least = wide_rows[argmin(row["restia_thesis_noise"] for row in wide_rows)]["c_ff"]
+        spice_least = wide_rows[argmin(row["spice_thesis_noise"] for row in wide_rows)]["c_ff"]
+        lines.append(f"From {wide_rows[0]['c_ff']:g} to {wide_rows[-1]['c_ff']:g} fF, Rf re-tuned by restia; the sweep "
+                     f"stopped because {wide_end}.")
+        if settled:
+            lines.append(f"Every point settled in its ngspice step run (largest tail "
+                         f"{max(row['step_tail_pct'] for row in wide_rows):.2g} % of the step).")
+        else:
+            unsettled = [row for row in wide_rows if not row["step_stable"]]
+            lines.append(f"{len(unsettled)} of {len(wide_rows)} points did not settle in their ngspice step run, "
+                         f"from {unsettled[0]['c_ff']:g} fF on, with tails of {unsettled[0]['step_tail_pct']:.2g} to "
+                         f"{max(row['step_tail_pct'] for row in unsettled):.3g} % of the step, although restia finds "
+                         f"Z stable there.")
+        if unstable_ab:
+            lines.append(f"restia finds AB unstable and Z stable from {unstable_ab[0]:g} fF on.")
+        lines.append(f"The thesis's noise (equation 2.88) has its least value at {restia_least:g} fF in restia's "
+                     f"complete model and at {spice_least:g} fF in ngspice at restia's Rf, over the sweep and this "
+                     f"wider one.")
+    else:
+        lines.append(f"No point beyond the sweep: {wide_end}.")
+    lines += ["", f"![{case.name}]({case.name}.png)", ""]
+    return lines
+
+
+def report(results, out, stamp):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lines = ["# C sweep", "",
+             f"Written by `python -m restia sweep` (restia/csweep.py), {stamp}. Each step re-tunes Rf for restia's "
+             "bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned "
+             "against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the "
+             "complete noise model, every figure is within 20 % of ngspice's first run at every step and each "
+             "noise figure's least C is within one step of ngspice's. The CSV files hold every figure.", ""]
+    for case, rows, wide_rows, wide_end in results:
+        complete, thesis = judge(case, rows), judge(case, rows, "_thesis_form")
+        write_csv(out / f"{case.name}.csv", rows)
+        if wide_rows:
+            write_csv(out / f"{case.name}_wide.csv", wide_rows)
+        plot(out / f"{case.name}.png", case, rows, wide_rows)
+        lines += case_report(case, rows, complete, thesis, wide_rows, wide_end, complete["errors"]["bandwidth"])
+    (out / "report.md").write_text("\n".join(lines))
+    return out / "report.md"

@@ -1,0 +1,442 @@
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from restia import bias, csweep, passives
+from restia.csweep import SweepError
+from restia.spice import read_corners
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = """name = "sweep"
+sizes = "design/tia10/sizes.toml"
+schematic = "design/tia10/tia10.sch"
+limits = "signoff/tia10.limits.toml"
+corner = "tt"
+cpd = 50e-12
+cload = 100e-15
+bandwidth = 15e6
+c_start_ff = 0
+c_stop_ff = 160
+c_step_ff = 20
+rf_length_um = [4.0, 60.0]
+"""
+BOLTZMANN = 1.380649e-23
+
+NETLIST = """** sch_path: tia10.sch
+.subckt tia10 in out ref vdd vss
+XMN1 n1 in vss vss sg13_lv_nmos w=40u l=1u ng=20 m=1
+XR1 out rf1 vss rppd w=0.5u l=20u m=1 b=0
+XR2 rf1 rf2 vss rppd w=0.5u l=20u m=1 b=0
+XR3 rf2 in vss rppd w=0.5u l=20u m=1 b=0
+XCF out in cap_cmim w=5.54u l=5.54u m=1
+XCM n2 in cap_cmim w=6.32u l=6.32u m=1
+.ends
+"""
+
+
+# within
+
+@pytest.mark.parametrize("predicted, inside", [(120.1, False), (119.9, True), (79.9, False), (80.1, True)])
+def test_within_twenty_percent(predicted, inside):
+    assert csweep.within(predicted, 100.0, 0.20) is inside
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (math.nan, 100.0), (100.0, math.nan), (math.inf, 100.0), (100.0, -math.inf), (100.0, 0.0),
+])
+def test_within_fails_on_values_it_cannot_compare(predicted, simulated):
+    with pytest.raises(SweepError, match="cannot compare"):
+        csweep.within(predicted, simulated, 0.20)
+
+
+def test_within_zero_prediction_is_a_miss():
+    assert csweep.within(0.0, 100.0, 0.20) is False
+
+
+# argmin
+
+@pytest.mark.parametrize("values, index", [
+    ([5.0, 2.0, 7.0, 2.0], 1),
+    ([2.0, 7.0, 2.0, 5.0], 0),
+    ([3.0, 1.0], 1),
+    ([1.0, 3.0], 0),
+])
+def test_argmin(values, index):
+    assert csweep.argmin(values) == index
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan, 2.0], [math.inf, 1.0], [1.0, -math.inf]])
+def test_argmin_fails_without_a_finite_least(values):
+    with pytest.raises(SweepError, match="no least value"):
+        csweep.argmin(values)
+
+
+# bisect
+
+def counted(function):
+    calls = []
+
+    def measure(length):
+        calls.append(length)
+        return function(length)
+    return measure, calls
+
+
+def test_bisect_finds_the_root_of_a_falling_function():
+    length, found = csweep.bisect(lambda length: 1000.0 / length, 40.0, 1.0, 100.0, 40)
+    assert length == pytest.approx(25.0, rel=1e-9, abs=0)
+    assert found == pytest.approx(40.0, rel=1e-9, abs=0)
+
+
+def test_bisect_stops_after_the_halvings():
+    measure, calls = counted(lambda length: 1000.0 / length)
+    csweep.bisect(measure, 40.0, 1.0, 100.0, 6)
+    assert len(calls) == 2 + 6 + 1
+
+
+def test_bisect_stops_once_within_tolerance():
+    measure, calls = counted(lambda length: 100.0 - length)
+    length, found = csweep.bisect(measure, 50.0, 0.0, 100.0, 16, tolerance=0.01)
+    assert (length, found) == (50.0, 50.0)
+    assert len(calls) == 3
+
+
+@pytest.mark.parametrize("target", [2000.0, 5.0])
+def test_bisect_fails_outside_the_bracket(target):
+    measure, calls = counted(lambda length: 1000.0 / length)
+    with pytest.raises(SweepError, match="is not between 10 and 1000"):
+        csweep.bisect(measure, target, 1.0, 100.0, 16)
+    assert len(calls) == 2
+
+
+def test_bisect_fails_when_the_tolerance_is_not_reached():
+    with pytest.raises(SweepError, match="after 3 halvings, not within"):
+        csweep.bisect(lambda length: 1000.0 / length, 40.0, 1.0, 100.0, 3, tolerance=1e-6)
+
+
+# ngspice output
+
+def one_pole(frequency, pole=1e6, resistance=1e4):
+    return resistance / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def write_output(folder, frequency=None):
+    if frequency is None:
+        frequency = np.logspace(0, 10, 10 * csweep.PER_DECADE + 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, values in (("zt.txt", one_pole(frequency)), ("onoise.txt", 1e-6 * one_pole(frequency))):
+        (folder / name).write_text("".join(f" {f:.8e}  {v:.8e} \n" for f, v in zip(frequency, values)))
+    return folder
+
+
+def test_spice_figures_of_a_one_pole_output(tmp_path):
+    figures = csweep.spice_figures(write_output(tmp_path), True)
+    frequency = np.logspace(0, 10, 100001)
+    power = (1e-6 * one_pole(frequency)) ** 2
+    inside = (frequency >= 1e3) & (frequency <= 1e7)
+    band = np.trapezoid(power[inside], frequency[inside])
+    assert figures["bandwidth"] == pytest.approx(1e6, rel=0.005, abs=0)
+    assert figures["band_noise"] == pytest.approx(math.sqrt(band) / 1e4, rel=0.005, abs=0)
+    assert figures["thesis_noise"] == pytest.approx(math.sqrt(np.trapezoid(power, frequency)) / 1e4, rel=0.005, abs=0)
+
+
+def without_file(path):
+    path.unlink()
+
+
+def rewrite(change):
+    def apply(path):
+        path.write_text(change(path.read_text().splitlines(keepends=True)))
+    return apply
+
+
+def set_value(lines, index, value):
+    frequency = lines[index].split()[0]
+    lines[index] = f" {frequency}  {value} \n"
+    return "".join(lines)
+
+
+GARBLED = {
+    "missing": without_file,
+    "empty": rewrite(lambda lines: ""),
+    "one row": rewrite(lambda lines: lines[0]),
+    "word": rewrite(lambda lines: set_value(lines, 300, "overflow")),
+    "three columns": rewrite(lambda lines: "".join(line.rstrip() + "  1.0e+00\n" for line in lines)),
+    "one row of three": rewrite(lambda lines: set_value(lines, 300, "1.0e-01  2.0e-01")),
+    "falling": rewrite(lambda lines: "".join(lines[:300] + [lines[301], lines[300]] + lines[302:])),
+    "repeated frequency": rewrite(lambda lines: "".join(lines[:300] + [lines[299]] + lines[301:])),
+    "nan": rewrite(lambda lines: set_value(lines, 300, "nan")),
+    "inf": rewrite(lambda lines: set_value(lines, 300, "inf")),
+    "negative": rewrite(lambda lines: set_value(lines, 300, "-1.0e-06")),
+}
+
+
+@pytest.mark.parametrize("name", ["zt.txt", "onoise.txt"])
+@pytest.mark.parametrize("garble", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_output_fails(tmp_path, name, garble):
+    folder = write_output(tmp_path)
+    garble(folder / name)
+    with pytest.raises(SweepError):
+        csweep.spice_figures(folder, True)
+
+
+def test_zero_transimpedance_fails(tmp_path):
+    folder = write_output(tmp_path)
+    rewrite(lambda lines: set_value(lines, 0, "0.0"))(folder / "zt.txt")
+    with pytest.raises(SweepError, match="has a zero"):
+        csweep.spice_figures(folder, True)
+
+
+def test_read_columns(tmp_path):
+    frequency, values = csweep.read_columns(write_output(tmp_path) / "zt.txt")
+    assert frequency.size == values.size == 501
+    assert (frequency[0], frequency[-1]) == (1.0, 1e10)
+
+
+def test_band_ends_on_grid_points():
+    frequency = np.logspace(0, 10, 501)
+    chosen, values = csweep.band(frequency, frequency * 2, 1e3, 1e7)
+    assert chosen[0] == pytest.approx(1e3, rel=1e-9, abs=0)
+    assert chosen[-1] == pytest.approx(1e7, rel=1e-9, abs=0)
+    assert chosen.size == 4 * 50 + 1
+    assert np.array_equal(values, chosen * 2)
+
+
+@pytest.mark.parametrize("frequency", [
+    np.logspace(0.01, 10.01, 501),
+    np.geomspace(1, 1e10, 457),
+    np.logspace(3.5, 10, 326),
+    np.logspace(0, 6.5, 326),
+])
+def test_band_fails_off_the_grid(frequency):
+    with pytest.raises(SweepError, match="is not a point of the grid"):
+        csweep.band(frequency, frequency, 1e3, 1e7)
+
+
+def test_missing_noise_band_point_fails(tmp_path):
+    folder = write_output(tmp_path, np.geomspace(1, 1e10, 457))
+    with pytest.raises(SweepError, match="is not a point of the grid"):
+        csweep.spice_figures(folder, True)
+
+
+def test_deck_in_ngspice(tmp_path):
+    # a 10 kohm input resistor behind cpd is a single pole whose noise integrates to kT/C
+    cell = "\n".join([
+        ".subckt tia10 in out ref vdd vss",
+        "rin in vss 10k",
+        "eout out vss in vss 1",
+        "rref ref vss 1k",
+        ".ends",
+    ])
+    corner = read_corners(ROOT / "signoff/tia10.limits.toml")["tt"]
+    figures = csweep.simulate(cell, corner, tmp_path / "run")
+    resistance, capacitance, kelvin = 1e4, corner["params"]["cpd"], corner["temp"] + 273.15
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    band = 4 * BOLTZMANN * kelvin * resistance * pole * (math.atan(1e7 / pole) - math.atan(1e3 / pole))
+    assert figures["bandwidth"] == pytest.approx(pole, rel=0.005, abs=0)
+    assert figures["band_noise"] == pytest.approx(math.sqrt(band) / resistance, rel=0.005, abs=0)
+    assert figures["thesis_noise"] == pytest.approx(math.sqrt(BOLTZMANN * kelvin / capacitance) / resistance,
+                                                    rel=0.005, abs=0)
+
+
+# netlist_at
+
+def parameters(line):
+    return dict(token.split("=", 1) for token in line.split() if "=" in token)
+
+
+def microns(value):
+    assert value.endswith("u")
+    return float(value[:-1])
+
+
+def device(text, name):
+    lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) <= 1
+    return lines[0] if lines else None
+
+
+@pytest.mark.parametrize("c", [1e-15, 20e-15, 61e-15, 160e-15])
+def test_netlist_at_sets_c_as_a_square_cmim(c):
+    values = parameters(device(csweep.netlist_at(NETLIST, c, 20.0), "XCM"))
+    w, l = microns(values["w"]), microns(values["l"])
+    assert w == l
+    assert bias.cmim(w, l) == pytest.approx(c, rel=1e-4, abs=0)
+
+
+def test_netlist_at_zero_c_removes_xcm():
+    text = csweep.netlist_at(NETLIST, 0.0, 20.0)
+    assert device(text, "XCM") is None
+    assert device(text, "XCF") == device(NETLIST, "XCF")
+    assert len(text.splitlines()) == len(NETLIST.splitlines()) - 1
+
+
+def test_netlist_at_sets_every_segment_length():
+    text = csweep.netlist_at(NETLIST, 40e-15, 12.5)
+    for name in ("XR1", "XR2", "XR3"):
+        values = parameters(device(text, name))
+        assert microns(values["l"]) == 12.5
+        assert values["w"] == "0.5u"
+    assert device(text, "XMN1") == device(NETLIST, "XMN1")
+    assert device(text, "XCF") == device(NETLIST, "XCF")
+
+
+@pytest.mark.parametrize("pattern", [r"^XCM .*\n", r"^XR\d .*\n", r"^X(CM|R\d) .*\n"])
+def test_netlist_at_fails_without_xcm_or_rppd(pattern):
+    text = re.sub(pattern, "", NETLIST, flags=re.MULTILINE)
+    for c in (0.0, 40e-15):
+        with pytest.raises(SweepError, match="not one XCM and at least one"):
+            csweep.netlist_at(text, c, 20.0)
+
+
+def test_netlist_at_fails_with_two_xcm():
+    text = NETLIST.replace(".ends", "XCM n2 in cap_cmim w=6.32u l=6.32u m=1\n.ends")
+    with pytest.raises(SweepError, match="has 2 XCM"):
+        csweep.netlist_at(text, 40e-15, 20.0)
+
+
+# read_case
+
+def case_file(tmp_path, change=lambda text: text):
+    path = tmp_path / "case.toml"
+    path.write_text(change(CASE))
+    return path
+
+
+def test_read_case(tmp_path):
+    case = csweep.read_case(case_file(tmp_path))
+    assert case.name == "sweep"
+    assert case.sizes == ROOT / "design/tia10/sizes.toml"
+    assert len(case.capacitances) == 9
+    assert case.capacitances[0] == 0
+    assert case.capacitances[-1] == pytest.approx(160e-15, rel=1e-12, abs=0)
+    assert case.lengths == (4.0, 60.0)
+    assert (case.tolerance, case.bandwidth_tolerance) == (0.20, 0.005)
+
+
+@pytest.mark.parametrize("key", [
+    "name", "sizes", "schematic", "limits", "corner", "cpd", "cload", "bandwidth",
+    "c_start_ff", "c_stop_ff", "c_step_ff", "rf_length_um",
+])
+def test_read_case_fails_without_a_key(tmp_path, key):
+    path = case_file(tmp_path, lambda text: re.sub(rf"^{key} = .*\n", "", text, flags=re.MULTILINE))
+    assert f"{key} =" not in path.read_text()
+    with pytest.raises(SweepError, match=key):
+        csweep.read_case(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cpd = 50e-12", "cpd = -50e-12", "cpd is -5e-11, not a positive number"),
+    ("c_stop_ff = 160", "c_stop_ff = 150", "C from 0 to 150 fF is no whole number of 20 fF steps"),
+    ("rf_length_um = [4.0, 60.0]", "rf_length_um = [60.0, 4.0]", r"rf_length_um is \[60.0, 4.0\]"),
+])
+def test_read_case_fails_on_a_bad_value(tmp_path, old, new, message):
+    path = case_file(tmp_path, lambda text: text.replace(old, new))
+    assert new in path.read_text()
+    with pytest.raises(SweepError, match=message):
+        csweep.read_case(path)
+
+
+def test_read_case_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(SweepError, match="cannot be read"):
+        csweep.read_case(tmp_path / "none.toml")
+
+
+# judge
+
+@pytest.fixture
+def case(tmp_path):
+    return csweep.read_case(case_file(tmp_path))
+
+
+def curve(count, least):
+    return [1e-9 * (1 + 0.01 * (index - least) ** 2) for index in range(count)]
+
+
+def rows_of(case, restia_least=4, tuned_least=4):
+    rows = []
+    for index, c in enumerate(case.capacitances):
+        row = {"c_ff": c * 1e15, "restia_bandwidth": 15e6, "spice_bandwidth": 15e6}
+        for name in csweep.FIGURES[1:]:
+            predicted = curve(len(case.capacitances), restia_least)[index]
+            row[f"restia_{name}"] = row[f"restia_{name}_thesis_form"] = row[f"spice_{name}"] = predicted
+            row[f"tuned_{name}"] = curve(len(case.capacitances), tuned_least)[index]
+        rows.append(row)
+    return rows
+
+
+def test_judge_passes_matching_rows(case):
+    verdict = csweep.judge(case, rows_of(case))
+    assert verdict["passed"], verdict["misses"]
+    assert verdict["minima"] == {name: (pytest.approx(80), pytest.approx(80)) for name in csweep.FIGURES[1:]}
+
+
+@pytest.mark.parametrize("name", csweep.FIGURES)
+@pytest.mark.parametrize("ratio, passed", [(1.21, False), (0.79, False), (1.19, True), (0.81, True)])
+def test_judge_figure_off_at_one_step(case, name, ratio, passed):
+    # ngspice's value is moved so that restia's noise minimum stays where it is
+    rows = rows_of(case)
+    rows[2][f"spice_{name}"] = rows[2][f"restia_{name}"] / ratio
+    verdict = csweep.judge(case, rows)
+    assert verdict["passed"] is passed
+    assert verdict["errors"][name] == pytest.approx(ratio - 1, rel=1e-9, abs=0)
+    if not passed:
+        assert verdict["misses"] == [f"{name} at 40 fF: {rows[2][f'restia_{name}']:.4g} against "
+                                     f"{rows[2][f'spice_{name}']:.4g} ({ratio - 1:+.1%})"]
+
+
+@pytest.mark.parametrize("restia_least, tuned_least, passed", [
+    (3, 4, True), (4, 3, True), (3, 5, False), (5, 3, False),
+])
+def test_judge_noise_minima(case, restia_least, tuned_least, passed):
+    verdict = csweep.judge(case, rows_of(case, restia_least, tuned_least))
+    assert verdict["passed"] is passed
+    assert verdict["minima"]["band_noise"] == (pytest.approx(20 * restia_least), pytest.approx(20 * tuned_least))
+    if not passed:
+        assert verdict["misses"] == [
+            f"least {name} at {20 * restia_least} fF, ngspice's at {20 * tuned_least} fF"
+            for name in csweep.FIGURES[1:]
+        ]
+
+
+def test_judge_reads_the_form_it_is_given(case):
+    rows = rows_of(case)
+    rows[6]["restia_band_noise_thesis_form"] *= 1.21
+    assert csweep.judge(case, rows)["passed"]
+    verdict = csweep.judge(case, rows, "_thesis_form")
+    assert not verdict["passed"]
+    assert verdict["misses"][0].startswith("band_noise at 120 fF")
+
+
+def test_judge_fails_without_rows(case):
+    with pytest.raises(SweepError, match="no least value"):
+        csweep.judge(case, [])
+
+
+def test_judge_one_step_case(case):
+    single = dataclasses.replace(case, capacitances=(0.0,))
+    rows = rows_of(single, 0, 0)
+    assert csweep.judge(single, rows)["passed"]
+
+
+def test_judge_fails_on_a_zero_ngspice_figure(case):
+    rows = rows_of(case)
+    rows[2]["spice_bandwidth"] = 0.0
+    with pytest.raises(SweepError, match="cannot compare"):
+        csweep.judge(case, rows)
+
+
+def test_segment_lines_against_ngspice(tmp_path):
+    # resistance and capacitance of a segment are straight lines in its length, read at both ends of the range
+    corner = read_corners(ROOT / "signoff/tia10.limits.toml")["tt"]
+    case = csweep.read_case(ROOT / "tests/cases/c_sweep/tia10_50pf.toml")
+    segments = csweep.segments_of(case, corner, tmp_path / "lines")
+    middle = 0.3 * case.lengths[0] + 0.7 * case.lengths[1]
+    resistance, capacitance = segments.at(middle)
+    measured = passives.rppd(segments.width, middle, tmp_path / "middle")
+    assert resistance == pytest.approx(measured[0], rel=1e-3, abs=0)
+    assert capacitance == pytest.approx(measured[1], rel=1e-3, abs=0)
