@@ -487,7 +487,7 @@ def wide(case, folder, steps=40, jobs=None):
 
 def write_csv(path, rows):
     names = list(dict.fromkeys(name for row in rows for name in row))
-    lines = [",".join(names)]
+    lines = ["# written by python -m restia sweep (restia/csweep.py); SI units, c_ff in fF, lengths in um", ",".join(names)]
     for row in rows:
         lines.append(",".join(format_value(row.get(name, "")) for name in names))
     Path(path).write_text("\n".join(lines) + "\n")
