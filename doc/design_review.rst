@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification, and B3 and B4 in the thesis while coding its models. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
+The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, and B5 in the C sweep. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
 
-The Design review gives no severity for R1 to R10, and B1 to B4 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
+The Design review gives no severity for R1 to R10, and B1 to B5 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The Design review gives no severity for R1 to R10, and B1 to B4 are the project'
      - medium
      - A complete two-port noise model, with the thesis's forms kept as named variants. C in tia10 is set for bandwidth.
      - the C sweep, both noise figures, both cases
-     - The complete model is built, with the thesis's forms as named variants (restia noise). On the thesis's Table 4.1 case at C = 70 fF the thesis's form gives 13 times too little of stage one's noise at 10 MHz, and the complete form equals ngspice .noise on the same small-signal circuit to 1e-4 (tests/test_noise.py, 2026-12-22). The C sweep is not built (restia:sweep). The first cut's schematic sweep gave 15.3, 16.2 and 17.1 nA at ss_hot for 0, 60 and 120 fF (benches run directly in ngspice, 2026-12-21).
+     - The complete model is built, with the thesis's forms as named variants (restia noise). On the thesis's Table 4.1 case at C = 70 fF the thesis's form gives 13 times too little of stage one's noise at 10 MHz, and the complete form equals ngspice .noise on the same small-signal circuit to 1e-4 (tests/test_noise.py, 2026-12-22). In the C sweep the complete form is within 7.2 % of ngspice in both noise figures behind 50 pF and 9.4 % behind 7 pF, while equation 3.40 misses the in-band noise behind 7 pF by up to 62 % and puts its least value at 160 fF behind 50 pF, where ngspice's lies at 0 fF (C sweep report, ``make sweep`` at 281a510, 2026-12-22). The first cut's schematic sweep gave 15.3, 16.2 and 17.1 nA at ss_hot for 0, 60 and 120 fF (benches run directly in ngspice, 2026-12-21).
    * - R2
      - PSP reports overlap capacitance apart. For sg13_lv_nmos 1/0.13 um at 0.6 V the instance gives cgg of 0.36 fF and an AC run 1.60 fF.
      - high
@@ -62,7 +62,7 @@ The Design review gives no severity for R1 to R10, and B1 to B4 are the project'
      - medium
      - The sweep also runs at the thesis's scale of 7 pF.
      - the miller_plus_one fault on both cases
-     - Not built (restia:sweep, restia:faults:miller_plus_one).
+     - Met. tia10's A1·A2 is near 80, and the fault fails the study on both cases: restia's bandwidth is 23 to 38 % off from 80 fF behind 50 pF and 23 to 76 % off from 40 fF behind 7 pF (``signoff run signoff/tia10.toml --only faults``, 2026-12-22).
    * - R9
      - A locked open row ``tia10:*`` lets a met row regress without failing CI. A landing that drops ss_cold bandwidth to 9 MHz adds tia10:spec:bandwidth and CI stays green.
      - high
@@ -128,7 +128,7 @@ The Design review gives no severity for R1 to R10, and B1 to B4 are the project'
      - medium
      - ngspice's curve for the minimum is re-tuned against ngspice's own bandwidth, and restia's bandwidth is compared with the first run separately. The report gives each curve's depth beside the bandwidth error.
      - the C sweep
-     - Not built (restia:sweep).
+     - Met. restia's bandwidth is at most 6.2 % off behind 50 pF and 1.5 % behind 7 pF. Behind 50 pF the in-band noise curve is 1.0 % deep with its least value at 0 fF and the equation 2.88 curve 26 % deep with its least value at 160 fF, both at an end of the sweep, and restia's least C equals ngspice's for every noise figure of both cases (C sweep report, ``make sweep`` at 281a510, 2026-12-22).
    * - B1
      - The bandwidth and peaking rows are dark, but under 1 uA the diode load of stage three loses drive and the crossover rises. At ss_cold on the schematic the dark state gave 15.8 MHz and 0 dB, the lit state 26.5 MHz and 0.36 dB.
      - high
@@ -153,3 +153,9 @@ The Design review gives no severity for R1 to R10, and B1 to B4 are the project'
      - restia follows the sympy derivation of Figure 2.3's circuit and says so beside each equation in restia reference and restia noise.
      - tests/test_twoport.py, tests/test_loop.py and tests/test_noise.py, each closed form held to the derivation or to ngspice
      - Met (the three test files, 2026-12-22).
+   * - B5
+     - Along the wider C sweep behind 50 pF, with Rf re-tuned by restia for 15 MHz, restia finds Z stable up to 1160 fF, but ngspice's step runs stop settling from 1080 fF, with tails of 2.4 to 235 % of the step over 1080 to 1160 fF. restia's closed-loop limit there lies about 100 fF too high.
+     - medium
+     - None yet. The sweep's gated range ends at 160 fF, far below it, and tia10 uses 61 fF. The pole study holds restia's transimpedance poles to a transient step.
+     - the wider sweep of the C sweep report (reported, not gated), the pole study
+     - Open. 5 of 50 wider points did not settle (``make sweep`` at 281a510, 2026-12-22). Behind 7 pF every wider point up to restia's limit of 400 fF settled.

@@ -248,3 +248,12 @@ Closed loop against ngspice
      - 1.009 in power
 
 The figures are from ``python -m restia closedloop design/tia10/sizes.toml`` on the netlist of design/tia10/tia10.sch (2026-12-22). tests/test_closedloop.py holds each of the three within 10 %. The rppd segment of 0.5 × 20 um reads 10.30 kΩ and 2.01 fF at typ, and tests/test_passives.py holds both to the kit's sheet resistance, contact resistance and area and edge capacitances within 2 %. On the same schematic restia gives 12.03 nA of noise over the band, where the noise bench on the extracted block reads 12.51 nA at tt.
+
+C sweep
+-------
+
+``python -m restia sweep`` (``make sweep``) runs the study of the case files in tests/cases/c_sweep: tia10 as drawn behind 50 pF at 15 MHz, and the same amplifier behind 7 pF at 20 MHz, where 0 to 160 fF moves the input capacitance many times over (design review R8). For each C from 0 to 160 fF in 20 fF steps, restia re-tunes the length of Rf's segments until its predicted bandwidth equals the case's, by 40 halvings of the length range. The segment's resistance and substrate capacitance are straight lines in its length, read from two ngspice runs of one segment at the ends of the range. ngspice then runs the schematic netlist with that C and that length for the bandwidth and both noise figures, and once more with the length re-tuned against ngspice's own bandwidth to within 0.5 %, at most 16 halvings, for the noise minima (design review R19). The noise figures are the specification's (1 kHz to 10 MHz over the 10 kHz transimpedance) and the thesis's (equation 2.88, 1 Hz to 10 GHz over the transimpedance at 1 Hz).
+
+The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step, and each noise figure's least C is within one step of ngspice's re-tuned curve. Equation 3.40 is judged the same way and reported. tests/test_c_sweep_study.py runs both cases in CI. After the gated range, a wider sweep goes on in the same steps until restia's Nyquist count finds Z unstable, and a step of photocurrent in ngspice checks each point.
+
+The C sweep report (in studies/c_sweep, written by ``make sweep`` at 281a510 on 2026-12-22) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 6.2 % and its noise within 9.4 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (1.0 % and 3.5 % deep). The wider sweep puts the least noise of equation 2.88 at 640 fF in restia and 620 fF in ngspice behind 50 pF, and at 280 fF in both behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 380 fF. Behind 50 pF ngspice's step runs stop settling from 1080 fF, below restia's limit of 1180 fF (design review B5).

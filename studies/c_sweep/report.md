@@ -1,0 +1,66 @@
+# C sweep
+
+Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit 281a510. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
+
+## tia10_50pf
+
+C_PD = 50 pF, load 100 fF, corner tt, bandwidth held at 15 MHz by Rf's segment length (4 to 200 um), C from 0 to 160 fF.
+
+The complete model passes. The thesis's form (equation 3.40) would fail; it is reported and not judged.
+
+| figure | largest error, complete | largest error, equation 3.40 | least C, restia complete | least C, restia 3.40 | least C, ngspice tuned | depth, restia | depth, ngspice tuned |
+|---|---|---|---|---|---|---|---|
+| bandwidth | -6.2 % | -6.2 % | | | | | |
+| band noise | -0.5 % | -15.8 % | 0 fF | 160 fF | 0 fF | 1.1 % | 1.0 % |
+| thesis noise | -7.2 % | -13.0 % | 160 fF | 160 fF | 160 fF | 24.7 % | 26.0 % |
+
+restia's largest bandwidth error is -6.2 %.
+ngspice's band noise curve is flat within the comparison's tolerance (1.0 % deep against 20 %) and has its least value at the end of the sweep (0 fF).
+ngspice's thesis noise curve has its least value at the end of the sweep (160 fF).
+
+Misses of the equation 3.40 form:
+
+- least band_noise at 160 fF, ngspice's at 0 fF
+
+### Wider sweep
+
+From 180 to 1160 fF, Rf re-tuned by restia; the sweep stopped because restia finds Z unstable at 1180 fF, its numerical closed-loop limit along the sweep.
+5 of 50 points did not settle in their ngspice step run, from 1080 fF on, with tails of 2.4 to 235 % of the step, although restia finds Z stable there.
+restia finds AB unstable and Z stable from 980 fF on.
+The thesis's noise (equation 2.88) has its least value at 640 fF in restia's complete model and at 620 fF in ngspice at restia's Rf, over the sweep and this wider one.
+
+![tia10_50pf](tia10_50pf.png)
+
+## tia10_7pf
+
+C_PD = 7 pF, load 100 fF, corner tt, bandwidth held at 20 MHz by Rf's segment length (10 to 800 um), C from 0 to 160 fF.
+
+The complete model passes. The thesis's form (equation 3.40) would fail; it is reported and not judged.
+
+| figure | largest error, complete | largest error, equation 3.40 | least C, restia complete | least C, restia 3.40 | least C, ngspice tuned | depth, restia | depth, ngspice tuned |
+|---|---|---|---|---|---|---|---|
+| bandwidth | -1.5 % | -1.5 % | | | | | |
+| band noise | +1.9 % | -62.2 % | 160 fF | 160 fF | 160 fF | 3.3 % | 3.5 % |
+| thesis noise | -9.4 % | -18.8 % | 160 fF | 160 fF | 160 fF | 38.5 % | 40.2 % |
+
+restia's largest bandwidth error is -1.5 %.
+ngspice's band noise curve is flat within the comparison's tolerance (3.5 % deep against 20 %) and has its least value at the end of the sweep (160 fF).
+ngspice's thesis noise curve has its least value at the end of the sweep (160 fF).
+
+Misses of the equation 3.40 form:
+
+- band_noise at 60 fF: 1.59e-09 against 2.144e-09 (-25.8%)
+- band_noise at 80 fF: 1.372e-09 against 2.133e-09 (-35.7%)
+- band_noise at 100 fF: 1.171e-09 against 2.122e-09 (-44.8%)
+- band_noise at 120 fF: 9.961e-10 against 2.112e-09 (-52.8%)
+- band_noise at 140 fF: 8.625e-10 against 2.103e-09 (-59.0%)
+- band_noise at 160 fF: 7.922e-10 against 2.098e-09 (-62.2%)
+
+### Wider sweep
+
+From 180 to 380 fF, Rf re-tuned by restia; the sweep stopped because restia finds Z unstable at 400 fF, its numerical closed-loop limit along the sweep.
+Every point settled in its ngspice step run (largest tail 0.00044 % of the step).
+restia finds AB unstable and Z stable from 180 fF on.
+The thesis's noise (equation 2.88) has its least value at 280 fF in restia's complete model and at 280 fF in ngspice at restia's Rf, over the sweep and this wider one.
+
+![tia10_7pf](tia10_7pf.png)
