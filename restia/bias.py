@@ -1,4 +1,5 @@
 """Operating point of the three inverter stages from the gm/ID tables, and their small-signal values."""
+import dataclasses
 import math
 import re
 import tomllib
@@ -218,6 +219,5 @@ def amplifier(corner, stages, load=0.0):
     """Node voltages and the three Stages at the closed-loop operating point; load adds to the output."""
     nodes = closed_loop(corner, stages)
     values = [small_signal(corner, stage, vin, vout) for stage, vin, vout in zip(stages, nodes, nodes[1:])]
-    last = values[-1]
-    values[-1] = Stage(gm=last.gm, g_out=last.g_out, c_gs=last.c_gs, c_gd=last.c_gd, c_out=last.c_out + load)
+    values[-1] = dataclasses.replace(values[-1], c_out=values[-1].c_out + load)
     return nodes, values

@@ -7,7 +7,11 @@ gm = sp.symbols("g_m1:4", positive=True)
 g_out = sp.symbols("g_out1:4", positive=True)
 c_gs = sp.symbols("C_gs1:4", nonnegative=True)
 c_gd = sp.symbols("C_gd1:4", nonnegative=True)
+c_dg = sp.symbols("C_dg1:4", nonnegative=True)
 c_out = sp.symbols("C_out1:4", nonnegative=True)
+
+# the stage symbols in the order of stage_values
+PARAMETERS = (*gm, *g_out, *c_gs, *c_gd, *c_dg, *c_out)
 
 # port 1 is in and port 2 is c, with a and b the outputs of stages one and two
 NODES = ("in", "a", "b", "c")
@@ -32,6 +36,14 @@ def nodal_matrix():
     def transconductor(gate, drain, transconductance):
         matrix[drain, gate] += transconductance
 
+    # a charge-based model couples the gate row to the drain by C_gd and the drain row
+    # to the gate by C_dg. The drain diagonal keeps C_gd, and C_out holds the rest of it.
+    def gate_drain(gate, drain, gate_row, drain_row):
+        matrix[gate, gate] += s * gate_row
+        matrix[gate, drain] -= s * gate_row
+        matrix[drain, drain] += s * gate_row
+        matrix[drain, gate] -= s * drain_row
+
     # stage outputs with their loads; stage one's gate-source capacitance sits at
     # the input and belongs to the source, as in the thesis's Y11A
     to_ground(1, g_out[0] + s * (c_out[0] + c_gs[1]))
@@ -40,7 +52,7 @@ def nodal_matrix():
 
     for stage, (gate, drain) in enumerate(((0, 1), (1, 2), (2, 3))):
         transconductor(gate, drain, gm[stage])
-        capacitor(gate, drain, c_gd[stage])
+        gate_drain(gate, drain, c_gd[stage], c_dg[stage])
 
     capacitor(0, 2, C)
     return matrix
@@ -75,9 +87,15 @@ def open_loop_gains():
     return a / determinant, b / a, c / b, c / determinant
 
 
+def stage_values(stages):
+    """Numbers for PARAMETERS from three Stages, with c_gd in place of a c_dg that is None."""
+    names = ("gm", "g_out", "c_gs", "c_gd", "drain_coupling", "c_out")
+    return [getattr(stage, name) for name in names for stage in stages]
+
+
 def numeric(expression):
     """numpy function f(s, stages, c) of an expression or a 2x2 matrix in the symbols above."""
-    arguments = (s, C, *gm, *g_out, *c_gs, *c_gd, *c_out)
+    arguments = (s, C, *PARAMETERS)
     if isinstance(expression, sp.MatrixBase):
         entries = [sp.lambdify(arguments, entry, "numpy") for entry in expression]
     else:
@@ -85,7 +103,7 @@ def numeric(expression):
 
     def evaluate(frequency, stages, c):
         frequency = np.asarray(frequency, dtype=complex)
-        values = [getattr(stage, name) for name in ("gm", "g_out", "c_gs", "c_gd", "c_out") for stage in stages]
+        values = stage_values(stages)
         results = [np.broadcast_to(entry(frequency, c, *values), frequency.shape).astype(complex)
                    for entry in entries]
         if len(results) == 1:

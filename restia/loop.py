@@ -170,17 +170,17 @@ def _roots(coefficients):
 @cache
 def _amplifier_pencil_functions():
     matrix = derive.nodal_matrix()
-    arguments = (derive.C, *derive.gm, *derive.g_out, *derive.c_gs, *derive.c_gd, *derive.c_out)
+    arguments = (derive.C, *derive.PARAMETERS)
     return (sp.lambdify(arguments, matrix.subs(derive.s, 0), "numpy"),
             sp.lambdify(arguments, matrix.diff(derive.s), "numpy"))
 
 
 def amplifier_pencil(stages, c):
-    """G and C of the amplifier's nodal matrix G + sC (nodes in, a, b, out), from restia.derive."""
+    """G and C of the amplifier's nodal matrix G + sC (nodes in, a, b, out), from restia.derive, c_dg included."""
     stages = tp._stages(stages)
     c = tp._number("C", c)
     constant, slope = _amplifier_pencil_functions()
-    values = [getattr(stage, name) for name in ("gm", "g_out", "c_gs", "c_gd", "c_out") for stage in stages]
+    values = derive.stage_values(stages)
     return np.array(constant(c, *values), dtype=float), np.array(slope(c, *values), dtype=float)
 
 
@@ -248,7 +248,7 @@ class LoopPolynomials:
 
 
 def polynomials(tia):
-    """LoopPolynomials of the full amplifier model (equations 2.41 to 2.44) in the closed loop."""
+    """LoopPolynomials of the full amplifier model (equations 2.41 to 2.44, with c_dg) in the closed loop."""
     constant, slope = amplifier_pencil(tia.stages, tia.c)
     amplifier = [[np.array([constant[row, column], SCALE * slope[row, column]]) for column in range(4)]
                  for row in range(4)]

@@ -16,18 +16,31 @@ class Stage:
     gm, c_gs and c_gd are NMOS plus PMOS. g_out and c_out hold everything at the stage
     output except the next stage's gate, diode load included. Stage one's c_gs is not
     part of the amplifier two-port and belongs with the photodiode at the input.
+
+    c_gd couples the output into the gate row and also sits on the output's diagonal.
+    c_dg couples the input into the output's row, and None makes it equal to c_gd as in
+    the thesis. c_out holds whatever the output's diagonal has beyond c_gd.
     """
     gm: float
     g_out: float
     c_gs: float
     c_gd: float
     c_out: float
+    c_dg: float | None = None
 
     def __post_init__(self):
         for field in fields(self):
-            _number(field.name, getattr(self, field.name))
+            value = getattr(self, field.name)
+            if field.name == "c_dg" and value is None:
+                continue
+            _number(field.name, value)
         if self.g_out == 0:
             raise ValueError("g_out must be positive, got 0")
+
+    @property
+    def drain_coupling(self):
+        """The drain-row coupling to the gate, c_dg or else c_gd."""
+        return self.c_gd if self.c_dg is None else self.c_dg
 
 
 def inverter(gm, gds, gm_diode, gds_diode, cj, cj_diode, cgs, cgs_diode, cgd, cgd_diode):
@@ -141,16 +154,23 @@ def second_order(s, stages, c):
 
 # three-inverter amplifier
 
+def _forward(s, stages):
+    # the drain rows' s C_dg,k - g_m,k
+    return tuple(s * stage.drain_coupling - stage.gm for stage in stages)
+
+
 def three_inverter(s, stages, c):
-    """Three-inverter amplifier with C and the gate-drain capacitances, Negative capacitances in TIA applications, equations 2.41 to 2.44."""
+    """Three-inverter amplifier with C and the gate-drain capacitances, Negative capacitances in TIA applications, equations 2.41 to 2.44.
+
+    The forward terms sC_gd,k - g_m,k are drain rows and take c_dg, while every other C_gd
+    is a gate row and keeps c_gd. With c_dg = c_gd these are the thesis's forms.
+    """
     c = _number("C", c)
     s = _grid(s)
     one, two, three = _stages(stages)
     dpi1, dpi2, dpi3 = driving_point_admittances(s, stages, c)
     cgd1, cgd2, cgd3 = one.c_gd, two.c_gd, three.c_gd
-    forward1 = s * cgd1 - one.gm
-    forward2 = s * cgd2 - two.gm
-    forward3 = s * cgd3 - three.gm
+    forward1, forward2, forward3 = _forward(s, stages)
     delta = dpi1 * dpi2 - s * cgd2 * forward2
 
     # the last term is subtracted, as in the nodal solution and in the special case 2.49,
@@ -165,22 +185,30 @@ def three_inverter(s, stages, c):
 
 
 def three_inverter_without_c(s, stages):
-    """Three-inverter amplifier without C, Negative capacitances in TIA applications, equations 2.45 to 2.48."""
+    """Three-inverter amplifier without C, Negative capacitances in TIA applications, equations 2.45 to 2.48.
+
+    c_dg takes the place of C_gd in the forward terms, as in three_inverter, so with
+    c_dg = c_gd these are the thesis's forms.
+    """
     s = _grid(s)
     one, two, three = _stages(stages)
     dpi1, dpi2, dpi3 = driving_point_admittances(s, stages, 0.0)
     cgd1, cgd2, cgd3 = one.c_gd, two.c_gd, three.c_gd
-    delta = dpi1 * dpi2 - s * cgd2 * (s * cgd2 - two.gm)
+    forward1, forward2, forward3 = _forward(s, stages)
+    delta = dpi1 * dpi2 - s * cgd2 * forward2
 
-    y11 = s * cgd1 - s * cgd1 * (s * cgd1 - one.gm) * dpi2 / delta
+    y11 = s * cgd1 - s * cgd1 * forward1 * dpi2 / delta
     y12 = -s**3 * cgd3 * cgd1 * cgd2 / delta
-    y21 = -(s * cgd1 - one.gm) * (s * cgd2 - two.gm) * (s * cgd3 - three.gm) / delta
-    y22 = dpi3 - dpi1 * s * cgd3 * (s * cgd3 - three.gm) / delta
+    y21 = -forward1 * forward2 * forward3 / delta
+    y22 = dpi3 - dpi1 * s * cgd3 * forward3 / delta
     return _matrix(y11, y12, y21, y22)
 
 
 def simplified(s, stages, c):
-    """Three-inverter amplifier with C, no gate-drain capacitances, Negative capacitances in TIA applications, equations 2.49 to 2.52."""
+    """Three-inverter amplifier with C, no gate-drain capacitances, Negative capacitances in TIA applications, equations 2.49 to 2.52.
+
+    c_gd and c_dg are both left out.
+    """
     c = _number("C", c)
     s = _grid(s)
     one, two, three = _stages(stages)
@@ -204,26 +232,28 @@ def simplified_without_c(s, stages):
 # open-loop gains
 
 def open_loop_gain(s, stages, c):
-    """A_v of the full model, Negative capacitances in TIA applications, equation 3.2."""
+    """A_v of the full model, Negative capacitances in TIA applications, equation 3.2.
+
+    c_dg is in the forward terms, as in three_inverter, and with c_dg = c_gd this is the thesis's form.
+    """
     c = _number("C", c)
     s = _grid(s)
     one, two, three = _stages(stages)
     dpi1, dpi2, dpi3 = driving_point_admittances(s, stages, c)
-    forward1 = s * one.c_gd - one.gm
-    forward2 = s * two.c_gd - two.gm
-    forward3 = s * three.c_gd - three.gm
+    forward1, forward2, forward3 = _forward(s, stages)
     delta = dpi1 * dpi2 - s * two.c_gd * forward2
     return forward3 * (forward1 * forward2 + s * c * dpi1) / (delta * dpi3 - dpi1 * s * three.c_gd * forward3)
 
 
 def open_loop_gain_without_c(s, stages):
-    """A_v of the full model without C, Negative capacitances in TIA applications, equation 3.3."""
+    """A_v of the full model without C, Negative capacitances in TIA applications, equation 3.3.
+
+    c_dg is in the forward terms, as in three_inverter, and with c_dg = c_gd this is the thesis's form.
+    """
     s = _grid(s)
     one, two, three = _stages(stages)
     dpi1, dpi2, dpi3 = driving_point_admittances(s, stages, 0.0)
-    forward1 = s * one.c_gd - one.gm
-    forward2 = s * two.c_gd - two.gm
-    forward3 = s * three.c_gd - three.gm
+    forward1, forward2, forward3 = _forward(s, stages)
     delta = dpi1 * dpi2 - s * two.c_gd * forward2
     return forward1 * forward2 * forward3 / (delta * dpi3 - dpi1 * s * three.c_gd * forward3)
 
@@ -246,19 +276,23 @@ def simplified_open_loop_gain_without_c(s, stages):
 
 
 def stage_gains(s, stages, c):
-    """A_v1, A_v2 and A_v3 with the output open, Negative capacitances in TIA applications, equations 3.8 to 3.11."""
+    """A_v1, A_v2 and A_v3 with the output open, Negative capacitances in TIA applications, equations 3.8 to 3.11.
+
+    c_dg is in the forward terms, as in three_inverter, and with c_dg = c_gd these are the thesis's forms.
+    """
     c = _number("C", c)
     s = _grid(s)
     one, two, three = _stages(stages)
     dpi1, dpi2, _ = driving_point_admittances(s, stages, c)
     gain = open_loop_gain(s, stages, c)
     cgd2, cgd3 = two.c_gd, three.c_gd
-    delta = dpi1 * dpi2 - s * cgd2 * (s * cgd2 - two.gm)
+    forward1, forward2, _ = _forward(s, stages)
+    delta = dpi1 * dpi2 - s * cgd2 * forward2
 
     # Negative capacitances in TIA applications, equation 3.8, multiplies the C term by
     # Y_DPI1, which is dimensionally wrong and absent from the nodal solution, so it is left out
-    gain1 = (dpi2 * (s * one.c_gd - one.gm) + s**2 * cgd2 * c + s**2 * cgd2 * cgd3 * gain) / delta
-    gain12 = (gain1 * (s * cgd2 - two.gm) + s * c + s * cgd3 * gain) / dpi2
+    gain1 = (dpi2 * forward1 + s**2 * cgd2 * c + s**2 * cgd2 * cgd3 * gain) / delta
+    gain12 = (gain1 * forward2 + s * c + s * cgd3 * gain) / dpi2
     return gain1, gain12 / gain1, gain / gain12
 
 

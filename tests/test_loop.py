@@ -13,13 +13,18 @@ from loop_cases import read, table_4_1
 FEMTO = 1e-15
 
 
-def random_tia(rng, segments=0):
+def random_tia(rng, segments=0, drain_gate=False):
     stages = tuple(tp.Stage(gm=rng.uniform(1e-3, 2e-2), g_out=rng.uniform(1e-4, 1e-3), c_gs=rng.uniform(50e-15, 1e-12),
                             c_gd=rng.uniform(5e-15, 60e-15), c_out=rng.uniform(50e-15, 400e-15)) for _ in range(3))
     feedback = loop.Feedback(rng.uniform(50e3, 300e3), rng.uniform(0, 50) * FEMTO,
                              rng.uniform(50, 300) * FEMTO if segments else 0.0, segments)
-    return loop.Tia(stages, rng.uniform(0, 200) * FEMTO, feedback, rng.uniform(1, 10) * 1e-12,
-                    rng.uniform(20, 100) * FEMTO)
+    tia = loop.Tia(stages, rng.uniform(0, 200) * FEMTO, feedback, rng.uniform(1, 10) * 1e-12,
+                   rng.uniform(20, 100) * FEMTO)
+    if drain_gate:
+        # drawn last, so that every seed keeps the rest of its circuit
+        stages = tuple(replace(stage, c_dg=stage.c_gd * rng.uniform(2, 8) ** rng.choice([-1, 1])) for stage in stages)
+        tia = replace(tia, stages=stages)
+    return tia
 
 
 def random_grid(rng, count=8):
@@ -44,9 +49,12 @@ def same_roots(got, expected, tolerance=1e-7):
     return True
 
 
-def nodal_pencil(tia):
-    """G and C of the whole circuit: in, a, b, out, then the chain's inner nodes."""
-    amplifier, slope = loop.amplifier_pencil(tia.stages, tia.c)
+def nodal_pencil(tia, stamped=False):
+    """G and C of the whole circuit: in, a, b, out, then the chain's inner nodes.
+
+    stamped takes the amplifier from stamped_amplifier rather than from loop.amplifier_pencil.
+    """
+    amplifier, slope = stamped_amplifier(tia) if stamped else loop.amplifier_pencil(tia.stages, tia.c)
     feedback = tia.feedback
     size = 4 + feedback.segments
     conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
@@ -73,6 +81,25 @@ def nodal_pencil(tia):
     return conductance, capacitance
 
 
+def stamped_amplifier(tia):
+    """G and C of the amplifier (in, a, b, out) stamped here, apart from restia.derive."""
+    conductance, capacitance = np.zeros((4, 4)), np.zeros((4, 4))
+    one, two, three = tia.stages
+    for node, stage, following in ((1, one, two.c_gs), (2, two, three.c_gs), (3, three, 0.0)):
+        conductance[node, node] += stage.g_out
+        capacitance[node, node] += stage.c_out + following
+    for gate, stage in enumerate(tia.stages):
+        drain = gate + 1
+        conductance[drain, gate] += stage.gm
+        capacitance[[gate, drain], [gate, drain]] += stage.c_gd
+        capacitance[gate, drain] -= stage.c_gd
+        capacitance[drain, gate] -= stage.c_gd if stage.c_dg is None else stage.c_dg
+    capacitance[[0, 2], [0, 2]] += tia.c
+    capacitance[0, 2] -= tia.c
+    capacitance[2, 0] -= tia.c
+    return conductance, capacitance
+
+
 def natural_frequencies(conductance, capacitance, grounded=None):
     keep = [node for node in range(len(conductance)) if node != grounded]
     return scipy.linalg.eigvals(conductance[np.ix_(keep, keep)], -capacitance[np.ix_(keep, keep)])
@@ -89,6 +116,30 @@ def test_z_method_equals_matrix_inverse(seed, segments, amplifier):
     inverse = np.linalg.inv(loop.port_admittances(grid, tia, amplifier))
     assert close(loop.transimpedance(grid, tia, amplifier), inverse[:, 1, 0])
     assert close(loop.port_impedances(grid, tia, amplifier), inverse)
+
+
+@pytest.mark.parametrize("seed, segments", [(51, 0), (52, 3)])
+def test_z_method_with_drain_gate_equals_matrix_inverse(seed, segments):
+    rng = np.random.default_rng(seed)
+    tia = random_tia(rng, segments, drain_gate=True)
+    grid = np.concatenate([random_grid(rng), 2j * np.pi * np.logspace(8, 10, 5)])
+    inverse = np.linalg.inv(loop.port_admittances(grid, tia))
+    assert close(loop.transimpedance(grid, tia), inverse[:, 1, 0])
+    assert close(loop.port_impedances(grid, tia), inverse)
+
+    # and against the whole circuit's nodal matrix, chain nodes included
+    conductance, capacitance = nodal_pencil(tia, stamped=True)
+    whole = np.linalg.inv(conductance + grid[:, np.newaxis, np.newaxis] * capacitance)
+    assert close(loop.transimpedance(grid, tia), whole[:, 3, 0])
+    reciprocal = replace(tia, stages=tuple(replace(stage, c_dg=None) for stage in tia.stages))
+    assert not close(loop.transimpedance(grid, reciprocal), whole[:, 3, 0], 0.01)
+
+
+def test_amplifier_pencil_carries_drain_gate():
+    tia = random_tia(np.random.default_rng(53), drain_gate=True)
+    for got, expected in zip(loop.amplifier_pencil(tia.stages, tia.c), stamped_amplifier(tia)):
+        assert np.allclose(got, expected, rtol=1e-12, atol=0)
+    assert not np.allclose(stamped_amplifier(tia)[1], stamped_amplifier(tia)[1].T, rtol=1e-3, atol=0)
 
 
 def test_transimpedance_is_minus_rf_at_low_frequency():
@@ -140,6 +191,32 @@ def test_poles_are_natural_frequencies_of_the_nodal_matrix(seed, segments):
     assert same_roots(roots.transimpedance_poles(), natural_frequencies(conductance, capacitance))
 
     # AB's poles are those of the circuit with out grounded and with in grounded
+    expected = np.concatenate([natural_frequencies(conductance, capacitance, grounded=3),
+                               natural_frequencies(conductance, capacitance, grounded=0)])
+    assert same_roots(roots.loop_gain_poles(), expected)
+
+
+@pytest.mark.parametrize("seed, segments", [(61, 0), (62, 1), (63, 8)])
+def test_polynomials_with_drain_gate_are_1_plus_ab(seed, segments):
+    rng = np.random.default_rng(seed)
+    tia, grid = random_tia(rng, segments, drain_gate=True), random_grid(rng)
+    roots = loop.polynomials(tia)
+    x = grid / loop.SCALE
+    method = loop.z_method(grid, tia)
+    assert close(poly.polyval(x, roots.numerator) / poly.polyval(x, roots.denominator), 1 + method.loop_gain)
+    assert close(-poly.polyval(x, roots.p21) / poly.polyval(x, roots.characteristic), method.transimpedance)
+
+
+@pytest.mark.parametrize("seed, segments", [(71, 0), (72, 1), (73, 8)])
+def test_poles_with_drain_gate_are_natural_frequencies(seed, segments):
+    tia = random_tia(np.random.default_rng(seed), segments, drain_gate=True)
+    roots = loop.polynomials(tia)
+    conductance, capacitance = nodal_pencil(tia, stamped=True)
+    assert len(roots.characteristic) == 5 + segments
+    assert same_roots(roots.transimpedance_poles(), natural_frequencies(conductance, capacitance))
+    reciprocal = replace(tia, stages=tuple(replace(stage, c_dg=None) for stage in tia.stages))
+    assert not same_roots(loop.polynomials(reciprocal).transimpedance_poles(),
+                          natural_frequencies(conductance, capacitance))
     expected = np.concatenate([natural_frequencies(conductance, capacitance, grounded=3),
                                natural_frequencies(conductance, capacitance, grounded=0)])
     assert same_roots(roots.loop_gain_poles(), expected)
@@ -200,6 +277,18 @@ def test_nyquist_with_rc_chain_of_eight():
     count = loop.nyquist(tia)
     poles = loop.polynomials(tia).transimpedance_poles()
     assert count.transimpedance_poles == np.sum(poles.real > 0)
+
+
+@pytest.mark.parametrize("c", [70, 120, 205])
+def test_nyquist_with_drain_gate(c):
+    # the count checks AB on the grid, from three_inverter, against the roots, from derive's pencil
+    tia, _, _ = table_4_1()
+    stages = tuple(replace(stage, c_dg=4 * stage.c_gd) for stage in tia.stages)
+    tia = replace(tia, stages=stages, c=c * FEMTO, feedback=loop.Feedback(tia.feedback.rf, 30 * FEMTO))
+    count = loop.nyquist(tia)
+    roots = loop.polynomials(tia)
+    assert count.poles == np.sum(roots.loop_gain_poles().real > 0)
+    assert count.transimpedance_poles == np.sum(roots.transimpedance_poles().real > 0)
 
 
 # bad input

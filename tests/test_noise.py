@@ -227,6 +227,68 @@ def test_complete_form_equals_ngspice(tmp_path, c):
     assert not close(thesis.contributions["stage1"][2], printed["stage1_2"] ** 2, 0.2)
 
 
+def nodal_spectrum(stages, c, feedback, noises, frequencies):
+    """Output noise of each source and v_out / i_in from the whole circuit's nodal matrix, solved at each frequency.
+
+    Nodes are in, a, b, out, then the chain's inner nodes, and each drain row takes c_dg.
+    """
+    count = feedback.segments
+    size = 4 + count
+    nodes = [0, *range(4, 4 + count), 3]
+    resistors = [feedback.resistance / count / (2 if index in (0, count) else 1) for index in range(count + 1)]
+    contributions = {name: [] for name in noise.STAGE_NAMES + ("rf",)}
+    transimpedance = []
+    for frequency in frequencies:
+        s = 2j * np.pi * frequency
+        matrix = np.zeros((size, size), dtype=complex)
+
+        def branch(first, second, admittance):
+            matrix[[first, second], [first, second]] += admittance
+            matrix[first, second] -= admittance
+            matrix[second, first] -= admittance
+
+        following = (stages[1].c_gs, stages[2].c_gs, LOAD)
+        for gate, (stage, extra) in enumerate(zip(stages, following)):
+            drain = gate + 1
+            matrix[drain, drain] += stage.g_out + s * (stage.c_out + extra + stage.c_gd)
+            matrix[gate, gate] += s * stage.c_gd
+            matrix[gate, drain] -= s * stage.c_gd
+            matrix[drain, gate] += stage.gm - s * stage.drain_coupling
+        matrix[0, 0] += s * (PHOTODIODE + stages[0].c_gs)
+        branch(0, 2, s * c)
+        branch(0, 3, s * feedback.capacitance)
+        for index, resistance in enumerate(resistors):
+            branch(nodes[index], nodes[index + 1], 1 / resistance)
+        for node in range(4, 4 + count):
+            matrix[node, node] += s * feedback.chain / count
+
+        row = np.linalg.inv(matrix)[3]
+        transimpedance.append(row[0])
+        for name, node, source in zip(noise.STAGE_NAMES, (1, 2, 3), noises):
+            contributions[name].append(abs(row[node]) ** 2 * source.psd(np.array([frequency]))[0])
+        contributions["rf"].append(sum(abs(row[nodes[index]] - row[nodes[index + 1]]) ** 2 * 4 * KT / resistance
+                                       for index, resistance in enumerate(resistors)))
+    return np.array(transimpedance), {name: np.array(values) for name, values in contributions.items()}
+
+
+@pytest.mark.parametrize("c", [0.0, 70 * FEMTO])
+def test_complete_form_with_drain_gate_equals_nodal_solution(c):
+    stages = [replace(stage, c_dg=factor * stage.c_gd) for stage, factor in zip(table_stages(), (6.0, 0.3, 3.0))]
+    feedback = noise.Feedback(RF, CF, chain=40 * FEMTO, segments=4)
+    noises = [noise.thesis_stage_noise(stage, flicker=1e-18) for stage in stages]
+    frequencies = np.geomspace(1e5, 1e10, 11)
+    transimpedance, expected = nodal_spectrum(stages, c, feedback, noises, frequencies)
+    complete = noise.spectrum(receiver(stages, c, feedback, noises), frequencies)
+    assert close(complete.transimpedance, transimpedance, 1e-9)
+    for name, psd in expected.items():
+        assert close(complete.contributions[name], psd, 1e-9)
+
+    # the reciprocal stages miss stage one's share at the top of the grid
+    reciprocal = [replace(stage, c_dg=None) for stage in stages]
+    missed = noise.spectrum(receiver(reciprocal, c, feedback, noises), frequencies)
+    assert not close(missed.contributions["stage1"], expected["stage1"], 0.01)
+
+
 # integrals
 
 def single_pole(level, corner, resistance=1e5):

@@ -38,10 +38,14 @@ def stages(table):
     return table[0]
 
 
-def random_stages(rng, gate_drain=True):
-    return [tp.Stage(gm=rng.uniform(1e-3, 2e-2), g_out=rng.uniform(1e-4, 1e-3),
-                     c_gs=rng.uniform(50e-15, 1e-12), c_gd=rng.uniform(5e-15, 60e-15) if gate_drain else 0.0,
-                     c_out=rng.uniform(50e-15, 400e-15)) for _ in range(3)]
+def random_stages(rng, gate_drain=True, drain_gate=False):
+    stages = [tp.Stage(gm=rng.uniform(1e-3, 2e-2), g_out=rng.uniform(1e-4, 1e-3),
+                       c_gs=rng.uniform(50e-15, 1e-12), c_gd=rng.uniform(5e-15, 60e-15) if gate_drain else 0.0,
+                       c_out=rng.uniform(50e-15, 400e-15)) for _ in range(3)]
+    if drain_gate:
+        # c_dg two to eight times above or below c_gd, drawn after the rest so the seeds keep their stages
+        stages = [replace(stage, c_dg=stage.c_gd * rng.uniform(2, 8) ** rng.choice([-1, 1])) for stage in stages]
+    return stages
 
 
 def random_grid(rng, count=8):
@@ -185,6 +189,47 @@ def test_gains_equal_derivation(derived, seed):
     assert close(tp.open_loop_gain_without_c(grid, stages), gains[3](grid, stages, 0.0))
 
 
+@pytest.mark.parametrize("seed", [41, 42, 43])
+def test_full_model_with_drain_gate_equals_derivation(derived, seed):
+    rng = np.random.default_rng(seed)
+    stages, grid, c = random_stages(rng, drain_gate=True), random_grid(rng), rng.uniform(10, 200) * FEMTO
+    two_port, _ = derived
+    assert close(tp.three_inverter(grid, stages, c), two_port(grid, stages, c))
+    assert close(tp.three_inverter_without_c(grid, stages), two_port(grid, stages, 0.0))
+
+    # the reciprocal model misses it, so the comparison has something to find
+    reciprocal = [replace(stage, c_dg=None) for stage in stages]
+    assert not close(tp.three_inverter(grid, reciprocal, c), two_port(grid, stages, c), 1e-3)
+
+
+@pytest.mark.parametrize("seed", [44, 45, 46])
+def test_gains_with_drain_gate_equal_derivation(derived, seed):
+    rng = np.random.default_rng(seed)
+    stages, grid, c = random_stages(rng, drain_gate=True), random_grid(rng), rng.uniform(10, 200) * FEMTO
+    _, gains = derived
+    closed = (*tp.stage_gains(grid, stages, c), tp.open_loop_gain(grid, stages, c))
+    for got, expected in zip(closed, gains):
+        assert close(got, expected(grid, stages, c))
+    assert close(tp.open_loop_gain_without_c(grid, stages), gains[3](grid, stages, 0.0))
+    y = tp.three_inverter(grid, stages, c)
+    assert close(tp.open_loop_gain(grid, stages, c), -y[:, 1, 0] / y[:, 1, 1])
+
+
+def test_drain_gate_sits_in_the_drain_rows_only():
+    matrix = derive.nodal_matrix()
+    for stage, (gate, drain) in enumerate(((0, 1), (1, 2), (2, 3))):
+        assert matrix[drain, gate].has(derive.c_dg[stage]) and not matrix[drain, gate].has(derive.c_gd[stage])
+        assert matrix[gate, drain].has(derive.c_gd[stage]) and not matrix[gate, drain].has(derive.c_dg[stage])
+        assert matrix[drain, drain].has(derive.c_gd[stage]) and not matrix[drain, drain].has(derive.c_dg[stage])
+
+
+def test_drain_gate_left_unset_is_c_gd(stages):
+    equal = [replace(stage, c_dg=stage.c_gd) for stage in stages]
+    assert stages[0].c_dg is None and stages[0].drain_coupling == stages[0].c_gd
+    for model in (tp.three_inverter, tp.open_loop_gain, tp.stage_gains):
+        assert np.array_equal(np.asarray(model(GRID, stages, 70 * FEMTO)), np.asarray(model(GRID, equal, 70 * FEMTO)))
+
+
 def test_derivation_tells_the_sign_of_2_43(derived):
     # 2.43 with its last term added, as the converted text reads, misses the derivation
     rng = np.random.default_rng(9)
@@ -309,6 +354,15 @@ def test_negative_stage_value_fails(stages, name):
 def test_garbled_stage_value_fails(stages, value):
     with pytest.raises(ValueError, match="c_gd must be a finite number"):
         replace(stages[0], c_gd=value)
+
+
+def test_drain_gate_value_fails(stages):
+    assert replace(stages[1], c_dg=0.0).drain_coupling == 0.0
+    with pytest.raises(ValueError, match="c_dg must not be negative"):
+        replace(stages[1], c_dg=-1e-18)
+    for value in (float("nan"), float("inf"), "1e-15", True):
+        with pytest.raises(ValueError, match="c_dg must be a finite number"):
+            replace(stages[1], c_dg=value)
 
 
 def test_zero_output_conductance_fails(stages):
