@@ -1,0 +1,240 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from restia import fit
+from restia.spice import run_deck
+
+EDGE = 100e-9
+SWING = 0.08
+
+
+def step(frequency, decay, stop, spacing, seed, amplitude=0.03, phase=0.4, final=0.6, jitter=False):
+    """A photocurrent step at EDGE that rings at frequency, with a slow tail of 1 % of the swing and noise of 0.1 %."""
+    generator = np.random.default_rng(seed)
+    if jitter:
+        time = np.cumsum(spacing * generator.uniform(0.3, 1.7, int(2 * stop / spacing)))
+        time = time[time < stop]
+    else:
+        time = np.arange(0, stop, spacing)
+    start = EDGE + 0.5 / frequency
+    since = time - start
+    value = final + amplitude * np.exp(-decay * since) * np.cos(2 * math.pi * frequency * since + phase)
+    value -= 0.01 * SWING * np.exp(-time / 2e-6)
+    value[time < EDGE] = final - SWING
+    value += 1e-3 * SWING * generator.standard_normal(time.size)
+    return time, value, start
+
+
+def damped(time, frequency, decay, amplitude=0.03, phase=0.3):
+    return 0.6 + amplitude * np.exp(-decay * time) * np.cos(2 * math.pi * frequency * time + phase)
+
+
+def wrdata(path, time, value, header=False):
+    lines = [" time            v(out)          \n"] if header else []
+    lines += [f" {instant:.8e}  {level:.8e} \n" for instant, level in zip(time, value)]
+    path.write_text("".join(lines))
+    return path
+
+
+# recovery
+
+@pytest.mark.parametrize("frequency, decay, stop, spacing, jitter", [
+    (40e6, 2e7, 450e-9, 0.2e-9, False),
+    (15e6, 4e6, 1000e-9, 0.5e-9, True),
+])
+def test_ringing_is_recovered(frequency, decay, stop, spacing, jitter):
+    time, value, start = step(frequency, decay, stop, spacing, seed=7, jitter=jitter)
+    result = fit.fit_step(time, value, start)
+    assert result.frequency == pytest.approx(frequency, rel=0.01)
+    assert result.omega == pytest.approx(2 * math.pi * frequency, rel=0.01)
+    assert result.decay == pytest.approx(decay, rel=0.01)
+    assert result.final == pytest.approx(0.6, abs=1e-3)
+    assert result.residual < fit.RESIDUAL
+    assert result.periods == pytest.approx((stop - start) * frequency, rel=0.02)
+
+
+def test_envelope_bounds_the_fit():
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    result = fit.fit_step(time, value, start)
+    lower, upper = fit.envelope(result, [start, start + 1 / result.decay])
+    assert upper - lower == pytest.approx(2 * result.amplitude * np.array([1, math.exp(-1)]), rel=1e-12)
+    assert (upper + lower) / 2 == pytest.approx([result.final] * 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("better", ["data", "guess"])
+def test_start_with_the_smaller_misfit_is_kept(monkeypatch, better):
+    # the refinement from the other start is made worse on purpose, so either start can be the one kept
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    guess = (2.1e7, 2 * math.pi * 41e6)
+    refine = fit.refine
+
+    def spoiled(tau, level, final, decay, omega):
+        solution = refine(tau, level, final, decay, omega)
+        from_guess = (decay, omega) == guess
+        if from_guess == (better == "data"):
+            return (*solution[:2], 1.5 * solution[2], *solution[3:5], 2 * solution[5])
+        return solution
+
+    monkeypatch.setattr(fit, "refine", spoiled)
+    result = fit.fit_step(time, value, start, guess=guess)
+    assert result.decay == pytest.approx(2e7, rel=0.01)
+
+
+def test_misleading_guess_leaves_the_fit_alone():
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    alone = fit.fit_step(time, value, start)
+    guided = fit.fit_step(time, value, start, guess=(1e8, 2 * math.pi * 25e6))
+    assert guided.decay == pytest.approx(alone.decay, rel=1e-6)
+    assert guided.omega == pytest.approx(alone.omega, rel=1e-6)
+
+
+# limits
+
+def test_first_order_settling_fails():
+    time = np.arange(0, 300e-9, 0.2e-9)
+    value = 0.6 - SWING * np.exp(-time / 30e-9) + 1e-3 * SWING * np.random.default_rng(3).standard_normal(time.size)
+    with pytest.raises(fit.FitError, match="no ringing"):
+        fit.fit_step(time, value, 10e-9)
+
+
+@pytest.mark.parametrize("passes", [True, False])
+def test_third_crossing_is_needed(passes):
+    # every half period shrinks the lobes by ratio, which puts the third lobe above or below the hysteresis
+    ratio = (2 * fit.HYSTERESIS) ** (1 / 3) if passes else (fit.HYSTERESIS / 2) ** (1 / 3)
+    time = np.arange(0, 300e-9, 0.2e-9)
+    value = damped(time, 40e6, -math.log(ratio) * 2 * 40e6, phase=0)
+    if passes:
+        assert fit.fit_step(time, value, 0).decay == pytest.approx(-math.log(ratio) * 80e6, rel=1e-6)
+    else:
+        with pytest.raises(fit.FitError, match="no ringing .* 2 zero crossings"):
+            fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("decay, passes", [(2e5, True), (-2e5, False), (-5e6, False)])
+def test_decay_must_be_positive(decay, passes):
+    time = np.arange(0, 300e-9, 0.2e-9)
+    value = damped(time, 40e6, decay)
+    if passes:
+        assert fit.fit_step(time, value, 0).decay == pytest.approx(decay, rel=1e-3)
+    else:
+        with pytest.raises(fit.FitError, match="grows"):
+            fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("periods, passes", [(2.1, True), (1.9, False)])
+def test_two_periods_are_needed(periods, passes):
+    time = np.arange(0, periods / 40e6, 0.2e-9)
+    value = damped(time, 40e6, 2e7)
+    if passes:
+        assert fit.fit_step(time, value, 0).periods == pytest.approx(periods, abs=0.01)
+    else:
+        with pytest.raises(fit.FitError, match="periods of .* after start, 2 needed"):
+            fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("share, passes", [(0.049, True), (0.051, False)])
+def test_residual_limit(share, passes):
+    # a tone at 7.31 times the ringing is left over by the fit, so it sets the residual
+    time = np.arange(0, 300e-9, 0.2e-9)
+    ringing = damped(time, 40e6, 5e6) - 0.6
+    tone = np.sin(2 * math.pi * 7.31 * 40e6 * time)
+    scale = share * np.sqrt(np.mean(ringing ** 2) / np.mean(tone ** 2) / (1 - share ** 2))
+    if passes:
+        assert fit.fit_step(time, 0.6 + ringing + scale * tone, 0).residual == pytest.approx(share, rel=0.01)
+    else:
+        with pytest.raises(fit.FitError, match="residual is 5.1 % of the ringing, above 5 %"):
+            fit.fit_step(time, 0.6 + ringing + scale * tone, 0)
+
+
+def test_evaluation_count_limits_the_fit(monkeypatch):
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    monkeypatch.setattr(fit, "EVALUATIONS", 1)
+    with pytest.raises(fit.FitError, match="did not converge within 1 evaluations"):
+        fit.fit_step(time, value, start)
+
+
+@pytest.mark.parametrize("cut, message", [
+    (lambda time: time < 0, "0 samples after"),
+    (lambda time: time < 150e-9, "periods of"),
+])
+def test_waveform_ending_early_fails(cut, message):
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    kept = cut(time)
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_step(time[kept], value[kept], start)
+
+
+@pytest.mark.parametrize("guess", [(math.nan, 2.5e8), (2e7, 0), (2e7, -2.5e8)])
+def test_bad_guess_fails(guess):
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    with pytest.raises(fit.FitError, match="the guess"):
+        fit.fit_step(time, value, start, guess=guess)
+
+
+def test_unequal_vectors_fail():
+    with pytest.raises(fit.FitError, match="one length"):
+        fit.fit_step(np.arange(10.0), np.arange(9.0), 0)
+
+
+# files
+
+@pytest.mark.parametrize("header", [False, True])
+def test_round_trip_through_wrdata(tmp_path, header):
+    time, value, start = step(15e6, 4e6, 1000e-9, 0.5e-9, seed=11, jitter=True)
+    read_time, read_value = fit.read_waveform(wrdata(tmp_path / "step.txt", time, value, header))
+    assert read_time == pytest.approx(time, rel=1e-8)
+    assert read_value == pytest.approx(value, rel=1e-8)
+    result = fit.fit_step(read_time, read_value, start)
+    assert result.frequency == pytest.approx(15e6, rel=0.01)
+    assert result.decay == pytest.approx(4e6, rel=0.01)
+
+
+def test_ngspice_series_rlc(tmp_path):
+    # 20 ohm, 1 uH and 10 pF in series: alpha = R / 2L, omega_d = sqrt(1 / LC - alpha^2)
+    deck = "\n".join([
+        "series rlc step",
+        "v1 a 0 pulse(0 1 10n 0.1n 0.1n 1 2)",
+        "r1 a b 20",
+        "l1 b c 1u",
+        "c1 c 0 10p",
+        ".control",
+        "tran 0.05n 400n 0 0.05n",
+        "wrdata step.txt v(c)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_deck(deck, tmp_path / "run")
+    time, value = fit.read_waveform(tmp_path / "run" / "step.txt")
+    alpha = 20 / (2 * 1e-6)
+    omega = math.sqrt(1 / (1e-6 * 10e-12) - alpha ** 2)
+    result = fit.fit_step(time, value, 10e-9 + math.pi / omega)
+    assert result.decay == pytest.approx(alpha, rel=0.005)
+    assert result.omega == pytest.approx(omega, rel=0.005)
+    assert result.final == pytest.approx(1, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read"),
+    ("", "fewer than two rows"),
+    (" time            v(out)\n", "fewer than two rows"),
+    (" 1e-9  0.5\n", "fewer than two rows"),
+    (" 0  0.5\n 1e-9  0.5\n 2e-9  out\n", "line 3 is not two numbers"),
+    (" 0  0.5\n time  v(out)\n 2e-9  0.5\n", "line 2 is not two numbers"),
+    (" 0  0.5\n 1e-9\n 2e-9  0.5\n", "line 2 does not have two columns"),
+    (" 0  0.5  0\n 1e-9  0.5  0\n", "line 1 does not have two columns"),
+    (" time  v(out)  i(vdd)\n 0  0.5\n 1e-9  0.5\n", "line 1 does not have two columns"),
+    (" 0  0.5\n 2e-9  0.5\n 1e-9  0.5\n", "time does not rise at line 3"),
+    (" 0  0.5\n 1e-9  0.5\n 1e-9  0.5\n", "time does not rise at line 3"),
+    (" 0  0.5\n 1e-9  nan\n 2e-9  0.5\n", "line 2 holds a value that is not finite"),
+    (" 0  0.5\n inf  0.5\n", "line 2 holds a value that is not finite"),
+])
+def test_bad_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "step.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(fit.FitError, match=f"{re.escape(str(path))}: .*{message}"):
+        fit.read_waveform(path)
