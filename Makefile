@@ -18,7 +18,7 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings tables sweep
+.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings tables sweep poles
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check signoff
@@ -118,6 +118,10 @@ tables: | $(VENV_STAMP)
 # the C sweep study of restia against ngspice, outside CI; writes studies/c_sweep
 sweep: | $(VENV_STAMP)
 	$(PYTHON) -m restia sweep tests/cases/c_sweep/tia10_50pf.toml tests/cases/c_sweep/tia10_7pf.toml
+
+# the pole study of restia against a transient step, outside CI; writes studies/poles
+poles: | $(VENV_STAMP)
+	$(PYTHON) -m restia poles tests/cases/poles/tia10_7pf.toml
 
 test: setup
 	$(PYTHON) -m pytest -q $(TESTS)

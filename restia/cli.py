@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from restia import bias, closedloop, csweep, gmid, openloop
+from restia import abdeck, bias, closedloop, csweep, fit, gmid, openloop, poles
 from restia.spice import read_corners
 from restia.spice import SpiceError
 
@@ -63,6 +63,20 @@ def c_sweep(arguments):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     stamp = f"{datetime.date.today().isoformat()}, at commit {commit.stdout.strip() or 'unknown'}"
     print(f"wrote {csweep.report(results, arguments.out, stamp)}")
+
+
+def pole_study(arguments):
+    import datetime
+    import subprocess
+    case = poles.read_case(arguments.case)
+    result = poles.study(case, arguments.work)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    stamp = f"{datetime.date.today().isoformat()}, at commit {commit.stdout.strip() or 'unknown'}"
+    found, fitted = result["found"], result["fit"]
+    print(f"C = {found.c * 1e15:.2f} fF: restia {found.omega / 6.283185307e6:.3f} MHz, {found.decay:.4g} /s; "
+          f"ngspice {fitted.frequency / 1e6:.3f} MHz, {fitted.decay:.4g} /s; "
+          f"{'passes' if result['passed'] else 'fails'}")
+    print(f"wrote {poles.write_report(result, arguments.out, stamp)}")
 
 
 def parser():
@@ -127,6 +141,16 @@ def parser():
     study.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     study.add_argument("--wide-steps", type=int, default=100, help="most steps of the wider sweep")
     study.set_defaults(run=c_sweep)
+
+    pair = commands.add_parser("poles", help="restia's dominant poles against a transient step, with its report",
+                               description="Finds the window of C where AB is unstable and Z stable, takes the C "
+                                           "where the decay rate is least sensitive to gm1, and compares restia's "
+                                           "dominant pole pair with a fit of an ngspice step and its loop gain with "
+                                           "the four-copy simulation of thesis Figure A.3.")
+    pair.add_argument("case", type=Path, help="case file, e.g. tests/cases/poles/tia10_7pf.toml")
+    pair.add_argument("--out", type=Path, default=Path("studies/poles"))
+    pair.add_argument("--work", type=Path, default=Path("build/poles"), help="run folders")
+    pair.set_defaults(run=pole_study)
     return main
 
 
@@ -138,7 +162,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
-            SpiceError, ValueError) as error:
+            poles.PoleError, fit.FitError, abdeck.AbDeckError, SpiceError, ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

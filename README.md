@@ -29,6 +29,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make lef` | writes the abstract build/lef/tia10.lef from build/tia10.gds; lef/tia10.lef is its committed copy, which `make` holds equal to it |
 | `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
 | `make sweep` | runs the C sweep study of restia against ngspice, outside CI, and writes studies/c_sweep (about 2 minutes on 8 cores) |
+| `make poles` | runs the pole study of restia against a transient step, outside CI, and writes studies/poles |
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
@@ -44,6 +45,7 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 | `tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five MOS corners and three temperatures and writes one CSV per device and corner under tables/ |
 | `openloop SIZES` | predicts the open-loop gain of the three-inverter amplifier from the tables and runs ngspice .ac on the same amplifier, printing both |
 | `sweep CASE ...` | runs the C sweep of each case file and the wider sweep beyond it, and writes the CSV files, plots and report.md under studies/c_sweep |
+| `poles CASE` | finds the window of C where AB is unstable and Z stable, and compares restia's dominant poles there with a fitted ngspice step and its loop gain with a simulated one, writing studies/poles |
 | `closedloop SIZES NETLIST` | predicts the transimpedance, its −3 dB frequency and the output noise of the TIA and runs ngspice .ac and .noise on the netlist, printing both |
 
 The tables, the lookup, the models and the stability limits are described in restia reference, and the noise models in restia noise (both in doc/).
