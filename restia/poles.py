@@ -306,6 +306,12 @@ def study(case, folder):
     except (PoleError, loop.NyquistError, ValueError) as error:
         table_found = str(error)
 
+    reciprocal = tuple(dataclasses.replace(stage, c_dg=None) for stage in spice)
+    try:
+        thesis_pair = dominant(dataclasses.replace(tia, stages=reciprocal, c=found.c))
+    except PoleError as error:
+        thesis_pair = str(error)
+
     cell = netlist_at(text, found.c, case.cf)
     waveform = simulate_step(cell, corner, case, folder / "step")
     time, value = fit.read_waveform(waveform)
@@ -328,7 +334,7 @@ def study(case, folder):
         # with Z stable (the step settles) it is the number of AB's right-half-plane poles
         "simulated AB unstable, as restia finds": fitted.decay > 0 and count == restia_count and count > 0,
     }
-    return {"case": case, "found": found, "table": table_found, "spice_stages": spice, "table_stages": tabled,
+    return {"case": case, "found": found, "table": table_found, "reciprocal": thesis_pair, "spice_stages": spice, "table_stages": tabled,
             "fit": fitted, "waveform": (time, value), "simulated": simulated, "count": count,
             "broken": broken, "restia_count": restia_count,
             "checks": checks, "passed": all(checks.values())}
@@ -419,6 +425,12 @@ def write_report(result, out, stamp):
         f"that is the number of AB's right-half-plane poles, so the simulation also finds AB unstable (nyquist.png).",
         "",
     ]
+    reciprocal = result["reciprocal"]
+    if not isinstance(reciprocal, str):
+        text += [f"With the same operating point but reciprocal stages, cdg set equal to cgd as in the thesis's "
+                 f"model, restia's pair at this C has a decay rate of {reciprocal[0]:.4g} /s "
+                 f"({reciprocal[0] / fitted.decay:.3f} times the step's) and {reciprocal[1] / (2 * math.pi) / 1e6:.3f} "
+                 "MHz. This run is reported and not judged.", ""]
     if isinstance(table, str):
         text += [f"With the tables' values in place of the operating point, restia finds no window: {table}.", ""]
     else:
