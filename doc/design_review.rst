@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, and B5 in the C sweep. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
+The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review and R15 to R19 from its second review of the plan, while the project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, B5 in the C sweep and B6 in the pole study. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
 
-The Design review gives no severity for R1 to R10, and B1 to B5 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
+The Design review gives no severity for R1 to R10, and B1 to B6 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The Design review gives no severity for R1 to R10, and B1 to B5 are the project'
      - medium
      - The pole study runs its own case at 7 pF with Cf of 30 fF. Cf is always drawn.
      - the pole study
-     - Not built (restia:poles).
+     - Met. Behind 7 pF with Cf = 30 fF and the drawn Rf the window is 153.2 to 173.1 fF on ngspice's operating point. At 154.2 fF restia's dominant pair (61.79 MHz, 1.573e7 /s) agrees with a fitted ngspice step (61.85 MHz, 1.572e7 /s), AB has two right-half-plane poles, Z none, and the Figure A.3 simulation counts 2 as restia does (Pole study report, ``make poles`` at 77b7636, 2026-12-22).
    * - R4
      - An ac analysis shows an unstable circuit as flat. With C of 2 pF or 4 pF .ac prints 0 dB of peaking while the transient swings rail to rail.
      - high
@@ -159,3 +159,9 @@ The Design review gives no severity for R1 to R10, and B1 to B5 are the project'
      - None yet. The sweep's gated range ends at 160 fF, far below it, and tia10 uses 61 fF. The pole study holds restia's transimpedance poles to a transient step.
      - the wider sweep of the C sweep report (reported, not gated), the pole study
      - Open. 5 of 50 wider points did not settle (``make sweep`` at 281a510, 2026-12-22). Behind 7 pF every wider point up to restia's limit of 400 fF settled.
+   * - B6
+     - The thesis gives each stage one gate-drain capacitance in both its gate and its drain row, but PSP's charge model is not reciprocal: stage one's nmos has an intrinsic cgd of 1.08 fF and cdg of 106 fF. Where AB is unstable the decay rate of Z's dominant pair is very sensitive to it. In the pole study the reciprocal model gives 3.01e7 /s at the chosen C against the step's 1.572e7 /s.
+     - high
+     - Stage takes an optional drain-row c_dg, carried by the two-ports, the derivation, the polynomials and the noise model. The pole study feeds it from ngspice's operating point and agrees within 0.1 %. The gm/ID tables carry no cdg, so table-based predictions stay reciprocal.
+     - tests/test_twoport.py, tests/test_loop.py and tests/test_noise.py with c_dg unequal to c_gd, tests/test_poles_study.py
+     - Met for the pole study (``make poles`` at 77b7636, 2026-12-22). Open for the tables: sizing from the tables, not built yet (restia:sizing), will need cdg and cdd columns.

@@ -86,6 +86,8 @@ restia/derive.py builds the nodal matrix of the circuit of Figure 2.3 (rebuilt f
 
 With the thesis's Table 4.1 values the stage gains give A1·A2 = 84.31 and A0 = −316.9 (thesis: 84.4 and −316), and equation 4.1 gives 4.594 GHz for C = 70 fF (thesis: 4.59 GHz). These values are in tests/cases/twoport/table_4_1.toml.
 
+The thesis uses one gate-drain capacitance per stage in both the gate row and the drain row, but the kit's PSP model is charge-based and not reciprocal. At tia10's operating point the nmos of stage one has an intrinsic cgd of 1.08 fF (gate row) and cdg of 106 fF (drain row), plus 16.7 fF of overlap in both (ngspice .op of that device at its bias, 2026-12-22). The dominant pole pair of Z is sensitive to this where AB is unstable: in the pole study behind 7 pF with Cf = 30 fF, restia with cdg in the drain rows predicts a decay rate of 1.573 × 10⁷ s⁻¹ against 1.572 × 10⁷ s⁻¹ fitted to ngspice's step, and with reciprocal stages 3.01 × 10⁷ s⁻¹ at the same C (Pole study report, ``make poles`` at 77b7636, 2026-12-22). A ``Stage`` therefore takes an optional c_dg, which replaces C_gd in the forward terms sC_gd − g_m and in the drain rows of restia/derive.py, and cdd takes C_gd's place on the drain diagonal through c_out. The polynomials, the Nyquist count and the complete noise model carry it too. Left unset, c_dg equals c_gd and every form is the thesis's. The tests hold the closed forms to the derivation with c_dg unequal to c_gd as well. The gm/ID tables carry no cdg, so restia's table-based stages stay reciprocal.
+
 Open-loop gain against ngspice
 ------------------------------
 
@@ -257,3 +259,10 @@ C sweep
 The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step, and each noise figure's least C is within one step of ngspice's re-tuned curve. Equation 3.40 is judged the same way and reported. tests/test_c_sweep_study.py runs both cases in CI. After the gated range, a wider sweep goes on in the same steps until restia's Nyquist count finds Z unstable, and a step of photocurrent in ngspice checks each point.
 
 The C sweep report (in studies/c_sweep, written by ``make sweep`` at 281a510 on 2026-12-22) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 6.2 % and its noise within 9.4 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (1.0 % and 3.5 % deep). The wider sweep puts the least noise of equation 2.88 at 640 fF in restia and 620 fF in ngspice behind 50 pF, and at 280 fF in both behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 380 fF. Behind 50 pF ngspice's step runs stop settling from 1080 fF, below restia's limit of 1180 fF (design review B5).
+
+Pole study
+----------
+
+``python -m restia poles tests/cases/poles/tia10_7pf.toml`` (``make poles``) takes tia10's amplifier and Rf behind 7 pF with Cf of 30 fF (design review R3). restia is given each stage's small-signal values from ngspice's operating point of the same netlist, drain-row cdg included, so that the comparison tests the model and not the tables. Its numerical limits give the window of C in which AB is unstable and Z stable, and within it, ends left out by 5 %, the C where the decay rate of Z's dominant pole pair is least sensitive to gm1 (by 1 % steps of gm1). ngspice then runs a 10 nA step of photocurrent on the netlist with that C, and restia/fit.py fits a damped sinusoid to out from half a period after the edge. restia/abdeck.py simulates the loop gain after thesis Figure A.3 and counts the phase change of 1 + AB from 1 kHz to 10 GHz (equation A.20). Its break holds the feedback side at DC, so its AB shares the zeros of 1 + AB with equation 2.71 but not its poles, and restia's AB for the same break is counted beside it.
+
+The study passes when the damped frequency and the decay rate are each within 20 % of restia's pair, restia finds AB unstable and Z stable, and the simulated count equals restia's for the same break. In the Pole study report (studies/poles, ``make poles`` at 77b7636, 2026-12-22) the window is 153.2 to 173.1 fF and the chosen C 154.2 fF, where restia predicts 61.79 MHz and 1.573 × 10⁷ s⁻¹ and the step gives 61.85 MHz and 1.572 × 10⁷ s⁻¹. AB has two right-half-plane poles and Z none, and both counts are 2. With the tables' values restia's window is 160.5 to 188.3 fF, so at 154.2 fF it finds AB stable. tests/test_poles_study.py runs the study in CI.
