@@ -1,5 +1,7 @@
 import argparse
+import datetime
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -47,9 +49,13 @@ def closed_loop(arguments):
     print("noise is the output density at 1 MHz; its ratio is of power")
 
 
+def stamp():
+    """Date and commit for a study's report."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return f"{datetime.date.today().isoformat()}, at commit {commit.stdout.strip() or 'unknown'}"
+
+
 def c_sweep(arguments):
-    import datetime
-    import subprocess
     results = []
     for path in arguments.cases:
         case = csweep.read_case(path)
@@ -60,23 +66,17 @@ def c_sweep(arguments):
         print(f"{case.name}: {len(rows)} steps and {len(wide_rows)} wider ones in {time.monotonic() - started:.0f} s; "
               f"complete model {'passes' if csweep.judge(case, rows)['passed'] else 'fails'}")
         results.append((case, rows, wide_rows, wide_end))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    stamp = f"{datetime.date.today().isoformat()}, at commit {commit.stdout.strip() or 'unknown'}"
-    print(f"wrote {csweep.report(results, arguments.out, stamp)}")
+    print(f"wrote {csweep.report(results, arguments.out, stamp())}")
 
 
 def pole_study(arguments):
-    import datetime
-    import subprocess
     case = poles.read_case(arguments.case)
     result = poles.study(case, arguments.work)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    stamp = f"{datetime.date.today().isoformat()}, at commit {commit.stdout.strip() or 'unknown'}"
     found, fitted = result["found"], result["fit"]
     print(f"C = {found.c * 1e15:.2f} fF: restia {found.omega / 6.283185307e6:.3f} MHz, {found.decay:.4g} /s; "
           f"ngspice {fitted.frequency / 1e6:.3f} MHz, {fitted.decay:.4g} /s; "
           f"{'passes' if result['passed'] else 'fails'}")
-    print(f"wrote {poles.write_report(result, arguments.out, stamp)}")
+    print(f"wrote {poles.write_report(result, arguments.out, stamp())}")
 
 
 def parser():

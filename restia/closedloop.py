@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, loop, noise, openloop, passives
-from restia.spice import SpiceError, header, parse_figures, run_deck
+from restia.spice import SpiceError, parse_figures, run_deck, tia_bench
 
 REFERENCE = 10e3
 NOISE_AT = 1e6
@@ -36,14 +36,7 @@ def deck(netlist, corner):
         raise ClosedLoopError(f"{netlist}: has no subcircuit tia10")
     return "\n".join([
         "tia10 transimpedance and output noise",
-        header(corner).rstrip(),
-        cell.rstrip(),
-        "xdut in out ref vdd vss tia10",
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "cpd in vss {cpd}",
-        "cout out vss {cload}",
-        "cref ref vss {cload}",
+        tia_bench(cell, corner),
         "iph in vss dc 0 ac 1",
         ".control",
         f"ac dec {PER_DECADE} {START:g} {STOP:g}",

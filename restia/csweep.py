@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, closedloop, loop, noise, openloop, passives
-from restia.spice import SpiceError, header, read_corners, run_deck
+from restia.spice import SpiceError, read_corners, run_deck, tia_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -207,14 +207,7 @@ def netlist_at(text, c, length):
 def deck(cell, corner, with_noise):
     body = [
         "tia10 in the C sweep",
-        header(corner).rstrip(),
-        cell.rstrip(),
-        "xdut in out ref vdd vss tia10",
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "cpd in vss {cpd}",
-        "cout out vss {cload}",
-        "cref ref vss {cload}",
+        tia_bench(cell, corner),
         "iph in vss dc 0 ac 1",
         ".control",
         f"ac dec {PER_DECADE} {START:g} {STOP:g}",
@@ -391,14 +384,7 @@ def judge(case, rows, suffix=""):
 def step_deck(cell, corner, current):
     return "\n".join([
         "tia10 step response in the C sweep",
-        header(corner).rstrip(),
-        cell.rstrip(),
-        "xdut in out ref vdd vss tia10",
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "cpd in vss {cpd}",
-        "cout out vss {cload}",
-        "cref ref vss {cload}",
+        tia_bench(cell, corner),
         f"iph in vss dc 0 pulse(0 {current:g} 100n 1n 1n 10u 20u)",
         ".control",
         "tran 1n 2u",

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, csweep, limits, loop, passives
-from restia.spice import SpiceError, header, parse_figures, read_corners, run_deck
+from restia.spice import SpiceError, parse_figures, run_deck, tia_bench
 from restia.twoport import Stage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,14 +67,9 @@ def read_case(path):
 
 def corner_of(case):
     try:
-        corners = read_corners(case.limits)
-    except SpiceError as error:
+        return csweep.corner_of(case)
+    except csweep.SweepError as error:
         raise PoleError(str(error))
-    if case.corner not in corners:
-        raise PoleError(f"{case.limits} has no corner {case.corner}")
-    corner = dict(corners[case.corner])
-    corner["params"] = dict(corner.get("params", {}), cpd=case.cpd, cload=case.cload)
-    return corner
 
 
 # netlists
@@ -94,27 +89,13 @@ def netlist_at(text, c, cf):
     return "\n".join(lines) + "\n"
 
 
-def bench(cell, corner):
-    """The cell with its photodiode and load, as in the ac bench, without an analysis."""
-    return "\n".join([
-        header(corner).rstrip(),
-        cell.rstrip(),
-        "xdut in out ref vdd vss tia10",
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "cpd in vss {cpd}",
-        "cout out vss {cload}",
-        "cref ref vss {cload}",
-    ])
-
-
 # small-signal values from ngspice's operating point
 
 def op_deck(cell, corner):
     names = [f"@n.xdut.{device}.n{model}[{value}]"
              for devices in DEVICES.values() for device, model in zip(devices, ("sg13_lv_nmos",) + ("sg13_lv_pmos",) * 2)
              for value in VALUES]
-    lines = ["tia10 operating point for the pole study", bench(cell, corner), "iph in vss dc 0", ".control", "op"]
+    lines = ["tia10 operating point for the pole study", tia_bench(cell, corner), "iph in vss dc 0", ".control", "op"]
     for index, name in enumerate(names):
         lines += [f"let value{index} = {name}", f"echo value{index} = $&value{index}"]
     return "\n".join(lines + [".endc", ".end", ""]), names
@@ -232,7 +213,7 @@ def choose(tia, gain, closed):
 def step_deck(cell, corner, case, edge=100e-9):
     return "\n".join([
         "tia10 photocurrent step for the pole study",
-        bench(cell, corner),
+        tia_bench(cell, corner),
         f"iph in vss dc 0 pwl(0 0 {edge:g} 0 {edge + 1e-10:g} {case.step:g})",
         ".control",
         f"tran 0.05n {case.stop:g} 0 0.05n",

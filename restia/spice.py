@@ -42,6 +42,20 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def tia_bench(cell, corner):
+    """Models of the corner, the cell tia10, and its photodiode, load and supplies as the ac bench has them."""
+    return "\n".join([
+        header(corner).rstrip(),
+        cell.rstrip(),
+        "xdut in out ref vdd vss tia10",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "cpd in vss {cpd}",
+        "cout out vss {cload}",
+        "cref ref vss {cload}",
+    ])
+
+
 def parse_figures(text, expected=()):
     """Figures printed as 'name = number'; every expected one must be there and finite."""
     figures = {}
