@@ -10,6 +10,9 @@ PERIODS = 2.0
 CROSSINGS = 3
 HYSTERESIS = 0.05
 RESIDUAL = 0.05
+
+# the envelope at the end of the window, over its start, above which the ringing does not count as dying away
+REMAINING = 0.5
 EVALUATIONS = 200
 
 
@@ -123,6 +126,12 @@ def fit_step(time, value, start, guess=None):
 
     if decay <= 0:
         raise FitError(f"the ringing grows (decay {decay:.4g} /s at {omega / (2 * math.pi):.4g} Hz)")
+
+    # a steady oscillation fits with a decay just above zero, so the ringing must also die away in the window
+    remaining = math.exp(-decay * tau[-1])
+    if remaining > REMAINING:
+        raise FitError(f"the ringing does not die away: its envelope keeps {100 * remaining:.3g} % of its start "
+                       f"at the end of the window, above {100 * REMAINING:g} %")
     residual = misfit / rms(level - final)
     if residual > RESIDUAL:
         raise FitError(f"the residual is {100 * residual:.3g} % of the ringing, above {100 * RESIDUAL:g} %")

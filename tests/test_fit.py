@@ -113,14 +113,24 @@ def test_third_crossing_is_needed(passes):
             fit.fit_step(time, value, 0)
 
 
-@pytest.mark.parametrize("decay, passes", [(2e5, True), (-2e5, False), (-5e6, False)])
-def test_decay_must_be_positive(decay, passes):
+@pytest.mark.parametrize("decay, message", [(2e5, "does not die away"), (0.0, "does not die away|grows"),
+                                             (-2e5, "grows"), (-5e6, "grows")])
+def test_ringing_must_die_away(decay, message):
     time = np.arange(0, 300e-9, 0.2e-9)
     value = damped(time, 40e6, decay)
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("remaining, passes", [(0.49, True), (0.51, False)])
+def test_envelope_at_the_end_of_the_window(remaining, passes):
+    time = np.arange(0, 300e-9, 0.2e-9)
+    decay = -math.log(remaining) / time[-1]
+    value = damped(time, 40e6, decay)
     if passes:
-        assert fit.fit_step(time, value, 0).decay == pytest.approx(decay, rel=1e-3)
+        assert fit.fit_step(time, value, 0).decay == pytest.approx(decay, rel=1e-3, abs=0)
     else:
-        with pytest.raises(fit.FitError, match="grows"):
+        with pytest.raises(fit.FitError, match="does not die away"):
             fit.fit_step(time, value, 0)
 
 
