@@ -60,9 +60,10 @@ def c_sweep(arguments):
     for path in arguments.cases:
         case = csweep.read_case(path)
         started = time.monotonic()
-        rows = csweep.run(case, arguments.work / case.name, arguments.jobs)
+        prepared = csweep.prepare(case, arguments.work / case.name)
+        rows = csweep.run(case, arguments.work / case.name, arguments.jobs, prepared)
         wide_rows, wide_end = csweep.wide(case, arguments.work / f"{case.name}_wide", arguments.wide_steps,
-                                          arguments.jobs)
+                                          arguments.jobs, prepared)
         print(f"{case.name}: {len(rows)} steps and {len(wide_rows)} wider ones in {time.monotonic() - started:.0f} s; "
               f"complete model {'passes' if csweep.judge(case, rows)['passed'] else 'fails'}")
         results.append((case, rows, wide_rows, wide_end))

@@ -311,8 +311,16 @@ def netlist_of(case, folder):
     return path.read_text()
 
 
-def run(case, folder, jobs=None):
-    """Every step of a case; rows in order of C."""
+@dataclass(frozen=True)
+class Prepared:
+    """What every step of a case starts from: its corner, Rf's segment lines, restia's receiver and the netlist."""
+    corner: dict
+    segments: Segments
+    base: object
+    netlist: str
+
+
+def prepare(case, folder):
     folder = Path(folder)
     corner = corner_of(case)
     segments = segments_of(case, corner, folder / "rppd")
@@ -320,7 +328,14 @@ def run(case, folder, jobs=None):
         _, base, _ = closedloop.tia_of(case.sizes, corner, folder / "base")
     except (closedloop.ClosedLoopError, bias.BiasError) as error:
         raise SweepError(str(error))
-    netlist = netlist_of(case, folder / "schematic")
+    return Prepared(corner, segments, base, netlist_of(case, folder / "schematic"))
+
+
+def run(case, folder, jobs=None, prepared=None):
+    """Every step of a case; rows in order of C."""
+    folder = Path(folder)
+    prepared = prepared or prepare(case, folder)
+    corner, segments, base, netlist = prepared.corner, prepared.segments, prepared.base, prepared.netlist
     tasks = [(case, corner, base, segments, netlist, c, index, str(folder / "runs"))
              for index, c in enumerate(case.capacitances)]
     rows = [None] * len(tasks)
@@ -427,17 +442,12 @@ def wide_point(task):
     return index, row
 
 
-def wide(case, folder, steps=40, jobs=None):
+def wide(case, folder, steps=40, jobs=None, prepared=None):
     """C on from the end of the sweep, Rf re-tuned by restia, until restia finds Z unstable, cannot hold the
     bandwidth, or steps run out. Each point gets restia's figures, ngspice's at restia's Rf and a step run."""
     folder = Path(folder)
-    corner = corner_of(case)
-    segments = segments_of(case, corner, folder / "rppd")
-    try:
-        _, base, _ = closedloop.tia_of(case.sizes, corner, folder / "base")
-    except (closedloop.ClosedLoopError, bias.BiasError) as error:
-        raise SweepError(str(error))
-    netlist = netlist_of(case, folder / "schematic")
+    prepared = prepared or prepare(case, folder)
+    corner, segments, base, netlist = prepared.corner, prepared.segments, prepared.base, prepared.netlist
     spacing = case.capacitances[1] - case.capacitances[0]
     rows, end = [], f"the {steps} steps ran out"
     for number in range(1, steps + 1):
