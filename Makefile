@@ -18,10 +18,10 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna signoff test crossings tables sweep poles
+.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles
 .DELETE_ON_ERROR:
 
-all: setup antenna layout-check signoff
+all: setup antenna layout-check kit-lvs signoff
 
 setup: apt $(VENV_STAMP)
 
@@ -89,6 +89,19 @@ build/lef/tia10.lef: build/tia10.gds layout/tia10/write_lef.tcl $(MAGICRC)
 # the kit's antenna deck, which signoff does not run
 antenna: build/tia10.gds
 	$(PYTHON_EXE) tools/check_antenna.py build/tia10.gds --top-cell tia10 --run-dir build/tia10/antenna
+
+# the kit's KLayout LVS deck, which signoff does not run
+kit-lvs: build/tia10.gds build/tia10.cdl tools/kit_lvs.py
+	$(PYTHON_EXE) tools/kit_lvs.py build/tia10.gds build/tia10.cdl --top-cell tia10 --run-dir build/tia10/kit_lvs
+
+# the schematic in the LVS form of the kit's symbols; as in tools/xschem_netlist.sh,
+# xschem needs HOME/.xschem and PDK set to the kit, and exits 0 after most failures
+build/tia10.cdl: design/tia10/tia10.sch $(XSCHEMRC)
+	@mkdir -p "$$HOME/.xschem" build
+	@rm -f $@
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -o build -N tia10.cdl $< </dev/null
+	@test -s $@ || { echo "kit-lvs: xschem wrote no $@" >&2; exit 1; }
 
 # sign-off on what was just built
 signoff: build/tia10.spice build/tia10.gds build/lef/tia10.lef

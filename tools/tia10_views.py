@@ -13,6 +13,11 @@ STAGE_KEYS = ("l", "nmos_w", "pmos_w", "diode_w", "fingers")
 PASSIVES = {"rf": ("segments", "w", "l"), "c": ("w", "l"), "cf": ("w", "l")}
 COUNTS = ("fingers", "segments")
 
+# the kit's rppd symbol at b = 0: 260 ohm per square, 70 ohm um for the heads, width grown by 6 nm
+RPPD_SHEET = 260.0
+RPPD_HEADS = 70.0
+RPPD_GROWTH = 0.006
+
 
 class SizesError(Exception):
     pass
@@ -64,6 +69,10 @@ def um(value):
     return f"{value:.6g}u"
 
 
+def rppd_ohms(w, l):
+    return RPPD_HEADS / w + RPPD_SHEET * l / (w + RPPD_GROWTH)
+
+
 def schematic(sizes):
     header = "v {xschem version=3.4.8RC file_version=1.3\n* written by tools/tia10_views.py from design/tia10/sizes.toml\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     lines = []
@@ -98,13 +107,17 @@ def schematic(sizes):
         mos("nmos", f"MN{tag}", x, 200, net_out, net_in, "vss", "vss", stage, stage["nmos_w"])
 
     # feedback resistor in equal rppd segments, out to in
+    # each segment carries its resistance as a number, because the symbol's own
+    # expr_eng value goes into the CDL as text that the kit's LVS deck cannot read
     rf = sizes["rf"]
     nets = ["out"] + [f"rf{i}" for i in range(1, rf["segments"])] + ["in"]
+    ohms = rppd_ohms(rf["w"], rf["l"])
     for index in range(rf["segments"]):
         x = 200 + 120 * index
         lines.append(
             f"C {{sg13g2_pr/rppd.sym}} {x} 500 0 0 "
-            f"{{name=R{index + 1} w={um(rf['w'])} l={um(rf['l'])} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+            f"{{name=R{index + 1} w={um(rf['w'])} l={um(rf['l'])} model=rppd body=vss spiceprefix=X b=0 m=1 "
+            f"value={ohms:.6g}}}")
         label(x, 470, nets[index])
         label(x, 530, nets[index + 1])
 

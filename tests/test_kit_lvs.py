@@ -1,0 +1,263 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+CHECKER = ROOT / "tools" / "kit_lvs.py"
+CASES = ROOT / "tests" / "cases" / "kit_lvs"
+GDS = ROOT / "build" / "tia10.gds"
+CDL = ROOT / "build" / "tia10.cdl"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tools" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+kit_lvs = load("kit_lvs")
+tia10_views = load("tia10_views")
+
+
+def start(gds, netlist, run_dir, *options, top_cell="tia10"):
+    command = [PYTHON_EXE, CHECKER, gds, netlist, "--top-cell", top_cell, "--run-dir", run_dir, *options]
+    return subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+
+
+def finish(process):
+    output, _ = process.communicate(timeout=300)
+    return process.returncode, output.splitlines()
+
+
+def altered(text, pattern, replacement):
+    changed, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    assert count == 1, pattern
+    return changed
+
+
+@pytest.fixture(scope="module")
+def runs():
+    return {}
+
+
+@pytest.fixture
+def deck(make, runs, tmp_path_factory):
+    # make builds the block and runs kit-lvs on it once, then the altered netlists run side by side
+    if not runs:
+        result = make("kit-lvs")
+        runs["block"] = result.returncode, result.stdout.splitlines(), result.stderr
+
+        folder = tmp_path_factory.mktemp("kit_lvs")
+        text = CDL.read_text()
+        netlists = {
+            "dropped": altered(text, r"^RR3 .*\n", ""),
+            "swapped": altered(text, r"^(MMN2) (\S+) (\S+) ", r"\1 \3 \2 "),
+            "renamed": altered(text, r"^\.subckt tia10 ", ".subckt nocell "),
+        }
+        processes = {}
+        for name, netlist in netlists.items():
+            path = folder / f"{name}.cdl"
+            path.write_text(netlist)
+            top_cell = "nocell" if name == "renamed" else "tia10"
+            processes[name] = start(GDS, path, folder / f"run_{name}", top_cell=top_cell)
+        processes["slow"] = start(GDS, CDL, folder / "run_slow", "--time-limit", "1")
+        runs.update({name: finish(process) for name, process in processes.items()})
+    return runs
+
+
+# the built block and altered copies of its netlist
+def test_built_block_passes(deck):
+    status, lines, errors = deck["block"]
+    assert status == 0, lines + [errors]
+    verdicts = [line for line in lines if line.startswith("KIT LVS")]
+    assert len(verdicts) == 1, lines
+    assert re.fullmatch(r"KIT LVS PASS tia10 matches build/tia10\.cdl \(deck \d+\.\d s\)", verdicts[0])
+
+
+@pytest.mark.parametrize("name", ["dropped", "swapped"])
+def test_altered_netlist_fails(deck, name):
+    status, lines = deck[name]
+    assert status == 1, lines
+    assert lines[-1].startswith("KIT LVS FAIL: tia10 against TIA10: nomatch (unmatched nets "), lines
+
+
+def test_runner_error_fails(deck):
+    # the layout has no cell nocell, so klayout stops before any comparison
+    status, lines = deck["renamed"]
+    assert status == 2
+    assert lines[-1].startswith("KIT LVS FAIL: run_lvs.py exited with 1 (")
+    assert "Cell name nocell not found in input layout" in lines[-1]
+
+
+def test_run_past_the_time_limit_fails(deck):
+    status, lines = deck["slow"]
+    assert status == 2
+    assert lines[-1].startswith("KIT LVS FAIL: run_lvs.py did not finish within 1 s")
+
+
+def test_rppd_value_is_the_kit_formula():
+    # the value template of the kit's rppd symbol at w = 0.5 um, l = 20 um, b = 0, m = 1
+    symbol = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/sg13g2_pr/rppd.sym"
+    template = re.search(r'value=\\\\"expr_eng\((.*)\)\\\\"', symbol.read_text()).group(1)
+    for name, value in [("@w", "0.5e-6"), ("@l", "20e-6"), ("@b", "0"), ("@m", "1")]:
+        template = template.replace(name, value)
+    assert tia10_views.rppd_ohms(0.5, 20.0) == pytest.approx(eval(template, {"__builtins__": {}}), rel=1e-12)
+
+
+# inputs
+@pytest.mark.parametrize("gds, netlist, message", [
+    (None, "expr_eng.cdl", "no GDS at "),
+    (b"", "expr_eng.cdl", "tia10.gds is empty"),
+    (b"gds", None, "no netlist at "),
+    (b"gds", "", "tia10.cdl is empty"),
+    (b"gds", "* no subcircuit\nMM1 d g s b sg13_lv_nmos w=1u l=1u\n", "has no .subckt tia10"),
+    (b"gds", ".subckt tia10x in out\n.ends\n", "has no .subckt tia10"),
+    (b"gds", "expr_eng.cdl", r"RR1 has 'expr_eng\(' where the deck needs a number of ohms"),
+    (b"gds", ".subckt tia10 a b\nRR1 a b $SUB=b $[rppd] w=1u l=1u\n.ends\n", r"RR1 has '\$SUB=b' where"),
+])
+def test_bad_input_fails(tmp_path, gds, netlist, message):
+    gds_path = tmp_path / "tia10.gds"
+    netlist_path = tmp_path / "tia10.cdl"
+    if gds is not None:
+        gds_path.write_bytes(gds)
+    if netlist == "expr_eng.cdl":
+        shutil.copy(CASES / netlist, netlist_path)
+    elif netlist is not None:
+        netlist_path.write_text(netlist)
+    with pytest.raises(kit_lvs.CheckError, match=message):
+        kit_lvs.check_inputs(gds_path, netlist_path, "tia10")
+
+
+def test_netlist_with_numbers_and_upper_case_passes():
+    text = (CASES / "expr_eng.cdl").read_text().replace(".subckt tia10", ".SUBCKT TIA10")
+    text = re.sub(r"expr_eng\([^$]*\$SUB", "10.4k $SUB", text.replace("\n+", " "))
+    kit_lvs.check_netlist(text, "tia10")
+
+
+def test_bad_input_fails_on_the_command_line(tmp_path):
+    status, lines = finish(start(tmp_path / "tia10.gds", CASES / "expr_eng.cdl", tmp_path / "run"))
+    assert status == 2
+    assert lines == [f"KIT LVS FAIL: no GDS at {tmp_path / 'tia10.gds'}"]
+
+
+# runs that leave no verdict, with a stub in place of the kit's runner
+@pytest.fixture
+def stub(tmp_path, monkeypatch):
+    runner = tmp_path / "nokit/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    runner.parent.mkdir(parents=True)
+    shutil.copy(CASES / "run_lvs.py", runner)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    (tmp_path / "tia10.gds").write_bytes(b"gds")
+
+    def run(mode, time_limit=60):
+        monkeypatch.setenv("STUB_RUN", mode)
+        return kit_lvs.run_deck(tmp_path / "tia10.gds", CASES / "expr_eng.cdl", "tia10", tmp_path / "run", time_limit)
+    return run
+
+
+@pytest.mark.parametrize("mode, time_limit, message", [
+    ("no verdict", 60, r"tia10\.log: log holds no verdict"),
+    ("crash", 60, r"run_lvs\.py exited with 3 \(RuntimeError: stub crash in Executable::execute\)"),
+    ("sleep", 0.5, r"run_lvs\.py did not finish within 0\.5 s"),
+    ("disagree", 60, r"tia10\.log says the netlists match, but .*tia10\.lvsdb says tia10 against TIA10: nomatch"),
+])
+def test_stub_run_fails(stub, mode, time_limit, message):
+    with pytest.raises(kit_lvs.CheckError, match=message):
+        stub(mode, time_limit)
+
+
+def test_report_of_an_earlier_run_is_not_read(stub, tmp_path):
+    old = tmp_path / "run" / "tia10.lvsdb"
+    old.parent.mkdir()
+    old.write_text(lvsdb([("tia10", "TIA10", "1")]))
+    with pytest.raises(kit_lvs.CheckError, match=r"run_lvs\.py wrote no .*tia10\.lvsdb"):
+        stub("no report")
+
+
+def test_missing_runner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit_lvs.CheckError, match="no LVS runner at "):
+        kit_lvs.run_deck(tmp_path / "tia10.gds", CASES / "expr_eng.cdl", "tia10", tmp_path / "run", 60)
+
+
+# log parser
+@pytest.mark.parametrize("text, matched", [
+    ("INFO : Congratulations! Netlists match.\nLVS Total Run time 1.2 seconds\n", True),
+    ("ERROR : Netlists don't match\nLVS Total Run time 1.2 seconds\n", False),
+])
+def test_log_verdict(text, matched):
+    assert kit_lvs.read_log(text) is matched
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Starting SG13G2 LVS Comparison in strict port mode.\n", "log holds no verdict"),
+    ("", "log holds no verdict"),
+    ("ERROR : Netlists don't match\nINFO : Congratulations! Netlists match.\n", "both"),
+])
+def test_log_without_one_verdict_fails(text, message):
+    with pytest.raises(kit_lvs.CheckError, match=message):
+        kit_lvs.read_log(text)
+
+
+# lvsdb parser
+def lvsdb(pairs, items="", xref="Z", circuit="X"):
+    body = "".join(f" {circuit}({layout} {reference} {status}\n  Z(\n{items}  )\n )\n"
+                   for layout, reference, status in pairs)
+    return f"#%lvsdb-klayout\nJ(\n W(tia10)\n)\nH(\n X(TIA10 N(1 I(IN)))\n)\n{xref}(\n{body})\n"
+
+
+UNMATCHED = "   N(() 8 0)\n   N(6 6 1)\n   N(4 1 0)\n   P(2 0 1)\n   D(() 19 0)\n   D(107 () 0)\n   D(2 3 1)\n"
+
+
+@pytest.mark.parametrize("text, verdict", [
+    (lvsdb([("tia10", "TIA10", "1")]), (True, "")),
+    (lvsdb([("tia10", "TIA10", "W")]), (True, "with warnings")),
+    (lvsdb([("tia10", "TIA10", "match")], xref="xref", circuit="circuit"), (True, "")),
+    (lvsdb([("tia10", "TIA10", "X")]), (False, "tia10 against TIA10: nomatch")),
+    (lvsdb([("tia10", "TIA10", "0")]), (False, "tia10 against TIA10: mismatch")),
+    (lvsdb([("tia10", "TIA10", "S")]), (False, "tia10 against TIA10: skipped")),
+    (lvsdb([("tia10", "TIA10", "nomatch")], xref="xref", circuit="circuit"), (False, "tia10 against TIA10: nomatch")),
+    (lvsdb([("tia10", "TIA10", "X")], UNMATCHED), (False, "tia10 against TIA10: nomatch (unmatched nets 2, devices 2)")),
+])
+def test_lvsdb_verdict(text, verdict):
+    assert kit_lvs.read_lvsdb(text, "tia10") == verdict
+
+
+@pytest.mark.parametrize("pairs", [
+    [("inv", "INV", "X"), ("tia10", "TIA10", "1")],
+    [("tia10", "TIA10", "1"), ("inv", "INV", "X")],
+])
+def test_lvsdb_fails_on_any_circuit_in_either_order(pairs):
+    assert kit_lvs.read_lvsdb(lvsdb(pairs), "tia10") == (False, "inv against INV: nomatch")
+
+
+def test_lvsdb_of_an_unpaired_circuit_fails():
+    text = lvsdb([("tia10", "TIA10", "1"), ("()", "INV", "X")])
+    assert kit_lvs.read_lvsdb(text, "tia10") == (False, "() against INV: nomatch")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "does not start with #%lvsdb-klayout"),
+    (lvsdb([("tia10", "TIA10", "1")])[1:], "does not start with #%lvsdb-klayout"),
+    (lvsdb([("tia10", "TIA10", "1")])[:-12], r"ends inside X\(, so it is cut short"),
+    (lvsdb([("tia10", "TIA10", "1")]).split(" W(")[0], r"ends inside J\(, so it is cut short"),
+    (lvsdb([("tia10", "TIA10", "1")]) + ")\n", "closes a bracket it never opened"),
+    (lvsdb([("tia10", "TIA10", "1")]).replace("Z(\n X", "Y(\n X"), "has no cross-reference section"),
+    (lvsdb([]), "cross-references no circuits"),
+    (lvsdb([("tia10", "TIA10", "")]), "gives no status for tia10 against TIA10"),
+    (lvsdb([("tia10", "TIA10", "M")]), "gives no status for tia10 against TIA10"),
+    (lvsdb([("other", "OTHER", "1")]), "has no circuit pair for tia10"),
+    (lvsdb([("tia10", "", "")]).replace("X(tia10  \n", "X(tia10\n"), "fewer than two names"),
+    (lvsdb([("tia10", "TIA10", "1")]).replace("W(tia10)", "W(tia10) 'open"), "unreadable token"),
+])
+def test_garbled_lvsdb_fails(text, message):
+    with pytest.raises(kit_lvs.CheckError, match=message):
+        kit_lvs.read_lvsdb(text, "tia10")

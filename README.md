@@ -25,6 +25,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make setup` | installs the Debian packages of apt-packages.txt that are missing, and creates .venv from requirements.txt |
 | `make schematic`, `make params`, `make layout` | one step of the build |
 | `make antenna` | runs the kit's antenna deck on build/tia10.gds, and is part of `make` |
+| `make kit-lvs` | writes the schematic in the LVS form of the kit's symbols to build/tia10.cdl and runs the kit's KLayout LVS deck on it and build/tia10.gds, and is part of `make` |
 | `make layout-check` | checks the guard rings and the dummy fingers of the array of stage one and the replica in build/tia10.gds, and is part of `make` |
 | `make lef` | writes the abstract build/lef/tia10.lef from build/tia10.gds; lef/tia10.lef is its committed copy, which `make` holds equal to it |
 | `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
@@ -56,4 +57,4 @@ The tables, the lookup, the models and the stability limits are described in res
 
 The run includes signoff's faults check, which plants each fault of tests/faults/ in a copy of the project and must see it caught. The faults and what catches each are listed in Planted faults (doc/).
 
-The lvs check of `signoff` extracts the layout with Magic and matches it with netgen under its own setup, so the kit's KLayout LVS deck that the specification names is not run. The lvs check stands in for that deck and the project writes no LVS of its own, as the row restia:kit_lvs:tia10 on signoff/pending says.
+The lvs check of `signoff` extracts the layout with Magic and matches it with netgen under its own setup, so signoff does not run the kit's KLayout LVS deck that the specification names. That deck is run by the project's own `make kit-lvs`, which stands in for it and passes only on a last line of `KIT LVS PASS`. The deck's output is kept in build/tia10/kit_lvs. Each rppd segment of the schematic carries its resistance as a number, because the deck cannot read the expression that the kit's symbol would otherwise write into the netlist. The row restia:kit_lvs:tia10 stays on signoff/pending as a 'tool:' row.
