@@ -258,7 +258,9 @@ C sweep
 
 The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step, and each noise figure's least C is within one step of ngspice's re-tuned curve. Equation 3.40 is judged the same way and reported. tests/test_c_sweep_study.py runs both cases in CI. After the gated range, a wider sweep goes on in the same steps until restia's Nyquist count finds Z unstable, and a step of photocurrent in ngspice checks each point.
 
-The C sweep report (in studies/c_sweep, written by ``make sweep`` at 281a510 on 2026-12-22) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 6.2 % and its noise within 9.4 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (1.0 % and 3.5 % deep). The wider sweep puts the least noise of equation 2.88 at 640 fF in restia and 620 fF in ngspice behind 50 pF, and at 280 fF in both behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 380 fF. Behind 50 pF ngspice's step runs stop settling from 1080 fF, below restia's limit of 1180 fF (design review B5).
+The C sweep report (in studies/c_sweep, written by ``make sweep`` at 0fd820f on 2026-12-22) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 6.2 % and its noise within 9.4 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (1.0 % and 3.5 % deep). The wider sweep puts the least noise of equation 2.88 at 640 fF in restia and 620 fF in ngspice behind 50 pF, and at 280 fF in both behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 380 fF. Behind 50 pF ngspice's step runs stop settling from 1080 fF, below restia's limit of 1180 fF (design review B5).
+
+The report also gives, for each case, the time of restia's prediction of its nine steps, re-tuning of Rf included, against the time of ngspice's first run (.ac and .noise at restia's Rf) of the same steps. Because the study runs its steps in a pool of workers, both are timed in a separate pass of the same run, serially in one worker process started for it, with time.perf_counter for wall time and the CPU time beside it. The pass must reproduce each step's length and figures, and its time is not judged. In the run above, with other work on the machine (a 1-minute load average of 12 and 20), restia took 1.28 s against ngspice's 1.80 s behind 50 pF (a ratio of 0.71), and 1.16 s against 1.55 s behind 7 pF (0.75). Of restia's time, 0.81 s and 0.68 s are its first step, which includes the one-time derivation of the symbolic noise model.
 
 Pole study
 ----------

@@ -62,11 +62,13 @@ def c_sweep(arguments):
         started = time.monotonic()
         prepared = csweep.prepare(case, arguments.work / case.name)
         rows = csweep.run(case, arguments.work / case.name, arguments.jobs, prepared)
+        timing = csweep.time_steps(case, prepared, arguments.work / case.name / "timed", rows)
         wide_rows, wide_end = csweep.wide(case, arguments.work / f"{case.name}_wide", arguments.wide_steps,
                                           arguments.jobs, prepared)
         print(f"{case.name}: {len(rows)} steps and {len(wide_rows)} wider ones in {time.monotonic() - started:.0f} s; "
-              f"complete model {'passes' if csweep.judge(case, rows)['passed'] else 'fails'}")
-        results.append((case, rows, wide_rows, wide_end))
+              f"complete model {'passes' if csweep.judge(case, rows)['passed'] else 'fails'}; "
+              f"restia {timing.restia_seconds:.3g} s, ngspice {timing.spice_seconds:.3g} s on one worker")
+        results.append((case, rows, wide_rows, wide_end, timing))
     print(f"wrote {csweep.report(results, arguments.out, stamp())}")
 
 

@@ -1,9 +1,11 @@
 """The C sweep: restia's bandwidth and noise against ngspice, with Rf re-tuned for constant bandwidth at each C."""
 import dataclasses
 import math
+import multiprocessing
 import os
 import re
 import subprocess
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -345,6 +347,75 @@ def run(case, folder, jobs=None, prepared=None):
     return rows
 
 
+# time of restia's steps against ngspice's
+
+@dataclass(frozen=True)
+class Timing:
+    """Seconds of restia's prediction and of ngspice's first run over every step of a case, in one process."""
+    steps: int
+    restia_seconds: float
+    restia_cpu: float
+    restia_first_seconds: float
+    spice_seconds: float
+    spice_cpu: float
+    load: float
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def same(found, recorded, what):
+    if not math.isclose(found, recorded, rel_tol=1e-9, abs_tol=0.0):
+        raise SweepError(f"the timed pass gives {what} {found:.10g}, the study's step {recorded:.10g}")
+
+
+def timed_steps(case, prepared, folder, rows):
+    """restia's prediction of every step, then ngspice's first run of every step, each serially in this process."""
+    corner, segments, base, netlist = prepared.corner, prepared.segments, prepared.base, prepared.netlist
+    temperature = corner["temp"]
+    if len(rows) != len(case.capacitances):
+        raise SweepError(f"{len(rows)} rows for the {len(case.capacitances)} steps of {case.name}")
+    load = os.getloadavg()[0]
+
+    # restia
+    lengths, predictions, first = [], [], None
+    started, cpu = time.perf_counter(), time.process_time()
+    for c in case.capacitances:
+        length, _ = bisect(lambda l: restia_bandwidth(receiver_at(base, segments, c, l, temperature)),
+                           case.bandwidth, *case.lengths, RESTIA_HALVINGS, what="restia's bandwidth")
+        predictions.append(restia_figures(receiver_at(base, segments, c, length, temperature)))
+        lengths.append(length)
+        if first is None:
+            first = time.perf_counter() - started
+    restia_seconds, restia_cpu = time.perf_counter() - started, time.process_time() - cpu
+
+    # ngspice at restia's Rf
+    started, cpu, children = time.perf_counter(), time.process_time(), children_cpu()
+    simulations = [simulate(netlist_at(netlist, c, length), corner, folder)
+                   for c, length in zip(case.capacitances, lengths)]
+    spice_seconds = time.perf_counter() - started
+    spice_cpu = time.process_time() - cpu + children_cpu() - children
+
+    # the pass must have timed the study's own steps
+    for c, row, length, predicted, simulated in zip(case.capacitances, rows, lengths, predictions, simulations):
+        where = f"at {c * 1e15:g} fF"
+        same(c * 1e15, row["c_ff"], f"C {where}")
+        same(length, row["restia_length_um"], f"restia's length {where}")
+        for name, value in predicted.items():
+            same(value, row[f"restia_{name}"], f"restia's {name} {where}")
+        for name, value in simulated.items():
+            same(value, row[f"spice_{name}"], f"ngspice's {name} {where}")
+    return Timing(len(case.capacitances), restia_seconds, restia_cpu, first, spice_seconds, spice_cpu, load)
+
+
+def time_steps(case, prepared, folder, rows):
+    """timed_steps in one worker process started for it alone, so that no cache of the study's is warm."""
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        return pool.submit(timed_steps, case, prepared, str(folder), rows).result()
+
+
 # judgement
 
 def within(predicted, simulated, tolerance):
@@ -533,7 +604,7 @@ def percent(value):
     return f"{value * 100:+.1f} %"
 
 
-def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_error):
+def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_error, timed):
     lines = [f"## {case.name}", ""]
     lines.append(f"C_PD = {case.cpd * 1e12:g} pF, load {case.cload * 1e15:g} fF, corner {case.corner}, bandwidth held "
                  f"at {case.bandwidth / 1e6:g} MHz by Rf's segment length ({case.lengths[0]:g} to {case.lengths[1]:g} "
@@ -577,7 +648,7 @@ def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_err
             lines.append(f"Misses of the {form} form:")
             lines.append("")
             lines += [f"- {miss}" for miss in judged["misses"]]
-    lines += ["", "### Wider sweep", ""]
+    lines += ["", *timed, "### Wider sweep", ""]
     if wide_rows:
         unstable_ab = [row["c_ff"] for row in wide_rows if not row["restia_loop_gain_stable"]]
         settled = all(row["step_stable"] for row in wide_rows)
@@ -605,6 +676,36 @@ def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_err
     return lines
 
 
+def seconds(value, what, zero=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < 0 or (value == 0 and not zero):
+        raise SweepError(f"{what} is {value!r}, not a {'non-negative' if zero else 'positive'} number")
+    return float(value)
+
+
+def time_lines(case, timing):
+    if timing is None:
+        raise SweepError(f"{case.name} has no time of its steps")
+    if timing.steps != len(case.capacitances):
+        raise SweepError(f"{case.name} was timed over {timing.steps} steps, not its {len(case.capacitances)}")
+    restia = seconds(timing.restia_seconds, "restia's time")
+    spice = seconds(timing.spice_seconds, "ngspice's time")
+    restia_cpu = seconds(timing.restia_cpu, "restia's CPU time", zero=True)
+    spice_cpu = seconds(timing.spice_cpu, "ngspice's CPU time", zero=True)
+    first = seconds(timing.restia_first_seconds, "restia's first step")
+    load = seconds(timing.load, "the load average", zero=True)
+    return ["### Time", "",
+            "| | steps | wall time | CPU time |",
+            "|---|---|---|---|",
+            f"| restia | {timing.steps} | {restia:.3g} s | {restia_cpu:.3g} s |",
+            f"| ngspice | {timing.steps} | {spice:.3g} s | {spice_cpu:.3g} s |",
+            "",
+            f"restia's time over ngspice's is {restia / spice:.3g}, from the wall times. Both were taken serially "
+            f"on one worker in this run, with the machine's 1-minute load average at {load:.2f} when the pass "
+            f"began. restia's first step took {first:.3g} s of its time, and it includes the one-time derivation "
+            f"of the symbolic noise model in the new process.", ""]
+
+
 def report(results, out, stamp):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -613,13 +714,23 @@ def report(results, out, stamp):
              "bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned "
              "against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the "
              "complete noise model, every figure is within 20 % of ngspice's first run at every step and each "
-             "noise figure's least C is within one step of ngspice's. The CSV files hold every figure.", ""]
-    for case, rows, wide_rows, wide_end in results:
+             "noise figure's least C is within one step of ngspice's. The CSV files hold every figure.", "",
+             "The study spreads its steps over a pool of workers, so the time of each case is taken in a separate "
+             "pass after its steps. One worker process, started for the pass alone, first runs restia's prediction "
+             "of every step (the 40 halvings of Rf's length against restia's bandwidth, then the bandwidth and both "
+             "forms of both noise figures at the length found) and then ngspice's first run of every step at "
+             "restia's Rf (the deck written, .ac and .noise in one ngspice run, the output read). Each side is "
+             "timed as a whole with time.perf_counter. CPU time is the worker's own and, for ngspice, that of its "
+             "ngspice processes as well. The pass must reproduce each step's length and figures, and the time is "
+             "reported and not judged.", ""]
+    times = [time_lines(case, timing) for case, _, _, _, timing in results]
+    for (case, rows, wide_rows, wide_end, _), timed in zip(results, times):
         complete, thesis = judge(case, rows), judge(case, rows, "_thesis_form")
         write_csv(out / f"{case.name}.csv", rows)
         if wide_rows:
             write_csv(out / f"{case.name}_wide.csv", wide_rows)
         plot(out / f"{case.name}.png", case, rows, wide_rows)
-        lines += case_report(case, rows, complete, thesis, wide_rows, wide_end, complete["errors"]["bandwidth"])
+        lines += case_report(case, rows, complete, thesis, wide_rows, wide_end, complete["errors"]["bandwidth"],
+                             timed)
     (out / "report.md").write_text("\n".join(lines))
     return out / "report.md"

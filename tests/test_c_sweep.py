@@ -440,3 +440,101 @@ def test_segment_lines_against_ngspice(tmp_path):
     measured = passives.rppd(segments.width, middle, tmp_path / "middle")
     assert resistance == pytest.approx(measured[0], rel=1e-3, abs=0)
     assert capacitance == pytest.approx(measured[1], rel=1e-3, abs=0)
+
+
+# time of the steps
+
+def timing(restia=2.0, spice=8.0, **changes):
+    return dataclasses.replace(csweep.Timing(9, restia, 1.9, 0.6, spice, 7.5, 1.25), **changes)
+
+
+def test_time_lines_give_the_times_and_their_ratio(case):
+    text = "\n".join(csweep.time_lines(case, timing()))
+    assert "| restia | 9 | 2 s | 1.9 s |" in text
+    assert "| ngspice | 9 | 8 s | 7.5 s |" in text
+    assert "restia's time over ngspice's is 0.25," in text
+    assert "serially on one worker in this run" in text
+    assert "load average at 1.25 " in text
+    assert "first step took 0.6 s" in text
+
+
+@pytest.mark.parametrize("restia, spice, ratio", [(2.0, 8.0, "0.25"), (8.0, 2.0, "4"), (3.0, 7.0, "0.429"),
+                                                  (7.0, 3.0, "2.33")])
+def test_time_ratio_is_restia_over_ngspice(case, restia, spice, ratio):
+    assert f"restia's time over ngspice's is {ratio}," in "\n".join(csweep.time_lines(case, timing(restia, spice)))
+
+
+@pytest.mark.parametrize("spice", [0.0, -1.0, None, math.nan, math.inf, True])
+def test_time_lines_fail_without_an_ngspice_time(case, spice):
+    with pytest.raises(SweepError, match=r"ngspice's time is .*, not a positive number"):
+        csweep.time_lines(case, timing(spice=spice))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"restia_seconds": 0.0}, "restia's time is 0.0, not a positive number"),
+    ({"restia_cpu": -0.01}, "restia's CPU time is -0.01, not a non-negative number"),
+    ({"spice_cpu": None}, "ngspice's CPU time is None, not a non-negative number"),
+    ({"steps": 8}, "timed over 8 steps, not its 9"),
+])
+def test_time_lines_fail_on_a_bad_figure(case, changes, message):
+    with pytest.raises(SweepError, match=message):
+        csweep.time_lines(case, timing(**changes))
+
+
+def test_time_lines_take_zero_cpu_time(case):
+    text = "\n".join(csweep.time_lines(case, timing(restia_cpu=0.0, spice_cpu=0.0)))
+    assert "| restia | 9 | 2 s | 0 s |" in text
+
+
+def test_time_lines_fail_without_a_timing(case):
+    with pytest.raises(SweepError, match="sweep has no time of its steps"):
+        csweep.time_lines(case, None)
+
+
+def test_report_places_the_time_in_its_case(tmp_path, case):
+    path = csweep.report([(case, rows_of(case), [], "no point", timing())], tmp_path, "today")
+    text = path.read_text()
+    assert text.index("## sweep") < text.index("### Time") < text.index("### Wider sweep")
+    assert "restia's time over ngspice's is 0.25," in text
+
+
+def test_report_fails_before_writing_without_an_ngspice_time(tmp_path, case):
+    with pytest.raises(SweepError, match="ngspice's time is 0.0"):
+        csweep.report([(case, rows_of(case), [], "no point", timing(spice=0.0))], tmp_path / "out", "today")
+    assert not list((tmp_path / "out").glob("*.csv"))
+
+
+@pytest.mark.parametrize("found, passed", [(1 + 5e-10, True), (1 - 5e-10, True), (1 + 2e-9, False),
+                                           (1 - 2e-9, False)])
+def test_same_within_a_part_in_a_billion(found, passed):
+    if passed:
+        csweep.same(found, 1.0, "x")
+    else:
+        with pytest.raises(SweepError, match="the timed pass gives x"):
+            csweep.same(found, 1.0, "x")
+
+
+def test_timed_steps_fail_on_a_row_count():
+    prepared = csweep.Prepared({"temp": 27.0}, None, None, "")
+    case = csweep.read_case(ROOT / "tests/cases/c_sweep/tia10_7pf.toml")
+    with pytest.raises(SweepError, match="8 rows for the 9 steps of tia10_7pf"):
+        csweep.timed_steps(case, prepared, "unused", [{}] * 8)
+
+
+def test_timed_steps_of_a_study_step(tmp_path):
+    case = dataclasses.replace(csweep.read_case(ROOT / "tests/cases/c_sweep/tia10_7pf.toml"), capacitances=(40e-15,))
+    prepared = csweep.prepare(case, tmp_path)
+    _, row = csweep.step((case, prepared.corner, prepared.base, prepared.segments, prepared.netlist, 40e-15, 0,
+                          str(tmp_path / "runs")))
+    found = csweep.time_steps(case, prepared, tmp_path / "timed", [row])
+    assert found.steps == 1
+    assert 0 < found.restia_first_seconds <= found.restia_seconds
+    assert found.spice_seconds > 0 and found.spice_cpu > 0 and found.restia_cpu > 0
+
+    # a row that the pass does not reproduce
+    for name, message in (("restia_length_um", "restia's length at 40 fF"),
+                          ("restia_band_noise_thesis_form", "restia's band_noise_thesis_form at 40 fF"),
+                          ("spice_thesis_noise", "ngspice's thesis_noise at 40 fF")):
+        changed = dict(row, **{name: row[name] * (1 + 1e-6)})
+        with pytest.raises(SweepError, match=message):
+            csweep.timed_steps(case, prepared, tmp_path / "again", [changed])

@@ -1,6 +1,8 @@
 # C sweep
 
-Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit 281a510. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
+Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit 0fd820f. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
+
+The study spreads its steps over a pool of workers, so the time of each case is taken in a separate pass after its steps. One worker process, started for the pass alone, first runs restia's prediction of every step (the 40 halvings of Rf's length against restia's bandwidth, then the bandwidth and both forms of both noise figures at the length found) and then ngspice's first run of every step at restia's Rf (the deck written, .ac and .noise in one ngspice run, the output read). Each side is timed as a whole with time.perf_counter. CPU time is the worker's own and, for ngspice, that of its ngspice processes as well. The pass must reproduce each step's length and figures, and the time is reported and not judged.
 
 ## tia10_50pf
 
@@ -21,6 +23,15 @@ ngspice's thesis noise curve has its least value at the end of the sweep (160 fF
 Misses of the equation 3.40 form:
 
 - least band_noise at 160 fF, ngspice's at 0 fF
+
+### Time
+
+| | steps | wall time | CPU time |
+|---|---|---|---|
+| restia | 9 | 1.28 s | 1.28 s |
+| ngspice | 9 | 1.8 s | 1.87 s |
+
+restia's time over ngspice's is 0.71, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 11.68 when the pass began. restia's first step took 0.805 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
 
 ### Wider sweep
 
@@ -55,6 +66,15 @@ Misses of the equation 3.40 form:
 - band_noise at 120 fF: 9.961e-10 against 2.112e-09 (-52.8%)
 - band_noise at 140 fF: 8.625e-10 against 2.103e-09 (-59.0%)
 - band_noise at 160 fF: 7.922e-10 against 2.098e-09 (-62.2%)
+
+### Time
+
+| | steps | wall time | CPU time |
+|---|---|---|---|
+| restia | 9 | 1.16 s | 1.11 s |
+| ngspice | 9 | 1.55 s | 1.59 s |
+
+restia's time over ngspice's is 0.746, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 20.10 when the pass began. restia's first step took 0.684 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
 
 ### Wider sweep
 
