@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,18 @@ import pytest
 from restia.spice import SpiceError, parse_figures, read_corners, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURES = ("zt_dbohm", "bw_mhz", "peaking_db")
+FIGURES = ("zt_dbohm", "bw_mhz", "peaking_db", "bw_lit_mhz", "peaking_lit_db")
+LIT = ("drawn_0u5", "drawn_1u0", "drawn_1u5", "drawn_2u0",
+       "pushed_0u5", "pushed_1u0", "pushed_1u5", "pushed_2u0")
+STATES = ("dark",) + LIT
+
+# tank losses of the resonator in siemens: the lower the loss, the higher the peak
+PEAKY = 4e-6
+DAMPED = 8e-6
+# load of the single pole in siemens: its pole lies at 0.8 MHz with none and 1.6 MHz
+# with 1 mS, below the input pole of 50 pF on Rin at 3.2 MHz
+NARROW = 0.0
+WIDE = 1e-3
 
 
 def netlist(sizes, folder):
@@ -15,7 +27,6 @@ def netlist(sizes, folder):
     subprocess.run([sys.executable, ROOT / "tools/tia10_views.py", "schematic", sizes, schematic], check=True)
     subprocess.run([ROOT / "tools/xschem_netlist.sh", schematic, folder], check=True)
     return folder / "tia10.spice"
-
 
 
 def test_unstable_case_prints_99(tmp_path, tt):
@@ -31,64 +42,118 @@ def test_design_prints_finite_peaking(tmp_path, tt):
     assert figures["zt_dbohm"] > 80
 
 
-def resonator(folder, dark, lit, tt):
-    text = (ROOT / "tests/cases/resonator_tia10.spice").read_text()
-    cell = folder / f"resonator_{dark}_{lit}.spice"
-    cell.write_text(text.replace("GDARK", repr(dark)).replace("GLIT", repr(lit)))
-    return run_bench(ROOT / "benches/ac.sp", cell, tt, folder / f"run_{dark}_{lit}", FIGURES)
+def stand_in(folder, tt, case, default, **given):
+    conductances = {state: given.get(state, default) for state in STATES}
+    text = (ROOT / f"tests/cases/{case}_tia10.spice").read_text()
+    for state, value in conductances.items():
+        text = text.replace(f"G_{state} ", f"{value!r} ").replace(f"G_{state})", f"{value!r})")
+    assert "G_" not in text
+    name = "_".join(f"{conductances[state]:.2g}" for state in STATES)
+    cell = folder / f"{case}_{name}.spice"
+    cell.write_text(text)
+    return run_bench(ROOT / "benches/ac.sp", cell, tt, folder / f"run_{case}_{name}", FIGURES)
+
+
+def resonator(folder, tt, **losses):
+    return stand_in(folder, tt, "resonator", DAMPED, **losses)
+
+
+def lowpass(folder, tt, **loads):
+    return stand_in(folder, tt, "lowpass", WIDE, **loads)
+
+
+def per_state(figures, kind, unit):
+    return {state: figures[f"{kind}_{state}_{unit}"] for state in STATES}
 
 
 # the kick response after a microsecond is 0.112 of its first swing at 3.3 uS
 # and 0.090 at 3.8 uS, on either side of the bench's bound of 0.1
 def test_kick_bound(tmp_path, tt):
-    assert resonator(tmp_path, 3.3e-6, 3.3e-6, tt)["peaking_db"] == 99
-    assert resonator(tmp_path, 3.8e-6, 3.8e-6, tt)["peaking_db"] < 99
+    everywhere = {state: 3.3e-6 for state in STATES}
+    assert resonator(tmp_path, tt, **everywhere)["peaking_db"] == 99
+    everywhere = {state: 3.8e-6 for state in STATES}
+    assert resonator(tmp_path, tt, **everywhere)["peaking_db"] < 99
 
 
-@pytest.mark.parametrize("dark, lit", [(4e-6, 8e-6), (8e-6, 4e-6)])
-def test_worse_state_in_both_orders(tmp_path, tt, dark, lit):
-    alone = {g: resonator(tmp_path, g, g, tt) for g in (dark, lit)}
-    both = resonator(tmp_path, dark, lit, tt)
-    assert alone[4e-6]["peaking_db"] > alone[8e-6]["peaking_db"] + 3
-    assert both["peaking_db"] == max(alone[dark]["peaking_db"], alone[lit]["peaking_db"])
-    assert both["zt_dbohm"] == min(alone[dark]["zt_dbohm"], alone[lit]["zt_dbohm"])
-    assert both["bw_mhz"] == min(alone[dark]["bw_mhz"], alone[lit]["bw_mhz"])
-    assert both["peaking_lit_db"] == alone[lit]["peaking_db"]
-    assert both["bw_lit_mhz"] == alone[lit]["bw_mhz"]
+@pytest.mark.parametrize("dark, lit", [(PEAKY, DAMPED), (DAMPED, PEAKY)])
+def test_peaking_worse_of_dark_and_1u_in_both_orders(tmp_path, tt, dark, lit):
+    figures = resonator(tmp_path, tt, dark=dark, drawn_1u0=lit)
+    peaking = per_state(figures, "peaking", "db")
+    assert max(peaking["dark"], peaking["drawn_1u0"]) > min(peaking["dark"], peaking["drawn_1u0"]) + 3
+    assert figures["peaking_db"] == max(peaking["dark"], peaking["drawn_1u0"])
+    assert figures["peaking_lit_db"] == max(peaking[state] for state in LIT)
 
 
-@pytest.mark.parametrize("dark, lit", [(-2e-6, 8e-6), (8e-6, -2e-6)])
-def test_either_state_unstable(tmp_path, tt, dark, lit):
-    figures = resonator(tmp_path, dark, lit, tt)
-    assert figures["peaking_db"] == 99
-    assert (figures["peaking_lit_db"] == 99) == (lit < 0)
+# the 10 kHz transimpedance falls with the load, 60 dBOhm with none and 54 with 1 mS
+@pytest.mark.parametrize("dark, lit", [(NARROW, WIDE), (WIDE, NARROW)])
+def test_bandwidth_and_zt_worse_of_dark_and_1u_in_both_orders(tmp_path, tt, dark, lit):
+    figures = lowpass(tmp_path, tt, dark=dark, drawn_1u0=lit)
+    bandwidth = per_state(figures, "bw", "mhz")
+    zt = per_state(figures, "zt", "dbohm")
+    assert max(bandwidth["dark"], bandwidth["drawn_1u0"]) > 1.5 * min(bandwidth["dark"], bandwidth["drawn_1u0"])
+    assert figures["bw_mhz"] == min(bandwidth["dark"], bandwidth["drawn_1u0"])
+    assert figures["zt_dbohm"] == min(zt["dark"], zt["drawn_1u0"])
+    assert figures["zt_dbohm"] == pytest.approx(20 * math.log10(500), abs=0.01)
+    assert figures["bw_lit_mhz"] == min(bandwidth[state] for state in LIT)
+
+
+@pytest.mark.parametrize("state", LIT)
+def test_each_lit_state_peaks_worst_in_turn(tmp_path, tt, state):
+    figures = resonator(tmp_path, tt, **{state: PEAKY})
+    peaking = per_state(figures, "peaking", "db")
+    others = [value for name, value in peaking.items() if name != state]
+    assert peaking[state] > max(others) + 3
+    assert figures["peaking_lit_db"] == peaking[state]
+    # the specification's peaking reads the dark state and 1 uA drawn out of in only
+    assert figures["peaking_db"] == max(peaking["dark"], peaking["drawn_1u0"])
+    assert (figures["peaking_db"] == peaking[state]) == (state == "drawn_1u0")
+
+
+@pytest.mark.parametrize("state", LIT)
+def test_each_lit_state_narrowest_in_turn(tmp_path, tt, state):
+    figures = lowpass(tmp_path, tt, **{state: NARROW})
+    bandwidth = per_state(figures, "bw", "mhz")
+    others = [value for name, value in bandwidth.items() if name != state]
+    assert bandwidth[state] < 0.9 * min(others)
+    assert figures["bw_lit_mhz"] == bandwidth[state]
+    assert figures["bw_mhz"] == min(bandwidth["dark"], bandwidth["drawn_1u0"])
+
+
+@pytest.mark.parametrize("state", ("dark",) + LIT)
+def test_one_unstable_state(tmp_path, tt, state):
+    figures = resonator(tmp_path, tt, **{state: -2e-6})
+    peaking = per_state(figures, "peaking", "db")
+    assert peaking[state] == 99
+    assert all(value < 99 for name, value in peaking.items() if name != state)
+    assert (figures["peaking_db"] == 99) == (state in ("dark", "drawn_1u0"))
+    assert (figures["peaking_lit_db"] == 99) == (state != "dark")
 
 
 def test_missing_netlist_fails(tmp_path, tt):
-    with pytest.raises(SpiceError):
+    with pytest.raises(SpiceError, match="cannot read the bench or the netlist"):
         run_bench(ROOT / "benches/ac.sp", tmp_path / "none.spice", tt, tmp_path / "run", FIGURES)
 
 
 def test_bench_output_parsed():
     text = "state dark: zt = 99 dB\nzt_dbohm = 99.8\nbw_mhz = 14.9\npeaking_db = 99\n"
-    assert parse_figures(text, FIGURES) == {"zt_dbohm": 99.8, "bw_mhz": 14.9, "peaking_db": 99.0}
+    assert parse_figures(text, FIGURES[:3]) == {"zt_dbohm": 99.8, "bw_mhz": 14.9, "peaking_db": 99.0}
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "zt_dbohm = 99.8\nbw_mhz = 14.9\n",
-    "zt_dbohm = 99.8\nbw_mhz = \npeaking_db = 0\n",
-    "zt_dbohm = 99.8\nbw_mhz = 14.9\npeaking_db = nan\n",
-    "zt_dbohm = 99.8\nbw_mhz = 14.9x\npeaking_db = 0\n",
+@pytest.mark.parametrize("text, message", [
+    ("", "figures not printed: zt_dbohm, bw_mhz, peaking_db"),
+    ("zt_dbohm = 99.8\nbw_mhz = 14.9\n", "figures not printed: peaking_db"),
+    ("zt_dbohm = 99.8\nbw_mhz = \npeaking_db = 0\n", "figures not printed: bw_mhz"),
+    ("zt_dbohm = 99.8\nbw_mhz = 14.9\npeaking_db = nan\n", "figure peaking_db is not finite"),
+    ("zt_dbohm = 99.8\nbw_mhz = 14.9x\npeaking_db = 0\n", "figure bw_mhz is not a number"),
 ])
-def test_missing_or_garbled_output_fails(text):
-    with pytest.raises(SpiceError):
-        parse_figures(text, FIGURES)
+def test_missing_or_garbled_output_fails(text, message):
+    with pytest.raises(SpiceError, match=message):
+        parse_figures(text, FIGURES[:3])
 
 
 def test_unreadable_corners_fail(tmp_path):
     garbled = tmp_path / "limits.toml"
     garbled.write_text("[[corner]\nname = 'tt'\n")
     for path in (garbled, tmp_path / "none.toml"):
-        with pytest.raises(SpiceError):
+        with pytest.raises(SpiceError, match="no corners can be read"):
             read_corners(path)

@@ -10,7 +10,7 @@ CELL = ROOT / "tests/cases/ideal_tia10.spice"
 BOLTZMANN = 1.380649e-23
 GAIN = 1e4
 RF = 100e3
-
+CLOSED = GAIN / (1 + GAIN)
 
 
 def bench(name, tt, folder, cell=CELL):
@@ -34,7 +34,27 @@ def test_noise_closed_form(tmp_path, tt):
     # Rf's own noise current over the band; the amplifier's pole is far above it
     band = math.sqrt(4 * BOLTZMANN * temperature / RF * (10e6 - 1e3))
     assert figures["irn_na"] == pytest.approx(band * 1e9, rel=0.02)
+    assert figures["irn_input_na"] == pytest.approx(band * 1e9, rel=0.02)
     assert figures["irn_wide_na"] > 5 * figures["irn_na"]
+
+
+def test_noise_single_pole(tmp_path, tt):
+    # Rf's noise current is white at the input, 4kT/Rf, and reaches out through the
+    # same single-pole transimpedance Rf / (1 + jf/fp) as the photocurrent
+    figures = bench("noise", tt, tmp_path, ROOT / "tests/cases/single_pole_tia10.spice")
+    density = 4 * BOLTZMANN * (tt["temp"] + 273.15) / RF
+    pole = 1 / (2 * math.pi * RF * 318.31e-15)
+    low, high = 1e3, 10e6
+    input_referred = math.sqrt(density * (high - low))
+    output = math.sqrt(density * RF ** 2 * pole * (math.atan(high / pole) - math.atan(low / pole)))
+    zt_10k = RF / math.sqrt(1 + (10e3 / pole) ** 2)
+    assert pole == pytest.approx(5e6, rel=1e-4)
+    assert figures["irn_input_na"] == pytest.approx(input_referred * 1e9, rel=0.01)
+    assert figures["irn_na"] == pytest.approx(output / zt_10k * 1e9, rel=0.01)
+    # the transimpedance falls inside the band, so the density integrated reads 1.34 times higher
+    ratio = input_referred / (output / zt_10k)
+    assert ratio == pytest.approx(1.344, abs=0.001)
+    assert figures["irn_input_na"] / figures["irn_na"] == pytest.approx(ratio, rel=0.01)
 
 
 def test_op_closed_form(tmp_path, tt):
@@ -42,13 +62,33 @@ def test_op_closed_form(tmp_path, tt):
     out = 0.5 * GAIN / (1 + GAIN)
     assert figures["offset_mv"] == pytest.approx((out - 0.49) * 1000, rel=1e-3)
     assert figures["idd_ma"] == pytest.approx(tt["vdd"] / 1.2e3 * 1000, rel=1e-3)
-    assert figures["swing_mv"] == pytest.approx(1e-6 * RF * GAIN / (1 + GAIN) * 1000, rel=1e-3)
+    swing = 1e-6 * RF * CLOSED * 1000
+    assert figures["swing_drawn_mv"] == pytest.approx(swing, rel=1e-3)
+    assert figures["swing_pushed_mv"] == pytest.approx(swing, rel=1e-3)
+    assert figures["swing_mv"] == pytest.approx(swing, rel=1e-3)
+
+
+# Rf takes one value while out rises and another while it falls
+@pytest.mark.parametrize("rising, falling", [(100e3, 50e3), (50e3, 100e3)])
+def test_op_swing_smaller_sense(tmp_path, tt, rising, falling):
+    cell = tmp_path / "uneven.spice"
+    resistor = f"Brf in loop I = (v(in) - v(loop)) / (v(loop) > 0.5 ? {rising!r} : {falling!r})"
+    cell.write_text(CELL.read_text().replace("Rf in loop 100k", resistor))
+    figures = bench("op", tt, tmp_path, cell)
+    assert figures["swing_drawn_mv"] == pytest.approx(1e-6 * rising * CLOSED * 1000, rel=1e-3)
+    assert figures["swing_pushed_mv"] == pytest.approx(1e-6 * falling * CLOSED * 1000, rel=1e-3)
+    assert figures["swing_mv"] == pytest.approx(1e-6 * min(rising, falling) * CLOSED * 1000, rel=1e-3)
 
 
 def test_step_closed_form(tmp_path, tt):
     figures = bench("step", tt, tmp_path)
     # photocurrent drawn from in raises out by I Rf
-    assert figures["step_mv"] == pytest.approx(1e-6 * RF * GAIN / (1 + GAIN) * 1000, rel=1e-3)
+    step = 1e-6 * RF * CLOSED * 1000
+    assert figures["step_mv"] == pytest.approx(step, rel=1e-3)
+    assert figures["step_drawn_1u0_mv"] == pytest.approx(step, rel=1e-3)
+    assert figures["step_drawn_2u0_mv"] == pytest.approx(2 * step, rel=1e-3)
+    assert figures["step_pushed_1u0_mv"] == pytest.approx(-step, rel=1e-3)
+    assert figures["step_pushed_2u0_mv"] == pytest.approx(-2 * step, rel=1e-3)
     assert figures["tail_pct"] == pytest.approx(0, abs=0.01)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=0.5)
 
@@ -56,11 +96,37 @@ def test_step_closed_form(tmp_path, tt):
 def test_step_with_ringing(tmp_path, tt):
     # 1 mV of 10 MHz on out: 2 mV peak to peak in the tail and 1 mV above the settled level,
     # which averages a whole period; the level before the step averages the half period from
-    # 50 to 100 ns, -2/pi mV, so the step reads that much larger
+    # 50 to 100 ns, -2/pi mV, so a step up reads that much larger and a step down smaller
     cell = tmp_path / "ringing.spice"
     cell.write_text(CELL.read_text().replace("Vring out loop 0", "Vring out loop sin(0 1m 10meg)"))
     figures = bench("step", tt, tmp_path, cell)
-    step = 1e-6 * RF * GAIN / (1 + GAIN) + 2e-3 / math.pi
-    assert figures["step_mv"] == pytest.approx(step * 1000, rel=2e-3)
-    assert figures["tail_pct"] == pytest.approx(2e-3 / step * 100, rel=0.01)
-    assert figures["overshoot_pct"] == pytest.approx(1e-3 / step * 100, rel=0.01)
+    up = 1e-6 * RF * CLOSED + 2e-3 / math.pi
+    down = 1e-6 * RF * CLOSED - 2e-3 / math.pi
+    assert figures["step_mv"] == pytest.approx(up * 1000, rel=2e-3)
+    assert figures["tail_drawn_1u0_pct"] == pytest.approx(2e-3 / up * 100, rel=0.01)
+    assert figures["tail_pushed_1u0_pct"] == pytest.approx(2e-3 / down * 100, rel=0.01)
+    assert figures["tail_pct"] == pytest.approx(2e-3 / down * 100, rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(1e-3 / up * 100, rel=0.01)
+
+
+STEPS = {"drawn_1u0": 1, "drawn_2u0": 2, "pushed_1u0": -1, "pushed_2u0": -2}
+
+
+# ringing that starts only once out has left its dark level, larger after one of the
+# four steps than after the others; out settles near 0.6 and 0.7 V after steps drawn
+# out of in and near 0.4 and 0.3 V after steps pushed into it
+@pytest.mark.parametrize("ringing", STEPS)
+def test_step_worst_tail_in_turn(tmp_path, tt, ringing):
+    amplitude = {state: 1e-3 if state == ringing else 1e-4 for state in STEPS}
+    level = (f"(v(loop) > 0.65 ? {amplitude['drawn_2u0']} : v(loop) > 0.55 ? {amplitude['drawn_1u0']} : "
+             f"v(loop) < 0.35 ? {amplitude['pushed_2u0']} : v(loop) < 0.45 ? {amplitude['pushed_1u0']} : 0)")
+    cell = tmp_path / f"ringing_{ringing}.spice"
+    cell.write_text(CELL.read_text().replace("Vring out loop 0",
+                                             f"Bring out loop V = sin(2 * pi * 10e6 * time) * {level}"))
+    figures = bench("step", tt, tmp_path, cell)
+    tails = {state: 2 * amplitude[state] / abs(size * 1e-6 * RF * CLOSED) * 100
+             for state, size in STEPS.items()}
+    for state in STEPS:
+        assert figures[f"tail_{state}_pct"] == pytest.approx(tails[state], rel=0.01)
+    assert figures["tail_pct"] == pytest.approx(tails[ringing], rel=0.01)
+    assert figures["tail_pct"] == figures[f"tail_{ringing}_pct"]
