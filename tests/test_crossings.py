@@ -1,4 +1,5 @@
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -140,3 +141,133 @@ def test_table_bad_input(tmp_path, config, values, says):
     assert says in result.stderr
     assert not markdown.exists() and not sheet.exists()
     assert result.stdout == ""
+
+
+# light states of the ac bench
+
+STATE_LOGS = ROOT / CASES / "states"
+
+
+def state_logs(tmp_path, change=None):
+    runs = tmp_path / "ac"
+    for corner in ("tt", "slow", "fast"):
+        (runs / corner).mkdir(parents=True)
+        text = (STATE_LOGS / corner / "run.log").read_text()
+        if change:
+            text = change(corner, text)
+        if text is not None:
+            (runs / corner / "run.log").write_text(text)
+    return runs
+
+
+def states(tmp_path, runs):
+    markdown, sheet = tmp_path / "states.md", tmp_path / "states.csv"
+    result = crossings("states", f"{CASES}/states.toml", runs, markdown, "--csv", sheet)
+    return result, markdown, sheet
+
+
+def worst_rows(text):
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 5 and cells[0] not in ("State", "---"):
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def test_states_worst_of_each(tmp_path):
+    result, markdown, sheet = states(tmp_path, state_logs(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["peaking_drawn_2u0 2.76 at slow", "bw_pushed_2u0 9.5 at fast"]
+    rows = worst_rows(markdown.read_text())
+    assert list(rows) == ["dark", "drawn_0u5", "drawn_1u0", "drawn_1u5", "drawn_2u0",
+                          "pushed_0u5", "pushed_1u0", "pushed_1u5", "pushed_2u0"]
+    assert rows["drawn_2u0"] == ["2.76 (miss)", "slow", "18.3", "fast"]
+    assert rows["pushed_1u5"] == ["0.95 (near)", "fast", "9.9 (miss)", "fast"]
+    assert rows["dark"] == ["0.03", "slow", "12.5", "fast"]
+    with open(sheet, newline="") as file:
+        lines = list(csv.DictReader(file))
+    assert len(lines) == 27
+    assert {"point": "slow", "state": "drawn_1u5", "peaking_db": "1.36", "bw_mhz": "23.0"} in lines
+
+
+def swap(first, second, name):
+    def change(corner, text):
+        other = {first: second, second: first}.get(corner)
+        if other is None:
+            return text
+        mine = [line for line in text.splitlines() if line.startswith(name + " = ")]
+        theirs = [line for line in (STATE_LOGS / other / "run.log").read_text().splitlines()
+                  if line.startswith(name + " = ")]
+        return text.replace(mine[0], theirs[0])
+    return change
+
+
+@pytest.mark.parametrize("kind, name, moved, place", [
+    ("peaking", "peaking_drawn_2u0_db", "2.76 (miss)", 0),
+    ("bw", "bw_pushed_2u0_mhz", "9.5 (miss)", 2),
+])
+def test_states_worst_in_both_orders(tmp_path, kind, name, moved, place):
+    # the worst figure moves with its corner when two corners swap values
+    runs = state_logs(tmp_path / "swapped", swap("slow", "fast", name) if kind == "peaking"
+                      else swap("fast", "tt", name))
+    result, markdown, _ = states(tmp_path, runs)
+    assert result.returncode == 0, result.stderr
+    state = name.split("_", 1)[1].rsplit("_", 1)[0]
+    row = worst_rows(markdown.read_text())[state]
+    assert row[place] == moved
+    assert row[place + 1] == ("fast" if kind == "peaking" else "tt")
+
+
+@pytest.mark.parametrize("value, expected", [
+    ("1", "1 (near)"), ("1.0001", "1.0001 (miss)"), ("0.9001", "0.9001 (near)"), ("0.9", "0.9"),
+])
+def test_states_peaking_marks_at_the_limit(tmp_path, value, expected):
+    def change(corner, text):
+        return text.replace("peaking_drawn_2u0_db = 2.76", f"peaking_drawn_2u0_db = {value}")
+    result, markdown, _ = states(tmp_path, state_logs(tmp_path, change))
+    assert result.returncode == 0, result.stderr
+    assert worst_rows(markdown.read_text())["drawn_2u0"][0] == expected
+
+
+@pytest.mark.parametrize("value, expected", [
+    ("10", "10 (near)"), ("9.9999", "9.9999 (miss)"), ("10.99", "10.99 (near)"), ("11", "11"),
+])
+def test_states_bandwidth_marks_at_the_limit(tmp_path, value, expected):
+    def change(corner, text):
+        text = text.replace("bw_pushed_2u0_mhz = 10.8", "bw_pushed_2u0_mhz = 12.8")
+        return text.replace("bw_pushed_2u0_mhz = 9.5", f"bw_pushed_2u0_mhz = {value}")
+    result, markdown, _ = states(tmp_path, state_logs(tmp_path, change))
+    assert result.returncode == 0, result.stderr
+    assert worst_rows(markdown.read_text())["pushed_2u0"][2] == expected
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda corner, text: None if corner == "fast" else text, r"fast/run.log: cannot be read"),
+    (lambda corner, text: text.replace("bw_drawn_1u0_mhz = 15.2", "bw_drawn_1u0_mhz = 15.2x"),
+     r"bw_drawn_1u0_mhz is '15.2x', not a number"),
+    (lambda corner, text: text.replace("peaking_dark_db = 0.03", "peaking_dark_db = nan"),
+     r"peaking_dark_db is 'nan', not a number"),
+    (lambda corner, text: text.replace("peaking_pushed_1u0_db = 0.01\n", "") if corner == "slow" else text,
+     r"slow/run.log: no peaking figure of pushed_1u0"),
+    (lambda corner, text: "\n".join(line for line in text.splitlines() if "pushed_2u0" not in line)
+     if corner == "tt" else text, r"light states .* differ from those at"),
+    (lambda corner, text: "Circuit: tia10 ac\n" if corner == "tt" else text, r"no figure of any light state"),
+    (lambda corner, text: text + "bw_dark_mhz = 1\n" if corner == "slow" else text, r"bw_dark_mhz is printed twice"),
+    (lambda corner, text: text.replace("bw_dark_mhz", "bw_dark_db") if corner == "slow" else text,
+     r"bw_dark_db is not in mhz"),
+])
+def test_states_bad_logs_fail(tmp_path, change, message):
+    result, markdown, sheet = states(tmp_path, state_logs(tmp_path, change))
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert "nothing written" in result.stderr
+    assert not markdown.exists() and not sheet.exists()
+
+
+def test_states_need_their_rows(tmp_path):
+    config = tmp_path / "rowless.toml"
+    config.write_text((ROOT / CASES / "states.toml").read_text().split("[[spec]]")[0])
+    result = crossings("states", config, state_logs(tmp_path), tmp_path / "states.md")
+    assert result.returncode == 1
+    assert "no [[spec]] row judges ac.bw_lit_mhz" in result.stderr or "no [[spec]] row judges ac.peaking_lit_db" in result.stderr

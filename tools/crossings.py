@@ -2,6 +2,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 import tempfile
 import tomllib
@@ -432,6 +433,119 @@ def crossings_table(config_path, values_path):
     return markdown, table, [(corner, reasons[corner]) for corner in keep], notes
 
 
+# figures of each light state, read from the ac bench's run logs
+
+STATE_FIGURE = re.compile(r"^(peaking|bw)_(dark|(?:drawn|pushed)_\du\d)_(db|mhz) = (\S*)\s*$")
+STATE_KINDS = {"peaking": ("db", "ac.peaking_lit_db", "largest"), "bw": ("mhz", "ac.bw_lit_mhz", "least")}
+
+
+def read_state_log(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CrossingsError(f"{path}: cannot be read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise CrossingsError(f"{path}: not text")
+    figures = {}
+    for line in text.splitlines():
+        match = STATE_FIGURE.match(line.strip())
+        if not match:
+            continue
+        kind, state, unit, text = match.groups()
+        if unit != STATE_KINDS[kind][0]:
+            raise CrossingsError(f"{path}: {kind}_{state}_{unit} is not in {STATE_KINDS[kind][0]}")
+        try:
+            value = Decimal(text)
+        except InvalidOperation:
+            value = None
+        if value is None or not value.is_finite():
+            raise CrossingsError(f"{path}: {kind}_{state}_{unit} is {text!r}, not a number")
+        if (kind, state) in figures:
+            raise CrossingsError(f"{path}: {kind}_{state}_{unit} is printed twice")
+        figures[kind, state] = Figure(f"{kind}_{state}", "", value, text, unit)
+    return figures
+
+
+def state_order(state):
+    if state == "dark":
+        return (0, "")
+    sense, level = state.split("_")
+    return (1 if sense == "drawn" else 2, level)
+
+
+def states_table(config_path, runs):
+    files = read_config(config_path)
+    corners = read_corners(files)
+    rows = read_rows(files, corners)
+    judged = {}
+    for kind, (_, figure, _) in STATE_KINDS.items():
+        found = [row for row in rows.values() if row.figure == figure]
+        if not found:
+            raise CrossingsError(f"{config_path}: no [[spec]] row judges {figure}")
+        judged[kind] = found[0]
+
+    found, states = {}, None
+    for name in corners:
+        figures = read_state_log(Path(runs) / name / "run.log")
+        if not figures:
+            raise CrossingsError(f"{Path(runs) / name / 'run.log'}: no figure of any light state")
+        here = {state for _, state in figures}
+        for kind in STATE_KINDS:
+            lacking = sorted(state for state in here if (kind, state) not in figures)
+            if lacking:
+                raise CrossingsError(f"{Path(runs) / name / 'run.log'}: no {kind} figure of {', '.join(lacking)}")
+        if states is None:
+            states, first = here, name
+        elif here != states:
+            raise CrossingsError(f"{Path(runs) / name / 'run.log'}: light states {', '.join(sorted(here))} "
+                                 f"differ from those at {first}")
+        for (kind, state), figure in figures.items():
+            figure.where = name
+            found[kind, state, name] = figure
+    states = sorted(states, key=state_order)
+
+    # the first of equal figures wins, in the order of the corners
+    worst = {}
+    for kind in STATE_KINDS:
+        row = judged[kind]
+        for state in states:
+            worst[kind, state] = worst_of(row, [found[kind, state, name] for name in corners])
+        lit = [worst[kind, state] for state in states if state != "dark"]
+        worst[kind, "lit"] = worst_of(row, lit) if lit else None
+
+    def cell(kind, figure):
+        status = mark(judged[kind], figure.value)
+        return short(figure.value) + (f" ({status})" if status else "")
+
+    lines = [f"# Light states of {config_path}", "",
+             f"Written by tools/crossings.py from the ac bench's run logs under {runs}, at {len(corners)} corners. "
+             f"Peaking is judged against the row {judged['peaking'].name} ({limit_text(judged['peaking'])} "
+             f"{judged['peaking'].unit}) and bandwidth against {judged['bw'].name} "
+             f"({limit_text(judged['bw'])} {judged['bw'].unit}). drawn states draw the photocurrent out of in "
+             "and raise out, pushed states push it into in and lower out.", "",
+             "| State | Peaking, largest (dB) | Where | Bandwidth, least (MHz) | Where |", "|---|---|---|---|---|"]
+    for state in states:
+        peaking, bandwidth = worst["peaking", state], worst["bw", state]
+        lines.append(f"| {state} | {cell('peaking', peaking)} | {peaking.where} "
+                     f"| {cell('bw', bandwidth)} | {bandwidth.where} |")
+    for kind, title in (("peaking", "largest lit peaking"), ("bw", "least lit bandwidth")):
+        figure = worst[kind, "lit"]
+        if figure is None:
+            continue
+        lines += ["", f"## Every state at {figure.where}, the point of the {title}", "",
+                  "| State | Peaking (dB) | Bandwidth (MHz) |", "|---|---|---|"]
+        for state in states:
+            lines.append(f"| {state} | {cell('peaking', found['peaking', state, figure.where])} "
+                         f"| {cell('bw', found['bw', state, figure.where])} |")
+    markdown = "\n".join(lines) + "\n"
+
+    table = [["point", "state", "peaking_db", "bw_mhz"]]
+    for name in corners:
+        for state in states:
+            table.append([name, state, found["peaking", state, name].text, found["bw", state, name].text])
+    return markdown, table, worst
+
+
 # output
 
 def write_files(contents):
@@ -464,6 +578,11 @@ def main(argv):
     table.add_argument("values")
     table.add_argument("markdown")
     table.add_argument("--csv")
+    states = commands.add_parser("states", help="tabulate the light states of the ac bench at every corner")
+    states.add_argument("config")
+    states.add_argument("runs", help="the ac bench's folder of a signoff run, with CORNER/run.log")
+    states.add_argument("markdown")
+    states.add_argument("--csv")
     arguments = parser.parse_args(argv[1:])
 
     try:
@@ -471,6 +590,19 @@ def main(argv):
             text, count = crossings_config(arguments.config)
             write_files([(arguments.out, lambda file: file.write(text))])
             print(f"crossings: {count} points written to {arguments.out}", file=sys.stderr)
+            return 0
+
+        if arguments.command == "states":
+            markdown, table, worst = states_table(arguments.config, arguments.runs)
+            outputs = [(arguments.markdown, lambda file: file.write(markdown))]
+            if arguments.csv:
+                outputs.append((arguments.csv, lambda file: csv.writer(file, lineterminator="\n").writerows(table)))
+            write_files(outputs)
+            for kind in STATE_KINDS:
+                figure = worst[kind, "lit"]
+                if figure is not None:
+                    print(f"{figure.row} {short(figure.value)} at {figure.where}")
+            print(f"crossings: light states in {arguments.markdown}", file=sys.stderr)
             return 0
 
         markdown, table, keep, notes = crossings_table(arguments.config, arguments.values)
