@@ -83,12 +83,17 @@ def run_deck(text, folder, timeout=600):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # ngspice runs two threads unless told otherwise, and OMP_NUM_THREADS does not reach it;
+    # eight ac benches side by side on eight cores had not ended after 200 s that way,
+    # against 45 s with one thread each
+    spiceinit = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
+        # ngspice -b still reads a stdin left open and then never ends, so it gets none
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:

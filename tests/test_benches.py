@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from restia.spice import run_bench
+from restia.spice import run_bench, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "tests/cases/ideal_tia10.spice"
@@ -130,3 +130,8 @@ def test_step_worst_tail_in_turn(tmp_path, tt, ringing):
         assert figures[f"tail_{state}_pct"] == pytest.approx(tails[state], rel=0.01)
     assert figures["tail_pct"] == pytest.approx(tails[ringing], rel=0.01)
     assert figures["tail_pct"] == figures[f"tail_{ringing}_pct"]
+
+
+def test_one_thread_a_run(tmp_path):
+    deck = "threads\nV1 a 0 1\nR1 a 0 1\n.control\nop\necho \"num_threads = $num_threads\"\n.endc\n.end\n"
+    assert "num_threads = 1" in run_deck(deck, tmp_path / "run").splitlines()
