@@ -100,8 +100,8 @@ def test_lef_writer_refuses_bad_input(tmp_path, case, message):
     ("fingers 20", "fingers 0"),
     ("fingers 20", "fingers 2.5"),
     ("segments 8", ""),
-    ("set cf {w 5.54", "set cf {w -5.54"),
-    ("set c {w 6.32 l 6.32}", "set c {w 6.32 l 30}"),
+    ("set cf {w 7.16", "set cf {w -7.16"),
+    ("set c {w 4.42 l 4.42}", "set c {w 4.42 l 30}"),
 ])
 def test_generator_refuses_bad_params(views, tmp_path, change):
     if change is not None:

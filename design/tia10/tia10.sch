@@ -71,33 +71,33 @@ C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=ref}
 C {lab_pin.sym} 1420 230 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=ref}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=R1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=R1 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 200 470 0 0 {name=l66 lab=out}
 C {lab_pin.sym} 200 530 0 0 {name=l67 lab=rf1}
-C {sg13g2_pr/rppd.sym} 320 500 0 0 {name=R2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 320 500 0 0 {name=R2 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 320 470 0 0 {name=l69 lab=rf1}
 C {lab_pin.sym} 320 530 0 0 {name=l70 lab=rf2}
-C {sg13g2_pr/rppd.sym} 440 500 0 0 {name=R3 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 440 500 0 0 {name=R3 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 440 470 0 0 {name=l72 lab=rf2}
 C {lab_pin.sym} 440 530 0 0 {name=l73 lab=rf3}
-C {sg13g2_pr/rppd.sym} 560 500 0 0 {name=R4 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 560 500 0 0 {name=R4 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 560 470 0 0 {name=l75 lab=rf3}
 C {lab_pin.sym} 560 530 0 0 {name=l76 lab=rf4}
-C {sg13g2_pr/rppd.sym} 680 500 0 0 {name=R5 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 680 500 0 0 {name=R5 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 680 470 0 0 {name=l78 lab=rf4}
 C {lab_pin.sym} 680 530 0 0 {name=l79 lab=rf5}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R6 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=R6 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 800 470 0 0 {name=l81 lab=rf5}
 C {lab_pin.sym} 800 530 0 0 {name=l82 lab=rf6}
-C {sg13g2_pr/rppd.sym} 920 500 0 0 {name=R7 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 920 500 0 0 {name=R7 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 920 470 0 0 {name=l84 lab=rf6}
 C {lab_pin.sym} 920 530 0 0 {name=l85 lab=rf7}
-C {sg13g2_pr/rppd.sym} 1040 500 0 0 {name=R8 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1 value=10416.7}
+C {sg13g2_pr/rppd.sym} 1040 500 0 0 {name=R8 w=0.5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1 value=6819.84}
 C {lab_pin.sym} 1040 470 0 0 {name=l87 lab=rf7}
 C {lab_pin.sym} 1040 530 0 0 {name=l88 lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1280 500 0 0 {name=CF model=cap_cmim w=5.54u l=5.54u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 500 0 0 {name=CF model=cap_cmim w=7.16u l=7.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 470 0 0 {name=l90 lab=out}
 C {lab_pin.sym} 1280 530 0 0 {name=l91 lab=in}
-C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=CM model=cap_cmim w=6.32u l=6.32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=CM model=cap_cmim w=4.42u l=4.42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 470 0 0 {name=l93 lab=n2}
 C {lab_pin.sym} 1400 530 0 0 {name=l94 lab=in}
