@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -35,8 +36,9 @@ def test_corners_move_the_sheet_resistance(tmp_path):
 
 def test_feedback_resistor_of_the_sizes(tmp_path):
     rf = passives.feedback_resistor(SIZES, tmp_path / "run")
-    one = passives.rppd(0.5, 20.0, tmp_path / "one")
-    assert rf.segments == 8
+    drawn = tomllib.loads(SIZES.read_text())["rf"]
+    one = passives.rppd(drawn["w"], drawn["l"], tmp_path / "one")
+    assert rf.segments == drawn["segments"] == 8
     assert rf.resistance == pytest.approx(8 * one[0], rel=1e-9, abs=0)
     assert rf.capacitance == pytest.approx(8 * one[1], rel=1e-9, abs=0)
 

@@ -26,14 +26,14 @@ def write_case(tmp_path, change=lambda text: text):
 
 def test_read_case():
     case = poles.read_case(CASE)
-    assert case.cf == pytest.approx(30e-15, rel=1e-9, abs=0)
+    assert case.cf == pytest.approx(45e-15, rel=1e-9, abs=0)
     assert case.c_range == (0.0, pytest.approx(600e-15, rel=1e-9, abs=0))
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('name = "tia10_7pf_cf30"\n', "", "name is missing"),
+    ('name = "tia10_7pf_cf45"\n', "", "name is missing"),
     ("cpd = 7e-12", "cpd = -7e-12", "cpd is -7e-12"),
-    ("cf_ff = 30", "cf_ff = 0", "cf_ff is 0"),
+    ("cf_ff = 45", "cf_ff = 0", "cf_ff is 0"),
     ("c_range_ff = [0, 600]", "c_range_ff = [600, 0]", "c_range_ff is"),
     ("c_range_ff = [0, 600]", "c_range_ff = [0]", "c_range_ff is"),
 ])
