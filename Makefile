@@ -114,7 +114,7 @@ signoff: build/tia10.spice build/tia10.gds build/lef/tia10.lef
 # every crossing of the specification's ranges as a corner, run once outside CI
 crossings: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 	@mkdir -p build/crossings
-	@rm -f build/crossings/table.md build/crossings/table.csv
+	@rm -f build/crossings/table.md build/crossings/table.csv build/crossings/states.md build/crossings/states.csv
 	$(PYTHON) tools/crossings.py config signoff/tia10.toml build/crossings/tia10.toml
 	@echo "signoff run build/crossings/tia10.toml --only spec (output in build/crossings/signoff.log)"
 	@# a missed row fails the run (exit 1), and the table shows it; an error (exit 2) stops here
@@ -123,6 +123,8 @@ crossings: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 	test $$status -le 1
 	$(PYTHON) tools/crossings.py table build/crossings/tia10.toml build/signoff/tia10-crossings/spec/values.csv \
 		build/crossings/table.md --csv build/crossings/table.csv
+	$(PYTHON) tools/crossings.py states build/crossings/tia10.toml build/signoff/tia10-crossings/spec/ac \
+		build/crossings/states.md --csv build/crossings/states.csv
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, rebuilt from ngspice sweeps, outside CI
 tables: | $(VENV_STAMP)

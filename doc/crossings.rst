@@ -189,10 +189,174 @@ Three points are kept as corners of signoff/tia10.toml: x_ss_108_t85_bcs, whose 
 
 The crossings must be run again after any change to the layout or the sizes, because the locked corners alone do not show where peaking and bandwidth bind.
 
+Photocurrents in either sense
+-----------------------------
+
+The block is specified for photocurrents of up to 2 µA, drawn out of in (out rises) or pushed into in by a photodiode turned round (out falls). The ac bench runs the dark state and 0.5, 1, 1.5 and 2 µA in each sense, each with its kick, and prints every state's transimpedance, bandwidth and peaking. bandwidth_lit and peaking_lit take the worst of the eight lit states, while the specification's bandwidth and peaking rows keep the worse of the dark state and 1 µA drawn out of in. The step bench steps by 1 and 2 µA in each sense and the stability row takes the worst tail. The noise bench also prints irn_input_na, the input-referred density integrated over the band. ``tools/crossings.py states`` tables every light state at every point from the ac bench's run logs.
+
+``make crossings`` with these benches on the block of the previous section missed two rows (the design of commit 0fd820f, benches of commit 5911ffa, on 2026-12-22). Both tables are in crossings_lit_first.md beside this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst figure
+     - where
+   * - peaking_lit
+     - 2.755 dB under 2 µA drawn out of in (0.055, 0.464, 1.359 and 2.755 dB at 0.5, 1, 1.5 and 2 µA)
+     - ss, 1.08 V, −40 °C, bcs
+   * - bandwidth_lit
+     - 7.26 MHz under 2 µA pushed into in (10.79, 9.92, 8.91 and 7.26 MHz at 0.5, 1, 1.5 and 2 µA)
+     - ff, 1.08 V, 85 °C, wcs
+   * - noise_input
+     - 18.85 nA, against 16.94 nA for the noise row there
+     - ss_hot
+
+bandwidth_lit was missed at 11 points, among them ss_hot (9.40 MHz) and x_ff_132_t85_wcs (8.47 MHz), both corners of the configuration, and peaking_lit at 3 (ss_cold, x_ss_108_m40_bcs and x_ss_108_m40_typ). The cause is stage three's diode load. At ff, 1.08 V, 85 °C, wcs out lies at 0.464 V in the dark, at 0.282 V under 2 µA pushed into in and at 0.647 V under 2 µA drawn out of it, since Rf is about 91 kΩ there. The diode's gm follows its source-gate voltage, vdd − out, and went from 78 µS in the dark to 115 µS and 38 µS, so stage three's gain (gm of its nmos and pmos over the diode's gm) went from 9.0 to 5.9 and 18 (operating point of the schematic in ngspice, 2026-12-22). The loop gain falls with out, so the bandwidth falls when the photocurrent pushes out down and the peaking rises when it pulls out up.
+
+The swing I·Rf sets how far stage three moves, and the transimpedance row leaves room (97.3 dBΩ at worst against 80). Rf's segments, Cf and C were swept on the extracted netlist with the rppd and cap_cmim values changed in it, running the ac bench at the two binding points and the op bench at the point of the least decision swing (ngspice through restia's bench runner, 2026-12-22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment (µm)
+     - Cf (fF)
+     - C (fF)
+     - bandwidth_lit at ff, 1.08 V, 85 °C, wcs (MHz)
+     - peaking_lit at ss, 1.08 V, −40 °C, bcs (dB)
+     - decision swing at ss, 1.08 V, −40 °C, bcs (mV)
+   * - 20
+     - 47
+     - 61
+     - 7.26
+     - 2.76
+     - 73.6
+   * - 15
+     - 47
+     - 61
+     - 12.55
+     - 2.81
+     - 55.5
+   * - 15
+     - 63
+     - 30
+     - 10.65
+     - 1.17
+     - 55.5
+   * - 13
+     - 72
+     - 30
+     - 12.55
+     - 0.96
+     - 48.3
+   * - 13
+     - 78
+     - 30
+     - 12.12
+     - 0.69
+     - 48.3
+   * - 12.5
+     - 78
+     - 40
+     - 13.08
+     - 0.92
+     - 46.5
+   * - 12
+     - 78
+     - 30
+     - 13.60
+     - 0.87
+     - 44.7
+   * - 10
+     - 94
+     - 30
+     - 16.01
+     - 0.72
+     - 37.5
+
+Shorter segments buy bandwidth in the pushed states and lower the swing, while a larger Cf and a smaller C bring the drawn peaking back. Segments of 13 µm (Rf about 55 kΩ at typ), Cf of 7.16 µm square (78 fF) and C of 4.42 µm square (30 fF) were chosen, with about 20 % left on bandwidth_lit and the decision swing and 0.3 dB on peaking_lit. A larger C would eat that peaking margin, and the decision swing row stops Rf from falling further. The noise figures hardly move, since the input-referred noise behind 50 pF is set by the amplifier and not by Rf. The transimpedance falls to about 95 dBΩ.
+
+``make crossings`` on the rebuilt block met every row at all 63 points (the sizes of commit 56c084b, 2026-12-22). Both tables are in crossings_lit_mended.md beside this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - after
+   * - peaking
+     - 0.464 dB at ss, 1.08 V, −40 °C, bcs
+     - 0.069 dB at ss, 1.08 V, −40 °C, bcs
+   * - peaking_lit
+     - 2.755 dB at ss, 1.08 V, −40 °C, bcs (a miss)
+     - 0.683 dB at ss, 1.08 V, −40 °C, bcs
+   * - bandwidth
+     - 11.63 MHz at ff, 1.32 V, 85 °C, wcs
+     - 14.45 MHz at ff, 1.32 V, 85 °C, wcs
+   * - bandwidth_lit
+     - 7.26 MHz at ff, 1.08 V, 85 °C, wcs (a miss)
+     - 12.10 MHz at ff, 1.08 V, 85 °C, wcs
+   * - noise
+     - 18.16 nA at ss, 1.08 V, 85 °C, bcs (within 10 %)
+     - 18.57 nA at ss, 1.08 V, 85 °C, bcs (within 10 %)
+   * - noise_input
+     - 18.85 nA at ss_hot (within 10 %)
+     - 18.88 nA at ss, 1.08 V, 85 °C, bcs (within 10 %)
+   * - transimpedance
+     - 97.34 dBΩ at ss, 1.08 V, −40 °C, bcs
+     - 93.68 dBΩ at ss, 1.08 V, −40 °C, bcs
+   * - decision swing
+     - 73.57 mV at ss, 1.08 V, −40 °C, bcs
+     - 48.29 mV at ss, 1.08 V, −40 °C, bcs
+   * - supply current
+     - 1.332 mA at ff_cold
+     - 1.332 mA at ff_cold
+   * - stability
+     - 2.3e-7 % at ss, 1.08 V, 85 °C, bcs
+     - 2.7e-7 % at ss, 1.08 V, −40 °C, bcs
+
+Under light the mended block's worst states are the same as before, 2 µA drawn out of in for peaking and 2 µA pushed into in for bandwidth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - largest peaking (dB), at ss, 1.08 V, −40 °C, bcs
+     - least bandwidth (MHz), at ff, 1.08 V, 85 °C, wcs
+   * - dark
+     - 0
+     - 14.77
+   * - 0.5 µA drawn out of in
+     - 0.000
+     - 15.55
+   * - 1 µA drawn out of in
+     - 0.069
+     - 16.44
+   * - 1.5 µA drawn out of in
+     - 0.291
+     - 17.46
+   * - 2 µA drawn out of in
+     - 0.683
+     - 18.60
+   * - 0.5 µA pushed into in
+     - 0
+     - 14.07
+   * - 1 µA pushed into in
+     - 0
+     - 13.43
+   * - 1.5 µA pushed into in
+     - 0
+     - 12.81
+   * - 2 µA pushed into in
+     - 0
+     - 12.10
+
+Two points join the corners of signoff/tia10.toml: x_ss_108_t85_typ, whose noise figures lie within 10 % of 20 nA, and x_ff_108_t85_wcs, where the lit bandwidth is least. x_ss_108_t85_bcs (both noise figures within 10 %), x_ss_108_m40_bcs (peaking, dark and lit) and x_ff_132_t85_wcs (bandwidth in the dark) stay. The noise stretch row is missed at 36 of the 63 points, at worst by 18.57 nA at x_ss_108_t85_bcs.
+
 Figures of the mended block
 ---------------------------
 
-The sizes of the first cut are kept but for the passives: C is cap_cmim of 6.32 µm square (61.0 fF), Cf of 5.54 µm square (46.9 fF), and Rf has 8 rppd segments of 0.5 µm by 20 µm. The figures below come from ``make`` in ``.ci/run`` on a clean clone of commit af1d10e, on 2026-12-21, on the extracted netlist with ``parasitics = "rc"``. Mean + 3 sigma of the offset over 30 mismatch samples at tt is 3.74 mV, and the drawn area is 3214 µm².
+The sizes of the first cut are kept but for the passives: C is cap_cmim of 4.42 µm square (30.0 fF), Cf of 7.16 µm square (78.0 fF), and Rf has 8 rppd segments of 0.5 µm by 13 µm. The figures below come from ``make`` at commit 6633415 on 2026-12-22, on the extracted netlist with ``parasitics = "rc"``. The offset over 30 mismatch samples at tt lies between −3.85 and 3.48 mV at mean ± 3 sigma, and the drawn area is 3205 µm².
 
 .. list-table::
    :header-rows: 1
@@ -208,113 +372,148 @@ The sizes of the first cut are kept but for the passives: C is cap_cmim of 6.32 
      - x_ss_108_t85_bcs
      - x_ss_108_m40_bcs
      - x_ff_132_t85_wcs
+     - x_ss_108_t85_typ
+     - x_ff_108_t85_wcs
    * - transimpedance (dBΩ)
-     - 98.31
-     - 99.21
-     - 99.05
-     - 97.50
-     - 97.34
-     - 98.31
-     - 98.31
-     - 97.49
-     - 97.34
-     - 99.21
+     - 94.64
+     - 95.53
+     - 95.38
+     - 93.83
+     - 93.68
+     - 94.64
+     - 94.64
+     - 93.83
+     - 93.68
+     - 95.54
+     - 94.72
+     - 95.53
    * - bandwidth (MHz)
-     - 16.46
-     - 13.80
-     - 17.21
-     - 15.66
-     - 20.47
-     - 16.12
-     - 16.68
-     - 18.28
-     - 23.04
-     - 11.64
+     - 20.39
+     - 17.34
+     - 20.88
+     - 20.27
+     - 24.93
+     - 20.03
+     - 20.60
+     - 23.75
+     - 29.39
+     - 14.45
+     - 20.35
+     - 14.77
    * - peaking (dB)
      - 0
      - 0
-     - 0.008
      - 0
      - 0
      - 0
      - 0
-     - 0.068
-     - 0.465
+     - 0
+     - 0.00327
+     - 0.0693
+     - 0
+     - 0
      - 0
    * - noise (nA)
-     - 12.51
-     - 16.93
-     - 12.76
-     - 13.28
-     - 9.26
-     - 12.51
-     - 12.49
-     - 18.15
-     - 13.45
-     - 12.40
+     - 12.89
+     - 17.57
+     - 12.98
+     - 13.82
+     - 9.48
+     - 12.91
+     - 12.85
+     - 18.57
+     - 13.56
+     - 13.07
+     - 18.10
+     - 14.49
+   * - noise referred at each frequency (nA)
+     - 13.68
+     - 18.87
+     - 13.66
+     - 14.68
+     - 9.89
+     - 13.73
+     - 13.63
+     - 18.88
+     - 13.67
+     - 14.67
+     - 18.87
+     - 16.18
    * - offset at corners (mV)
-     - −0.073
-     - −0.039
-     - −0.026
-     - −0.162
-     - −0.102
-     - −0.099
-     - −0.051
-     - −0.038
-     - −0.026
-     - −0.175
+     - −0.053
+     - −0.030
+     - −0.020
+     - −0.117
+     - −0.061
+     - −0.074
+     - −0.036
+     - −0.030
+     - −0.019
+     - −0.125
+     - −0.030
+     - −0.077
    * - supply current (mA)
      - 0.651
      - 0.314
      - 0.250
      - 1.136
      - 1.332
-     - 0.656
-     - 0.649
+     - 0.655
+     - 0.648
      - 0.314
      - 0.250
      - 1.136
+     - 0.314
+     - 0.618
    * - stability (%)
-     - 1.5e-7
-     - 4.7e-8
-     - 6.1e-8
-     - 8.3e-8
-     - 9.7e-8
-     - 7.6e-8
-     - 1.4e-7
-     - 1.9e-7
-     - 1.7e-7
-     - 6.7e-8
-   * - bandwidth under 1 uA (MHz)
-     - 20.08
-     - 18.57
-     - 25.78
-     - 17.52
-     - 22.89
-     - 19.62
-     - 20.40
-     - 22.52
-     - 30.10
-     - 13.15
-   * - peaking under 1 uA (dB)
+     - 1.3e−07
+     - 1.1e−07
+     - 1.3e−07
+     - 1.2e−07
+     - 1.4e−07
+     - 1.6e−07
+     - 1.2e−07
+     - 1.4e−07
+     - 2.6e−07
+     - 1.1e−07
+     - 2.5e−07
+     - 1.1e−07
+   * - least bandwidth under light (MHz)
+     - 17.39
+     - 13.74
+     - 16.02
+     - 17.86
+     - 22.64
+     - 17.14
+     - 17.49
+     - 19.64
+     - 23.40
+     - 12.58
+     - 16.37
+     - 12.10
+   * - largest peaking under light (dB)
      - 0
      - 0
-     - 0.008
      - 0
      - 0
      - 0
      - 0
-     - 0.068
-     - 0.465
      - 0
-   * - swing under 1 uA (mV)
-     - 82.4
-     - 91.4
-     - 89.7
-     - 75.0
-     - 73.6
-     - 82.3
-     - 82.4
-     - 75.0
-     - 73.6
-     - 91.4
+     - 0.202
+     - 0.683
+     - 0
+     - 0.00474
+     - 0
+   * - decision swing (mV)
+     - 54.0
+     - 59.8
+     - 58.7
+     - 49.2
+     - 48.3
+     - 54.0
+     - 54.0
+     - 49.1
+     - 48.3
+     - 59.8
+     - 54.4
+     - 59.8

@@ -16,12 +16,12 @@ Each fault of the block is a patch in tests/faults/ with an entry in signoff/tia
      - stage one's NMOS finger width in design/tia10/sizes.toml from 2.0 to 1.0 um, the replica left at 2.0 um
      - ``make schematic layout``
      - spec:offset
-     - offset of 69.2 mV at tt, mean + 3 sigma of 30 samples
+     - offset of 69.3 mV at tt, mean + 3 sigma of 30 samples
    * - double_c
-     - C in design/tia10/sizes.toml from 6.32 x 6.32 um (61.0 fF) to 12.70 x 6.32 um (122.0 fF)
+     - C in design/tia10/sizes.toml from 4.42 x 4.42 um (30.0 fF) to 8.89 x 4.42 um (60.0 fF)
      - ``make schematic layout``
-     - spec:peaking
-     - peaking of 1.221 dB at x_ss_108_m40_bcs
+     - spec:peaking_lit
+     - peaking under 2 uA drawn out of in of 1.120 dB at x_ss_108_m40_bcs
    * - open_rf
      - the layout generator leaves out the joint between the fourth and fifth rppd segment
      - ``make layout``
@@ -38,18 +38,13 @@ Each fault of the block is a patch in tests/faults/ with an entry in signoff/tia
      - ``make layout-check``
      - the layout check, "p+ ring around the nmos rows: not closed"
 
-The figures come from ``signoff run signoff/tia10.toml --only faults``, on 2026-12-21 for the first four (161 s on 8 cores) and on 2026-12-22 for miller_plus_one, when all five took 385 s.
+The figures come from the faults check of ``make`` at commit 6633415 on 2026-12-22, when all five took 462 s on 8 cores.
 
 Doubled C
 ---------
 
-C is doubled by its width alone, so that the plate still fits under the n2 straps. The capacitance follows the kit's 1.5 fF/um² with the perimeter term that 61.0 fF at 6.32 um square implies.
+C is doubled by its width alone, so that the plate still fits under the n2 straps. The capacitance follows the kit's 1.5 fF/um² with 0.04 fF/um of perimeter.
 
-An ac analysis shows an unstable amplifier as flat (design review R4), so whether 2C is unstable was first predicted from the schematic. With the patch applied, ``signoff sim signoff/tia10.toml ac step --schematic`` at the ten corners of the configuration gave at most 0.930 dB of peaking (x_ss_108_m40_bcs), a step tail of at most 1.7e-6 % against the stability row's 1 % (ss_cold), and at most 13.3 % overshoot. 2C is therefore stable at every corner, and double_c has no second entry against the stability row. The extracted block agrees, with a step tail of at most 2.4e-7 %.
+The sizes were mended so that the lit rows hold with photocurrent in either sense (design review B8): Rf of 13 um segments, Cf of 78 fF and C of 30 fF. With them 2C no longer breaks the peaking row, which reads the dark state and 1 uA drawn out of in. On the extracted netlist with C doubled, the ac bench at x_ss_108_m40_bcs gave 0.30 dB there and 1.12 dB under 2 uA drawn out of in (ngspice through restia's bench runner, 2026-12-22). double_c is therefore declared against peaking_lit, which the faults check found missed at x_ss_108_m40_bcs alone, by 0.12 dB, and met at the other eleven corners of the configuration. C was not moved to catch the fault. It was set by the peaking margin of the mended block, 0.683 dB at worst over the crossings.
 
-On the extracted block 2C peaks by 1.221 dB at x_ss_108_m40_bcs, and by at most 0.462 dB at the locked corners (ss_cold). The fault is caught only because that crossing is a corner of the project's configuration (Crossings of the specification's ranges).
-
-Halved stage one NMOS
----------------------
-
-Stage one's trip point rises above the replica's when its NMOS is halved, and out follows stage one. On the schematic, out − ref without mismatch is 40.0 mV at x_ss_108_m40_bcs and ss_cold and up to 92.8 mV at ff_hot, so both offset rows miss at every corner (``signoff sim signoff/tia10.toml op --schematic`` with the patch applied, 2026-12-21).
+An ac analysis shows an unstable amplifier as flat (design review R4), so the ac bench kicks every state in a transient run and prints 99 dB where the kick does not die away. peaking_lit of 2C, the worst of its eight lit states, read at most 1.12 dB and never 99 at the twelve corners of the faults run, and its dark state read 0.30 dB or less at x_ss_108_m40_bcs, ss_cold and x_ss_108_m40_typ (ac bench on the extracted netlist with C doubled, 2026-12-22). 2C is therefore taken as stable, and double_c has no second entry against the stability row. The step bench was not run on 2C. On the sizes before the mend the same held, with a step tail of at most 1.7e-6 % on the schematic at ten corners.

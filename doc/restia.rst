@@ -258,13 +258,13 @@ C sweep
 
 The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step, and each noise figure's least C is within one step of ngspice's re-tuned curve. Equation 3.40 is judged the same way and reported. tests/test_c_sweep_study.py runs both cases in CI. After the gated range, a wider sweep goes on in the same steps until restia's Nyquist count finds Z unstable, and a step of photocurrent in ngspice checks each point.
 
-The C sweep report (in studies/c_sweep, written by ``make sweep`` at 0fd820f on 2026-12-22) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 6.2 % and its noise within 9.4 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (1.0 % and 3.5 % deep). The wider sweep puts the least noise of equation 2.88 at 640 fF in restia and 620 fF in ngspice behind 50 pF, and at 280 fF in both behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 380 fF. Behind 50 pF ngspice's step runs stop settling from 1080 fF, below restia's limit of 1180 fF (design review B5).
+The C sweep report (in studies/c_sweep, written by ``make sweep`` at caede6b on 2026-12-22, on the sizes with Rf of 13 µm segments and Cf of 78 fF) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 5.0 % and its noise within 14.3 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (0.5 % and 3.3 % deep). The wider sweep puts the least noise of equation 2.88 at 780 fF in restia and 760 fF in ngspice behind 50 pF, and at 500 fF in restia and 520 fF in ngspice behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 620 fF. Behind 50 pF ngspice's step runs stop settling from 1280 fF, below restia's limit of 1380 fF (design review B5). The first run, at 0fd820f on the sizes with Rf of 20 µm segments and Cf of 47 fF, gave 6.2 % and 9.4 %, and unsettled steps from 1080 fF against restia's 1180 fF.
 
-The report also gives, for each case, the time of restia's prediction of its nine steps, re-tuning of Rf included, against the time of ngspice's first run (.ac and .noise at restia's Rf) of the same steps. Because the study runs its steps in a pool of workers, both are timed in a separate pass of the same run, serially in one worker process started for it, with time.perf_counter for wall time and the CPU time beside it. The pass must reproduce each step's length and figures, and its time is not judged. In the run above, with other work on the machine (a 1-minute load average of 12 and 20), restia took 1.28 s against ngspice's 1.80 s behind 50 pF (a ratio of 0.71), and 1.16 s against 1.55 s behind 7 pF (0.75). Of restia's time, 0.81 s and 0.68 s are its first step, which includes the one-time derivation of the symbolic noise model.
+The report also gives, for each case, the time of restia's prediction of its nine steps, re-tuning of Rf included, against the time of ngspice's first run (.ac and .noise at restia's Rf) of the same steps. Because the study runs its steps in a pool of workers, both are timed in a separate pass of the same run, serially in one worker process started for it, with time.perf_counter for wall time and the CPU time beside it. The pass must reproduce each step's length and figures, and its time is not judged. In the run above (1-minute load averages of 2.1 and 2.9), restia took 1.12 s against ngspice's 1.58 s behind 50 pF (a ratio of 0.71), and 1.40 s against 1.40 s behind 7 pF (1.00). Of restia's time, 0.64 s and 0.90 s are its first step, which includes the one-time derivation of the symbolic noise model, so the ratio moves with that one cost. Every ngspice run there had one thread (design review B7).
 
 Pole study
 ----------
 
-``python -m restia poles tests/cases/poles/tia10_7pf.toml`` (``make poles``) takes tia10's amplifier and Rf behind 7 pF with Cf of 30 fF (design review R3). restia is given each stage's small-signal values from ngspice's operating point of the same netlist, drain-row cdg included, so that the comparison tests the model and not the tables. Its numerical limits give the window of C in which AB is unstable and Z stable, and within it, ends left out by 5 %, the C where the decay rate of Z's dominant pole pair is least sensitive to gm1 (by 1 % steps of gm1). ngspice then runs a 10 nA step of photocurrent on the netlist with that C, and restia/fit.py fits a damped sinusoid to out from half a period after the edge. restia/abdeck.py simulates the loop gain after thesis Figure A.3 and counts the phase change of 1 + AB from 1 kHz to 10 GHz (equation A.20). Its break holds the feedback side at DC, so its AB shares the zeros of 1 + AB with equation 2.71 but not its poles, and restia's AB for the same break is counted beside it.
+``python -m restia poles tests/cases/poles/tia10_7pf.toml`` (``make poles``) takes tia10's amplifier and Rf behind 7 pF with Cf of 45 fF (design review R3). With Rf of 20 µm segments the case had Cf of 30 fF. With the 13 µm segments of the mended sizes that window closes, Z turning unstable at 121.5 fF and AB at 153.5 fF, and 45 fF keeps the product Rf·Cf of 2.5 ns. At 40 fF restia's Nyquist count stops with an error, because 1 + AB turns by 1.6 rad between two points of its frequency grid near 75 MHz. restia is given each stage's small-signal values from ngspice's operating point of the same netlist, drain-row cdg included, so that the comparison tests the model and not the tables. Its numerical limits give the window of C in which AB is unstable and Z stable, and within it, ends left out by 5 %, the C where the decay rate of Z's dominant pole pair is least sensitive to gm1 (by 1 % steps of gm1). ngspice then runs a 10 nA step of photocurrent on the netlist with that C, and restia/fit.py fits a damped sinusoid to out from half a period after the edge. restia/abdeck.py simulates the loop gain after thesis Figure A.3 and counts the phase change of 1 + AB from 1 kHz to 10 GHz (equation A.20). Its break holds the feedback side at DC, so its AB shares the zeros of 1 + AB with equation 2.71 but not its poles, and restia's AB for the same break is counted beside it.
 
-The study passes when the damped frequency and the decay rate are each within 20 % of restia's pair, restia finds AB unstable and Z stable, and the simulated count equals restia's for the same break. In the Pole study report (studies/poles, ``make poles`` at 77b7636, 2026-12-22) the window is 153.2 to 173.1 fF and the chosen C 154.2 fF, where restia predicts 61.79 MHz and 1.573 × 10⁷ s⁻¹ and the step gives 61.85 MHz and 1.572 × 10⁷ s⁻¹. AB has two right-half-plane poles and Z none, and both counts are 2. With the tables' values restia's window is 160.5 to 188.3 fF, so at 154.2 fF it finds AB stable. tests/test_poles_study.py runs the study in CI.
+The study passes when the damped frequency and the decay rate are each within 20 % of restia's pair, restia finds AB unstable and Z stable, and the simulated count equals restia's for the same break. In the Pole study report (studies/poles, ``make poles`` at caede6b, 2026-12-22) the window is 153.8 to 169.4 fF and the chosen C 154.6 fF, where restia predicts 77.28 MHz and 1.180 × 10⁷ s⁻¹ and the step gives 77.30 MHz and 1.162 × 10⁷ s⁻¹. AB has two right-half-plane poles and Z none, and both counts are 2. With the tables' values restia's window is 161.2 to 192.2 fF, so at 154.6 fF it finds AB stable. The first run, at 77b7636 with Cf of 30 fF and Rf of 20 µm segments, gave 61.79 MHz and 1.573 × 10⁷ s⁻¹ against the step's 61.85 MHz and 1.572 × 10⁷ s⁻¹. tests/test_poles_study.py runs the study in CI.

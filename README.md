@@ -8,13 +8,13 @@ tia10 is a 1.2 V TIA of three cascaded inverter stages for 14 Mbit/s behind a 50
 
 | port | direction | description |
 |---|---|---|
-| in | input | photodiode current, photodiode from in to vss |
-| out | output | single-ended output, at the trip point of stage one in the dark and about 80 mV above it under 1 uA |
+| in | input | photodiode current of up to 2 uA in either sense: drawn out of in by a photodiode from in to vss, or pushed into in by one whose cathode is biased and whose anode drives in |
+| out | output | single-ended output, at the trip point of stage one in the dark, about 54 mV above it under 1 uA drawn out of in and as far below it under 1 uA pushed into in (typical) |
 | ref | output | replica output, equal to the dark level of out |
 | vdd | supply | 1.2 V |
 | vss | ground | substrate and ground |
 
-ref is the dark level of out, not a decision threshold. The photodiode drives current in one direction only, so a dark bit leaves out at ref, within the offset, and a lit bit raises it by the photocurrent times Rf. The next stage must set its threshold near mid-swing, for example by DC restoration or by adding half the swing to ref. The op bench prints the swing under 1 uA as swing_mv.
+ref is the dark level of out, not a decision threshold. The photodiode drives current in one direction only, so a dark bit leaves out at ref, within the offset, and a lit bit moves it by the photocurrent times Rf, up when the current is drawn out of in and down when it is pushed in. The next stage must set its threshold near mid-swing, for example by DC restoration or by adding half the swing to ref. The op bench prints the smaller of the two swings under 1 uA as swing_mv.
 
 ## Building
 
@@ -31,7 +31,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
 | `make sweep` | runs the C sweep study of restia against ngspice, outside CI, and writes studies/c_sweep (about 2 minutes on 8 cores) |
 | `make poles` | runs the pole study of restia against a transient step, outside CI, and writes studies/poles |
-| `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md |
+| `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md and, for each light state of the ac bench, build/crossings/states.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
 
