@@ -61,14 +61,17 @@ def test_wire_within_the_ratio_passes(gate_runs, name):
     assert lines == ["ANTENNA PASS 0 violations of 31 rules"]
 
 
-@pytest.mark.parametrize("content", [None, b"", b"not a gds file\n" * 10])
-def test_bad_gds_fails(tmp_path, content):
+@pytest.mark.parametrize("content, message", [
+    (None, "no GDS at {gds}"), (b"", "{gds} is empty"),
+    (b"not a gds file\n" * 10, "KLayout cannot read {gds} "),
+])
+def test_bad_gds_fails(tmp_path, content, message):
     gds = tmp_path / "gate.gds"
     if content is not None:
         gds.write_bytes(content)
     status, lines = check(gds, tmp_path / "run")
     assert status == 2
-    assert lines[-1].startswith("ANTENNA FAIL: ")
+    assert lines[-1].startswith("ANTENNA FAIL: " + message.format(gds=gds)), lines
 
 
 def test_missing_top_cell_fails(cases, tmp_path):
@@ -103,12 +106,53 @@ def test_missing_runner_fails(cases, tmp_path):
     assert lines[-1].startswith("ANTENNA FAIL: no antenna runner at ")
 
 
+# exit status against the report, with a stub in place of the kit's runner
+@pytest.fixture
+def stub(tmp_path, monkeypatch):
+    runner = tmp_path / "nokit/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    runner.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "tests/cases/antenna/run_drc.py", runner)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    (tmp_path / "gate.gds").write_bytes(b"gds")
+
+    def run(status, text=None):
+        monkeypatch.setenv("STUB_STATUS", str(status))
+        if text is None:
+            monkeypatch.delenv("STUB_REPORT", raising=False)
+        else:
+            (tmp_path / "stub.lyrdb").write_text(text)
+            monkeypatch.setenv("STUB_REPORT", str(tmp_path / "stub.lyrdb"))
+        return check_antenna.run_deck(tmp_path / "gate.gds", "gate", tmp_path / "run", 60)
+    return run
+
+
+def test_stub_run_with_a_clean_report_passes(stub):
+    counts, _ = stub(0, report([]))
+    assert list(counts) == check_antenna.RULES
+    assert not any(counts.values())
+
+
+def test_runner_error_with_a_clean_report_fails(stub):
+    with pytest.raises(check_antenna.CheckError, match=r"run_drc\.py exited with 1 but its report holds no violation"):
+        stub(1, report([]))
+
+
+def test_runner_error_with_violations_keeps_them(stub):
+    counts, _ = stub(1, report(["Ant.a"]))
+    assert {rule: count for rule, count in counts.items() if count} == {"Ant.a": 1}
+
+
+def test_stub_run_without_a_report_fails(stub):
+    with pytest.raises(check_antenna.CheckError, match=r"run_drc\.py exited with 0 and wrote no .*gate_gate_antenna"):
+        stub(0)
+
+
 # report parser
-def report(violations, rules=check_antenna.RULES, top_cell="gate"):
+def report(violations, rules=check_antenna.RULES, top_cell="gate", multiplicity="1"):
     categories = "".join(f"<category><name>{rule}</name><description>{rule} limit</description>"
                          "<categories/></category>" for rule in rules)
     items = "".join(f"<item><tags/><category>'{rule}'</category><cell>{top_cell}</cell>"
-                    "<multiplicity>1</multiplicity><values/></item>" for rule in violations)
+                    f"<multiplicity>{multiplicity}</multiplicity><values/></item>" for rule in violations)
     return (f"<?xml version='1.0' encoding='utf-8'?><report-database><top-cell>{top_cell}</top-cell>"
             f"<categories>{categories}</categories><cells/><items>{items}</items></report-database>")
 
@@ -127,17 +171,27 @@ def test_two_rules_count_the_same_in_either_order():
     assert {rule: count for rule, count in forward.items() if count} == {"Ant.a": 2, "Ant.b_Metal1": 1}
 
 
-@pytest.mark.parametrize("text", [
-    report(["Ant.a"])[:-40],
-    "",
-    "<report-database><top-cell>gate</top-cell><items/></report-database>",
-    report([], rules=[]),
-    report([], rules=check_antenna.RULES[1:]),
-    report(["Ant.z"]),
-    report(["Ant.a"]).replace("<multiplicity>1<", "<multiplicity>one<"),
-    report([], top_cell="nocell"),
-    report([]).replace("report-database", "drc-report"),
+@pytest.mark.parametrize("multiplicity, count", [("1", 1), ("2", 2), ("17", 17)])
+def test_multiplicity_counts(multiplicity, count):
+    counts, _ = check_antenna.read_report(report(["Ant.b_Metal1"], multiplicity=multiplicity), "gate")
+    assert {rule: value for rule, value in counts.items() if value} == {"Ant.b_Metal1": count}
+
+
+@pytest.mark.parametrize("text, message", [
+    (report(["Ant.a"])[:-40], "report is not readable XML"),
+    ("", "report is not readable XML"),
+    ("<report-database><top-cell>gate</top-cell><items/></report-database>", "has no <categories> or no <items>"),
+    (report([], rules=[]), "report lacks 31 of the deck's rules"),
+    (report([], rules=check_antenna.RULES[1:]), r"report lacks 1 of the deck's rules \(Ant\.a "),
+    (report([], rules=check_antenna.RULES[:-1]), r"report lacks 1 of the deck's rules \(Ant\.i "),
+    (report(["Ant.z"]), "violation of unknown rule 'Ant.z'"),
+    (report(["Ant.a"], multiplicity="one"), "multiplicity of 'one' on Ant.a"),
+    (report(["Ant.a"], multiplicity="0"), "multiplicity of '0' on Ant.a"),
+    (report(["Ant.a"], multiplicity=""), "multiplicity of '' on Ant.a"),
+    (report(["Ant.a"], multiplicity="-1"), "multiplicity of '-1' on Ant.a"),
+    (report([], top_cell="nocell"), "report is for top cell 'nocell', not 'gate'"),
+    (report([]).replace("report-database", "drc-report"), "report starts with <drc-report>"),
 ])
-def test_garbled_report_fails(text):
-    with pytest.raises(check_antenna.CheckError):
+def test_garbled_report_fails(text, message):
+    with pytest.raises(check_antenna.CheckError, match=message):
         check_antenna.read_report(text, "gate")

@@ -78,6 +78,23 @@ def test_config_skips_a_held_point(tmp_path):
     assert "x_sf_108_t85_bcs" in names
 
 
+@pytest.mark.parametrize("key, value, held", [
+    ("vdd", 1.0804, True), ("vdd", 1.0806, False), ("temp", 85.0004, True), ("temp", 85.0006, False),
+])
+def test_config_holds_a_point_to_the_mv_and_the_mk(tmp_path, key, value, held):
+    text = (ROOT / CASES / "held_corner.toml").read_text()
+    old = {"vdd": "vdd = 1.08\n", "temp": "temp = 85\n"}[key]
+    assert old in text
+    config = tmp_path / "near.toml"
+    config.write_text(text.replace(old, f"{key} = {value!r}\n"))
+    out = tmp_path / "out.toml"
+    result = crossings("config", config, out)
+    assert result.returncode == 0, result.stderr
+    names = {corner["name"] for corner in corners(out)}
+    assert len(names) == (55 if held else 56)
+    assert ("x_sf_108_t85_wcs" in names) is not held
+
+
 @pytest.mark.parametrize("config, says", [
     ("absent.toml", "absent.toml: cannot be read"),
     ("garbled.toml", "garbled.toml: not valid TOML"),
@@ -109,10 +126,38 @@ def test_table_marks(tmp_path):
     assert [line.split()[0] for line in result.stdout.splitlines()] == ["tt", "slow", "fast", "sf", "fs", "cold"]
     assert "slow  peaking 1.01 dB misses max 1" in result.stdout
     assert "tt  offset -18.1 mV lies within 10 % of min -20" in result.stdout
+    assert "sf  bandwidth 10.9 MHz lies within 10 % of min 10; offset -20.01 mV misses min -20" in result.stdout
+    assert "fs  offset 18.1 mV lies within 10 % of max 20" in result.stdout
+    assert "cold  offset 20.01 mV misses max 20" in result.stdout
     assert "| slow | ss | 1.08 | 85 | wcs | 1.01 (miss) | 15 | 18 |" in markdown
     assert "| peaking_stretch | at most 0.5 | 1.01 | dB | slow | miss |" in markdown
     assert "offset_samples is left out" in markdown
     assert "offset_samples is left out" in result.stderr
+
+
+def test_table_marks_at_the_limits(tmp_path):
+    # a figure exactly at its limit is near, not a miss
+    result, markdown, lines = table(tmp_path, "pair.toml", "at_limits.csv")
+    marks = {(point, row): line["mark"] for (point, row), line in lines.items()}
+    assert marks == {("tt", "peaking"): "near", ("slow", "peaking"): "",
+                     ("tt", "bandwidth"): "", ("slow", "bandwidth"): "near",
+                     ("tt", "offset"): "near", ("slow", "offset"): "near"}
+    assert result.stdout.splitlines() == [
+        "tt  peaking 1 dB lies within 10 % of max 1; offset -20 mV lies within 10 % of min -20",
+        "slow  bandwidth 10 MHz lies within 10 % of min 10; offset 20 mV lies within 10 % of max 20",
+    ]
+    assert "| tt | tt | 1.2 | 27 | typ | 1 (near) | 15 | -20 (near) |" in markdown
+    assert "| slow | ss | 1.08 | 85 | typ | 0.5 | 10 (near) | 20 (near) |" in markdown
+
+
+def test_table_first_of_equal_figures_wins(tmp_path):
+    # tie.csv lists slow ahead of tt, and offset ties at -5 and 5 on opposite limits
+    _, markdown, lines = table(tmp_path, "pair.toml", "tie.csv")
+    assert "| peaking | at most 1 | 0.4 | dB | tt |" in markdown
+    assert "| bandwidth | at least 10 | 12 | MHz | tt |" in markdown
+    assert "| offset | at least -20, at most 20 | 5 | mV | tt |" in markdown
+    for row in ("peaking", "bandwidth", "offset"):
+        assert [point for point, name in lines if name == row and lines[point, name]["worst"] == "yes"] == ["tt"]
 
 
 @pytest.mark.parametrize("values, where", [("worst_first.csv", "tt"), ("worst_last.csv", "slow")])
@@ -133,6 +178,9 @@ def test_table_worst(tmp_path, values, where):
     ("pair.toml", "nan.csv", "bandwidth at slow is 'nan', not a number"),
     ("pair.toml", "lacking_row.csv", "row bandwidth has no figure at corner slow"),
     ("pair.toml", "unknown_row.csv", "row gain is not a [[spec]] row"),
+    ("pair.toml", "unknown_corner.csv", "line 4: 'fast' is not a corner of"),
+    ("pair.toml", "twice.csv", "line 8: a second figure of peaking at slow"),
+    ("tt_bandwidth.toml", "worst_first.csv", "line 5: row bandwidth is not run at slow"),
 ])
 def test_table_bad_input(tmp_path, config, values, says):
     markdown, sheet = tmp_path / "table.md", tmp_path / "table.csv"
@@ -217,6 +265,56 @@ def test_states_worst_in_both_orders(tmp_path, kind, name, moved, place):
     row = worst_rows(markdown.read_text())[state]
     assert row[place] == moved
     assert row[place + 1] == ("fast" if kind == "peaking" else "tt")
+
+
+def replace_at(where, old, new):
+    def change(corner, text):
+        if corner != where:
+            return text
+        assert old in text
+        return text.replace(old, new)
+    return change
+
+
+@pytest.mark.parametrize("kind, where, old, new, printed, row", [
+    ("peaking", "tt", "peaking_drawn_2u0_db = 0\n", "peaking_drawn_2u0_db = 2.76\n",
+     "peaking_drawn_2u0 2.76 at tt", ("drawn_2u0", 0, ["2.76 (miss)", "tt"])),
+    ("bw", "tt", "bw_pushed_2u0_mhz = 12.6", "bw_pushed_2u0_mhz = 9.5",
+     "bw_pushed_2u0 9.5 at tt", ("pushed_2u0", 2, ["9.5 (miss)", "tt"])),
+])
+def test_states_first_of_equal_corners_wins(tmp_path, kind, where, old, new, printed, row):
+    result, markdown, _ = states(tmp_path, state_logs(tmp_path, replace_at(where, old, new)))
+    assert result.returncode == 0, result.stderr
+    assert printed in result.stdout.splitlines()
+    state, place, cells = row
+    assert worst_rows(markdown.read_text())[state][place:place + 2] == cells
+
+
+@pytest.mark.parametrize("where, old, new, printed", [
+    # another lit state is the worst, for each kind
+    ("fast", "peaking_pushed_0u5_db = 0.1", "peaking_pushed_0u5_db = 3.5",
+     ["peaking_pushed_0u5 3.5 at fast", "bw_pushed_2u0 9.5 at fast"]),
+    ("slow", "bw_drawn_0u5_mhz = 16.0", "bw_drawn_0u5_mhz = 9.0",
+     ["peaking_drawn_2u0 2.76 at slow", "bw_drawn_0u5 9 at slow"]),
+    # equal lit states go to the first in the order of the states
+    ("fast", "peaking_pushed_0u5_db = 0.1", "peaking_pushed_0u5_db = 2.76",
+     ["peaking_drawn_2u0 2.76 at slow", "bw_pushed_2u0 9.5 at fast"]),
+    ("slow", "peaking_drawn_0u5_db = 0.06", "peaking_drawn_0u5_db = 2.76",
+     ["peaking_drawn_0u5 2.76 at slow", "bw_pushed_2u0 9.5 at fast"]),
+    # the dark state is not lit
+    ("slow", "peaking_dark_db = 0.03", "peaking_dark_db = 5",
+     ["peaking_drawn_2u0 2.76 at slow", "bw_pushed_2u0 9.5 at fast"]),
+    ("tt", "bw_dark_mhz = 16.4", "bw_dark_mhz = 5",
+     ["peaking_drawn_2u0 2.76 at slow", "bw_pushed_2u0 9.5 at fast"]),
+])
+def test_states_worst_lit_state(tmp_path, where, old, new, printed):
+    result, markdown, _ = states(tmp_path, state_logs(tmp_path, replace_at(where, old, new)))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == printed
+    text = markdown.read_text()
+    peaking_point, bandwidth_point = (line.split()[-1] for line in printed)
+    assert f"## Every state at {peaking_point}, the point of the largest lit peaking" in text
+    assert f"## Every state at {bandwidth_point}, the point of the least lit bandwidth" in text
 
 
 @pytest.mark.parametrize("value, expected", [

@@ -239,6 +239,24 @@ def test_lvsdb_fails_on_any_circuit_in_either_order(pairs):
     assert kit_lvs.read_lvsdb(lvsdb(pairs), "tia10") == (False, "inv against INV: nomatch")
 
 
+@pytest.mark.parametrize("pairs, summary", [
+    ([("inv", "INV", "X"), ("tia10", "TIA10", "0")], "inv against INV: nomatch, and 1 more circuits"),
+    ([("tia10", "TIA10", "0"), ("inv", "INV", "X")], "tia10 against TIA10: mismatch, and 1 more circuits"),
+    ([("inv", "INV", "X"), ("tia10", "TIA10", "1"), ("buf", "BUF", "S")],
+     "inv against INV: nomatch, and 1 more circuits"),
+])
+def test_lvsdb_names_the_first_of_several_failed_circuits(pairs, summary):
+    assert kit_lvs.read_lvsdb(lvsdb(pairs), "tia10") == (False, summary)
+
+
+@pytest.mark.parametrize("pairs", [
+    [("inv", "INV", "W"), ("tia10", "TIA10", "1")],
+    [("tia10", "TIA10", "1"), ("inv", "INV", "W")],
+])
+def test_lvsdb_warns_on_any_circuit_in_either_order(pairs):
+    assert kit_lvs.read_lvsdb(lvsdb(pairs), "tia10") == (True, "with warnings")
+
+
 def test_lvsdb_of_an_unpaired_circuit_fails():
     text = lvsdb([("tia10", "TIA10", "1"), ("()", "INV", "X")])
     assert kit_lvs.read_lvsdb(text, "tia10") == (False, "() against INV: nomatch")

@@ -12,9 +12,22 @@ NMOS_ROW = "nmos row at y 5.50 to 6.50"
 PMOS_ROW = "pmos row at y 11.30 to 12.30"
 P_RING = "p+ ring around the nmos rows"
 N_RING = "n+ ring around the pmos rows"
+SIDES = ["left", "right", "bottom", "top"]
+FULL = {"left": 12, "right": 12, "bottom": 27, "top": 27}
+
+
+def contacts(**counts):
+    return ", ".join(f"{side} {counts.get(side, FULL[side])}" for side in SIDES)
+
+
+def bare(ring, device, side):
+    return (f"FAIL  {ring}: closed around 6 {device} gates, but no contact on its {side} side"
+            f" (contacts {contacts(**{side: 0})})")
+
+
 CLEAN = [
-    f"ok    {P_RING}: closed around 6 nmos gates, outside NWell, contacts left 12, right 12, bottom 27, top 27",
-    f"ok    {N_RING}: closed around 6 pmos gates, in NWell, contacts left 12, right 12, bottom 27, top 27",
+    f"ok    {P_RING}: closed around 6 nmos gates, outside NWell, contacts {contacts()}",
+    f"ok    {N_RING}: closed around 6 pmos gates, in NWell, contacts {contacts()}",
     f"ok    {NMOS_ROW}, left end at x 7.35: dummy on vss",
     f"ok    {NMOS_ROW}, right end at x 12.85: dummy on vss",
     f"ok    {PMOS_ROW}, left end at x 7.35: dummy on vdd",
@@ -29,9 +42,15 @@ FAULTS = {
     "p_ring_corners": [f"FAIL  {P_RING}: not closed"],
     "p_ring_open_side": [f"FAIL  {P_RING}: not closed"],
     "n_ring_gap": [f"FAIL  {N_RING}: not closed"],
-    "n_ring_bare_side": [f"FAIL  {N_RING}: closed around 6 pmos gates, but no contact on its left side"],
+    **{f"p_ring_bare_{side}": [bare(P_RING, "nmos", side)] for side in SIDES},
+    **{f"n_ring_bare_{side}": [bare(N_RING, "pmos", side)] for side in SIDES},
+    # a contact beside a corner of the hole counts for no side
+    "top_contacts_past_hole_corners": [bare(P_RING, "nmos", "top")],
+    "right_contacts_past_hole_corners": [bare(P_RING, "nmos", "right")],
     "n_ring_out_of_well": [f"FAIL  {N_RING}: closed around 6 pmos gates, but part of it lies outside NWell"],
     "p_ring_in_well": [f"FAIL  {P_RING}: closed around 6 nmos gates, but part of it lies in NWell"],
+    "p_ring_into_well": [f"FAIL  {P_RING}: closed around 6 nmos gates, but part of it lies in NWell"],
+    "n_ring_past_well_top": [f"FAIL  {N_RING}: closed around 6 pmos gates, but part of it lies outside NWell"],
     "no_rings": [f"FAIL  {P_RING}: not closed", f"FAIL  {N_RING}: not closed"],
     "nmos_no_left_dummy": [f"FAIL  {NMOS_ROW}, left end at x 8.45: not a dummy, gate on $"],
     "nmos_no_right_dummy": [f"FAIL  {NMOS_ROW}, right end at x 11.75: not a dummy, gate on $"],
@@ -42,6 +61,21 @@ FAULTS = {
     "well_across_row": [f"FAIL  gate at x {x} y 6.00: lies across the NWell edge"
                         for x in ["7.35", "8.45", "9.55", "10.65", "11.75", "12.85"]]
                        + [f"FAIL  {P_RING}: the array has no nmos gates"],
+}
+
+# ring lines of the other cases that pass
+PASSING = {
+    "sparse_contacts": [
+        f"ok    {P_RING}: closed around 6 nmos gates, outside NWell, contacts {contacts(left=4, top=13)}",
+        f"ok    {N_RING}: closed around 6 pmos gates, in NWell, contacts {contacts(right=4, bottom=13)}",
+    ],
+    "contacts_at_hole_corners": [
+        f"ok    {P_RING}: closed around 6 nmos gates, outside NWell, contacts {contacts(right=2, top=2)}",
+        CLEAN[1],
+    ],
+    # NWell touching the p+ ring and flush with the n+ ring
+    "p_ring_touching_well": CLEAN[:2],
+    "n_ring_flush_with_well": CLEAN[:2],
 }
 
 UNUSABLE = {
@@ -84,13 +118,20 @@ def runs(cases):
 
 
 def test_every_drawn_case_is_checked(runs):
-    assert set(runs) == {"clean", *FAULTS, *UNUSABLE}
+    assert set(runs) == {"clean", *FAULTS, *PASSING, *UNUSABLE}
 
 
 def test_clean_array_passes(runs):
     status, lines = runs["clean"]
     assert status == 0, lines
     assert lines == CLEAN
+
+
+@pytest.mark.parametrize("name", PASSING)
+def test_contacts_are_counted_on_each_side(runs, name):
+    status, lines = runs[name]
+    assert status == 0, lines
+    assert lines == PASSING[name] + CLEAN[2:]
 
 
 @pytest.mark.parametrize("name", FAULTS)
@@ -111,14 +152,18 @@ def test_unusable_array_fails(runs, name):
     assert lines == [f"cannot run: {UNUSABLE[name]}", "FAIL"]
 
 
-@pytest.mark.parametrize("content", [None, b"", b"not a gds file\n" * 10, bytes(range(256)) * 8])
-def test_bad_gds_fails(tmp_path, content):
+@pytest.mark.parametrize("content, message", [
+    (None, "no GDS at {gds}"), (b"", "{gds} is empty"),
+    (b"not a gds file\n" * 10, "KLayout cannot read {gds} "),
+    (bytes(range(256)) * 8, "KLayout cannot read {gds} "),
+])
+def test_bad_gds_fails(tmp_path, content, message):
     gds = tmp_path / "array.gds"
     if content is not None:
         gds.write_bytes(content)
     status, lines = check(gds)
     assert status == 2
-    assert len(lines) == 2 and lines[0].startswith("cannot run: ")
+    assert len(lines) == 2 and lines[0].startswith("cannot run: " + message.format(gds=gds)), lines
     assert lines[-1] == "FAIL"
 
 

@@ -9,14 +9,17 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "tests" / "cases" / "sizes"
 
 BAD_SIZES = [
-    ("absent.toml", None),
-    ("garbled.toml", None),
-    ("missing_key.toml", "stage2.pmos_w"),
-    ("negative_width.toml", "stage1.nmos_w"),
-    ("zero_fingers.toml", "replica.fingers"),
-    ("float_fingers.toml", "stage3.fingers"),
-    ("unknown_key.toml", "rf.width"),
-    ("unknown_table.toml", "stage4"),
+    ("absent.toml", "cannot read the sizes file"),
+    ("garbled.toml", "not valid TOML"),
+    ("missing_key.toml", "stage2.pmos_w is missing"),
+    ("negative_width.toml", "stage1.nmos_w must be a positive number of um, not -1.5"),
+    ("zero_width.toml", "stage2.diode_w must be a positive number of um, not 0"),
+    ("zero_fingers.toml", "replica.fingers must be a whole number of at least 1, not 0"),
+    ("zero_segments.toml", "rf.segments must be a whole number of at least 1, not 0"),
+    ("float_fingers.toml", "stage3.fingers must be a whole number of at least 1, not 3.0"),
+    ("bool_fingers.toml", "stage1.fingers must be a whole number of at least 1, not True"),
+    ("unknown_key.toml", "unknown key rf.width"),
+    ("unknown_table.toml", "unknown table [stage4]"),
 ]
 
 
@@ -49,6 +52,22 @@ def test_params_writes_every_group_as_a_dict(views, tmp_path):
             assert float(value) == expected, f"{group}.{key}"
 
 
+def test_least_sizes_pass(views, tmp_path):
+    # one finger, one segment and a width of 1 nm sit just inside the bounds
+    sizes = tomllib.loads((SIZES / "least.toml").read_text())
+    result = views("params", SIZES / "least.toml", tmp_path / "params.tcl")
+    assert result.returncode == 0, result.stderr
+    rows = read_back(tmp_path / "params.tcl", sizes)
+    assert ["stage1", "fingers", "1"] in rows
+    assert ["rf", "segments", "1"] in rows
+    assert ["cf", "w", "0.001"] in rows
+
+    result = views("schematic", SIZES / "least.toml", tmp_path / "tia10.sch")
+    assert result.returncode == 0, result.stderr
+    schematic = (tmp_path / "tia10.sch").read_text()
+    assert "{name=R1 " in schematic and "{name=R2 " not in schematic
+
+
 def test_params_accepts_the_design_sizes(views, tmp_path):
     result = views("params", ROOT / "design" / "tia10" / "sizes.toml", tmp_path / "params.tcl")
     assert result.returncode == 0, result.stderr
@@ -62,8 +81,7 @@ def test_bad_sizes_write_nothing(views, tmp_path, mode, suffix, name, key):
     result = views(mode, sizes, output)
     assert result.returncode != 0
     assert str(sizes) in result.stderr
-    if key:
-        assert key in result.stderr
+    assert key in result.stderr, result.stderr
     assert not (tmp_path / "build").exists()
 
 

@@ -60,7 +60,9 @@ def read_report(text, top_cell=None):
             name = name[1:-1]
         if name not in counts:
             raise CheckError(f"report has a violation of unknown rule {name!r}")
-        multiplicity = (item.findtext("multiplicity") or "1").strip()
+        # an item without the element counts once, as in KLayout; an empty one is garbled
+        multiplicity = item.findtext("multiplicity")
+        multiplicity = "1" if multiplicity is None else multiplicity.strip()
         if not multiplicity.isdigit() or int(multiplicity) < 1:
             raise CheckError(f"report has a multiplicity of {multiplicity!r} on {name}")
         counts[name] += int(multiplicity)

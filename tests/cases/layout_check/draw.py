@@ -27,8 +27,10 @@ PMOS_FRAME = db.DTrans(db.DTrans.M0, db.DVector(0, PMOS_BOTTOM + HEIGHT))
 PLACEMENT = db.DTrans(db.DVector(5.0, 3.0))
 
 # a ring gap of 0.19 um is just wider than the contact spacing of 0.18 um (Cnt.b)
+# ring contacts are keyed by the half and by the side as seen in the top cell: bare leaves one side without
+# contacts, sparse keeps every nth contact of a side, and placed puts contacts at the given centres along a side
 DEFAULTS = {
-    "nmos_ring": "closed", "pmos_ring": "closed", "gap": 0.19, "bare_side": None,
+    "nmos_ring": "closed", "pmos_ring": "closed", "gap": 0.19, "bare": None, "sparse": {}, "placed": {},
     "nmos_left": "supply", "nmos_right": "supply", "pmos_left": "supply", "pmos_right": "top",
     "top_tie": True, "rows": True, "well": (WELL_OVER, WELL_OVER), "placements": 1, "without": None,
 }
@@ -39,9 +41,20 @@ CASES = {
     "n_ring_gap": {"pmos_ring": "gap"},
     "p_ring_open_side": {"nmos_ring": "open"},
     "p_ring_corners": {"nmos_ring": "corners"},
-    "n_ring_bare_side": {"bare_side": "pmos"},
+    **{f"{ring}_ring_bare_{side}": {"bare": (half, side)} for ring, half in [("p", "nmos"), ("n", "pmos")]
+       for side in ["left", "right", "bottom", "top"]},
+    "sparse_contacts": {"sparse": {("nmos", "top"): 2, ("nmos", "left"): 3, ("pmos", "bottom"): 2,
+                                   ("pmos", "right"): 3}},
+    # the hole of the nmos ring spans x 0.5 to 9.7 and y 0.5 to 4.9
+    "contacts_at_hole_corners": {"placed": {("nmos", "top"): [0.5, 9.7], ("nmos", "right"): [0.5, 4.9]}},
+    "top_contacts_past_hole_corners": {"placed": {("nmos", "top"): [0.499, 9.701]}},
+    "right_contacts_past_hole_corners": {"placed": {("nmos", "right"): [0.499, 4.901]}},
     "n_ring_out_of_well": {"well": (WELL_OVER, -0.25)},
     "p_ring_in_well": {"well": (PMOS_BOTTOM - HEIGHT + 0.2, WELL_OVER)},
+    "p_ring_touching_well": {"well": (PMOS_BOTTOM - HEIGHT, WELL_OVER)},
+    "p_ring_into_well": {"well": (PMOS_BOTTOM - HEIGHT + 0.001, WELL_OVER)},
+    "n_ring_flush_with_well": {"well": (0.0, 0.0)},
+    "n_ring_past_well_top": {"well": (WELL_OVER, -0.001)},
     "well_across_row": {"well": (PMOS_BOTTOM - 3.0, WELL_OVER)},
     "no_rings": {"nmos_ring": None, "pmos_ring": None},
     "nmos_no_left_dummy": {"nmos_left": None},
@@ -57,19 +70,24 @@ CASES = {
 }
 
 
-def contacts(box, shapes):
+def contacts(box, shapes, stride=1, centres=None):
     """Contacts along the long axis of a ring side, centred across it."""
     along_x = box.width() >= box.height()
     start, end = (box.left, box.right) if along_x else (box.bottom, box.top)
     middle = box.center().y if along_x else box.center().x
-    position = start + 0.17
-    while position + CONTACT + 0.17 <= end + 1e-9:
+    if centres is None:
+        centres = []
+        position = start + 0.17
+        while position + CONTACT + 0.17 <= end + 1e-9:
+            centres.append(position + CONTACT / 2)
+            position += CONTACT_PITCH
+        centres = centres[::stride]
+    for centre in centres:
         low, high = middle - CONTACT / 2, middle + CONTACT / 2
         if along_x:
-            shapes.append(("Cont", db.DBox(position, low, position + CONTACT, high)))
+            shapes.append(("Cont", db.DBox(centre - CONTACT / 2, low, centre + CONTACT / 2, high)))
         else:
-            shapes.append(("Cont", db.DBox(low, position, high, position + CONTACT)))
-        position += CONTACT_PITCH
+            shapes.append(("Cont", db.DBox(low, centre - CONTACT / 2, high, centre + CONTACT / 2)))
 
 
 def ring_sides(style, gap):
@@ -97,12 +115,14 @@ def half(kind, options):
     shapes = []
     ring_layers = ["Activ", "pSD", "Metal1"] if kind == "nmos" else ["Activ", "Metal1"]
 
-    # ring
+    # ring, whose bottom is the top of the pmos half once mirrored
     for side, boxes in ring_sides(options[f"{kind}_ring"], options["gap"]).items():
+        if kind == "pmos":
+            side = {"bottom": "top", "top": "bottom"}.get(side, side)
         for box in boxes:
             shapes += [(layer, box) for layer in ring_layers]
-            if not (options["bare_side"] == kind and side == "left"):
-                contacts(box, shapes)
+            if options["bare"] != (kind, side):
+                contacts(box, shapes, options["sparse"].get((kind, side), 1), options["placed"].get((kind, side)))
     shapes.append(("Metal1", db.DBox(RING, RING, WIDTH - RING, 1.1)))
     if not options["rows"]:
         shapes.append(("GatPoly", db.DBox(ROW_LEFT, 2.8, ROW_RIGHT, 3.2)))

@@ -1,0 +1,40 @@
+[stage1]
+l = 0.5
+nmos_w = 1.5
+pmos_w = 3.0
+diode_w = 0.75
+fingers = 24
+
+[replica]
+l = 0.5
+nmos_w = 1.5
+pmos_w = 3.0
+diode_w = 0.75
+fingers = 6
+
+[stage2]
+l = 0.5
+nmos_w = 1.5
+pmos_w = 3.0
+diode_w = 0.75
+fingers = 5
+
+[stage3]
+l = 0.5
+nmos_w = 1.5
+pmos_w = 3.0
+diode_w = 0.75
+fingers = 3
+
+[rf]
+segments = 0
+w = 0.6
+l = 30.0
+
+[c]
+w = 10.0
+l = 12.5
+
+[cf]
+w = 5
+l = 5
