@@ -219,23 +219,31 @@ def read_output(path):
     """Frequency and the complex vectors of a wrdata file written by the deck."""
     path = Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)
+                 if line.strip()]
     except (OSError, UnicodeDecodeError) as error:
         raise AbDeckError(f"{path}: cannot be read ({error})")
     expected = ["frequency"] + [name for name in VECTORS for _ in range(2)]
-    if not lines or [name.lower() for name in lines[0]] != expected:
+    if not lines or [name.lower() for name in lines[0][1]] != expected:
         raise AbDeckError(f"{path}: the first line is not the header {' '.join(expected)}")
-    try:
-        data = np.array([[float(value) for value in row] for row in lines[1:]])
-    except ValueError:
-        raise AbDeckError(f"{path}: a line is not a row of numbers")
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
-        raise AbDeckError(f"{path}: not {len(expected)} columns of at least two rows")
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(expected):
+            raise AbDeckError(f"{path}: line {number} has {len(fields)} columns, not {len(expected)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise AbDeckError(f"{path}: line {number} is not a row of numbers")
+    if len(rows) < 2:
+        raise AbDeckError(f"{path}: fewer than two rows of data ({len(rows)})")
+    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise AbDeckError(f"{path}: a value is not finite")
     frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise AbDeckError(f"{path}: frequencies must be positive and rise")
+    if frequency[0] <= 0:
+        raise AbDeckError(f"{path}: the first frequency is {frequency[0]:g} Hz, not positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise AbDeckError(f"{path}: frequencies do not rise")
     vectors = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(VECTORS)}
     return frequency, vectors
 
@@ -338,8 +346,10 @@ def phase_count(frequency, loop_gain, distance=DISTANCE):
                           f"got {frequency.shape} and {values.shape}")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
         raise AbDeckError("frequency and AB must be finite")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise AbDeckError("frequencies must be positive and rise")
+    if frequency[0] <= 0:
+        raise AbDeckError(f"the first frequency is {frequency[0]:g} Hz, not positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise AbDeckError("frequencies do not rise")
 
     closest = int(np.argmin(np.abs(values)))
     if abs(values[closest]) < distance:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, loop, noise, openloop, passives
-from restia.spice import SpiceError, parse_figures, run_deck, tia_bench
+from restia.spice import SpiceError, parse_figures, read_columns, run_deck, tia_bench
 
 REFERENCE = 10e3
 NOISE_AT = 1e6
@@ -58,17 +58,9 @@ def deck(netlist, corner):
 def read_spectrum(path):
     """Frequencies and the output noise density in V/sqrt(Hz) of a wrdata file."""
     try:
-        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-        data = np.array([[float(value) for value in row] for row in rows])
-    except (OSError, UnicodeDecodeError) as error:
-        raise ClosedLoopError(f"{path}: cannot be read ({error})")
-    except ValueError:
-        raise ClosedLoopError(f"{path}: a line is not a row of numbers")
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2:
-        raise ClosedLoopError(f"{path}: not two columns of at least two rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
-        raise ClosedLoopError(f"{path}: frequencies must rise and densities be finite and not negative")
-    return data[:, 0], data[:, 1]
+        return read_columns(path)
+    except SpiceError as error:
+        raise ClosedLoopError(str(error))
 
 
 def density_at(frequency, density, at):

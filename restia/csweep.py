@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from restia import bias, closedloop, loop, noise, openloop, passives
+from restia import bias, closedloop, loop, noise, openloop, passives, spice
 from restia.spice import SpiceError, read_corners, run_deck, tia_bench
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,7 +174,8 @@ def bisect(measure, target, low, high, halvings, tolerance=0.0, what="bandwidth"
     middle = (low + high) / 2
     found = measure(middle)
     if tolerance and abs(found / target - 1) > tolerance:
-        raise SweepError(f"{what} is {found:g} after {halvings} halvings, not within {tolerance:.1%} of {target:g}")
+        raise SweepError(f"{what} is {found:g} after {halvings} halvings, "
+                         f"not within {tolerance * 100:.4g} % of {target:g}")
     return middle, found
 
 
@@ -223,17 +224,9 @@ def deck(cell, corner, with_noise):
 
 def read_columns(path):
     try:
-        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-        data = np.array([[float(value) for value in row] for row in rows])
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"{path}: cannot be read ({error})")
-    except ValueError:
-        raise SweepError(f"{path}: a line is not a row of numbers")
-    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
-        raise SweepError(f"{path}: not two columns of at least two rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
-        raise SweepError(f"{path}: frequencies must rise and values be finite and not negative")
-    return data[:, 0], data[:, 1]
+        return spice.read_columns(path)
+    except SpiceError as error:
+        raise SweepError(str(error))
 
 
 def band(frequency, values, low, high):
@@ -419,10 +412,14 @@ def time_steps(case, prepared, folder, rows):
 # judgement
 
 def within(predicted, simulated, tolerance):
-    """predicted lies within tolerance of simulated, as a fraction of simulated."""
+    """predicted lies within tolerance of simulated, as a fraction of simulated.
+
+    The difference is held against tolerance times simulated, not the ratio against tolerance, so that a
+    value exactly at the limit (120 against 100 at 20 %) counts as within it.
+    """
     if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated == 0:
         raise SweepError(f"cannot compare {predicted!r} with {simulated!r}")
-    return abs(predicted / simulated - 1) <= tolerance
+    return abs(predicted - simulated) <= tolerance * abs(simulated)
 
 
 def argmin(values):
@@ -440,6 +437,13 @@ def depth(values):
 
 def judge(case, rows, suffix=""):
     """Verdicts of one form: each figure at each step against ngspice's first run, and each noise minimum."""
+    steps = [c * 1e15 for c in case.capacitances]
+    found = [row.get("c_ff") for row in rows]
+    if len(found) != len(steps) or not all(isinstance(value, (int, float))
+                                           and math.isclose(value, step, rel_tol=1e-9, abs_tol=1e-9)
+                                           for value, step in zip(found, steps)):
+        raise SweepError(f"the rows are at C = {found} fF, not at the {len(steps)} steps of {case.name} "
+                         f"({steps[0]:g} to {steps[-1]:g} fF)")
     step_ff = (case.capacitances[1] - case.capacitances[0]) * 1e15 if len(case.capacitances) > 1 else 0
     misses = []
     errors = {}

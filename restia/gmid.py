@@ -119,8 +119,10 @@ def read_sweep(path, device, name="xm1"):
             values = [float(field) for field in fields]
         except ValueError:
             raise SpiceError(f"{path}: line {number_of_line} is not a row of numbers")
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise SpiceError(f"{path}: line {number_of_line} is not a row of {len(names)} finite numbers")
+        if len(values) != len(names):
+            raise SpiceError(f"{path}: line {number_of_line} has {len(values)} values, not {len(names)}")
+        if not all(map(math.isfinite, values)):
+            raise SpiceError(f"{path}: line {number_of_line} holds a value that is not finite")
         if abs(abs(values[0]) - vgs) > 1e-9:
             raise SpiceError(f"{path}: line {number_of_line} is at {values[0]} V, not {vgs} V")
         rows.append((vgs, values[1:]))

@@ -51,12 +51,16 @@ def minus_3db(frequency, gain_db, reference=REFERENCE):
     """
     frequency = np.asarray(frequency, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
-    if frequency.size < 2 or frequency.shape != gain_db.shape:
-        raise OpenLoopError("the gain needs a grid of at least two frequencies, one value each")
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise OpenLoopError(f"the gain needs a grid of at least two frequencies, got {frequency.size}")
+    if gain_db.shape != frequency.shape:
+        raise OpenLoopError(f"the gain has {gain_db.size} values for {frequency.size} frequencies, not one each")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
         raise OpenLoopError("the gain or its grid holds a value that is not finite")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise OpenLoopError("the frequency grid must be positive and rising")
+    if frequency[0] <= 0:
+        raise OpenLoopError(f"the frequency grid must be positive, got {frequency[0]:g} Hz")
+    if np.any(np.diff(frequency) <= 0):
+        raise OpenLoopError("the frequency grid must rise")
     level = gain_at(frequency, gain_db, reference) - 3
     above = frequency >= reference
     below = np.nonzero(above & (gain_db < level))[0]

@@ -240,6 +240,27 @@ PASS_TOLERANCE = 0.20
 AB_PER_DECADE = 1000
 
 
+def within(measured, predicted, tolerance=PASS_TOLERANCE):
+    """measured lies within tolerance of restia's predicted value, as a fraction of the prediction."""
+    if not (math.isfinite(measured) and math.isfinite(predicted)) or predicted == 0:
+        raise PoleError(f"cannot compare {measured!r} with {predicted!r}")
+    return abs(measured - predicted) <= tolerance * abs(predicted)
+
+
+def verdicts(found, fitted, count, restia_count):
+    """The study's checks: the step's pole pair against restia's, restia's Nyquist verdicts, and the simulated count."""
+    share = f"{PASS_TOLERANCE * 100:g} %"
+    return {
+        f"damped frequency within {share}": within(fitted.omega, found.omega),
+        f"decay rate within {share}": within(fitted.decay, found.decay),
+        "restia: AB unstable": found.poles > 0,
+        "restia: Z stable": found.poles - found.encirclements == 0,
+        # the phase change of 1 + AB from w = 0 up, over pi, is restia's count of encirclements over the whole axis;
+        # with Z stable (the step settles) it is the number of AB's right-half-plane poles
+        "simulated AB unstable, as restia finds": fitted.decay > 0 and count == restia_count and count > 0,
+    }
+
+
 @dataclass(frozen=True)
 class Prediction:
     """restia's window of C, the chosen C, and the dominant pole pair and Nyquist numbers there."""
@@ -306,15 +327,7 @@ def study(case, folder):
     broken = abdeck.predicted(simulated.frequency, dataclasses.replace(tia, c=found.c))
     restia_count = abdeck.phase_count(simulated.frequency, broken.loop_gain)
 
-    checks = {
-        "damped frequency within 20 %": abs(fitted.omega / found.omega - 1) <= PASS_TOLERANCE,
-        "decay rate within 20 %": abs(fitted.decay / found.decay - 1) <= PASS_TOLERANCE,
-        "restia: AB unstable": found.poles > 0,
-        "restia: Z stable": found.poles - found.encirclements == 0,
-        # the phase change of 1 + AB from w = 0 up, over pi, is restia's count of encirclements over the whole axis;
-        # with Z stable (the step settles) it is the number of AB's right-half-plane poles
-        "simulated AB unstable, as restia finds": fitted.decay > 0 and count == restia_count and count > 0,
-    }
+    checks = verdicts(found, fitted, count, restia_count)
     return {"case": case, "found": found, "table": table_found, "reciprocal": thesis_pair, "spice_stages": spice, "table_stages": tabled,
             "fit": fitted, "waveform": (time, value), "simulated": simulated, "count": count,
             "broken": broken, "restia_count": restia_count,
@@ -386,7 +399,7 @@ def write_report(result, out, stamp):
         f"| {fitted.omega / found.omega:.4f} |",
         f"| decay rate | {found.decay:.4g} /s | {fitted.decay:.4g} /s | {fitted.decay / found.decay:.4f} |",
     ]
-    verdicts = [f"- {name}: {'yes' if passed else 'no'}" for name, passed in result["checks"].items()]
+    judged = [f"- {name}: {'yes' if passed else 'no'}" for name, passed in result["checks"].items()]
     text = [
         "# Pole study", "",
         f"Written by `python -m restia poles` (restia/poles.py), {stamp}.", "",
@@ -420,7 +433,8 @@ def write_report(result, out, stamp):
                  f"C = {found.c * 1e15:.2f} fF it predicts a decay rate of {table.decay:.4g} /s and "
                  f"{table.omega / (2 * math.pi) / 1e6:.3f} MHz, with P = {table.poles}. This run is reported and "
                  "not judged.", ""]
-    text += ["The study passes when both figures are within 20 % and the verdicts below hold:", "", *verdicts, "",
+    text += [f"The study passes when both figures are within {PASS_TOLERANCE * 100:g} % and the verdicts below "
+             "hold:", "", *judged, "",
              f"Verdict: {'pass' if result['passed'] else 'fail'}.", ""]
     (out / "report.md").write_text("\n".join(text))
     return out / "report.md"

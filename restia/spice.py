@@ -7,6 +7,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S*)\s*$")
 
@@ -75,6 +77,40 @@ def parse_figures(text, expected=()):
     if missing:
         raise SpiceError(f"figures not printed: {', '.join(missing)}")
     return figures
+
+
+def read_columns(path):
+    """Frequencies and values of a wrdata file of one real vector.
+
+    Every line holds two numbers, frequencies rise, and values are finite and not negative.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"{path}: cannot be read ({error})")
+    rows, numbers = [], []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise SpiceError(f"{path}: line {number} has {len(fields)} columns, not 2")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SpiceError(f"{path}: line {number} is not two numbers")
+        numbers.append(number)
+    if len(rows) < 2:
+        raise SpiceError(f"{path}: fewer than two rows of data ({len(rows)})")
+
+    data = np.array(rows)
+    for bad, what in ((~np.all(np.isfinite(data), axis=1), "holds a value that is not finite"),
+                      (np.concatenate([[False], np.diff(data[:, 0]) <= 0]), "has a frequency that does not rise"),
+                      (data[:, 1] < 0, "holds a negative value")):
+        if np.any(bad):
+            raise SpiceError(f"{path}: line {numbers[int(np.argmax(bad))]} {what}")
+    return data[:, 0], data[:, 1]
 
 
 def run_deck(text, folder, timeout=600):

@@ -195,16 +195,19 @@ def test_coupling_and_choke_drop_out(coupling, choke):
     assert abdeck.agreed(found) is found
 
 
+@pytest.mark.parametrize("where", [0, 1])
 @pytest.mark.parametrize("scale, fails", [(0.99, False), (1.01, True)])
-def test_condition_limit(scale, fails):
-    # [[1, a], [a, 1]] has the condition number (1 + a) / (1 - a)
-    condition = scale * abdeck.CONDITION
-    a = (condition - 1) / (condition + 1)
+def test_condition_limit(scale, fails, where):
+    # [[1, a], [a, 1]] has the condition number (1 + a) / (1 - a); the other point is near it but inside
     vectors = {name: np.array([1.0, 1.0]) for name in abdeck.VECTORS}
-    vectors |= {"vout3": np.array([1.0, 1.0]), "vfb3": np.array([0.0, a]), "vout4": np.array([0.0, a]),
-                "vfb4": np.array([1.0, 1.0]), "ichoke3": np.zeros(2), "ichoke4": np.zeros(2)}
+    vectors |= {"vout3": np.array([1.0, 1.0]), "vfb4": np.array([1.0, 1.0]), "ichoke3": np.zeros(2),
+                "ichoke4": np.zeros(2)}
+    coupling = np.empty(2)
+    for point, condition in ((where, scale * abdeck.CONDITION), (1 - where, 0.98 * abdeck.CONDITION)):
+        coupling[point] = (condition - 1) / (condition + 1)
+    vectors |= {"vfb3": coupling, "vout4": coupling}
     if fails:
-        with pytest.raises(AbDeckError, match="condition number of .* at 2000 Hz"):
+        with pytest.raises(AbDeckError, match=f"condition number of 1.01e\\+06 at {1000 * (where + 1)} Hz"):
             abdeck.currents(np.array([1e3, 2e3]), vectors)
     else:
         abdeck.currents(np.array([1e3, 2e3]), vectors)
@@ -262,11 +265,12 @@ def test_output_is_read_as_complex(tmp_path):
     (None, "cannot be read"),
     ("", "not the header"),
     (output_text(header=["frequency", "iout3", "iout3"]), "not the header"),
-    (output_text(rows=1), "at least two rows"),
-    (output_text(value="x"), "not a row of numbers"),
-    (output_text(value="nan"), "not finite"),
-    (output_text() + "1e6 1.0\n", "not a row of numbers|columns"),
-    (output_text().replace("1.000000e+04", "1.000000e+02"), "rise"),
+    (output_text(rows=1), r"fewer than two rows of data \(1\)"),
+    (output_text(value="x"), "line 2 is not a row of numbers"),
+    (output_text(value="nan"), "a value is not finite"),
+    (output_text() + "1e6 1.0\n", "line 5 has 2 columns, not 27"),
+    (output_text().replace("1.000000e+04", "1.000000e+02"), "frequencies do not rise"),
+    (output_text().replace("1.000000e+03", "0.000000e+00"), "the first frequency is 0 Hz, not positive"),
 ])
 def test_missing_or_garbled_output_fails(tmp_path, text, message):
     path = tmp_path / "ab.txt"
@@ -362,6 +366,14 @@ def test_phase_step_limit(scale, fails):
         assert abdeck.phase_count(frequency, loop_gain) == 2
 
 
+@pytest.mark.parametrize("steps, worst", [((0.5, 0.0, 0.6), 2), ((0.6, 0.0, 0.5), 0)])
+def test_largest_phase_step_is_named(steps, worst):
+    frequency, loop_gain = locus(np.cumsum((0.0, *steps)))
+    named = f"turns by 0.6 rad between {frequency[worst]:.6g} and {frequency[worst + 1]:.6g} Hz"
+    with pytest.raises(AbDeckError, match=re.escape(named)):
+        abdeck.phase_count(frequency, loop_gain)
+
+
 @pytest.mark.parametrize("start", [0.0, math.pi])
 @pytest.mark.parametrize("scale, fails", [(0.99, False), (1.01, True)])
 def test_first_point_limit(start, scale, fails):
@@ -399,9 +411,10 @@ def test_distance_limit(magnitude, fails):
 @pytest.mark.parametrize("frequency, loop_gain, message", [
     ([1e3, 1e4], [1.0], "two equal rows"),
     ([1e3], [1.0], "two equal rows"),
-    ([1e4, 1e3], [1.0, 1.0], "rise"),
-    ([0.0, 1e3], [1.0, 1.0], "positive"),
-    ([1e3, 1e4], [1.0, np.nan], "finite"),
+    ([1e4, 1e3], [1.0, 1.0], "frequencies do not rise"),
+    ([1e3, 1e3], [1.0, 1.0], "frequencies do not rise"),
+    ([0.0, 1e3], [1.0, 1.0], "the first frequency is 0 Hz, not positive"),
+    ([1e3, 1e4], [1.0, np.nan], "frequency and AB must be finite"),
     ([1e3, 1e4], ["x", 1.0], "arrays of numbers"),
 ])
 def test_garbled_count_input_fails(frequency, loop_gain, message):

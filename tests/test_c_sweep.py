@@ -40,9 +40,16 @@ XCM n2 in cap_cmim w=6.32u l=6.32u m=1
 
 # within
 
-@pytest.mark.parametrize("predicted, inside", [(120.1, False), (119.9, True), (79.9, False), (80.1, True)])
+@pytest.mark.parametrize("predicted, inside", [(120.1, False), (119.9, True), (79.9, False), (80.1, True),
+                                               (120.0, True), (80.0, True), (120.0001, False), (79.9999, False)])
 def test_within_twenty_percent(predicted, inside):
     assert csweep.within(predicted, 100.0, 0.20) is inside
+
+
+@pytest.mark.parametrize("predicted, simulated, inside", [(-120.0, -100.0, True), (-120.0001, -100.0, False),
+                                                          (100.0, -100.0, False)])
+def test_within_negative_values(predicted, simulated, inside):
+    assert csweep.within(predicted, simulated, 0.20) is inside
 
 
 @pytest.mark.parametrize("predicted, simulated", [
@@ -114,8 +121,38 @@ def test_bisect_fails_outside_the_bracket(target):
 
 
 def test_bisect_fails_when_the_tolerance_is_not_reached():
-    with pytest.raises(SweepError, match="after 3 halvings, not within"):
+    with pytest.raises(SweepError, match="after 3 halvings, not within 0.0001 % of 40"):
         csweep.bisect(lambda length: 1000.0 / length, 40.0, 1.0, 100.0, 3, tolerance=1e-6)
+
+
+@pytest.mark.parametrize("target, length", [(1000.0, 1.0), (10.0, 100.0)])
+def test_bisect_takes_a_target_at_either_end(target, length):
+    found, value = csweep.bisect(lambda length: 1000.0 / length, target, 1.0, 100.0, 40)
+    assert found == pytest.approx(length, rel=1e-9, abs=0)
+    assert value == pytest.approx(target, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("target", [1000.001, 9.99999])
+def test_bisect_fails_just_past_either_end(target):
+    with pytest.raises(SweepError, match=f"of {target:g} is not between 10 and 1000"):
+        csweep.bisect(lambda length: 1000.0 / length, target, 1.0, 100.0, 40)
+
+
+@pytest.mark.parametrize("tolerance, calls", [(0.25, 3), (0.2499, 5)])
+def test_bisect_stops_at_its_tolerance(tolerance, calls):
+    # the first middle, 50 um, gives 50 against a target of 40: 25 % off
+    measure, made = counted(lambda length: 100.0 - length)
+    csweep.bisect(measure, 40.0, 0.0, 100.0, 16, tolerance=tolerance)
+    assert len(made) == calls
+
+
+@pytest.mark.parametrize("tolerance, passes", [(0.25, True), (0.2499, False)])
+def test_bisect_without_halvings_holds_its_tolerance(tolerance, passes):
+    if passes:
+        assert csweep.bisect(lambda length: 100.0 - length, 40.0, 0.0, 100.0, 0, tolerance) == (50.0, 50.0)
+    else:
+        with pytest.raises(SweepError, match="is 50 after 0 halvings, not within 24.99 % of 40"):
+            csweep.bisect(lambda length: 100.0 - length, 40.0, 0.0, 100.0, 0, tolerance)
 
 
 # ngspice output
@@ -160,28 +197,40 @@ def set_value(lines, index, value):
     return "".join(lines)
 
 
+# each garble with the message of the check it must reach; line 301 is the garbled one
 GARBLED = {
-    "missing": without_file,
-    "empty": rewrite(lambda lines: ""),
-    "one row": rewrite(lambda lines: lines[0]),
-    "word": rewrite(lambda lines: set_value(lines, 300, "overflow")),
-    "three columns": rewrite(lambda lines: "".join(line.rstrip() + "  1.0e+00\n" for line in lines)),
-    "one row of three": rewrite(lambda lines: set_value(lines, 300, "1.0e-01  2.0e-01")),
-    "falling": rewrite(lambda lines: "".join(lines[:300] + [lines[301], lines[300]] + lines[302:])),
-    "repeated frequency": rewrite(lambda lines: "".join(lines[:300] + [lines[299]] + lines[301:])),
-    "nan": rewrite(lambda lines: set_value(lines, 300, "nan")),
-    "inf": rewrite(lambda lines: set_value(lines, 300, "inf")),
-    "negative": rewrite(lambda lines: set_value(lines, 300, "-1.0e-06")),
+    "missing": (without_file, "cannot be read"),
+    "empty": (rewrite(lambda lines: ""), r"fewer than two rows of data \(0\)"),
+    "one row": (rewrite(lambda lines: lines[0]), r"fewer than two rows of data \(1\)"),
+    "word": (rewrite(lambda lines: set_value(lines, 300, "overflow")), "line 301 is not two numbers"),
+    "three columns": (rewrite(lambda lines: "".join(line.rstrip() + "  1.0e+00\n" for line in lines)),
+                      "line 1 has 3 columns, not 2"),
+    "one row of three": (rewrite(lambda lines: set_value(lines, 300, "1.0e-01  2.0e-01")),
+                         "line 301 has 3 columns, not 2"),
+    "falling": (rewrite(lambda lines: "".join(lines[:300] + [lines[301], lines[300]] + lines[302:])),
+                "line 302 has a frequency that does not rise"),
+    "repeated frequency": (rewrite(lambda lines: "".join(lines[:300] + [lines[299]] + lines[301:])),
+                           "line 301 has a frequency that does not rise"),
+    "nan": (rewrite(lambda lines: set_value(lines, 300, "nan")), "line 301 holds a value that is not finite"),
+    "inf": (rewrite(lambda lines: set_value(lines, 300, "inf")), "line 301 holds a value that is not finite"),
+    "negative": (rewrite(lambda lines: set_value(lines, 300, "-1.0e-06")), "line 301 holds a negative value"),
 }
 
 
 @pytest.mark.parametrize("name", ["zt.txt", "onoise.txt"])
-@pytest.mark.parametrize("garble", GARBLED.values(), ids=GARBLED.keys())
-def test_garbled_output_fails(tmp_path, name, garble):
+@pytest.mark.parametrize("garble, message", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_output_fails(tmp_path, name, garble, message):
     folder = write_output(tmp_path)
     garble(folder / name)
-    with pytest.raises(SweepError):
+    with pytest.raises(SweepError, match=f"{re.escape(str(folder / name))}: {message}"):
         csweep.spice_figures(folder, True)
+
+
+def test_zero_noise_density_is_not_negative(tmp_path):
+    folder = write_output(tmp_path)
+    rewrite(lambda lines: set_value(lines, 300, "0.0"))(folder / "onoise.txt")
+    assert csweep.read_columns(folder / "onoise.txt")[1][300] == 0.0
+    assert csweep.spice_figures(folder, True)["band_noise"] > 0
 
 
 def test_zero_transimpedance_fails(tmp_path):
@@ -195,6 +244,22 @@ def test_read_columns(tmp_path):
     frequency, values = csweep.read_columns(write_output(tmp_path) / "zt.txt")
     assert frequency.size == values.size == 501
     assert (frequency[0], frequency[-1]) == (1.0, 1e10)
+
+
+@pytest.mark.parametrize("point", [None, 150, 350])
+@pytest.mark.parametrize("shift, inside", [(0.5e-6, True), (-0.5e-6, True), (2e-6, False), (-2e-6, False)])
+def test_band_ends_within_a_part_in_a_million(shift, inside, point):
+    # the whole grid shifted, or only its point at 1 kHz (150) or at 10 MHz (350)
+    frequency = np.logspace(0, 10, 501)
+    if point is None:
+        frequency *= 1 + shift
+    else:
+        frequency[point] *= 1 + shift
+    if inside:
+        assert csweep.band(frequency, frequency, 1e3, 1e7)[0].size == 4 * 50 + 1
+    else:
+        with pytest.raises(SweepError, match="1000 Hz or 1e\\+07 Hz is not a point of the grid"):
+            csweep.band(frequency, frequency, 1e3, 1e7)
 
 
 def test_band_ends_on_grid_points():
@@ -325,7 +390,7 @@ def test_read_case(tmp_path):
 def test_read_case_fails_without_a_key(tmp_path, key):
     path = case_file(tmp_path, lambda text: re.sub(rf"^{key} = .*\n", "", text, flags=re.MULTILINE))
     assert f"{key} =" not in path.read_text()
-    with pytest.raises(SweepError, match=key):
+    with pytest.raises(SweepError, match=rf"case.toml: {key} is (missing|None, not a)"):
         csweep.read_case(path)
 
 
@@ -413,8 +478,32 @@ def test_judge_reads_the_form_it_is_given(case):
 
 
 def test_judge_fails_without_rows(case):
-    with pytest.raises(SweepError, match="no least value"):
+    with pytest.raises(SweepError, match=r"the rows are at C = \[\] fF, not at the 9 steps of sweep"):
         csweep.judge(case, [])
+
+
+@pytest.mark.parametrize("change", [
+    lambda rows: rows[:-1],
+    lambda rows: rows[1:],
+    lambda rows: rows[:4] + rows[5:] + [dict(rows[4], c_ff=180.0)],
+    lambda rows: [rows[1], rows[0]] + rows[2:],
+    lambda rows: rows + [rows[-1]],
+])
+def test_judge_fails_on_rows_that_miss_a_step(case, change):
+    with pytest.raises(SweepError, match="not at the 9 steps of sweep"):
+        csweep.judge(case, change(rows_of(case)))
+
+
+@pytest.mark.parametrize("errors", [((2, 1.1), (5, 0.85)), ((2, 0.85), (5, 1.1)), ((2, 1.15), (5, 0.9)),
+                                    ((2, 0.9), (5, 1.15))])
+def test_judge_reports_the_largest_error_in_either_order(case, errors):
+    rows = rows_of(case)
+    for index, ratio in errors:
+        rows[index]["spice_band_noise"] = rows[index]["restia_band_noise"] / ratio
+    largest = max((ratio for _, ratio in errors), key=lambda ratio: abs(ratio - 1))
+    verdict = csweep.judge(case, rows)
+    assert verdict["passed"]
+    assert verdict["errors"]["band_noise"] == pytest.approx(largest - 1, rel=1e-9, abs=0)
 
 
 def test_judge_one_step_case(case):
@@ -440,6 +529,22 @@ def test_segment_lines_against_ngspice(tmp_path):
     measured = passives.rppd(segments.width, middle, tmp_path / "middle")
     assert resistance == pytest.approx(measured[0], rel=1e-3, abs=0)
     assert capacitance == pytest.approx(measured[1], rel=1e-3, abs=0)
+
+
+# settling of the wider sweep's step runs
+
+@pytest.mark.parametrize("tail, settled", [(0.5, True), (1.0, True), (1.0001, False), (7.3, False)])
+def test_step_settles_within_one_percent(tmp_path, monkeypatch, tt, tail, settled):
+    monkeypatch.setattr(csweep, "run_deck", lambda text, folder: f"before = 0.1\ntail_pct = {tail!r}\n")
+    assert csweep.settles("", tt, 1e5, tmp_path) == (settled, tail)
+
+
+@pytest.mark.parametrize("printed, message", [("", "figures not printed: tail_pct"),
+                                              ("tail_pct = nan\n", "figure tail_pct is not finite")])
+def test_step_run_without_a_tail_fails(tmp_path, monkeypatch, tt, printed, message):
+    monkeypatch.setattr(csweep, "run_deck", lambda text, folder: printed)
+    with pytest.raises(SweepError, match=f"step run: {message}"):
+        csweep.settles("", tt, 1e5, tmp_path)
 
 
 # time of the steps

@@ -15,5 +15,6 @@ NAMES = sorted(path.stem for path in FOLDER.glob("*.toml")) or ["missing"]
 def test_c_sweep(tmp_path, name):
     case = csweep.read_case(FOLDER / f"{name}.toml")
     rows = csweep.run(case, tmp_path, jobs=None)
+    assert len(rows) == len(case.capacitances)
     verdict = csweep.judge(case, rows)
     assert verdict["passed"], f"{case.name}:\n" + "\n".join(verdict["misses"])

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,24 +46,34 @@ def test_density_at_a_grid_point_in_either_slope(tmp_path, rows):
 
 @pytest.mark.parametrize("text, message", [
     (None, "cannot be read"),
-    ("", "not two columns"),
-    (" 1e3 1e-7\n", "not two columns"),
-    (" 1e3 1e-7\n 1e4 x\n", "not a row of numbers"),
-    (" 1e3 1e-7 3\n 1e4 1e-7 3\n", "not two columns"),
-    (" 1e4 1e-7\n 1e3 1e-7\n", "frequencies must rise"),
-    (" 1e3 1e-7\n 1e4 nan\n", "finite"),
+    ("", r"fewer than two rows of data \(0\)"),
+    (" 1e3 1e-7\n", r"fewer than two rows of data \(1\)"),
+    (" 1e3 1e-7\n 1e4 x\n", "line 2 is not two numbers"),
+    (" 1e3 1e-7 3\n 1e4 1e-7 3\n", "line 1 has 3 columns, not 2"),
+    (" 1e3 1e-7\n 1e4 1e-7 3\n", "line 2 has 3 columns, not 2"),
+    (" 1e4 1e-7\n 1e3 1e-7\n", "line 2 has a frequency that does not rise"),
+    (" 1e3 1e-7\n 1e3 1e-7\n", "line 2 has a frequency that does not rise"),
+    (" 1e3 1e-7\n 1e4 nan\n", "line 2 holds a value that is not finite"),
+    (" 1e3 1e-7\n 1e4 -1e-7\n", "line 2 holds a negative value"),
 ])
 def test_bad_spectrum_fails(tmp_path, text, message):
     path = tmp_path / "onoise.txt"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(closedloop.ClosedLoopError, match=message):
+    with pytest.raises(closedloop.ClosedLoopError, match=f"onoise.txt: {message}"):
         closedloop.read_spectrum(path)
 
 
-def test_frequency_outside_the_spectrum_fails():
-    with pytest.raises(closedloop.ClosedLoopError, match="outside the spectrum"):
-        closedloop.density_at(np.array([1e3, 1e5]), np.array([1e-7, 1e-7]), 1e6)
+@pytest.mark.parametrize("at", [1e3 * (1 - 1e-9), 1e5 * (1 + 1e-9), 1e6])
+def test_frequency_outside_the_spectrum_fails(at):
+    with pytest.raises(closedloop.ClosedLoopError, match=re.escape(f"{at:g} Hz is outside the spectrum")):
+        closedloop.density_at(np.array([1e3, 1e5]), np.array([1e-7, 1e-7]), at)
+
+
+def test_zero_density_fails():
+    frequency, density = np.array([1e3, 1e4, 1e5]), np.array([1e-7, 0.0, 1e-7])
+    with pytest.raises(closedloop.ClosedLoopError, match="the spectrum holds a zero"):
+        closedloop.density_at(frequency, density, 2e3)
 
 
 def test_netlist_without_the_cell_fails(tmp_path, tt):

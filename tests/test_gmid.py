@@ -1,7 +1,9 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from restia import gmid
@@ -170,7 +172,11 @@ def test_gmid_and_vgs_agree():
     (dict(w=4.001), "finger width w = 4.001"),
     (dict(w=0.999), "finger width w = 0.999"),
     (dict(vds=0.9001), "VDS = 0.9001"),
+    (dict(vds=0.2999), "VDS = 0.2999"),
     (dict(temp=26.9), "temperature = 26.9"),
+    (dict(temp=85.1), "temperature = 85.1"),
+    (dict(l=0.5 + 1e-8), "L = 0.5 um is outside"),
+    (dict(l=0.13 - 1e-8), "L = 0.13 um is outside"),
     (dict(vgs=0.4001), "VGS = 0.4001"),
     (dict(vgs=-0.0001), "VGS = -0.0001"),
     (dict(gmid=20.001), "gm/ID = 20.001"),
@@ -191,6 +197,53 @@ def test_limits_of_the_table_are_inside():
     assert case("cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0) == pytest.approx(cgg(0.13, 1, 0.3, 27, 0), rel=1e-6, abs=0)
     assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=20) == pytest.approx(0)
     assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=4) == pytest.approx(0.4, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("l", [0.5 + 1e-10, 0.13 - 1e-10])
+def test_a_part_in_a_billion_past_the_grid_is_on_it(l):
+    # a coordinate within 1e-9 of the grid's span of its end reads the end
+    end = 0.5 if l > 0.3 else 0.13
+    assert case("cgg", l=l, w=1, vds=0.3, temp=27, vgs=0.2) == pytest.approx(cgg(end, 1, 0.3, 27, 0.2), rel=1e-9, abs=0)
+
+
+def curve_of(ratios):
+    # id of 1 and gm equal to the wanted gm/ID, in the table's columns
+    curve = np.zeros((len(ratios), len(gmid.COLUMNS)))
+    curve[:, gmid.COLUMNS.index("id")] = 1.0
+    curve[:, gmid.COLUMNS.index("gm")] = ratios
+    return curve
+
+
+def inverse(ratios, value):
+    table = gmid.Table("nokit.csv", {}, None, None, None, None, np.arange(len(ratios)) * 0.1, None)
+    return table.inverse(curve_of(ratios), value, "the stand-in")
+
+
+@pytest.mark.parametrize("ratios, value, weights", [
+    # gm/ID rises in weak inversion to 20 /V, then falls; 13 /V also lies on the rising part
+    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 13.0, [(3, 1 / 6), (4, 5 / 6)]),
+    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 12.0, [(4, 1.0)]),
+    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 20.0, [(2, 1.0)]),
+    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 8.0, [(5, 1.0)]),
+    # a flat step ends the rise; only the strictly falling tail is searched
+    ([20.0, 18.0, 18.0, 14.0, 8.0], 16.0, [(2, 0.5), (3, 0.5)]),
+])
+def test_gmid_is_inverted_on_the_falling_tail(ratios, value, weights):
+    found = inverse(ratios, value)
+    assert [index for index, _ in found] == [index for index, _ in weights]
+    assert [weight for _, weight in found] == pytest.approx([weight for _, weight in weights], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("ratios, value, bounds", [
+    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 20.001, "8 to 20"),
+    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 7.999, "8 to 20"),
+    # 19 /V lies on the first fall, but a rise follows it, so the tail starts at 13 /V
+    ([20.0, 18.0, 12.0, 13.0, 9.0], 19.0, "9 to 13"),
+])
+def test_gmid_off_the_falling_tail_fails(ratios, value, bounds):
+    named = re.escape(f"gm/ID = {value:g} /V is outside the table at the stand-in ({bounds} /V)")
+    with pytest.raises(TableError, match=named):
+        inverse(ratios, value)
 
 
 def test_gmid_outside_one_neighbour_only():
@@ -290,9 +343,12 @@ def sweep_file(tmp_path, change=lambda lines: lines):
 
 @pytest.mark.parametrize("change, named", [
     (lambda lines: lines[:-1], "55 points, not 56"),
-    (lambda lines: lines[:3] + [lines[3].replace("1.000000e-06", "nan", 1)] + lines[4:], "line 4 is not a row"),
-    (lambda lines: lines[:3] + [lines[3].replace("1.000000e-06", "x", 1)] + lines[4:], "line 4 is not a row"),
-    (lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:], "line 4 is not a row"),
+    (lambda lines: lines[:3] + [lines[3].replace("1.000000e-06", "nan", 1)] + lines[4:],
+     "line 4 holds a value that is not finite"),
+    (lambda lines: lines[:3] + [lines[3].replace("1.000000e-06", "x", 1)] + lines[4:],
+     "line 4 is not a row of numbers"),
+    (lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:], "line 4 has 11 values, not 12"),
+    (lambda lines: lines[:3] + [lines[3] + " 1.000000e-06"] + lines[4:], "line 4 has 13 values, not 12"),
     (lambda lines: lines[:3] + [lines[3].replace("4.800000e-02", "5.000000e-02")] + lines[4:], "line 4 is at 0.05"),
     (lambda lines: [lines[0].replace("[sfl]", "[sid]")] + lines[1:], "does not name the swept vectors"),
     (lambda lines: [lines[0].replace("xm1", "xm2")] + lines[1:], "does not name the swept vectors"),

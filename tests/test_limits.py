@@ -165,3 +165,75 @@ def test_bad_range_is_named():
         limits.numerical_loop_gain_limit(tia, -10 * farad, 100 * farad)
     with pytest.raises(ValueError, match="steps must be a whole number"):
         limits.numerical_loop_gain_limit(tia, 0.0, 100 * farad, steps=0)
+
+
+# the scan and bisection on a stand-in for the pole test
+
+def regions(*spans):
+    """A test of instability that holds for C (in fF) inside any of the spans, start included."""
+    return lambda tia: any(start <= tia.c / FEMTO < end for start, end in spans)
+
+
+@pytest.mark.parametrize("spans, edge", [
+    # a second region beyond the first must not be taken for the limit, whichever is wider
+    (((40.0, 60.0), (200.0, 1000.0)), 40.0),
+    (((200.0, 1000.0), (40.0, 60.0)), 40.0),
+    # an edge on a bisection point is counted with the unstable side
+    (((37.5, 60.0), (300.0, 1000.0)), 37.5),
+])
+def test_bisection_brackets_the_least_unstable_c(spans, edge):
+    tia, _, farad = table_4_1()
+    limit = limits._bisect(tia, 0.0, 400 * farad, regions(*spans), "the stand-in", 16, 12)
+    assert limit.stable < edge * farad <= limit.unstable
+    assert limit.unstable - limit.stable == pytest.approx(25 * farad / 2 ** 12, rel=1e-6, abs=0)
+
+
+def test_region_between_scan_points_is_missed():
+    # the scan steps 25 fF, so a region narrower than that between two points is not seen
+    tia, _, farad = table_4_1()
+    with pytest.raises(limits.LimitError, match="the stand-in stays stable from C = 0 to 400 fF"):
+        limits._bisect(tia, 0.0, 400 * farad, regions((30.0, 45.0)), "the stand-in", 16, 12)
+
+
+@pytest.mark.parametrize("start, fails", [(0.0, True), (1e-3, False)])
+def test_unstable_at_the_low_end_fails(start, fails):
+    tia, _, farad = table_4_1()
+    unstable = regions((start, 1000.0))
+    if fails:
+        with pytest.raises(limits.LimitError, match="the stand-in is unstable already at C = 0 fF"):
+            limits._bisect(tia, 0.0, 400 * farad, unstable, "the stand-in", 16, 12)
+    else:
+        assert limits._bisect(tia, 0.0, 400 * farad, unstable, "the stand-in", 16, 40).unstable \
+            == pytest.approx(start * farad, rel=1e-6, abs=0)
+
+
+def test_bounds_exclude_their_value():
+    lower, upper = limits.Bound(1e-13, above=True), limits.Bound(1e-13, above=False)
+    assert not lower.holds(1e-13) and not upper.holds(1e-13)
+    assert lower.holds(1e-13 * (1 + 1e-9)) and not lower.holds(1e-13 * (1 - 1e-9))
+    assert upper.holds(1e-13 * (1 - 1e-9)) and not upper.holds(1e-13 * (1 + 1e-9))
+
+
+@pytest.mark.parametrize("r2, above, value", [(2.0, True, -math.inf), (2.0 * (1 + 1e-9), True, None),
+                                              (2.0 * (1 - 1e-9), False, None)])
+def test_a2_condition_about_a_zero_denominator(r2, above, value):
+    # with C_T = Cf = C_load = 1, A1 A2 = 2 and R3 = 1 the denominator 4 - 2 R2 vanishes at R2 = 2
+    bound = limits.a2_condition(1.0, 0.0, 1.0, 1.0, 2.0, r2, 1.0)
+    assert bound.above is above
+    if value is not None:
+        assert bound.value == value
+    else:
+        # 4 / (4 - 2 R2): a pole at R2 = 2, very negative just above it and very positive just below
+        assert bound.value == pytest.approx(4 / (4 - 2 * r2), rel=1e-6, abs=0)
+        assert abs(bound.value) > 1e8
+
+
+@pytest.mark.parametrize("a0, fails", [(0.0, True), (-1e-9, False)])
+def test_a0_must_be_below_zero(thesis, a0, fails):
+    values, _, _ = thesis
+    arguments = (values["c_pd"], values["c_i"], values["cf"], a0, values["a_c"])
+    if fails:
+        with pytest.raises(ValueError, match="A0 must be a negative number .*, got 0.0"):
+            limits.closed_loop_limit(*arguments)
+    else:
+        assert limits.closed_loop_limit(*arguments) > 0

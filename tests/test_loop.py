@@ -32,7 +32,10 @@ def random_grid(rng, count=8):
 
 
 def close(got, expected, tolerance=1e-9):
-    got, expected = np.broadcast_arrays(np.asarray(got), np.asarray(expected))
+    # an empty or short result must not pass by broadcasting
+    got, expected = np.asarray(got), np.asarray(expected)
+    assert got.size and np.broadcast_shapes(got.shape, expected.shape) == got.shape, (got.shape, expected.shape)
+    got, expected = np.broadcast_arrays(got, expected)
     return bool(np.all(np.abs(got - expected) <= tolerance * np.abs(expected)))
 
 
@@ -137,7 +140,10 @@ def test_z_method_with_drain_gate_equals_matrix_inverse(seed, segments):
 
 def test_amplifier_pencil_carries_drain_gate():
     tia = random_tia(np.random.default_rng(53), drain_gate=True)
-    for got, expected in zip(loop.amplifier_pencil(tia.stages, tia.c), stamped_amplifier(tia)):
+    pencil = loop.amplifier_pencil(tia.stages, tia.c)
+    assert len(pencil) == 2
+    for got, expected in zip(pencil, stamped_amplifier(tia)):
+        assert got.shape == expected.shape == (4, 4)
         assert np.allclose(got, expected, rtol=1e-12, atol=0)
     assert not np.allclose(stamped_amplifier(tia)[1], stamped_amplifier(tia)[1].T, rtol=1e-3, atol=0)
 
@@ -255,6 +261,53 @@ def test_nyquist_that_cannot_be_decided_fails(case):
     options = {key: case[key] for key in ("per_decade", "refinements") if key in case}
     with pytest.raises(loop.NyquistError, match=case["message"]):
         loop.nyquist_rational(case["numerator"], case["denominator"], **options)
+
+
+@pytest.mark.parametrize("gain, decided", [(-1.996, True), (-2.004, True), (-1.9984, False), (-2.0016, False)])
+def test_nyquist_distance_from_minus_one(gain, decided):
+    # AB = gain s / (s + 1)^2 is gain / 2 at w = 1, so 1 + AB is 2e-3 or 8e-4 away from 0 there
+    if decided:
+        count = loop.nyquist_rational([0.0, gain], [1.0, 2.0, 1.0])
+        assert count.closest == pytest.approx(abs(1 + gain / 2), rel=1e-3, abs=0)
+    else:
+        with pytest.raises(loop.NyquistError, match="AB passes within 0.0008 of -1 at 0.159155 Hz"):
+            loop.nyquist_rational([0.0, gain], [1.0, 2.0, 1.0])
+
+
+@pytest.mark.parametrize("kind", ["poles", "zeros"])
+@pytest.mark.parametrize("real, decided", [(-1e-9, False), (1e-9, False), (-1.01e-9, True), (1.01e-9, True)])
+def test_root_within_a_billionth_of_the_axis_is_on_it(kind, real, decided):
+    # AB is a constant 0.5, so the grid never turns and only the roots decide; a right-half-plane
+    # root comes with its partner, so that P - Z stays 0
+    roots = {"poles": [], "zeros": []}
+    roots[kind] = [complex(real, 1.0), complex(real, -1.0)]
+    if real > 0:
+        roots["zeros" if kind == "poles" else "poles"] = [complex(1.0, 1.0), complex(1.0, -1.0)]
+    if decided:
+        assert loop.nyquist_count(lambda s: np.full(np.shape(s), 0.5), **roots).encirclements == 0
+    else:
+        with pytest.raises(loop.NyquistError, match="on the imaginary axis, so the count cannot be decided"):
+            loop.nyquist_count(lambda s: np.full(np.shape(s), 0.5), **roots)
+
+
+def turning(share):
+    """1 + AB turning by share * pi over the grid that roots of magnitude 1 give, with a real AB at w = 0."""
+    low, high = 1 / loop.MARGIN, loop.MARGIN
+
+    def loop_gain(s):
+        omega = np.abs(np.asarray(s))
+        part = np.clip(np.log(np.maximum(omega, low) / low) / np.log(high / low), 0, 1)
+        return np.exp(1j * np.pi * share * part) - 1
+    return loop_gain
+
+
+@pytest.mark.parametrize("share, count", [(1.04, 1), (0.96, 1), (1.06, None), (0.94, None)])
+def test_nyquist_whole_count_limit(share, count):
+    if count is None:
+        with pytest.raises(loop.NyquistError, match=f"turns by {share:.4f} pi .*, not a whole multiple of pi"):
+            loop.nyquist_count(turning(share), poles=[1.0], zeros=[-1.0])
+    else:
+        assert loop.nyquist_count(turning(share), poles=[1.0], zeros=[-1.0]).encirclements == count
 
 
 def test_nyquist_count_against_wrong_roots_fails():

@@ -43,7 +43,10 @@ def approx(expected, rel):
 
 
 def close(got, expected, tolerance):
-    got, expected = np.broadcast_arrays(np.asarray(got), np.asarray(expected))
+    # an empty or short result must not pass by broadcasting
+    got, expected = np.asarray(got), np.asarray(expected)
+    assert got.size and np.broadcast_shapes(got.shape, expected.shape) == got.shape, (got.shape, expected.shape)
+    got, expected = np.broadcast_arrays(got, expected)
     return bool(np.all(np.abs(got - expected) <= tolerance * np.abs(expected)))
 
 
@@ -345,6 +348,25 @@ def test_front_end_forms_grow_past_the_thesis_limit():
     assert noise.thesis_noise(loop).tail < noise.TAIL
 
 
+@pytest.mark.parametrize("gain", [0.0, -0.0, np.nan, np.inf])
+def test_transimpedance_at_the_reference_must_be_positive(gain):
+    with pytest.raises(ValueError, match=f"the transimpedance at 10000 Hz is {abs(gain)!r}, not a positive number"):
+        noise.rms_noise(*single_pole(1e-16, 3e6)[:1], lambda frequency: np.full(np.shape(frequency), gain),
+                        1e3, 10e6, 10e3)
+
+
+@pytest.mark.parametrize("slope, tail", [(1.0, math.inf), (0.995, math.inf), (0.5, math.inf), (1.01, 100.0),
+                                         (2.0, 1.0), (3.0, 0.5)])
+def test_tail_of_a_power_law(slope, tail):
+    # S f^-n beyond the top f_t adds S(f_t) f_t / (n - 1), and nothing finite for n of 1 or less
+    frequency = np.array([1e8, 1e9, 1e10])
+    psd = 1e-16 * (frequency / 1e10) ** -slope
+    # a slope of exactly 1 must be caught before it divides by zero
+    with np.errstate(divide="raise", invalid="raise"):
+        found = noise._tail(frequency, psd, 1e-16 * 1e10)
+    assert found == pytest.approx(tail, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("order", [("stage1", "stage2"), ("stage2", "stage1")])
 @pytest.mark.parametrize("larger", ["stage1", "stage2"])
 def test_largest_contributor(order, larger):
@@ -380,6 +402,7 @@ def test_drain_noise_sums_the_three_devices(tabled):
 
 def test_table_noise_is_near_the_long_channel_value(tabled):
     _, _, (_, values, noises) = tabled
+    assert len(values) == len(noises) == 3
     for value, stage_noise in zip(values, noises):
         long_channel = 4 * KT * 2 / 3 * (value.gm + value.g_out)
         assert long_channel < stage_noise.thermal < 3 * long_channel

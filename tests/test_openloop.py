@@ -43,20 +43,34 @@ def test_first_crossing_is_taken():
     assert 0.5e6 < found < 1e6
 
 
-def test_just_short_of_3db_is_not_a_crossing():
+@pytest.mark.parametrize("step", [-2.99, -3.0])
+def test_3db_or_less_is_not_a_crossing(step):
     frequency = openloop.frequencies()
-    gain = np.where(frequency > 1e6, -2.99, 0.0)
+    gain = np.where(frequency > 1e6, step, 0.0)
     with pytest.raises(openloop.OpenLoopError, match="does not fall 3 dB"):
         openloop.minus_3db(frequency, gain)
+
+
+def test_just_past_3db_is_a_crossing():
+    frequency = openloop.frequencies()
     gain = np.where(frequency > 1e6, -3.01, 0.0)
     assert openloop.minus_3db(frequency, gain) == pytest.approx(1e6, rel=0.02, abs=0)
 
 
+def test_crossing_next_to_the_reference_needs_a_grid_point_between():
+    # the interval of the crossing may start at 1 kHz but not below it
+    gain = np.array([0.0, 0.0, -10.0])
+    assert openloop.minus_3db(np.array([1e2, 1e3, 1e4]), gain) == pytest.approx(10 ** 3.3, rel=1e-12, abs=0)
+    with pytest.raises(openloop.OpenLoopError, match="3 dB down at once above 1000 Hz"):
+        openloop.minus_3db(np.array([1e2, 0.999e3, 1e4]), gain)
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda f, g: (f[:1], g[:1]), "at least two frequencies"),
-    (lambda f, g: (f, g[:-1]), "one value each"),
+    (lambda f, g: (f[:1], g[:1]), "at least two frequencies, got 1"),
+    (lambda f, g: (f, g[:-1]), "1600 values for 1601 frequencies"),
     (lambda f, g: (f, np.where(f > 1e8, np.nan, g)), "not finite"),
-    (lambda f, g: (f[::-1], g), "positive and rising"),
+    (lambda f, g: (f[::-1], g), "the frequency grid must rise"),
+    (lambda f, g: (np.concatenate([[0.0], f[1:]]), g), "must be positive, got 0 Hz"),
     (lambda f, g: (f[f > 2e3], g[f > 2e3]), "outside the grid"),
 ])
 def test_bad_gain_fails(change, message):
@@ -74,6 +88,7 @@ def compared(tmp_path_factory):
 
 def test_operating_point_agrees_with_ngspice(compared):
     predicted, simulated = compared
+    assert len(predicted.nodes) == len(simulated.nodes) == len(openloop.NODE_FIGURES)
     for tabled, measured in zip(predicted.nodes, simulated.nodes):
         assert tabled == pytest.approx(measured, abs=0.01)
 
@@ -127,3 +142,77 @@ def test_command_line_names_a_missing_sizes_file(tmp_path):
                              "--work", tmp_path / "run"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert result.stderr.startswith(f"restia openloop: {tmp_path / 'sizes.toml'}: cannot be read")
+
+
+# operating point: clamps, bisections and windows of bias.py on stand-ins for the tables
+
+class Window:
+    def window(self):
+        return 0.3, 0.9
+
+
+@pytest.mark.parametrize("target, expected", [
+    (0.6, 0.6), (0.3 + 1e-6, 0.3 + 1e-6), (0.9 - 1e-6, 0.9 - 1e-6),
+    (0.3, 0.3), (0.9, 0.9), (0.3 - 1e-6, 0.3), (0.9 + 1e-6, 0.9),
+])
+def test_stage_output_is_clamped_to_the_window(monkeypatch, target, expected):
+    # the current into the output falls as the output rises and is zero at target
+    monkeypatch.setattr(bias, "_current", lambda corner, stage, vin, vout: target - vout)
+    assert bias.output(Window(), None, 0.5) == pytest.approx(expected, rel=0, abs=1e-12)
+
+
+def chained(target, n1=0.5, n2=0.5):
+    # out - in falls through zero at in = target
+    return lambda corner, stages, vin: [vin, n1, n2, 2 * target - vin]
+
+
+@pytest.mark.parametrize("target", [0.6, 0.3 + 1e-6, 0.9 - 1e-6])
+def test_closed_loop_finds_out_equal_to_in(monkeypatch, target):
+    monkeypatch.setattr(bias, "chain", chained(target))
+    nodes = bias.closed_loop(Window(), [None] * 3)
+    assert nodes[0] == pytest.approx(target, rel=0, abs=1e-12)
+    assert nodes[3] == pytest.approx(target, rel=0, abs=1e-12)
+
+
+@pytest.mark.parametrize("target", [0.3, 0.9, 0.3 - 1e-6, 0.9 + 1e-6])
+def test_closed_loop_without_a_solution_in_the_window_fails(monkeypatch, target):
+    monkeypatch.setattr(bias, "chain", chained(target))
+    with pytest.raises(bias.BiasError, match=r"out = in has no solution for in between 0.3 and 0.9 V"):
+        bias.closed_loop(Window(), [None] * 3)
+
+
+@pytest.mark.parametrize("n1, n2, message", [
+    (0.3, 0.5, "n1 sits at 0.300 V, at the edge"), (0.5, 0.9, "n2 sits at 0.900 V, at the edge"),
+    (0.3 + 1e-6, 0.9 - 1e-6, None),
+])
+def test_closed_loop_node_at_the_edge_of_the_window_fails(monkeypatch, n1, n2, message):
+    monkeypatch.setattr(bias, "chain", chained(0.6, n1, n2))
+    if message is None:
+        assert bias.closed_loop(Window(), [None] * 3)[1:3] == [n1, n2]
+    else:
+        with pytest.raises(bias.BiasError, match=message):
+            bias.closed_loop(Window(), [None] * 3)
+
+
+class Drains:
+    def __init__(self, *drain_voltages):
+        self.drain_voltages = drain_voltages
+
+
+@pytest.mark.parametrize("nmos, pmos", [((0.3, 1.2), (0.2, 1.1)), ((0.2, 1.1), (0.3, 1.2))])
+def test_drain_window_is_the_narrower_of_the_two_tables(monkeypatch, nmos, pmos):
+    windows = {bias.NMOS: Drains(*nmos), bias.PMOS: Drains(*pmos)}
+    monkeypatch.setattr(bias.gmid, "load", lambda device, process, folder: windows[device])
+    corner = bias.Corner("tt", 27, 1.2)
+    assert (corner.low, corner.high) == (0.3, 1.1)
+    assert corner.window() == (0.3, pytest.approx(0.9, rel=1e-12, abs=0))
+
+
+@pytest.mark.parametrize("vdd, fails", [(0.6, True), (0.6 - 1e-9, True), (0.6 + 1e-9, False)])
+def test_supply_must_leave_a_drain_window(monkeypatch, vdd, fails):
+    monkeypatch.setattr(bias.gmid, "load", lambda device, process, folder: Drains(0.3, 1.2))
+    if fails:
+        with pytest.raises(bias.BiasError, match=f"vdd of {vdd} V leaves no drain window"):
+            bias.Corner("tt", 27, vdd)
+    else:
+        assert bias.Corner("tt", 27, vdd).window() == (0.3, pytest.approx(0.3, rel=1e-6, abs=0))

@@ -59,5 +59,30 @@ def test_bad_sizes_fail(tmp_path, change, message):
 
 
 def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(passives.PassiveError, match="ngspice"):
+    with pytest.raises(passives.PassiveError, match="ngspice: ngspice exited 1 in"):
         passives.rppd(0.5, 20.0, tmp_path / "run", res="nocorner")
+
+
+@pytest.mark.parametrize("w, l", [(0.0, 20.0), (0.5, 0.0), (-0.5, 20.0)])
+def test_segment_of_no_size_fails(tmp_path, w, l):
+    with pytest.raises(passives.PassiveError, match=f"rppd of {w} x {l} um: both sides must be positive"):
+        passives.rppd(w, l, tmp_path / "run")
+
+
+@pytest.mark.parametrize("resistance, capacitance, passes", [
+    (1.0e4, 1e-15, True), (1e-300, 1e-300, True), (0.0, 1e-15, False), (1.0e4, 0.0, False), (-1.0e4, 1e-15, False),
+])
+def test_segment_figures_must_be_positive(tmp_path, monkeypatch, resistance, capacitance, passes):
+    printed = f"resistance = {resistance!r}\ncapacitance = {capacitance!r}\n"
+    monkeypatch.setattr(passives, "run_deck", lambda text, folder: printed)
+    if passes:
+        assert passives.rppd(0.5, 20.0, tmp_path / "run") == (resistance, capacitance)
+    else:
+        with pytest.raises(passives.PassiveError, match=f"gave R = {resistance!r} and C = {capacitance!r}"):
+            passives.rppd(0.5, 20.0, tmp_path / "run")
+
+
+def test_segment_figures_must_be_printed(tmp_path, monkeypatch):
+    monkeypatch.setattr(passives, "run_deck", lambda text, folder: "resistance = 1e4\n")
+    with pytest.raises(passives.PassiveError, match="ngspice: figures not printed: capacitance"):
+        passives.rppd(0.5, 20.0, tmp_path / "run")

@@ -1,5 +1,7 @@
 import dataclasses
+import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -36,6 +38,8 @@ def test_read_case():
     ("cf_ff = 45", "cf_ff = 0", "cf_ff is 0"),
     ("c_range_ff = [0, 600]", "c_range_ff = [600, 0]", "c_range_ff is"),
     ("c_range_ff = [0, 600]", "c_range_ff = [0]", "c_range_ff is"),
+    ("c_range_ff = [0, 600]", "c_range_ff = [600, 600]", r"c_range_ff is \[600, 600\], not a rising pair"),
+    ("c_range_ff = [0, 600]", "c_range_ff = [-1, 600]", r"c_range_ff is \[-1, 600\], not a rising pair"),
 ])
 def test_bad_case_fails(tmp_path, old, new, message):
     assert old in CASE.read_text()
@@ -101,8 +105,95 @@ def test_choose_takes_the_least_sensitive_c(monkeypatch, least):
     assert grid[0] > gain.unstable and grid[-1] < closed.stable
 
 
-def test_window_without_room_fails(monkeypatch):
-    monkeypatch.setattr(poles.limits, "numerical_loop_gain_limit", lambda *a: limits.Limit(1.8e-13, 1.81e-13))
-    monkeypatch.setattr(poles.limits, "numerical_closed_loop_limit", lambda *a: limits.Limit(1.7e-13, 1.71e-13))
+@pytest.mark.parametrize("gain, closed", [
+    (limits.Limit(1.8e-13, 1.81e-13), limits.Limit(1.7e-13, 1.71e-13)),
+    # AB unstable from exactly where Z is last found stable leaves no C between
+    (limits.Limit(1.6e-13, 1.7e-13), limits.Limit(1.7e-13, 1.71e-13)),
+])
+def test_window_without_room_fails(monkeypatch, gain, closed):
+    monkeypatch.setattr(poles.limits, "numerical_loop_gain_limit", lambda *a: gain)
+    monkeypatch.setattr(poles.limits, "numerical_closed_loop_limit", lambda *a: closed)
     with pytest.raises(PoleError, match="no C with AB unstable and Z stable"):
         poles.window(None, 0, 6e-13)
+
+
+def test_window_with_the_least_room(monkeypatch):
+    gain, closed = limits.Limit(1.6e-13, 1.7e-13), limits.Limit(1.7e-13 * (1 + 1e-9), 1.71e-13)
+    monkeypatch.setattr(poles.limits, "numerical_loop_gain_limit", lambda *a: gain)
+    monkeypatch.setattr(poles.limits, "numerical_closed_loop_limit", lambda *a: closed)
+    assert poles.window(None, 0, 6e-13) == (gain, closed)
+
+
+@pytest.mark.parametrize("imaginary, dominant", [(2e-6, (1e6, 2.0)), (0.5e-6, (1e7, 4e8))])
+def test_nearly_real_pair_is_not_a_pair(monkeypatch, imaginary, dominant):
+    # a pair whose imaginary part is under a millionth of its magnitude counts as two real poles
+    near = -1e6 + imaginary * 1e6j
+    monkeypatch.setattr(poles.loop, "polynomials",
+                        lambda tia: FakePolynomials([near, near.conjugate(), -1e7 + 4e8j, -1e7 - 4e8j]))
+    found = poles.dominant(type("Tia", (), {"c": 1e-13})())
+    assert found == (pytest.approx(dominant[0], rel=1e-9, abs=0), pytest.approx(dominant[1], rel=1e-6, abs=0))
+
+
+# the comparison of the step with restia: 20 % of restia's figure, either way
+
+LIMIT = {"inside": 1 - 1e-6, "at": 1.0, "past": 1 + 1e-6}
+
+
+@pytest.mark.parametrize("side", ["restia low", "restia high"])
+@pytest.mark.parametrize("where, inside", [("inside", True), ("at", True), ("past", False)])
+def test_within_twenty_percent_of_restia(side, where, inside):
+    # restia's 5 against a step of 6 (restia low) or 4 (restia high) is exactly 20 % off
+    sign = 1 if side == "restia low" else -1
+    measured = 5.0 + sign * 1.0 * LIMIT[where]
+    assert poles.within(measured, 5.0) is inside
+
+
+@pytest.mark.parametrize("measured, predicted", [(math.nan, 5.0), (5.0, math.inf), (5.0, 0.0)])
+def test_within_fails_on_values_it_cannot_compare(measured, predicted):
+    with pytest.raises(PoleError, match="cannot compare"):
+        poles.within(measured, predicted)
+
+
+def found_and_fitted(omega=5.0, decay=5.0):
+    # restia's figures of 5, in rad/s and 1/s, and the step's
+    return SimpleNamespace(omega=5.0, decay=5.0, poles=2, encirclements=2), SimpleNamespace(omega=omega, decay=decay)
+
+
+@pytest.mark.parametrize("figure", ["omega", "decay"])
+@pytest.mark.parametrize("side", ["restia low", "restia high"])
+@pytest.mark.parametrize("where, passed", [("inside", True), ("at", True), ("past", False)])
+def test_verdict_on_each_figure(figure, side, where, passed):
+    # the step's figure is moved to 6 or 4, 20 % above or below restia's, just inside, at and just past it
+    sign = 1 if side == "restia low" else -1
+    found, fitted = found_and_fitted(**{figure: 5.0 + sign * LIMIT[where]})
+    checks = poles.verdicts(found, fitted, 2, 2)
+    name = {"omega": "damped frequency within 20 %", "decay": "decay rate within 20 %"}[figure]
+    other = {"omega": "decay rate within 20 %", "decay": "damped frequency within 20 %"}[figure]
+    assert checks[name] is passed
+    assert checks[other] is True
+    assert all(passed for key, passed in checks.items() if key not in (name, other))
+
+
+def test_verdicts_name_every_check():
+    assert list(poles.verdicts(*found_and_fitted(), 2, 2)) == [
+        "damped frequency within 20 %", "decay rate within 20 %", "restia: AB unstable", "restia: Z stable",
+        "simulated AB unstable, as restia finds"]
+
+
+@pytest.mark.parametrize("change, failed", [
+    (dict(poles=0, encirclements=0), ("restia: AB unstable",)),
+    (dict(encirclements=1), ("restia: Z stable",)),
+    (dict(count=0, restia_count=0), ("simulated AB unstable, as restia finds",)),
+    (dict(count=2, restia_count=0), ("simulated AB unstable, as restia finds",)),
+    (dict(count=0, restia_count=2), ("simulated AB unstable, as restia finds",)),
+    (dict(fitted_decay=-5.0), ("decay rate within 20 %", "simulated AB unstable, as restia finds")),
+])
+def test_verdicts_on_the_counts(change, failed):
+    found, fitted = found_and_fitted()
+    for key in ("poles", "encirclements"):
+        if key in change:
+            setattr(found, key, change[key])
+    if "fitted_decay" in change:
+        fitted.decay = change["fitted_decay"]
+    checks = poles.verdicts(found, fitted, change.get("count", 2), change.get("restia_count", 2))
+    assert [name for name, passed in checks.items() if not passed] == list(failed)

@@ -12,4 +12,5 @@ def test_pole_study(tmp_path):
     figures = (f"C {found.c * 1e15:.2f} fF: restia {found.omega:.4g} rad/s and {found.decay:.4g} /s, "
                f"ngspice {fitted.omega:.4g} rad/s and {fitted.decay:.4g} /s; simulated count {result['count']}, "
                f"restia's {result['restia_count']}")
+    assert len(result["checks"]) == 5, result["checks"]
     assert result["passed"], f"{figures}; {result['checks']}"

@@ -1,9 +1,11 @@
+import math
 import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import minimize_scalar
 
 from restia import derive
 from restia import twoport as tp
@@ -54,7 +56,10 @@ def random_grid(rng, count=8):
 
 
 def close(got, expected, tolerance=1e-9):
-    got, expected = np.broadcast_arrays(np.asarray(got), np.asarray(expected))
+    # an empty or short result must not pass by broadcasting
+    got, expected = np.asarray(got), np.asarray(expected)
+    assert got.size and np.broadcast_shapes(got.shape, expected.shape) == got.shape, (got.shape, expected.shape)
+    got, expected = np.broadcast_arrays(got, expected)
     scale = np.maximum(np.abs(expected), 1e-300)
     return bool(np.all(np.abs(got - expected) <= tolerance * scale))
 
@@ -132,17 +137,68 @@ def test_table_gains(table):
     assert (one * two * three).real == pytest.approx(figures["a0"], rel=0.01, abs=0)
 
 
+def vertex(stages, c):
+    """Frequency of least |g_m1 g_m2 + jwCY_1|, worked apart from equation 4.1.
+
+    With Y_1 = g_1 + jwc_1 the square of the magnitude is a x^2 + b x + G^2 in x = w^2, with
+    a = (C c_1)^2 and b = (C g_1)^2 - 2 G C c_1, G = g_m1 g_m2, whose vertex lies at x = -b / 2a.
+    """
+    one, two, _ = stages
+    g1, c1, product = one.g_out, one.c_out + two.c_gs, one.gm * two.gm
+    a, b = (c * c1) ** 2, (c * g1) ** 2 - 2 * product * c * c1
+    return math.sqrt(-b / (2 * a)) / (2 * math.pi)
+
+
+def magnitude(stages, c, frequency):
+    s = 2j * np.pi * np.asarray(frequency)
+    return np.abs(stages[0].gm * stages[1].gm + s * c * tp.stage_admittances(s, stages)[0])
+
+
 def test_table_gain_minimum(table):
     stages, figures = table
     c = figures["c_ff"] * FEMTO
     frequency = tp.gain_minimum_frequency(stages, c)
     assert frequency / 1e9 == pytest.approx(figures["gain_minimum_ghz"], rel=0.01, abs=0)
+    assert frequency == pytest.approx(vertex(stages, c), rel=1e-9, abs=0)
 
-    # the least |g_m1 g_m2 + sCY_1| on a fine grid lies where equation 4.1 puts it
-    grid = np.linspace(3e9, 6e9, 30001)
-    y1 = tp.stage_admittances(2j * np.pi * grid, stages)[0]
-    factor = np.abs(stages[0].gm * stages[1].gm + 2j * np.pi * grid * c * y1)
-    assert grid[np.argmin(factor)] == pytest.approx(frequency, rel=1e-4, abs=0)
+    # and the magnitude itself is least there, found by a bounded search in frequency alone
+    found = minimize_scalar(lambda f: magnitude(stages, c, f * 1e9), bounds=(3, 6), method="bounded",
+                            options={"xatol": 1e-9})
+    assert found.x * 1e9 == pytest.approx(frequency, rel=1e-6, abs=0)
+
+
+def worked_stages(gm2=3e-4):
+    # g_1 = 1 mS and c_1 = 1 pF give 1 / (2 (r_1 c_1)^2) = 5e17 /s^2; g_m1 g_m2 / (C c_1) = 1.5e18 /s^2
+    # at C = 100 fF, so w^2 = 1e18 /s^2 and the dip lies at 1e9 / 2 pi = 159.155 MHz
+    one = tp.Stage(gm=5e-4, g_out=1e-3, c_gs=2e-12, c_gd=0.0, c_out=0.6e-12)
+    two = tp.Stage(gm=gm2, g_out=1e-4, c_gs=0.4e-12, c_gd=0.0, c_out=0.1e-12)
+    return [one, two, two]
+
+
+def test_gain_minimum_of_a_worked_case():
+    frequency = tp.gain_minimum_frequency(worked_stages(), 100 * FEMTO)
+    assert frequency == pytest.approx(1e9 / (2 * math.pi), rel=1e-12, abs=0)
+    assert frequency == pytest.approx(vertex(worked_stages(), 100 * FEMTO), rel=1e-12, abs=0)
+    grid = frequency * np.array([0.999, 1.0, 1.001])
+    assert np.argmin(magnitude(worked_stages(), 100 * FEMTO, grid)) == 1
+
+
+def exact_stages(gm2):
+    # powers of two, so that g_m1 g_m2 / (C c_1) and 1 / (2 (r_1 c_1)^2) are both exactly 2^59 at gm2 = 2^-12
+    one = tp.Stage(gm=2.0**-12, g_out=2.0**-10, c_gs=0.0, c_gd=0.0, c_out=2.0**-41)
+    two = tp.Stage(gm=gm2, g_out=2.0**-10, c_gs=2.0**-41, c_gd=0.0, c_out=0.0)
+    return [one, two, two]
+
+
+@pytest.mark.parametrize("gm2, found", [(2.0**-12, False), (2.0**-12 * (1 - 2.0**-40), False),
+                                        (2.0**-12 * (1 + 2.0**-40), True)])
+def test_gain_minimum_at_dc(gm2, found):
+    # the dip leaves DC once g_m1 g_m2 / (C c_1) exceeds 1 / (2 (r_1 c_1)^2)
+    if found:
+        assert tp.gain_minimum_frequency(exact_stages(gm2), 2.0**-43) > 0
+    else:
+        with pytest.raises(ValueError, match="no minimum above DC"):
+            tp.gain_minimum_frequency(exact_stages(gm2), 2.0**-43)
 
 
 @pytest.mark.parametrize("c", [0.0, 70 * FEMTO])
@@ -184,6 +240,7 @@ def test_gains_equal_derivation(derived, seed):
     stages, grid, c = random_stages(rng), random_grid(rng), rng.uniform(10, 200) * FEMTO
     _, gains = derived
     closed = (*tp.stage_gains(grid, stages, c), tp.open_loop_gain(grid, stages, c))
+    assert len(closed) == len(gains) == 4
     for got, expected in zip(closed, gains):
         assert close(got, expected(grid, stages, c))
     assert close(tp.open_loop_gain_without_c(grid, stages), gains[3](grid, stages, 0.0))
@@ -208,6 +265,7 @@ def test_gains_with_drain_gate_equal_derivation(derived, seed):
     stages, grid, c = random_stages(rng, drain_gate=True), random_grid(rng), rng.uniform(10, 200) * FEMTO
     _, gains = derived
     closed = (*tp.stage_gains(grid, stages, c), tp.open_loop_gain(grid, stages, c))
+    assert len(closed) == len(gains) == 4
     for got, expected in zip(closed, gains):
         assert close(got, expected(grid, stages, c))
     assert close(tp.open_loop_gain_without_c(grid, stages), gains[3](grid, stages, 0.0))
