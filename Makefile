@@ -94,14 +94,9 @@ antenna: build/tia10.gds
 kit-lvs: build/tia10.gds build/tia10.cdl tools/kit_lvs.py
 	$(PYTHON_EXE) tools/kit_lvs.py build/tia10.gds build/tia10.cdl --top-cell tia10 --run-dir build/tia10/kit_lvs
 
-# the schematic in the LVS form of the kit's symbols; as in tools/xschem_netlist.sh,
-# xschem needs HOME/.xschem and PDK set to the kit, and exits 0 after most failures
-build/tia10.cdl: design/tia10/tia10.sch $(XSCHEMRC)
-	@mkdir -p "$$HOME/.xschem" build
-	@rm -f $@
-	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -o build -N tia10.cdl $< </dev/null
-	@test -s $@ || { echo "kit-lvs: xschem wrote no $@" >&2; exit 1; }
+# the schematic in the LVS form of the kit's symbols
+build/tia10.cdl: design/tia10/tia10.sch tools/xschem_netlist.sh $(XSCHEMRC)
+	tools/xschem_netlist.sh $< build --lvs
 
 # sign-off on what was just built
 signoff: build/tia10.spice build/tia10.gds build/lef/tia10.lef
