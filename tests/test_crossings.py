@@ -1,4 +1,5 @@
 import csv
+import importlib.util
 import re
 import subprocess
 import sys
@@ -12,6 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = "tests/cases/crossings"
 RANGES = product(("tt", "ss", "ff", "sf", "fs"), (1.08, 1.32), (-40, 85), ("typ", "wcs", "bcs"))
 PRODUCT = {(process, vdd, temp, passives, passives) for process, vdd, temp, passives in RANGES}
+
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "tools" / "crossings.py")
+tool = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tool)
 
 
 def crossings(*arguments):
@@ -95,6 +100,43 @@ def test_config_holds_a_point_to_the_mv_and_the_mk(tmp_path, key, value, held):
     assert ("x_sf_108_t85_wcs" in names) is not held
 
 
+def test_config_reads_back_every_field(tmp_path):
+    # tt's params differ from those of the other corners, and ss_mixed holds no point because its res and cap differ
+    out = tmp_path / "params.toml"
+    result = crossings("config", f"{CASES}/params.toml", out)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == f"crossings: 59 points written to {out}\n"
+    text = out.read_text()
+    assert text.splitlines()[:3] == [f"# written by tools/crossings.py from {CASES}/params.toml",
+                                     f'include = "{CASES}/params.toml"', 'name = "params-crossings"']
+
+    config = tomllib.loads(text)
+    added = config["corner"]
+    expected = [(process, vdd, temp, passives) for process, vdd, temp, passives
+                in product(("tt", "ss", "ff", "sf", "fs"), (1.08, 1.32), (-40, 85), ("typ", "wcs", "bcs"))
+                if (process, vdd, temp, passives) != ("ff", 1.32, -40, "bcs")]
+    assert len(added) == 59
+    for corner, (process, vdd, temp, passives) in zip(added, expected):
+        name = f"x_{process}_{round(vdd * 100)}_{'m' if temp < 0 else 't'}{abs(temp)}_{passives}"
+        written = {"name": name, "process": process, "vdd": vdd, "temp": temp,
+                   "params": {"cpd": 40e-12, "cload": 80e-15}}
+        if passives != "typ":
+            written.update(res=passives, cap=passives)
+        assert corner == written
+    assert {"x_ss_108_t85_wcs", "x_ss_108_t85_bcs"} <= {corner["name"] for corner in added}
+
+
+def test_config_without_params_writes_none(tmp_path):
+    out = tmp_path / "pair.toml"
+    assert crossings("config", f"{CASES}/pair.toml", out).returncode == 0
+    added = corners(out)
+    assert len(added) == 59
+    assert "x_ss_108_t85_typ" not in {corner["name"] for corner in added}
+    assert added[0] == {"name": "x_tt_108_m40_typ", "process": "tt", "vdd": 1.08, "temp": -40}
+    assert added[-1] == {"name": "x_fs_132_t85_bcs", "process": "fs", "vdd": 1.32, "temp": 85,
+                         "res": "bcs", "cap": "bcs"}
+
+
 @pytest.mark.parametrize("config, says", [
     ("absent.toml", "absent.toml: cannot be read"),
     ("garbled.toml", "garbled.toml: not valid TOML"),
@@ -170,6 +212,120 @@ def test_table_worst(tmp_path, values, where):
         assert [point for point, name in lines if name == row and lines[point, name]["worst"] == "yes"] == [where]
 
 
+def test_table_reads_back_every_column(tmp_path):
+    result, markdown, _ = table(tmp_path, "sheet.toml", "sheet.csv")
+    assert markdown.splitlines() == [
+        f"# Crossings of {CASES}/sheet.toml",
+        "",
+        f"Written by tools/crossings.py from {CASES}/sheet.csv, which holds 3 corners. A figure marked (miss) "
+        "is past its limit, and one marked (near) lies within 10 % of it.",
+        "",
+        "| Point | Process | VDD (V) | Temp (°C) | Passives | bandwidth (MHz) | gain | offset (mV) |",
+        "|---|---|---|---|---|---|---|---|",
+        "| tt | tt | 1.2 | 27 | typ | 10.5 (near) | 45.5 | 3.1 |",
+        "| slow | ss | 1.08 | 85 | res wcs, cap bcs | 14.2 | 44.1 | -4.4 |",
+        "| fast | ff | 1.32 | -40 | bcs | 97.495 | 52.25 | 7.7 |",
+        "",
+        "## Worst figures",
+        "",
+        "| Row | Limit | Worst | Unit | Where | Mark |",
+        "|---|---|---|---|---|---|",
+        "| bandwidth | at least 10 | 10.5 | MHz | tt | near |",
+        "| gain | at least 40 | 44.1 |  | slow |  |",
+        "| offset | at least -20, at most 20 | 7.7 | mV | fast |  |",
+        "",
+        "## Points to keep",
+        "",
+        "- tt: bandwidth 10.5 MHz lies within 10 % of min 10",
+        "",
+        "## Stretch rows",
+        "",
+        "Stretch rows gate nothing, so their marks keep no point.",
+        "",
+        "| Row | Limit | Worst | Unit | Where | Mark |",
+        "|---|---|---|---|---|---|",
+        "| peaking_stretch | at most 0.5 | 0.62 | dB | slow | miss |",
+        "| settling_stretch | at most 5 | no figure | ns |  |  |",
+        "| area | at most 20000 | 3373.6 | um2 | the bounding box of dut |  |",
+        "",
+        "## Rows left out",
+        "",
+        "- wire_length is left out because route.wire_um is measured once on the layout.",
+        "- offset_samples is left out because it runs 30 mismatch samples at the typical corner only.",
+    ]
+
+    # the csv keeps the figure's text, and takes the unit of the figure only where the row has none
+    with open(tmp_path / "table.csv", newline="") as file:
+        sheet = list(csv.reader(file))
+    assert sheet == [
+        ["point", "process", "vdd", "temp", "passives", "row", "stretch", "value", "unit", "limit", "mark",
+         "worst", "keep"],
+        ["tt", "tt", "1.2", "27", "typ", "bandwidth", "no", "10.5", "MHz", "at least 10", "near", "yes", "yes"],
+        ["slow", "ss", "1.08", "85", "res wcs, cap bcs", "bandwidth", "no", "14.2", "MHz", "at least 10", "", "no",
+         "no"],
+        ["fast", "ff", "1.32", "-40", "bcs", "bandwidth", "no", "97.4953", "MHz", "at least 10", "", "no", "no"],
+        ["tt", "tt", "1.2", "27", "typ", "gain", "no", "45.5", "dB", "at least 40", "", "no", "yes"],
+        ["slow", "ss", "1.08", "85", "res wcs, cap bcs", "gain", "no", "44.1", "dB", "at least 40", "", "yes", "no"],
+        ["fast", "ff", "1.32", "-40", "bcs", "gain", "no", "52.25", "dB", "at least 40", "", "no", "no"],
+        ["tt", "tt", "1.2", "27", "typ", "offset", "no", "3.1", "mV", "at least -20, at most 20", "", "no", "yes"],
+        ["slow", "ss", "1.08", "85", "res wcs, cap bcs", "offset", "no", "-4.4", "mV", "at least -20, at most 20", "",
+         "no", "no"],
+        ["fast", "ff", "1.32", "-40", "bcs", "offset", "no", "7.7", "mV", "at least -20, at most 20", "", "yes",
+         "no"],
+        ["tt", "tt", "1.2", "27", "typ", "peaking_stretch", "yes", "0.3", "dB", "at most 0.5", "", "no", "yes"],
+        ["slow", "ss", "1.08", "85", "res wcs, cap bcs", "peaking_stretch", "yes", "0.62", "dB", "at most 0.5", "miss",
+         "yes", "no"],
+        ["fast", "ff", "1.32", "-40", "bcs", "peaking_stretch", "yes", "0.41", "dB", "at most 0.5", "", "no", "no"],
+        ["the bounding box of dut", "", "", "", "", "area", "yes", "3373.6", "um2", "at most 20000", "", "yes", ""],
+    ]
+
+    assert result.stdout == "tt  bandwidth 10.5 MHz lies within 10 % of min 10\n"
+    assert result.stderr.splitlines() == [
+        "crossings: wire_length is left out because route.wire_um is measured once on the layout.",
+        "crossings: offset_samples is left out because it runs 30 mismatch samples at the typical corner only.",
+        f"crossings: points to keep: 1, table in {tmp_path / 'table.md'}",
+    ]
+
+
+def test_table_keeps_only_points_with_a_mark(tmp_path):
+    # slow misses only the stretch row, which gates nothing
+    _, markdown, lines = table(tmp_path, "sheet.toml", "sheet.csv")
+    assert lines["slow", "peaking_stretch"]["mark"] == "miss"
+    assert {point: lines[point, row]["keep"] for point in ("tt", "slow", "fast")
+            for row in ("bandwidth", "peaking_stretch")} == {"tt": "yes", "slow": "no", "fast": "no"}
+    assert [line for line in markdown.splitlines() if line.startswith("- ") and ":" in line] == [
+        "- tt: bandwidth 10.5 MHz lies within 10 % of min 10"]
+
+
+def test_table_without_a_point_to_keep(tmp_path):
+    result, markdown, lines = table(tmp_path, "pair.toml", "worst_first.csv")
+    assert "## Points to keep\n\nNo point misses a row or lies within 10 % of a limit.\n" in markdown
+    assert "## Stretch rows" not in markdown and "## Rows left out" not in markdown
+    assert {line["keep"] for line in lines.values()} == {"no"}
+    assert result.stdout == ""
+    assert result.stderr.endswith(f"crossings: points to keep: 0, table in {tmp_path / 'table.md'}\n")
+
+
+# a limit of 0 has no band of 10 % around it, so only the figure exactly at it can be near
+@pytest.mark.parametrize("point, row, mark", [
+    pytest.param("tt", "headroom", "near", marks=pytest.mark.xfail(
+        strict=True, reason="a figure exactly at a limit of 0 is not marked near, unlike one at any other limit")),
+    ("below", "headroom", "miss"),
+    ("above", "headroom", ""),
+    pytest.param("tt", "overshoot", "near", marks=pytest.mark.xfail(
+        strict=True, reason="a figure exactly at a limit of 0 is not marked near, unlike one at any other limit")),
+    ("below", "overshoot", ""),
+    ("above", "overshoot", "miss"),
+])
+def test_table_marks_at_a_limit_of_zero(tmp_path, point, row, mark):
+    result, markdown, lines = table(tmp_path, "zero.toml", "zero.csv")
+    assert lines[point, row]["mark"] == mark
+    assert "| headroom | at least 0 | -0.001 | mV | below | miss |" in markdown
+    assert "| overshoot | at most 0.0 | 0.001 | % | above | miss |" in markdown
+    assert "below  headroom -0.001 mV misses min 0" in result.stdout.splitlines()
+    assert "above  overshoot 0.001 % misses max 0.0" in result.stdout.splitlines()
+
+
 @pytest.mark.parametrize("config, values, says", [
     ("pair.toml", "absent.csv", "absent.csv: cannot be read"),
     ("absent.toml", "worst_first.csv", "absent.toml: cannot be read"),
@@ -189,6 +345,102 @@ def test_table_bad_input(tmp_path, config, values, says):
     assert says in result.stderr
     assert not markdown.exists() and not sheet.exists()
     assert result.stdout == ""
+
+
+# rows
+
+ROW_BASE = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.08
+temp = 85
+
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+"""
+
+
+def rows_of(text, earlier=None):
+    config = tomllib.loads(ROW_BASE)
+    config.update(tomllib.loads(text))
+    files = ([("limits.toml", tomllib.loads(earlier))] if earlier else []) + [("rows.toml", config)]
+    return tool.read_rows(files, tool.read_corners(files))
+
+
+PEAKING = '[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmax = 1\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    ('spec = {name = "peaking", figure = "ac.peaking_db", max = 1}',
+     r"^rows\.toml: spec must be written as \[\[spec\]\] tables$"),
+    ('bench = "ac"', r"^rows\.toml: bench must be written as \[\[bench\]\] tables$"),
+    ('[[spec]]\nfigure = "ac.peaking_db"\nmax = 1', r"^rows\.toml: a \[\[spec\]\] row has no name$"),
+    ('[[spec]]\nname = ""\nfigure = "ac.peaking_db"\nmax = 1', r"^rows\.toml: a \[\[spec\]\] row has no name$"),
+    ('[[spec]]\nname = 3\nfigure = "ac.peaking_db"\nmax = 1', r"^rows\.toml: a \[\[spec\]\] row has no name$"),
+    (PEAKING + PEAKING, r"^rows\.toml: row peaking is defined twice$"),
+    ('[[spec]]\nname = "peaking"\nmax = 1',
+     r"^rows\.toml: row peaking has no figure of the form BENCH\.NAME$"),
+    ('[[spec]]\nname = "peaking"\nfigure = "peaking_db"\nmax = 1',
+     r"^rows\.toml: row peaking has no figure of the form BENCH\.NAME$"),
+    ('[[spec]]\nname = "peaking"\nfigure = ["ac.peaking_db"]\nmax = 1',
+     r"^rows\.toml: row peaking has no figure of the form BENCH\.NAME$"),
+    ('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmax = "1"',
+     r"^rows\.toml: row peaking has max = '1', not a number$"),
+    ('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmin = true',
+     r"^rows\.toml: row peaking has min = True, not a number$"),
+    ('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nunit = "dB"',
+     r"^rows\.toml: row peaking has neither min nor max$"),
+    (PEAKING + 'corners = "tt"', r"^rows\.toml: row peaking has corners 'tt', not a list of its corners$"),
+    (PEAKING + 'corners = ["tt", "fast"]',
+     r"^rows\.toml: row peaking has corners \['tt', 'fast'\], not a list of its corners$"),
+    (PEAKING + 'at = [1e-6, 2e-6]', r"^rows\.toml: row peaking sweeps 'at', whose figures have no single corner$"),
+    pytest.param('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmax = nan',
+                 r"^rows\.toml: row peaking has max = nan, not a number$",
+                 marks=pytest.mark.xfail(
+                     strict=True, reason="a limit of nan is taken, and judging against it ends in a traceback")),
+    pytest.param('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmin = -inf',
+                 r"^rows\.toml: row peaking has min = -inf, not a number$",
+                 marks=pytest.mark.xfail(
+                     strict=True, reason="a limit of -inf is taken, and judging against it ends in a traceback")),
+])
+def test_rows_bad_input(text, message):
+    with pytest.raises(tool.CrossingsError, match=message):
+        rows_of(text)
+
+
+def test_rows_defined_twice_across_files():
+    with pytest.raises(tool.CrossingsError, match=r"^rows\.toml: row peaking is defined twice$"):
+        rows_of(PEAKING, earlier=PEAKING)
+
+
+@pytest.mark.parametrize("text, kind", [
+    (PEAKING, "corner"),
+    (PEAKING + 'corners = ["slow"]', "corner"),
+    (PEAKING + "samples = 30\nat = [1e-6, 2e-6]", "sampled"),
+    (PEAKING + "stretch = true\nat = [1e-6, 2e-6]", "stretch"),
+    (PEAKING + 'stretch = "yes"', "corner"),
+    ('[[spec]]\nname = "peaking"\nfigure = "dut.peaking_db"\nmax = 1\nat = [1e-6, 2e-6]', "layout"),
+])
+def test_rows_kind(text, kind):
+    assert rows_of(text)["peaking"].kind == kind
+
+
+def test_rows_read_back():
+    rows = rows_of('[[spec]]\nname = "offset"\nfigure = "ac.offset_mv"\nmin = -20\nmax = 25.5\nunit = "mV"\n'
+                   'corners = ["slow"]\n\n[[spec]]\nname = "headroom"\nfigure = "ac.headroom_mv"\nmin = 0\n'
+                   'samples = 30')
+    offset, headroom = rows["offset"], rows["headroom"]
+    assert (offset.name, offset.figure, offset.unit, offset.low, offset.high, offset.kind, offset.corners,
+            offset.samples) == ("offset", "ac.offset_mv", "mV", -20, 25.5, "corner", ["slow"], None)
+    assert (headroom.low, headroom.high, headroom.unit, headroom.kind, headroom.samples) == (0, None, "", "sampled", 30)
 
 
 # light states of the ac bench
@@ -237,6 +489,89 @@ def test_states_worst_of_each(tmp_path):
         lines = list(csv.DictReader(file))
     assert len(lines) == 27
     assert {"point": "slow", "state": "drawn_1u5", "peaking_db": "1.36", "bw_mhz": "23.0"} in lines
+
+
+def every_state(text):
+    # the three-column tables under each "Every state at" heading
+    tables, heading = {}, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            heading = line[3:]
+            tables[heading] = {}
+            continue
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if heading and line.startswith("|") and len(cells) == 3 and cells[0] not in ("State", "---"):
+            tables[heading][cells[0]] = cells[1:]
+    return tables
+
+
+def test_states_read_back(tmp_path):
+    runs = state_logs(tmp_path)
+    result, markdown, sheet = states(tmp_path, runs)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == f"crossings: light states in {markdown}\n"
+    text = markdown.read_text()
+    assert text.splitlines()[:3] == [
+        f"# Light states of {CASES}/states.toml", "",
+        f"Written by tools/crossings.py from the ac bench's run logs under {runs}, at 3 corners. Peaking is judged "
+        "against the row peaking_lit (at most 1 dB) and bandwidth against bandwidth_lit (at least 10 MHz). drawn "
+        "states draw the photocurrent out of in and raise out, pushed states push it into in and lower out."]
+    assert "| State | Peaking, largest (dB) | Where | Bandwidth, least (MHz) | Where |" in text
+    assert worst_rows(text) == {
+        "dark": ["0.03", "slow", "12.5", "fast"],
+        "drawn_0u5": ["0.06", "slow", "13.9", "fast"],
+        "drawn_1u0": ["0.46", "slow", "15.2", "fast"],
+        "drawn_1u5": ["1.36 (miss)", "slow", "16.8", "fast"],
+        "drawn_2u0": ["2.76 (miss)", "slow", "18.3", "fast"],
+        "pushed_0u5": ["0.1", "fast", "11.2", "fast"],
+        "pushed_1u0": ["0.3", "fast", "10.4 (near)", "fast"],
+        "pushed_1u5": ["0.95 (near)", "fast", "9.9 (miss)", "fast"],
+        "pushed_2u0": ["0.7", "fast", "9.5 (miss)", "fast"],
+    }
+
+    # every state at the point of each worst lit figure, peaking first
+    tables = every_state(text)
+    assert "| State | Peaking (dB) | Bandwidth (MHz) |" in text
+    assert tables["Every state at slow, the point of the largest lit peaking"] == {
+        "dark": ["0.03", "14.1"], "drawn_0u5": ["0.06", "16"], "drawn_1u0": ["0.46", "19.5"],
+        "drawn_1u5": ["1.36 (miss)", "23"], "drawn_2u0": ["2.76 (miss)", "27.5"], "pushed_0u5": ["0.02", "13"],
+        "pushed_1u0": ["0.01", "12.1"], "pushed_1u5": ["0", "11.4"], "pushed_2u0": ["0", "10.8 (near)"],
+    }
+    assert tables["Every state at fast, the point of the least lit bandwidth"] == {
+        "dark": ["0", "12.5"], "drawn_0u5": ["0", "13.9"], "drawn_1u0": ["0.01", "15.2"],
+        "drawn_1u5": ["0.02", "16.8"], "drawn_2u0": ["0.04", "18.3"], "pushed_0u5": ["0.1", "11.2"],
+        "pushed_1u0": ["0.3", "10.4 (near)"], "pushed_1u5": ["0.95 (near)", "9.9 (miss)"],
+        "pushed_2u0": ["0.7", "9.5 (miss)"],
+    }
+
+    # the csv keeps the printed text of each figure, point by point in the order of the corners
+    with open(sheet, newline="") as file:
+        lines = list(csv.reader(file))
+    assert lines[0] == ["point", "state", "peaking_db", "bw_mhz"]
+    order = ["dark", "drawn_0u5", "drawn_1u0", "drawn_1u5", "drawn_2u0",
+             "pushed_0u5", "pushed_1u0", "pushed_1u5", "pushed_2u0"]
+    assert [line[:2] for line in lines[1:]] == [[point, state] for point in ("tt", "slow", "fast") for state in order]
+    assert lines[10:19] == [
+        ["slow", "dark", "0.03", "14.1"], ["slow", "drawn_0u5", "0.06", "16.0"], ["slow", "drawn_1u0", "0.46", "19.5"],
+        ["slow", "drawn_1u5", "1.36", "23.0"], ["slow", "drawn_2u0", "2.76", "27.5"],
+        ["slow", "pushed_0u5", "0.02", "13.0"], ["slow", "pushed_1u0", "0.01", "12.1"],
+        ["slow", "pushed_1u5", "0", "11.4"], ["slow", "pushed_2u0", "0", "10.8"],
+    ]
+
+
+def test_states_in_the_dark_only(tmp_path):
+    # without a lit state there is no lit worst, so neither every-state table nor printed line
+    def dark(corner, text):
+        return "\n".join(line for line in text.splitlines() if "_dark_" in line) + "\n"
+    result, markdown, sheet = states(tmp_path, state_logs(tmp_path, dark))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    text = markdown.read_text()
+    assert "## Every state" not in text
+    assert worst_rows(text) == {"dark": ["0.03", "slow", "12.5", "fast"]}
+    with open(sheet, newline="") as file:
+        assert list(csv.reader(file))[1:] == [["tt", "dark", "0", "16.4"], ["slow", "dark", "0.03", "14.1"],
+                                              ["fast", "dark", "0", "12.5"]]
 
 
 def swap(first, second, name):
