@@ -151,6 +151,48 @@ def test_config_bad_input(tmp_path, config, says):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nprocess = "tt"\nvdd = 1.2\ntemp = 27', r"^{path}: a \[\[corner\]\] has no name$"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27', r"^{path}: corner tt has no process$"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "1.2"\ntemp = 27', r"^{path}: corner tt has no number for vdd$"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = true', r"^{path}: corner tt has no number for temp$"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nres = 3',
+     r"^{path}: corner tt has res = 3, not a name$"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nparams = 3',
+     r"^{path}: corner tt has params that are not a table$"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'
+     '[[corner]]\nname = "tt"\nprocess = "ss"\nvdd = 1.08\ntemp = 85', r"^{path}: corner tt is defined twice$"),
+    ('corner = "tt"', r"^{path}: corner must be written as \[\[corner\]\] tables$"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'
+     '[[corner]]\nname = "x_tt_108_m40_typ"\nprocess = "ss"\nvdd = 1.08\ntemp = -40',
+     r"^{path}: corner x_tt_108_m40_typ exists but is not the point it names$"),
+    ('include = 3', r"^{path}: include must be a path or a list of paths$"),
+    ('include = ["{path}"]', r"^{path}: includes {path}, which includes {path} again$"),
+])
+def test_config_garbled(tmp_path, text, message):
+    path = tmp_path / "bad.toml"
+    path.write_text(text.replace("{path}", str(path)))
+    with pytest.raises(tool.CrossingsError, match=message.replace("{path}", re.escape(str(path)))):
+        tool.crossings_config(path)
+
+
+def test_config_include_loop(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    first.write_text(f'include = "{second}"\n')
+    second.write_text(f'include = "{first}"\n')
+    with pytest.raises(tool.CrossingsError,
+                       match=f"^{re.escape(str(second))}: includes {re.escape(str(first))}, which includes "
+                             f"{re.escape(str(second))} again$"):
+        tool.crossings_config(first)
+
+
+def test_config_not_text(tmp_path):
+    path = tmp_path / "binary.toml"
+    path.write_bytes(b"\xff\xfe\x00name")
+    with pytest.raises(tool.CrossingsError, match=f"^{re.escape(str(path))}: not text$"):
+        tool.crossings_config(path)
+
+
 # table
 
 def test_table_marks(tmp_path):
@@ -345,6 +387,48 @@ def test_table_bad_input(tmp_path, config, values, says):
     assert says in result.stderr
     assert not markdown.exists() and not sheet.exists()
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"", r": the first line is not row,where,value,unit,netlist$"),
+    (b"row,where,value,unit\npeaking,tt,0.2,dB\n", r": the first line is not row,where,value,unit,netlist$"),
+    (b"row,where,value,unit,netlist\npeaking,tt,0.2,dB,layout,extra\n", r", line 2: 6 fields, not 5$"),
+    (b'row,where,value,unit,netlist\npeaking,tt,"0.2"x,dB,layout\n', r": not a readable CSV file \("),
+    (b"row,where,value,unit,netlist\npeaking,tt,0.\xb5,dB,layout\n", r": not a readable CSV file \("),
+    (b"row,where,value,unit,netlist\npeaking,tt,,dB,layout\n", r", line 2: peaking at tt is '', not a number$"),
+    (b"row,where,value,unit,netlist\npeaking,tt,-inf,dB,layout\n", r", line 2: peaking at tt is '-inf', not a number$"),
+])
+def test_values_garbled(tmp_path, content, message):
+    path = tmp_path / "values.csv"
+    path.write_bytes(content)
+    with pytest.raises(tool.CrossingsError, match="^" + re.escape(str(path)) + message):
+        tool.read_values(path)
+
+
+def test_table_needs_a_row_at_every_corner(tmp_path):
+    config = tmp_path / "stretch_only.toml"
+    config.write_text((ROOT / CASES / "pair.toml").read_text().replace('unit = "', 'stretch = true\nunit = "'))
+    with pytest.raises(tool.CrossingsError, match=f"^{re.escape(str(config))}: no \\[\\[spec\\]\\] row is judged "
+                                                  "at every corner$"):
+        tool.crossings_table(config, ROOT / CASES / "worst_first.csv")
+
+
+def test_table_needs_a_figure_at_some_corner(tmp_path):
+    values = tmp_path / "samples_only.csv"
+    values.write_text('row,where,value,unit,netlist\noffset_samples,"tt, 3sigma of 30 samples",-3.4,mV,layout\n')
+    with pytest.raises(tool.CrossingsError, match=f"^{re.escape(str(values))}: no figure at any corner of "):
+        tool.crossings_table(ROOT / CASES / "marks.toml", values)
+
+
+def test_table_writes_nothing_when_a_file_cannot_be_written(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    markdown, sheet = tmp_path / "table.md", blocker / "table.csv"
+    result = crossings("table", f"{CASES}/pair.toml", f"{CASES}/worst_first.csv", markdown, "--csv", sheet)
+    assert result.returncode == 1
+    assert re.search(r"file.*: cannot be written \(.+\); nothing written$", result.stderr.strip()), result.stderr
+    assert not markdown.exists()
+    assert list(tmp_path.iterdir()) == [blocker]
 
 
 # rows
@@ -695,6 +779,15 @@ def test_states_bad_logs_fail(tmp_path, change, message):
     assert result.returncode == 1
     assert re.search(message, result.stderr), result.stderr
     assert "nothing written" in result.stderr
+    assert not markdown.exists() and not sheet.exists()
+
+
+def test_states_log_not_text(tmp_path):
+    runs = state_logs(tmp_path)
+    (runs / "slow" / "run.log").write_bytes(b"bw_dark_mhz = \xb5\n")
+    result, markdown, sheet = states(tmp_path, runs)
+    assert result.returncode == 1
+    assert result.stderr == f"crossings: {runs / 'slow' / 'run.log'}: not text; nothing written\n"
     assert not markdown.exists() and not sheet.exists()
 
 
