@@ -296,7 +296,7 @@ def test_table_reads_back_every_column(tmp_path):
         "- offset_samples is left out because it runs 30 mismatch samples at the typical corner only.",
     ]
 
-    # the csv keeps the figure's text, and takes the unit of the figure only where the row has none
+    # the csv keeps the text of each figure, and the unit of the figure where its row has none
     with open(tmp_path / "table.csv", newline="") as file:
         sheet = list(csv.reader(file))
     assert sheet == [
