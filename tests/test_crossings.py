@@ -350,12 +350,10 @@ def test_table_without_a_point_to_keep(tmp_path):
 
 # a limit of 0 has no band of 10 % around it, so only the figure exactly at it can be near
 @pytest.mark.parametrize("point, row, mark", [
-    pytest.param("tt", "headroom", "near", marks=pytest.mark.xfail(
-        strict=True, reason="a figure exactly at a limit of 0 is not marked near, unlike one at any other limit")),
+    ("tt", "headroom", "near"),
     ("below", "headroom", "miss"),
     ("above", "headroom", ""),
-    pytest.param("tt", "overshoot", "near", marks=pytest.mark.xfail(
-        strict=True, reason="a figure exactly at a limit of 0 is not marked near, unlike one at any other limit")),
+    ("tt", "overshoot", "near"),
     ("below", "overshoot", ""),
     ("above", "overshoot", "miss"),
 ])
@@ -486,14 +484,10 @@ PEAKING = '[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmax = 1\n'
     (PEAKING + 'corners = ["tt", "fast"]',
      r"^rows\.toml: row peaking has corners \['tt', 'fast'\], not a list of its corners$"),
     (PEAKING + 'at = [1e-6, 2e-6]', r"^rows\.toml: row peaking sweeps 'at', whose figures have no single corner$"),
-    pytest.param('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmax = nan',
-                 r"^rows\.toml: row peaking has max = nan, not a number$",
-                 marks=pytest.mark.xfail(
-                     strict=True, reason="a limit of nan is taken, and judging against it ends in a traceback")),
-    pytest.param('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmin = -inf',
-                 r"^rows\.toml: row peaking has min = -inf, not a number$",
-                 marks=pytest.mark.xfail(
-                     strict=True, reason="a limit of -inf is taken, and judging against it ends in a traceback")),
+    ('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmax = nan',
+     r"^rows\.toml: row peaking has max = nan, not a number$"),
+    ('[[spec]]\nname = "peaking"\nfigure = "ac.peaking_db"\nmin = -inf',
+     r"^rows\.toml: row peaking has min = -inf, not a number$"),
 ])
 def test_rows_bad_input(text, message):
     with pytest.raises(tool.CrossingsError, match=message):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import os
 import re
 import sys
@@ -185,7 +186,7 @@ def bound(path, entry, key):
     value = entry.get(key)
     if value is None:
         return None
-    if not is_number(value):
+    if not is_number(value) or not math.isfinite(value):
         raise CrossingsError(f"{path}: row {entry['name']} has {key} = {value!r}, not a number")
     return Decimal(repr(value))
 
@@ -264,16 +265,17 @@ def limit_text(row):
 
 
 def mark(row, value):
+    # a limit of 0 has no band, so a figure exactly at any limit is near
     marks = []
     if row.low is not None:
         if value < row.low:
             marks.append("miss")
-        elif value < row.low + abs(row.low) * BAND:
+        elif value == row.low or value < row.low + abs(row.low) * BAND:
             marks.append("near")
     if row.high is not None:
         if value > row.high:
             marks.append("miss")
-        elif value > row.high - abs(row.high) * BAND:
+        elif value == row.high or value > row.high - abs(row.high) * BAND:
             marks.append("near")
     return "miss" if "miss" in marks else "near" if marks else ""
 
