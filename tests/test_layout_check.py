@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -58,6 +59,11 @@ FAULTS = {
     "pmos_no_right_dummy": [f"FAIL  {PMOS_ROW}, right end at x 11.75: not a dummy, gate on $"],
     "dummy_gate_on_signal": [f"FAIL  {NMOS_ROW}, left end at x 7.35: not a dummy, gate on $"],
     "dummy_gate_floating": [f"FAIL  {PMOS_ROW}, right end at x 12.85: not a dummy, gate on $"],
+    "nmos_left_dummy_at_diffusion_end": [f"FAIL  {NMOS_ROW}, left end at x 7.35: not a dummy, gate on vss"],
+    "tie_through_stack_onto_mim": [f"FAIL  {PMOS_ROW}, right end at x 12.85: not a dummy, gate on $"],
+    "dummy_tie_across_res": [f"FAIL  {NMOS_ROW}, left end at x 7.35: not a dummy, gate on $"],
+    "dummy_tie_across_polyres": [f"FAIL  {NMOS_ROW}, left end at x 7.35: not a dummy, gate on $"],
+    "dummy_gate_under_res": [f"FAIL  {NMOS_ROW}, left end at x 8.45: not a dummy, gate on $"],
     "well_across_row": [f"FAIL  gate at x {x} y 6.00: lies across the NWell edge"
                         for x in ["7.35", "8.45", "9.55", "10.65", "11.75", "12.85"]]
                        + [f"FAIL  {P_RING}: the array has no nmos gates"],
@@ -76,6 +82,40 @@ PASSING = {
     # NWell touching the p+ ring and flush with the n+ ring
     "p_ring_touching_well": CLEAN[:2],
     "n_ring_flush_with_well": CLEAN[:2],
+}
+
+# every net a failed dummy is probed on, where $ stands for a net without a label
+DUMMY_NETS = {
+    "nmos_no_left_dummy": ("$", "vss", "$"),
+    "nmos_no_right_dummy": ("$", "$", "vss"),
+    "pmos_no_left_dummy": ("$", "vdd", "$"),
+    "pmos_no_right_dummy": ("$", "$", "vdd"),
+    "dummy_gate_on_signal": ("$", "vss", "vss"),
+    "dummy_gate_floating": ("$", "vdd", "vdd"),
+    "nmos_left_dummy_at_diffusion_end": ("vss", "nothing", "vss"),
+    "tie_through_stack_onto_mim": ("$", "vdd", "vdd"),
+    "dummy_tie_across_res": ("$", "vss", "vss"),
+    "dummy_tie_across_polyres": ("$", "vss", "vss"),
+    "dummy_gate_under_res": ("$", "vss", "$"),
+}
+
+# labels on the drawing and pin purposes, and a dummy tied through every via up to TopMetal1
+SAME_AS_CLEAN = ["labels_on_drawing", "labels_on_pin", "tie_through_stack"]
+
+
+def row_lines(*rows):
+    return [f"ok    nmos row at y {bottom} to {top}, {end} end at x {x}: dummy on vss"
+            for bottom, top, left, right in rows for end, x in [("left", left), ("right", right)]]
+
+
+# nmos row lines of the cases with gates at several heights
+ROWS = {
+    "staggered_rising": row_lines(("5.50", "6.75", "7.35", "12.85")),
+    "staggered_falling": row_lines(("5.50", "6.75", "7.35", "12.85")),
+    "apart_rising": row_lines(("5.50", "6.00", "7.35", "9.55"), ("6.00", "6.75", "10.65", "12.85")),
+    "apart_falling": row_lines(("5.50", "6.00", "10.65", "12.85"), ("6.00", "6.75", "7.35", "9.55")),
+    "overlapping_rising": row_lines(("5.50", "6.75", "7.35", "12.85")),
+    "overlapping_falling": row_lines(("5.50", "6.75", "7.35", "12.85")),
 }
 
 UNUSABLE = {
@@ -118,7 +158,7 @@ def runs(cases):
 
 
 def test_every_drawn_case_is_checked(runs):
-    assert set(runs) == {"clean", *FAULTS, *PASSING, *UNUSABLE}
+    assert set(runs) == {"clean", *FAULTS, *PASSING, *SAME_AS_CLEAN, *ROWS, *UNUSABLE}
 
 
 def test_clean_array_passes(runs):
@@ -132,6 +172,29 @@ def test_contacts_are_counted_on_each_side(runs, name):
     status, lines = runs[name]
     assert status == 0, lines
     assert lines == PASSING[name] + CLEAN[2:]
+
+
+@pytest.mark.parametrize("name", SAME_AS_CLEAN)
+def test_case_passes_as_the_clean_array(runs, name):
+    status, lines = runs[name]
+    assert status == 0, lines
+    assert lines == CLEAN
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_gates_whose_heights_overlap_make_one_row(runs, name):
+    status, lines = runs[name]
+    assert status == 0, lines
+    assert lines == CLEAN[:2] + ROWS[name] + CLEAN[4:]
+
+
+@pytest.mark.parametrize("name", DUMMY_NETS)
+def test_failed_dummy_names_its_gate_and_both_diffusions(runs, name):
+    gate, left, right = (re.escape(net).replace(r"\$", r"\$\d+") for net in DUMMY_NETS[name])
+    failed = [line for line in runs[name][1] if line.startswith("FAIL  ") and "not a dummy" in line]
+    assert len(failed) == 1, runs[name][1]
+    assert re.fullmatch(rf".*: not a dummy, gate on {gate}, left diffusion on {left}, right diffusion on {right}",
+                        failed[0]), failed[0]
 
 
 @pytest.mark.parametrize("name", FAULTS)

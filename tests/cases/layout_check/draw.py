@@ -4,8 +4,11 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "TopMetal1": (126, 0), "RES": (24, 0), "MIM": (36, 0), "PolyRes": (128, 0)}
 METAL1_TEXT = (8, 25)
+STACK = ["Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 # one row in its ring, in um, drawn as the nmos half with the ring's outer corner at the origin
 DIFFUSION = 0.6
@@ -20,6 +23,18 @@ DRAINS = {2, 4}
 ROW_RIGHT = ROW_LEFT + (FINGERS + 1) * DIFFUSION + FINGERS * LENGTH
 WIDTH = ROW_RIGHT + 1.5
 
+# y ranges of the nmos gates, LOW, MIDDLE and HIGH being 0 to 10, 2 to 20 and 15 to 25 in steps of 0.05 um
+# HIGH starts below the top of MIDDLE but above the top of LOW, ABOVE starts on the top of LOW, OVERLAPPING 1 nm below it
+ROW = (2.5, 3.5)
+LOW = (2.5, 3.0)
+MIDDLE = (2.6, 3.5)
+HIGH = (3.25, 3.75)
+ABOVE = (3.0, 3.75)
+OVERLAPPING = (2.999, 3.75)
+
+# gate ties of two rows of three fingers with a dummy at each end
+DUMMIES = ["supply", "in", "supply", "supply", "in", "supply"]
+
 # pmos half mirrored above it, in NWell
 PMOS_BOTTOM = 6.4
 WELL_OVER = 0.4
@@ -33,6 +48,8 @@ DEFAULTS = {
     "nmos_ring": "closed", "pmos_ring": "closed", "gap": 0.19, "bare": None, "sparse": {}, "placed": {},
     "nmos_left": "supply", "nmos_right": "supply", "pmos_left": "supply", "pmos_right": "top",
     "top_tie": True, "rows": True, "well": (WELL_OVER, WELL_OVER), "placements": 1, "without": None,
+    "heights": [ROW] * FINGERS, "ties": None, "drains": DRAINS, "open_end": False, "labels": METAL1_TEXT,
+    "tie_layer": "Metal2", "tie_on_mim": False, "marker": None,
 }
 CASES = {
     "clean": {},
@@ -64,6 +81,21 @@ CASES = {
     "dummy_gate_on_signal": {"nmos_left": "in"},
     "dummy_gate_floating": {"top_tie": False},
     "no_gates": {"rows": False},
+    # rows of the nmos half, where a gate joins a row when its bottom lies below the highest top so far
+    "staggered_rising": {"heights": [LOW, LOW, MIDDLE, MIDDLE, HIGH, HIGH]},
+    "staggered_falling": {"heights": [HIGH, HIGH, MIDDLE, MIDDLE, LOW, LOW]},
+    "apart_rising": {"heights": [LOW] * 3 + [ABOVE] * 3, "ties": DUMMIES, "drains": set()},
+    "apart_falling": {"heights": [ABOVE] * 3 + [LOW] * 3, "ties": DUMMIES, "drains": set()},
+    "overlapping_rising": {"heights": [LOW] * 3 + [OVERLAPPING] * 3, "ties": DUMMIES, "drains": set()},
+    "overlapping_falling": {"heights": [OVERLAPPING] * 3 + [LOW] * 3, "ties": DUMMIES, "drains": set()},
+    "nmos_left_dummy_at_diffusion_end": {"open_end": True},
+    "labels_on_drawing": {"labels": (8, 0)},
+    "labels_on_pin": {"labels": (8, 2)},
+    "tie_through_stack": {"tie_layer": "TopMetal1"},
+    "tie_through_stack_onto_mim": {"tie_layer": "TopMetal1", "tie_on_mim": True},
+    "dummy_tie_across_res": {"marker": ("RES", "tie")},
+    "dummy_tie_across_polyres": {"marker": ("PolyRes", "tie")},
+    "dummy_gate_under_res": {"marker": ("RES", "gate")},
     "unplaced": {"placements": 0},
     "placed_twice": {"placements": 2},
     **{f"without_{name}": {"without": name} for name in ["Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1"]},
@@ -128,19 +160,27 @@ def half(kind, options):
         shapes.append(("GatPoly", db.DBox(ROW_LEFT, 2.8, ROW_RIGHT, 3.2)))
         return shapes, []
 
-    # diffusion
-    shapes.append(("Activ", db.DBox(ROW_LEFT, 2.5, ROW_RIGHT, 3.5)))
+    # diffusion, each column as high as the fingers beside it
+    heights = options["heights"] if kind == "nmos" else [ROW] * FINGERS
     if kind == "pmos":
         shapes.append(("pSD", db.DBox(ROW_LEFT - 0.2, 2.3, ROW_RIGHT + 0.2, 3.7)))
-    for column in range(FINGERS + 1):
+    drains = options["drains"] if kind == "nmos" else DRAINS
+    first = 1 if kind == "nmos" and options["open_end"] else 0
+    for column in range(first, FINGERS + 1):
+        beside = heights[max(column - 1, 0):column + 1]
+        low, high = min(bottom for bottom, _ in beside), max(top for _, top in beside)
         x = ROW_LEFT + column * (DIFFUSION + LENGTH) + DIFFUSION / 2
-        shapes.append(("Cont", db.DBox(x - CONTACT / 2, 2.92, x + CONTACT / 2, 3.08)))
-        bottom = 2.8 if column in DRAINS else 1.0
-        shapes.append(("Metal1", db.DBox(x - 0.15, bottom, x + 0.15, 3.2)))
+        y = (low + high) / 2
+        shapes.append(("Activ", db.DBox(x - DIFFUSION / 2, low, x + DIFFUSION / 2, high)))
+        shapes.append(("Cont", db.DBox(x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)))
+        bottom = y - 0.2 if column in drains else 1.0
+        shapes.append(("Metal1", db.DBox(x - 0.15, bottom, x + 0.15, y + 0.2)))
 
     # gates
     ties = ["in"] * FINGERS
     ties[0], ties[-1] = options[f"{kind}_left"], options[f"{kind}_right"]
+    if kind == "nmos" and options["ties"]:
+        ties = list(options["ties"])
     signal = []
     top_ties = []
     for finger, tie in enumerate(ties):
@@ -148,6 +188,8 @@ def half(kind, options):
         middle = left + LENGTH / 2
         if tie is None:
             continue
+        low, high = heights[finger]
+        shapes.append(("Activ", db.DBox(left, low, left + LENGTH, high)))
         if tie == "in":
             shapes.append(("GatPoly", db.DBox(left, 2.2, left + LENGTH, 4.5)))
             shapes.append(("Cont", db.DBox(middle - CONTACT / 2, 4.17, middle + CONTACT / 2, 4.33)))
@@ -162,6 +204,14 @@ def half(kind, options):
             top_ties.append(middle)
     if signal:
         shapes.append(("Metal1", db.DBox(min(signal), 4.0, max(signal) + LENGTH, 4.5)))
+
+    # a resistor marker across the tie or over the gate of the left nmos dummy
+    if kind == "nmos" and options["marker"]:
+        layer, place = options["marker"]
+        left = ROW_LEFT + DIFFUSION
+        bottom, top = (1.95, 2.15) if place == "tie" else heights[0]
+        shapes.append((layer, db.DBox(left - 0.1 if place == "tie" else left, bottom,
+                                      left + LENGTH + (0.1 if place == "tie" else 0), top)))
     return shapes, top_ties
 
 
@@ -192,11 +242,16 @@ def draw(path, overrides):
         placement = PLACEMENT * db.DTrans(db.DVector(index * 20.0, 0))
         top.insert(db.DCellInstArray(array.cell_index(), placement))
         frame = placement * PMOS_FRAME
+        tie = options["tie_layer"]
         for x in top_ties if options["top_tie"] else []:
             for y in [0.8, 1.6]:
-                insert(top, "Via1", db.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095).transformed(frame))
-            insert(top, "Metal2", db.DBox(x - 0.15, 0.6, x + 0.15, 1.8).transformed(frame))
-        labels = top.shapes(layout.layer(*METAL1_TEXT))
+                for layer in STACK[:STACK.index(tie)]:
+                    size = 0.15 if "Metal" in layer else 0.095
+                    insert(top, layer, db.DBox(x - size, y - size, x + size, y + size).transformed(frame))
+            insert(top, tie, db.DBox(x - 0.15, 0.6, x + 0.15, 1.8).transformed(frame))
+            if options["tie_on_mim"]:
+                insert(top, "MIM", db.DBox(x - 0.3, 1.3, x + 0.3, 1.9).transformed(frame))
+        labels = top.shapes(layout.layer(*options["labels"]))
         labels.insert(db.DText("vss", placement * db.DTrans(WIDTH / 2, RING / 2)))
         labels.insert(db.DText("vdd", frame * db.DTrans(WIDTH / 2, RING / 2)))
 
