@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -136,6 +137,33 @@ def test_bad_input_fails(tmp_path, gds, netlist, message):
         kit_lvs.check_inputs(gds_path, netlist_path, "tia10")
 
 
+# the kit's reader folds a resistor's model to lower case, with or without brackets
+@pytest.mark.parametrize("model", ["rppd", "RPPD", "Rppd", "rsil", "RSIL", "rhigh", "RHigh"])
+@pytest.mark.parametrize("form", ["$[{}]", "${}"])
+def test_poly_resistor_of_any_case_needs_a_number(model, form):
+    text = f".subckt tia10 a b\nRR1 a b expr_eng(1) $SUB=b {form.format(model)} w=1u l=1u\n.ends\n"
+    with pytest.raises(kit_lvs.CheckError, match=r"^netlist: RR1 has 'expr_eng\(1\)' where the deck needs a number of ohms$"):
+        kit_lvs.check_netlist(text, "tia10")
+
+
+@pytest.mark.parametrize("card, message", [
+    ("rr1 a b expr_eng(1) $SUB=b $[rppd] w=1u l=1u", r"rr1 has 'expr_eng\(1\)' where"),
+    ("RR1 a $[rppd]", "RR1 has 'nothing' where"),
+    ("RR1 a b $[rppd] w=1u l=1u", r"RR1 has '\$\[rppd\]' where"),
+    ("RR1 a b\n+ expr_eng(1)\n+ $SUB=b $[rppd] w=1u l=1u", r"RR1 has 'expr_eng\(1\)' where"),
+    *[(f"RR1 a b {value} $SUB=b $[rppd] w=1u l=1u", f"RR1 has {re.escape(repr(value))} where")
+      for value in ["{10.4k}", "'10.4k'", "k10", "1.0.4k", "10.4k)", "e4", "-"]],
+])
+def test_poly_resistor_card_without_a_number_fails(card, message):
+    with pytest.raises(kit_lvs.CheckError, match=message):
+        kit_lvs.check_netlist(f".subckt tia10 a b\n{card}\n.ends\n", "tia10")
+
+
+@pytest.mark.parametrize("value", ["10400", "10.4k", "10.4K", "1.04e4", "1.04E+4", ".5k", "+10.4k", "10.", "1e4meg"])
+def test_poly_resistor_value_as_a_number_passes(value):
+    kit_lvs.check_netlist(f".subckt tia10 a b\nRR1 a b\n+ {value} $SUB=b $[rppd] w=1u l=1u\n.ends\n", "tia10")
+
+
 def test_netlist_with_numbers_and_upper_case_passes():
     text = (CASES / "expr_eng.cdl").read_text().replace(".subckt tia10", ".SUBCKT TIA10")
     text = re.sub(r"expr_eng\([^$]*\$SUB", "10.4k $SUB", text.replace("\n+", " "))
@@ -165,9 +193,11 @@ def stub(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("mode, time_limit, message", [
     ("no verdict", 60, r"tia10\.log: log holds no verdict"),
-    ("crash", 60, r"run_lvs\.py exited with 3 \(RuntimeError: stub crash in Executable::execute\)"),
+    ("crash", 60, r"run_lvs\.py exited with 3 \(RuntimeError: stub crash in Executable::execute\), see "),
+    ("silent", 60, r"run_lvs\.py wrote no .*tia10\.log, see "),
     ("sleep", 0.5, r"run_lvs\.py did not finish within 0\.5 s"),
-    ("disagree", 60, r"tia10\.log says the netlists match, but .*tia10\.lvsdb says tia10 against TIA10: nomatch"),
+    ("disagree", 60, r"tia10\.log says the netlists match, but .*tia10\.lvsdb says tia10 against TIA10: nomatch$"),
+    ("differ", 60, r"tia10\.log says the netlists differ, but .*tia10\.lvsdb says they match$"),
 ])
 def test_stub_run_fails(stub, mode, time_limit, message):
     with pytest.raises(kit_lvs.CheckError, match=message):
@@ -180,6 +210,68 @@ def test_report_of_an_earlier_run_is_not_read(stub, tmp_path):
     old.write_text(lvsdb([("tia10", "TIA10", "1")]))
     with pytest.raises(kit_lvs.CheckError, match=r"run_lvs\.py wrote no .*tia10\.lvsdb"):
         stub("no report")
+
+
+def test_log_of_an_earlier_run_is_not_read(stub, tmp_path):
+    old = tmp_path / "run" / "tia10.log"
+    old.parent.mkdir()
+    old.write_text("INFO : Congratulations! Netlists match.\n")
+    with pytest.raises(kit_lvs.CheckError, match=r"run_lvs\.py wrote no .*tia10\.log"):
+        stub("silent")
+
+
+@pytest.fixture
+def stub_command(tmp_path):
+    runner = tmp_path / "nokit/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    runner.parent.mkdir(parents=True)
+    shutil.copy(CASES / "run_lvs.py", runner)
+    gds = tmp_path / "tia10.gds"
+    gds.write_bytes(b"gds")
+    netlist = tmp_path / "tia10.cdl"
+    text = (CASES / "expr_eng.cdl").read_text().replace("\n+", " ")
+    netlist.write_text(re.sub(r"expr_eng\([^$]*\$SUB", "10.4k $SUB", text))
+
+    def run(mode):
+        environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"), STUB_RUN=mode)
+        command = [PYTHON_EXE, CHECKER, gds, netlist, "--top-cell", "tia10", "--run-dir", tmp_path / "run"]
+        start = time.monotonic()
+        process = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                 env=environment, timeout=60)
+        return process.returncode, process.stdout.splitlines(), time.monotonic() - start, netlist, tmp_path / "run"
+    return run
+
+
+@pytest.mark.parametrize("mode, status, verdict", [
+    ("match", 0, "KIT LVS PASS tia10 matches {netlist}"),
+    ("warning", 0, "KIT LVS PASS tia10 matches {netlist} with warnings"),
+    ("mismatch", 1, "KIT LVS FAIL: tia10 against TIA10: nomatch (unmatched nets 1), see {run}/tia10.lvsdb"),
+])
+def test_verdict_line_names_the_run_and_its_time(stub_command, mode, status, verdict):
+    # the stub takes 0.5 s, so the deck's time lies between that and the whole command's
+    returncode, lines, seconds, netlist, run = stub_command(mode)
+    assert returncode == status, lines
+    assert len(lines) == 1, lines
+    line = verdict.format(netlist=netlist, run=run)
+    assert lines[0].startswith(line + " (deck "), lines
+    deck = re.fullmatch(r" \(deck (\d+\.\d) s\)", lines[0][len(line):])
+    assert deck, lines
+    assert 0.5 <= float(deck.group(1)) <= seconds
+
+
+def test_time_limit_is_300_s_unless_given(monkeypatch, tmp_path):
+    limits = []
+
+    def run_deck(gds, netlist, top_cell, run_dir, time_limit):
+        limits.append(time_limit)
+        return True, "", run_dir / "tia10.lvsdb", 1.0
+
+    monkeypatch.setattr(kit_lvs, "check_inputs", lambda *arguments: None)
+    monkeypatch.setattr(kit_lvs, "run_deck", run_deck)
+    for options, limit in [([], 300), (["--time-limit", "2.5"], 2.5)]:
+        monkeypatch.setattr("sys.argv", ["kit_lvs.py", "a.gds", "a.cdl", "--top-cell", "tia10",
+                                         "--run-dir", str(tmp_path), *options])
+        assert kit_lvs.main() == 0
+        assert limits.pop() == limit
 
 
 def test_missing_runner_fails(tmp_path, monkeypatch):
@@ -225,10 +317,35 @@ UNMATCHED = "   N(() 8 0)\n   N(6 6 1)\n   N(4 1 0)\n   P(2 0 1)\n   D(() 19 0)\
     (lvsdb([("tia10", "TIA10", "0")]), (False, "tia10 against TIA10: mismatch")),
     (lvsdb([("tia10", "TIA10", "S")]), (False, "tia10 against TIA10: skipped")),
     (lvsdb([("tia10", "TIA10", "nomatch")], xref="xref", circuit="circuit"), (False, "tia10 against TIA10: nomatch")),
+    (lvsdb([("tia10", "TIA10", "warning")], xref="xref", circuit="circuit"), (True, "with warnings")),
+    (lvsdb([("tia10", "TIA10", "mismatch")], xref="xref", circuit="circuit"), (False, "tia10 against TIA10: mismatch")),
+    (lvsdb([("tia10", "TIA10", "skipped")], xref="xref", circuit="circuit"), (False, "tia10 against TIA10: skipped")),
     (lvsdb([("tia10", "TIA10", "X")], UNMATCHED), (False, "tia10 against TIA10: nomatch (unmatched nets 2, devices 2)")),
 ])
 def test_lvsdb_verdict(text, verdict):
     assert kit_lvs.read_lvsdb(text, "tia10") == verdict
+
+
+# unequal counts of each kind, so that no two kinds can stand for each other
+UNMATCHED_ALL = ("   N(() 8 0)\n   N(1 1 1)\n   P(2 () 0)\n   P(() 3 0)\n   P(1 1 1)\n"
+                 "   D(1 () 0)\n   D(() 2 0)\n   D(3 4 0)\n   D(5 5 1)\n"
+                 "   X(1 () 0)\n   X(() 2 0)\n   X(3 () 0)\n   X(4 () X)\n   X(6 6 1)\n")
+UNMATCHED_LONG = ("#%lvsdb-klayout\nxref(\n circuit(tia10 TIA10 nomatch\n  xref(\n"
+                  "   net(() 8 mismatch)\n   pin(2 () nomatch)\n   pin(() 3 nomatch)\n   pin(1 1 match)\n"
+                  "   device(1 () nomatch)\n   device(() 2 nomatch)\n   device(3 4 mismatch)\n"
+                  "   circuit(1 () nomatch)\n   circuit(() 2 nomatch)\n   circuit(3 () nomatch)\n"
+                  "   circuit(4 () skipped)\n   circuit(5 5 warning)\n  )\n )\n)\n")
+
+
+@pytest.mark.parametrize("text", [lvsdb([("tia10", "TIA10", "X")], UNMATCHED_ALL), UNMATCHED_LONG])
+def test_lvsdb_counts_each_kind_of_unmatched_item(text):
+    summary = "tia10 against TIA10: nomatch (unmatched nets 1, pins 2, devices 3, subcircuits 4)"
+    assert kit_lvs.read_lvsdb(text, "tia10") == (False, summary)
+
+
+def test_lvsdb_counts_the_other_failed_circuits():
+    pairs = [("tia10", "TIA10", "1"), ("inv", "INV", "X"), ("buf", "BUF", "S"), ("nand", "NAND", "0")]
+    assert kit_lvs.read_lvsdb(lvsdb(pairs), "tia10") == (False, "inv against INV: nomatch, and 2 more circuits")
 
 
 @pytest.mark.parametrize("pairs", [
