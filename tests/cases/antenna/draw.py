@@ -8,9 +8,9 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 
-# gate of 1.0 x 0.2 um, so the Metal1 ratio is the wire length times 5
+# gate of 1.0 x 0.2 um, so the Metal1 ratio is the wire length times 5, and 1 nm of wire moves it by 0.005
 GATE_AREA = 0.2
-RATIOS = {"long": 500, "over": 205, "under": 195, "short": 10}
+RATIOS = {"long": 500, "over": 205, "past": 200.005, "at": 200, "inside": 199.995, "under": 195, "short": 10}
 
 
 def draw(path, ratio):
