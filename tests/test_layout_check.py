@@ -43,6 +43,8 @@ FAULTS = {
     "p_ring_corners": [f"FAIL  {P_RING}: not closed"],
     "p_ring_open_side": [f"FAIL  {P_RING}: not closed"],
     "n_ring_gap": [f"FAIL  {N_RING}: not closed"],
+    "p_ring_without_psd": [f"FAIL  {P_RING}: not closed, no ring of Activ, pSD and Metal1 holds all 6 nmos gates"],
+    "n_ring_under_psd": [f"FAIL  {N_RING}: not closed, no ring of Activ without pSD and Metal1 holds all 6 pmos gates"],
     **{f"p_ring_bare_{side}": [bare(P_RING, "nmos", side)] for side in SIDES},
     **{f"n_ring_bare_{side}": [bare(N_RING, "pmos", side)] for side in SIDES},
     # a contact beside a corner of the hole counts for no side
@@ -182,7 +184,7 @@ def test_case_passes_as_the_clean_array(runs, name):
 
 
 @pytest.mark.parametrize("name", ROWS)
-def test_gates_whose_heights_overlap_make_one_row(runs, name):
+def test_gates_make_one_row_where_their_heights_overlap(runs, name):
     status, lines = runs[name]
     assert status == 0, lines
     assert lines == CLEAN[:2] + ROWS[name] + CLEAN[4:]

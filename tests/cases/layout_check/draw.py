@@ -49,13 +49,15 @@ DEFAULTS = {
     "nmos_left": "supply", "nmos_right": "supply", "pmos_left": "supply", "pmos_right": "top",
     "top_tie": True, "rows": True, "well": (WELL_OVER, WELL_OVER), "placements": 1, "without": None,
     "heights": [ROW] * FINGERS, "ties": None, "drains": DRAINS, "open_end": False, "labels": METAL1_TEXT,
-    "tie_layer": "Metal2", "tie_on_mim": False, "marker": None,
+    "tie_layer": "Metal2", "tie_on_mim": False, "marker": None, "nmos_ring_psd": True, "pmos_ring_psd": False,
 }
 CASES = {
     "clean": {},
     "p_ring_gap": {"nmos_ring": "gap"},
     "p_ring_slit": {"nmos_ring": "gap", "gap": 0.005},
     "n_ring_gap": {"pmos_ring": "gap"},
+    "p_ring_without_psd": {"nmos_ring_psd": False},
+    "n_ring_under_psd": {"pmos_ring_psd": True},
     "p_ring_open_side": {"nmos_ring": "open"},
     "p_ring_corners": {"nmos_ring": "corners"},
     **{f"{ring}_ring_bare_{side}": {"bare": (half, side)} for ring, half in [("p", "nmos"), ("n", "pmos")]
@@ -145,7 +147,7 @@ def ring_sides(style, gap):
 def half(kind, options):
     """Shapes of one row and its ring, and the points of a gate tie left to the top cell."""
     shapes = []
-    ring_layers = ["Activ", "pSD", "Metal1"] if kind == "nmos" else ["Activ", "Metal1"]
+    ring_layers = ["Activ", "pSD", "Metal1"] if options[f"{kind}_ring_psd"] else ["Activ", "Metal1"]
 
     # ring, whose bottom is the top of the pmos half once mirrored
     for side, boxes in ring_sides(options[f"{kind}_ring"], options["gap"]).items():
