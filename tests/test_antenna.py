@@ -254,6 +254,7 @@ def test_multiplicity_counts(multiplicity, count):
     (report([], rules=check_antenna.RULES[1:]), r"report lacks 1 of the deck's rules \(Ant\.a "),
     (report([], rules=check_antenna.RULES[:-1]), r"report lacks 1 of the deck's rules \(Ant\.i "),
     (report(["Ant.z"]), "violation of unknown rule 'Ant.z'"),
+    (report(["Ant.a"]).replace("'Ant.a'", "'Ant.a"), """violation of unknown rule "'Ant.a"$"""),
     (report(["Ant.a"], multiplicity="one"), "multiplicity of 'one' on Ant.a"),
     (report(["Ant.a"], multiplicity="0"), "multiplicity of '0' on Ant.a"),
     (report(["Ant.a"], multiplicity=""), "multiplicity of '' on Ant.a"),
