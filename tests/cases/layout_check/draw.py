@@ -211,9 +211,10 @@ def half(kind, options):
     if kind == "nmos" and options["marker"]:
         layer, place = options["marker"]
         left = ROW_LEFT + DIFFUSION
-        bottom, top = (1.95, 2.15) if place == "tie" else heights[0]
-        shapes.append((layer, db.DBox(left - 0.1 if place == "tie" else left, bottom,
-                                      left + LENGTH + (0.1 if place == "tie" else 0), top)))
+        if place == "tie":
+            shapes.append((layer, db.DBox(left - 0.1, 1.95, left + LENGTH + 0.1, 2.15)))
+        else:
+            shapes.append((layer, db.DBox(left, heights[0][0], left + LENGTH, heights[0][1])))
     return shapes, top_ties
 
 
