@@ -12,6 +12,9 @@ from loop_cases import read, table_4_1
 
 FEMTO = 1e-15
 
+# LoopPolynomials hold coefficients in x = s / 1e9
+SCALE = 1e9
+
 
 def random_tia(rng, segments=0, drain_gate=False):
     stages = tuple(tp.Stage(gm=rng.uniform(1e-3, 2e-2), g_out=rng.uniform(1e-4, 1e-3), c_gs=rng.uniform(50e-15, 1e-12),
@@ -179,7 +182,7 @@ def test_polynomials_are_1_plus_ab(seed, segments):
     rng = np.random.default_rng(seed)
     tia, grid = random_tia(rng, segments), random_grid(rng)
     roots = loop.polynomials(tia)
-    x = grid / loop.SCALE
+    x = grid / SCALE
     method = loop.z_method(grid, tia)
     assert close(poly.polyval(x, roots.numerator) / poly.polyval(x, roots.denominator), 1 + method.loop_gain)
     assert close(poly.polyval(x, roots.loop_gain_numerator) / poly.polyval(x, roots.denominator), method.loop_gain)
@@ -207,7 +210,7 @@ def test_polynomials_with_drain_gate_are_1_plus_ab(seed, segments):
     rng = np.random.default_rng(seed)
     tia, grid = random_tia(rng, segments, drain_gate=True), random_grid(rng)
     roots = loop.polynomials(tia)
-    x = grid / loop.SCALE
+    x = grid / SCALE
     method = loop.z_method(grid, tia)
     assert close(poly.polyval(x, roots.numerator) / poly.polyval(x, roots.denominator), 1 + method.loop_gain)
     assert close(-poly.polyval(x, roots.p21) / poly.polyval(x, roots.characteristic), method.transimpedance)
@@ -291,8 +294,11 @@ def test_root_within_a_billionth_of_the_axis_is_on_it(kind, real, decided):
 
 
 def turning(share):
-    """1 + AB turning by share * pi over the grid that roots of magnitude 1 give, with a real AB at w = 0."""
-    low, high = 1 / loop.MARGIN, loop.MARGIN
+    """1 + AB turning by share * pi over the grid that roots of magnitude 1 give, with a real AB at w = 0.
+
+    The grid reaches four decades past the roots, so it runs from 1e-4 to 1e4 rad/s.
+    """
+    low, high = 1e-4, 1e4
 
     def loop_gain(s):
         omega = np.abs(np.asarray(s))
@@ -304,10 +310,14 @@ def turning(share):
 @pytest.mark.parametrize("share, count", [(1.04, 1), (0.96, 1), (1.06, None), (0.94, None)])
 def test_nyquist_whole_count_limit(share, count):
     if count is None:
-        with pytest.raises(loop.NyquistError, match=f"turns by {share:.4f} pi .*, not a whole multiple of pi"):
+        with pytest.raises(loop.NyquistError, match=f"turns by {share:.4f} pi from 0 to 1592 Hz, not a whole multiple"):
             loop.nyquist_count(turning(share), poles=[1.0], zeros=[-1.0])
     else:
-        assert loop.nyquist_count(turning(share), poles=[1.0], zeros=[-1.0]).encirclements == count
+        found = loop.nyquist_count(turning(share), poles=[1.0], zeros=[-1.0])
+        assert found.encirclements == count
+
+        # eight decades at 40 points a decade, both ends and w = 0, with no step to split
+        assert found.points == 8 * 40 + 2
 
 
 def test_nyquist_count_against_wrong_roots_fails():
