@@ -203,7 +203,7 @@ def test_condition_limit(scale, fails, where):
     vectors |= {"vout3": np.array([1.0, 1.0]), "vfb4": np.array([1.0, 1.0]), "ichoke3": np.zeros(2),
                 "ichoke4": np.zeros(2)}
     coupling = np.empty(2)
-    for point, condition in ((where, scale * abdeck.CONDITION), (1 - where, 0.98 * abdeck.CONDITION)):
+    for point, condition in ((where, scale * 1e6), (1 - where, 0.98e6)):
         coupling[point] = (condition - 1) / (condition + 1)
     vectors |= {"vfb3": coupling, "vout4": coupling}
     if fails:
@@ -213,17 +213,32 @@ def test_condition_limit(scale, fails, where):
         abdeck.currents(np.array([1e3, 2e3]), vectors)
 
 
-@pytest.mark.parametrize("scale, fails", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("condition, fails", [(1e6, False), (np.nextafter(1e6, 0), False),
+                                              (np.nextafter(1e6, 2e6), True)])
+def test_condition_at_its_limit(condition, fails):
+    # a diagonal matrix of node voltages has the ratio of its diagonal as its condition number, exactly
+    vectors = {name: np.ones(1) for name in abdeck.VECTORS}
+    vectors |= {"vout3": np.array([condition]), "vfb3": np.zeros(1), "vout4": np.zeros(1), "vfb4": np.ones(1),
+                "ichoke3": np.zeros(1), "ichoke4": np.zeros(1)}
+    if fails:
+        with pytest.raises(AbDeckError, match=r"condition number of 1e\+06 at 1000 Hz, above 1e\+06, so the"):
+            abdeck.currents(np.array([1e3]), vectors)
+    else:
+        assert abdeck.currents(np.array([1e3]), vectors).i11[0] == pytest.approx(1 / condition, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.99, False), (1 - 1e-9, False), (1 + 1e-9, True), (1.01, True)])
 @pytest.mark.parametrize("where", [0, 1])
 def test_agreement_limit(scale, fails, where):
     frequency = np.array([1e3, 1e6])
     ones = np.ones(2, dtype=complex)
     transimpedance = ones * 1e5
-    transimpedance[where] /= 1 + scale * abdeck.AGREEMENT
+    transimpedance[where] /= 1 + scale * 1e-3
     simulated = abdeck.Simulated(frequency, ones, ones, ones, ones, short_circuit=4e5 * ones,
                                  transimpedance=transimpedance)
     if fails:
-        with pytest.raises(AbDeckError, match=re.escape(f"at {frequency[where]:g} Hz")):
+        named = f"differ by {scale * 1e-3:.3g} at {frequency[where]:g} Hz, more than 0.001"
+        with pytest.raises(AbDeckError, match=re.escape(named)):
             abdeck.agreed(simulated)
     else:
         assert abdeck.agreed(simulated) is simulated
@@ -356,11 +371,11 @@ def locus(angles, magnitude=1.0):
     return np.logspace(3, 3 + 0.01 * (len(angles) - 1), len(angles)), magnitude * np.exp(1j * angles) - 1
 
 
-@pytest.mark.parametrize("scale, fails", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("scale, fails", [(0.99, False), (1 - 1e-9, False), (1 + 1e-9, True), (1.01, True)])
 def test_phase_step_limit(scale, fails):
-    frequency, loop_gain = locus(np.arange(17) * scale * abdeck.STEP)
+    frequency, loop_gain = locus(np.arange(17) * scale * math.pi / 8)
     if fails:
-        with pytest.raises(AbDeckError, match="the grid must be finer"):
+        with pytest.raises(AbDeckError, match="more than 0.393: the grid must be finer"):
             abdeck.phase_count(frequency, loop_gain)
     else:
         assert abdeck.phase_count(frequency, loop_gain) == 2
@@ -375,13 +390,13 @@ def test_largest_phase_step_is_named(steps, worst):
 
 
 @pytest.mark.parametrize("start", [0.0, math.pi])
-@pytest.mark.parametrize("scale, fails", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("scale, fails", [(0.99, False), (1 - 1e-9, False), (1 + 1e-9, True), (1.01, True)])
 def test_first_point_limit(start, scale, fails):
-    # 1 + AB leaves the real axis by just under or over the step limit, then returns to it
-    offset = scale * abdeck.STEP
+    # 1 + AB leaves the real axis by just under or over the step limit of pi / 8, then returns to it
+    offset = scale * math.pi / 8
     frequency, loop_gain = locus([start + offset, start + offset / 2, start, start])
     if fails:
-        with pytest.raises(AbDeckError, match="the grid must start lower"):
+        with pytest.raises(AbDeckError, match="more than 0.393: the grid must start lower"):
             abdeck.phase_count(frequency, loop_gain)
     else:
         assert abdeck.phase_count(frequency, loop_gain) == 0
