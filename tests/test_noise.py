@@ -2,6 +2,7 @@ import math
 import tomllib
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -15,7 +16,8 @@ TABLE = ROOT / "tests/cases/twoport/table_4_1.toml"
 WORKED = ROOT / "tests/cases/noise/worked_10mhz.toml"
 SIZES = ROOT / "design/tia10/sizes.toml"
 FEMTO = 1e-15
-KT = noise.BOLTZMANN * (27 + noise.ZERO_CELSIUS)
+# kT at 27 C
+KT = 1.380649e-23 * 300.15
 
 # the thesis's 10 MHz case: 7 pF photodiode (section 3.2.1), Rf of 275 kOhm at C = 0 (section 4.1),
 # Cf of 30 fF and a 60 fF load (chapter 4)
@@ -51,6 +53,23 @@ def close(got, expected, tolerance):
 
 
 # sources
+
+def test_physical_constants_are_the_si_values():
+    assert noise.BOLTZMANN == 1.380649e-23
+    assert noise.ZERO_CELSIUS == 273.15
+
+
+@pytest.mark.parametrize("temperature, fails", [(-273.15, True), (np.nextafter(-273.15, -300.0), True),
+                                                (np.nextafter(-273.15, 0.0), False)])
+def test_absolute_zero(temperature, fails):
+    if fails:
+        with pytest.raises(ValueError, match=f"temperature of {temperature} C is below absolute zero"):
+            noise.resistor_noise(RF, temperature)
+    else:
+        expected = 4 * 1.380649e-23 * (temperature + 273.15) / RF
+        assert expected > 0
+        assert noise.resistor_noise(RF, temperature) == approx(expected, rel=1e-12)
+
 
 def test_thesis_stage_noise_is_3_34():
     # g_1 = 14052 + 480.4 + 5.97 + 139.81 uS, at 300.15 K
@@ -345,7 +364,24 @@ def test_front_end_forms_grow_past_the_thesis_limit():
     with pytest.raises(ValueError, match="has not fallen off"):
         noise.thesis_noise(loop, "3.47")
     assert math.isinf(noise.thesis_noise(loop, "3.50", tail=None).tail)
-    assert noise.thesis_noise(loop).tail < noise.TAIL
+    assert noise.thesis_noise(loop).tail < 1e-3
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_thesis_noise_tail_limit(monkeypatch, share, fails):
+    # the thesis's integral runs from 1 Hz to 10 GHz, and a single pole at f3 leaves 2 f3 / (pi 10 GHz) above it
+    edge = 1e-3 * math.pi / 2 * 10e9
+    sources, transimpedance = single_pole(1e-16, share * edge)
+    monkeypatch.setattr(noise, "spectrum",
+                        lambda receiver, frequency, form: SimpleNamespace(contributions=sources(frequency)))
+    stand_in = SimpleNamespace(transimpedance=transimpedance)
+    if fails:
+        with pytest.raises(ValueError, match=r"has not fallen off at 1e\+10 Hz: .* more than 0.001$"):
+            noise.thesis_noise(stand_in)
+    else:
+        result = noise.thesis_noise(stand_in)
+        assert (result.low, result.high, result.reference) == (1.0, 10e9, 0.0)
+        assert result.tail == approx(2 * share * edge / (math.pi * 10e9), rel=0.01)
 
 
 @pytest.mark.parametrize("gain", [0.0, -0.0, np.nan, np.inf])
