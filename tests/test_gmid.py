@@ -14,6 +14,7 @@ from restia.spice import SpiceError, parse_figures, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/gmid"
 NMOS = "sg13_lv_nmos"
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 FREQUENCY = 1e6
 
 
@@ -37,12 +38,22 @@ def test_rebuild_matches_the_committed_tables(tmp_path):
                "--jobs", "2", "--corner", "ff", "--temp", "85", "--length", "0.5", "--width", "2", "--vds", "0.9"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
+    written = [tmp_path / f"tables/{device}_ff.csv" for device in DEVICES]
+    assert sorted(result.stdout.splitlines()[:-1]) == [f"wrote {path}" for path in written]
+    assert re.fullmatch(r"2 tables in \d+\.\d s", result.stdout.splitlines()[-1])
+    assert sorted((tmp_path / "tables").iterdir()) == written
 
-    for device in gmid.DEVICES:
+    # the header names the subset's grid and otherwise reads as the committed one, column names included
+    subset = {"temp_c": "85", "l_um": "0.5", "w_um": "2", "vds_v": "0.9"}
+    for device in DEVICES:
         built, committed = tmp_path / f"tables/{device}_ff.csv", ROOT / f"tables/{device}_ff.csv"
-        assert stamp(built) == stamp(committed)
         assert stamp(built)[1] == f"# kit: {gmid.kit_version()}"
-        assert "# w_um: 2" in built.read_text().splitlines()
+        lines = committed.read_text().splitlines()
+        header = [line for line in lines if line.startswith("#")]
+        expected = [f"# {key}: {subset[key]}" if key in subset else line
+                    for line, key in ((line, line[2:].partition(":")[0]) for line in header)]
+        expected.append(lines[len(header)])
+        assert built.read_text().splitlines()[:len(expected)] == expected
         assert len(rows(built, 85, 0.5, 2, 0.9)) == len(gmid.gate_voltages())
         assert rows(built, 85, 0.5, 2, 0.9) == rows(committed, 85, 0.5, 2, 0.9)
 
@@ -69,7 +80,7 @@ print cgd
 """
 
 
-@pytest.mark.parametrize("device", gmid.DEVICES)
+@pytest.mark.parametrize("device", DEVICES)
 def test_gate_capacitances_match_an_ac_run(tmp_path, device):
     # the pmos sits with source and bulk at ground, as in the sweeps
     drain = -0.6 if device.endswith("pmos") else 0.6
