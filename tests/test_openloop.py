@@ -7,6 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from restia import bias, openloop
+from restia.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design/tia10/sizes.toml"
@@ -88,7 +89,7 @@ def compared(tmp_path_factory):
 
 def test_operating_point_agrees_with_ngspice(compared):
     predicted, simulated = compared
-    assert len(predicted.nodes) == len(simulated.nodes) == len(openloop.NODE_FIGURES)
+    assert len(predicted.nodes) == len(simulated.nodes) == 4
     for tabled, measured in zip(predicted.nodes, simulated.nodes):
         assert tabled == pytest.approx(measured, abs=0.01)
 
@@ -102,6 +103,42 @@ def test_gain_agrees_with_ngspice(compared):
 def test_bandwidth_agrees_with_ngspice(compared):
     predicted, simulated = compared
     assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.10, abs=0), (predicted, simulated)
+
+
+def test_node_figures_are_read_as_in_n1_n2_out(tmp_path, monkeypatch):
+    # the drawn stages are alike, so every node of the real run sits at the same voltage and cannot show the order
+    decks = []
+
+    def printed(text, folder):
+        decks.append(text.splitlines())
+        return "gain_db = 52.5\nf3_hz = 4.85e7\nn2_v = 0.43\nout_v = 0.54\nin_v = 0.51\nn1_v = 0.62\n"
+
+    monkeypatch.setattr(openloop, "run_deck", printed)
+    assert openloop.simulate(SIZES, tmp_path / "run") == openloop.Result(52.5, 4.85e7, (0.51, 0.62, 0.43, 0.54))
+    for node in ("in", "n1", "n2", "out"):
+        assert f"let {node}_v = v({node})" in decks[0]
+        assert f"echo {node}_v = $&{node}_v" in decks[0]
+
+
+def test_command_line_prints_each_column(tmp_path, monkeypatch, capsys):
+    compared = []
+
+    def stand_in(sizes, folder, corner):
+        compared.append((sizes, folder, corner))
+        return (openloop.Result(52.0, 46.0e6, (0.5125, 0.61, 0.62, 0.5131)),
+                openloop.Result(50.0, 50.0e6, (0.515, 0.61, 0.62, 0.5155)))
+
+    monkeypatch.setattr(openloop, "compare", stand_in)
+    assert main(["openloop", str(SIZES), "--work", str(tmp_path)]) == 0
+    assert compared == [(SIZES, tmp_path, openloop.Corner("tt", 27.0, 1.2, "typ", 100e-15))]
+
+    # 2 dB is a ratio of 10^0.1
+    assert [line.split() for line in capsys.readouterr().out.splitlines()] == [
+        ["gain", "dB", "f3", "MHz", "in", "V"],
+        ["restia", "52.000", "46.000", "0.5125"],
+        ["ngspice", "50.000", "50.000", "0.5150"],
+        ["ratio", "1.259", "0.920"],
+    ]
 
 
 # bad input
