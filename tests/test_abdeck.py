@@ -381,7 +381,8 @@ def test_phase_step_limit(scale, fails):
         assert abdeck.phase_count(frequency, loop_gain) == 2
 
 
-@pytest.mark.parametrize("steps, worst", [((0.5, 0.0, 0.6), 2), ((0.6, 0.0, 0.5), 0)])
+@pytest.mark.parametrize("steps, worst", [((0.5, 0.0, 0.6), 2), ((0.6, 0.0, 0.5), 0), ((-0.5, 0.0, -0.6), 2),
+                                          ((-0.6, 0.0, -0.5), 0)])
 def test_largest_phase_step_is_named(steps, worst):
     frequency, loop_gain = locus(np.cumsum((0.0, *steps)))
     named = f"turns by 0.6 rad between {frequency[worst]:.6g} and {frequency[worst + 1]:.6g} Hz"
@@ -390,10 +391,11 @@ def test_largest_phase_step_is_named(steps, worst):
 
 
 @pytest.mark.parametrize("start", [0.0, math.pi])
+@pytest.mark.parametrize("sense", [1, -1])
 @pytest.mark.parametrize("scale, fails", [(0.99, False), (1 - 1e-9, False), (1 + 1e-9, True), (1.01, True)])
-def test_first_point_limit(start, scale, fails):
+def test_first_point_limit(start, sense, scale, fails):
     # 1 + AB leaves the real axis by just under or over the step limit of pi / 8, then returns to it
-    offset = scale * math.pi / 8
+    offset = sense * scale * math.pi / 8
     frequency, loop_gain = locus([start + offset, start + offset / 2, start, start])
     if fails:
         with pytest.raises(AbDeckError, match="more than 0.393: the grid must start lower"):

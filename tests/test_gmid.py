@@ -250,6 +250,8 @@ def test_gmid_is_inverted_on_the_falling_tail(ratios, value, weights):
     ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 7.999, "8 to 20"),
     # 19 /V lies on the first fall, but a rise follows it, so the tail starts at 13 /V
     ([20.0, 18.0, 12.0, 13.0, 9.0], 19.0, "9 to 13"),
+    # a flat step ends the rise too, so the tail starts after it
+    ([20.0, 18.0, 18.0, 14.0, 8.0], 19.0, "8 to 18"),
 ])
 def test_gmid_off_the_falling_tail_fails(ratios, value, bounds):
     named = re.escape(f"gm/ID = {value:g} /V is outside the table at the stand-in ({bounds} /V)")

@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -264,6 +265,15 @@ def test_nyquist_that_cannot_be_decided_fails(case):
     options = {key: case[key] for key in ("per_decade", "refinements") if key in case}
     with pytest.raises(loop.NyquistError, match=case["message"]):
         loop.nyquist_rational(case["numerator"], case["denominator"], **options)
+
+
+@pytest.mark.parametrize("numerator, denominator, steps", [([5.0, 5.0], [2.0, -3.0, 1.0], 3),
+                                                          ([10.0], [1.0, 3.0, 3.0, 1.0], 2)])
+def test_coarse_grid_fails_in_either_sense(numerator, denominator, steps):
+    # one point a decade and no halving; the first AB turns counter-clockwise, the second clockwise
+    named = f"the grid is too coarse: 1 + AB still turns by more than 0.393 rad in {steps} steps"
+    with pytest.raises(loop.NyquistError, match=re.escape(named)):
+        loop.nyquist_rational(numerator, denominator, per_decade=1, refinements=0)
 
 
 @pytest.mark.parametrize("gain, decided", [(-1.996, True), (-2.004, True), (-1.9984, False), (-2.0016, False)])
