@@ -52,7 +52,7 @@ def test_ringing_is_recovered(frequency, decay, stop, spacing, jitter):
     assert result.omega == pytest.approx(2 * math.pi * frequency, rel=0.01)
     assert result.decay == pytest.approx(decay, rel=0.01)
     assert result.final == pytest.approx(0.6, abs=1e-3)
-    assert result.residual < fit.RESIDUAL
+    assert result.residual < 0.05
     assert result.periods == pytest.approx((stop - start) * frequency, rel=0.02)
 
 
@@ -100,17 +100,84 @@ def test_first_order_settling_fails():
         fit.fit_step(time, value, 10e-9)
 
 
-@pytest.mark.parametrize("passes", [True, False])
-def test_third_crossing_is_needed(passes):
-    # every half period shrinks the lobes by ratio, which puts the third lobe above or below the hysteresis
-    ratio = (2 * fit.HYSTERESIS) ** (1 / 3) if passes else (fit.HYSTERESIS / 2) ** (1 / 3)
+@pytest.mark.parametrize("lobe, passes", [(0.075, True), (0.045, False)])
+def test_third_crossing_is_needed(lobe, passes):
+    # each half period shrinks the lobes by ratio, so the fourth lobe is lobe of the first; its peak stands about
+    # 4 % above that, since the extremes of a damped cosine come early, and is counted only past 5 % of the first
+    ratio = lobe ** (1 / 3)
     time = np.arange(0, 300e-9, 0.2e-9)
     value = damped(time, 40e6, -math.log(ratio) * 2 * 40e6, phase=0)
     if passes:
         assert fit.fit_step(time, value, 0).decay == pytest.approx(-math.log(ratio) * 80e6, rel=1e-6)
     else:
-        with pytest.raises(fit.FitError, match="no ringing .* 2 zero crossings"):
+        with pytest.raises(fit.FitError, match="no ringing after 0 s: 2 zero crossings of the settling, 3 needed"):
             fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("lobe, count", [(0.05, 1), (np.nextafter(0.05, 1), 3), (np.nextafter(0.05, 0), 1),
+                                         (0.075, 3), (0.045, 1)])
+def test_crossing_counts_past_five_percent_of_the_largest(sign, lobe, count):
+    # a lobe exactly at 5 % of the largest has not gone past it, so the side does not change there
+    deviation = sign * np.array([1.0, 0.0, -0.5, 0.0, lobe, 0.0, -0.3])
+    times, peaks = fit.crossings(np.arange(7.0), deviation)
+    assert len(times) == count
+    assert len(peaks) == count - 1
+
+
+@pytest.mark.parametrize("samples, passes", [(12, True), (11, False)])
+def test_twelve_samples_are_needed(samples, passes):
+    # 5 ns apart at 40 MHz: 11 samples span exactly two periods
+    time = np.arange(samples) * 5e-9
+    value = damped(time, 40e6, 3e7)
+    if passes:
+        result = fit.fit_step(time, value, 0)
+        assert result.decay == pytest.approx(3e7, rel=1e-6, abs=0)
+        assert result.periods == pytest.approx(2.2, rel=1e-9, abs=0)
+    else:
+        with pytest.raises(fit.FitError, match="11 samples after 0 s, too few for a fit"):
+            fit.fit_step(time, value, 0)
+
+
+def square_ringing(monkeypatch, decay, misfit):
+    # a square wave of 4 periods over one second around 0, and a refinement that returns the given decay and misfit
+    # as they are; the wave's RMS is exactly 1, so the residual is the misfit
+    time = np.linspace(0, 1, 801)
+    value = np.where(np.cos(2 * math.pi * 4 * time + 0.1) >= 0, 1.0, -1.0)
+    assert fit.rms(value) == 1.0
+    monkeypatch.setattr(fit, "refine", lambda *args: (0.0, 1.0, decay, 8 * math.pi, 0.0, misfit))
+    return time, value
+
+
+@pytest.mark.parametrize("misfit, passes", [(0.05, True), (np.nextafter(0.05, 1), False), (0.0499, True)])
+def test_residual_at_its_limit(monkeypatch, misfit, passes):
+    time, value = square_ringing(monkeypatch, 10.0, misfit)
+    if passes:
+        assert fit.fit_step(time, value, 0).residual == misfit
+    else:
+        with pytest.raises(fit.FitError, match="the residual is 5 % of the ringing, above 5 %"):
+            fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("decay, passes", [(math.log(2), True), (np.nextafter(math.log(2), 0), False),
+                                           (0.7, True)])
+def test_envelope_at_half_its_start(monkeypatch, decay, passes):
+    # the window ends at 1 s, so exp(-decay) is the envelope left there; exp(-ln 2) is exactly 0.5
+    time, value = square_ringing(monkeypatch, decay, 0.0)
+    if passes:
+        assert fit.fit_step(time, value, 0).decay == decay
+    else:
+        with pytest.raises(fit.FitError, match="keeps 50 % of its start at the end of the window, above 50 %"):
+            fit.fit_step(time, value, 0)
+
+
+@pytest.mark.parametrize("omega, passes", [(4 * math.pi, True), (np.nextafter(4 * math.pi, 0), False)])
+def test_two_periods_at_the_limit(omega, passes):
+    if passes:
+        assert fit.check_length(np.array([0.0, 1.0]), omega) == 2.0
+    else:
+        with pytest.raises(fit.FitError, match="2 periods of 2 Hz after start, 2 needed"):
+            fit.check_length(np.array([0.0, 1.0]), omega)
 
 
 @pytest.mark.parametrize("decay, message", [(2e5, "does not die away"), (0.0, "does not die away|grows"),
@@ -164,6 +231,20 @@ def test_evaluation_count_limits_the_fit(monkeypatch):
     monkeypatch.setattr(fit, "EVALUATIONS", 1)
     with pytest.raises(fit.FitError, match="did not converge within 1 evaluations"):
         fit.fit_step(time, value, start)
+
+
+def test_fit_takes_at_most_200_evaluations(monkeypatch):
+    limits = []
+
+    def counted(*args, **options):
+        limits.append(options["max_nfev"])
+        return least_squares(*args, **options)
+
+    least_squares = fit.least_squares
+    monkeypatch.setattr(fit, "least_squares", counted)
+    time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
+    fit.fit_step(time, value, start, guess=(2e7, 2 * math.pi * 40e6))
+    assert limits == [200, 200]
 
 
 @pytest.mark.parametrize("cut, message", [
