@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import os
 import re
 from pathlib import Path
 
@@ -25,6 +26,7 @@ c_step_ff = 20
 rf_length_um = [4.0, 60.0]
 """
 BOLTZMANN = 1.380649e-23
+NOISE_FIGURES = ("band_noise", "thesis_noise")
 
 NETLIST = """** sch_path: tia10.sch
 .subckt tia10 in out ref vdd vss
@@ -163,7 +165,7 @@ def one_pole(frequency, pole=1e6, resistance=1e4):
 
 def write_output(folder, frequency=None):
     if frequency is None:
-        frequency = np.logspace(0, 10, 10 * csweep.PER_DECADE + 1)
+        frequency = np.logspace(0, 10, 10 * 50 + 1)
     folder.mkdir(parents=True, exist_ok=True)
     for name, values in (("zt.txt", one_pole(frequency)), ("onoise.txt", 1e-6 * one_pole(frequency))):
         (folder / name).write_text("".join(f" {f:.8e}  {v:.8e} \n" for f, v in zip(frequency, values)))
@@ -286,6 +288,15 @@ def test_missing_noise_band_point_fails(tmp_path):
     folder = write_output(tmp_path, np.geomspace(1, 1e10, 457))
     with pytest.raises(SweepError, match="is not a point of the grid"):
         csweep.spice_figures(folder, True)
+
+
+@pytest.mark.parametrize("with_noise", [True, False])
+def test_deck_runs_on_fifty_points_a_decade_from_1_hz_to_10_ghz(tt, with_noise):
+    lines = csweep.deck(".subckt tia10 in out ref vdd vss\n.ends", tt, with_noise).splitlines()
+    assert "ac dec 50 1 1e+10" in lines
+    assert "wrdata zt.txt mag(v(out))" in lines
+    assert ("noise v(out) iph dec 50 1 1e+10" in lines) is with_noise
+    assert ("wrdata onoise.txt onoise_spectrum" in lines) is with_noise
 
 
 def test_deck_in_ngspice(tmp_path):
@@ -426,7 +437,7 @@ def rows_of(case, restia_least=4, tuned_least=4):
     rows = []
     for index, c in enumerate(case.capacitances):
         row = {"c_ff": c * 1e15, "restia_bandwidth": 15e6, "spice_bandwidth": 15e6}
-        for name in csweep.FIGURES[1:]:
+        for name in NOISE_FIGURES:
             predicted = curve(len(case.capacitances), restia_least)[index]
             row[f"restia_{name}"] = row[f"restia_{name}_thesis_form"] = row[f"spice_{name}"] = predicted
             row[f"tuned_{name}"] = curve(len(case.capacitances), tuned_least)[index]
@@ -437,10 +448,10 @@ def rows_of(case, restia_least=4, tuned_least=4):
 def test_judge_passes_matching_rows(case):
     verdict = csweep.judge(case, rows_of(case))
     assert verdict["passed"], verdict["misses"]
-    assert verdict["minima"] == {name: (pytest.approx(80), pytest.approx(80)) for name in csweep.FIGURES[1:]}
+    assert verdict["minima"] == {name: (pytest.approx(80), pytest.approx(80)) for name in NOISE_FIGURES}
 
 
-@pytest.mark.parametrize("name", csweep.FIGURES)
+@pytest.mark.parametrize("name", ["bandwidth", *NOISE_FIGURES])
 @pytest.mark.parametrize("ratio, passed", [(1.21, False), (0.79, False), (1.19, True), (0.81, True)])
 def test_judge_figure_off_at_one_step(case, name, ratio, passed):
     # ngspice's value is moved so that restia's noise minimum stays where it is
@@ -464,7 +475,7 @@ def test_judge_noise_minima(case, restia_least, tuned_least, passed):
     if not passed:
         assert verdict["misses"] == [
             f"least {name} at {20 * restia_least} fF, ngspice's at {20 * tuned_least} fF"
-            for name in csweep.FIGURES[1:]
+            for name in NOISE_FIGURES
         ]
 
 
@@ -619,6 +630,18 @@ def test_same_within_a_part_in_a_billion(found, passed):
             csweep.same(found, 1.0, "x")
 
 
+@pytest.mark.parametrize("found, recorded, passed", [
+    (1e9 - 1, 1e9, True), (1e9, 1e9 - 1, True), (1e9 - 1.0000001, 1e9, False), (1e9, 1e9 - 1.0000001, False),
+])
+def test_same_at_a_part_in_a_billion(found, recorded, passed):
+    # the two differ by exactly 1, and 1e-9 of the larger, 1e9, is exactly 1 in binary as well
+    if passed:
+        csweep.same(found, recorded, "x")
+    else:
+        with pytest.raises(SweepError, match=f"the timed pass gives x {found:.10g}, the study's step {recorded:.10g}"):
+            csweep.same(found, recorded, "x")
+
+
 def test_timed_steps_fail_on_a_row_count():
     prepared = csweep.Prepared({"temp": 27.0}, None, None, "")
     case = csweep.read_case(ROOT / "tests/cases/c_sweep/tia10_7pf.toml")
@@ -626,12 +649,19 @@ def test_timed_steps_fail_on_a_row_count():
         csweep.timed_steps(case, prepared, "unused", [{}] * 8)
 
 
-def test_timed_steps_of_a_study_step(tmp_path):
+@pytest.fixture(scope="module")
+def study_step(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("study_step")
     case = dataclasses.replace(csweep.read_case(ROOT / "tests/cases/c_sweep/tia10_7pf.toml"), capacitances=(40e-15,))
-    prepared = csweep.prepare(case, tmp_path)
+    prepared = csweep.prepare(case, folder)
     _, row = csweep.step((case, prepared.corner, prepared.base, prepared.segments, prepared.netlist, 40e-15, 0,
-                          str(tmp_path / "runs")))
-    found = csweep.time_steps(case, prepared, tmp_path / "timed", [row])
+                          str(folder / "runs")))
+    return case, prepared, row, folder
+
+
+def test_timed_steps_of_a_study_step(study_step):
+    case, prepared, row, folder = study_step
+    found = csweep.time_steps(case, prepared, folder / "timed", [row])
     assert found.steps == 1
     assert 0 < found.restia_first_seconds <= found.restia_seconds
     assert found.spice_seconds > 0 and found.spice_cpu > 0 and found.restia_cpu > 0
@@ -642,4 +672,33 @@ def test_timed_steps_of_a_study_step(tmp_path):
                           ("spice_thesis_noise", "ngspice's thesis_noise at 40 fF")):
         changed = dict(row, **{name: row[name] * (1 + 1e-6)})
         with pytest.raises(SweepError, match=message):
-            csweep.timed_steps(case, prepared, tmp_path / "again", [changed])
+            csweep.timed_steps(case, prepared, folder / "again", [changed])
+
+
+def own_seconds(times):
+    return times.user + times.system
+
+
+def children_seconds(times):
+    return times.children_user + times.children_system
+
+
+def test_ngspice_cpu_time_holds_its_own_processes(study_step, monkeypatch):
+    # ngspice runs as a child, so its CPU time shows only in the children's times; the pass runs in this process
+    # here, so that the children's time of each run can be taken around it, beside the one of the whole pass
+    case, prepared, row, folder = study_step
+    runs = []
+    run_deck = csweep.run_deck
+
+    def counted(text, where):
+        before = children_seconds(os.times())
+        printed = run_deck(text, where)
+        runs.append(children_seconds(os.times()) - before)
+        return printed
+
+    monkeypatch.setattr(csweep, "run_deck", counted)
+    before = os.times()
+    found = csweep.timed_steps(case, prepared, str(folder / "in_process"), [row])
+    after = os.times()
+    assert len(runs) == 1 and runs[0] > 0
+    assert runs[0] <= found.spice_cpu <= runs[0] + own_seconds(after) - own_seconds(before)
