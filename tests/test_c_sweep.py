@@ -702,3 +702,233 @@ def test_ngspice_cpu_time_holds_its_own_processes(study_step, monkeypatch):
     after = os.times()
     assert len(runs) == 1 and runs[0] > 0
     assert runs[0] <= found.spice_cpu <= runs[0] + own_seconds(after) - own_seconds(before)
+
+
+# the report and its CSV files
+
+STEP_COLUMNS = [
+    "c_ff", "restia_length_um", "restia_rf_ohm", "restia_bandwidth", "restia_band_noise", "restia_thesis_noise",
+    "restia_band_noise_thesis_form", "restia_thesis_noise_thesis_form", "spice_bandwidth", "spice_band_noise",
+    "spice_thesis_noise", "tuned_length_um", "tuned_bandwidth", "tuned_band_noise", "tuned_thesis_noise",
+]
+WIDE_COLUMNS = [
+    "c_ff", "restia_length_um", "restia_rf_ohm", "restia_loop_gain_stable", "restia_bandwidth", "restia_band_noise",
+    "restia_thesis_noise", "restia_band_noise_thesis_form", "restia_thesis_noise_thesis_form", "spice_bandwidth",
+    "spice_band_noise", "spice_thesis_noise", "step_stable", "step_tail_pct",
+]
+
+
+def study_rows():
+    """Nine steps whose every figure differs from the others.
+
+    band noise: restia least at 60 fF, equation 3.40 least at 100 fF (13 % low there), ngspice tuned least at 80 fF;
+    restia 7 % high at 40 fF. thesis noise: restia least at 20 fF, 3.40 least at 140 fF (17 % low there), ngspice
+    tuned least at 0 fF and 7.4 % deep; restia 11 % low at 120 fF. bandwidth: restia 3 % high at 160 fF."""
+    rows = []
+    for index in range(9):
+        band = 1e-9 * (1 + 0.02 * (index - 3) ** 2)
+        thesis = 4e-8 * (1 + 0.005 * (index - 1) ** 2)
+        rows.append({
+            "c_ff": 20.0 * index,
+            "restia_length_um": 10.0 + 0.5 * index,
+            "restia_rf_ohm": 5e4 + 1e3 * index,
+            "restia_bandwidth": 15e6,
+            "restia_band_noise": band,
+            "restia_thesis_noise": thesis,
+            "restia_band_noise_thesis_form": band * (0.87 if index == 5 else 1),
+            "restia_thesis_noise_thesis_form": thesis * (0.83 if index == 7 else 1),
+            "spice_bandwidth": 15e6 / (1.03 if index == 8 else 1),
+            "spice_band_noise": band / (1.07 if index == 2 else 1),
+            "spice_thesis_noise": thesis / (0.89 if index == 6 else 1),
+            "tuned_length_um": 11.0 + 0.25 * index,
+            "tuned_bandwidth": 14.9e6 + 1e4 * index,
+            "tuned_band_noise": 2e-9 * (1 + 0.05 * (index - 4) ** 2),
+            "tuned_thesis_noise": 5e-8 * (1 + 0.01 * index),
+        })
+    return rows
+
+
+def wide_rows_of(settled=True):
+    """Five points from 180 fF: AB unstable from 220 fF, restia's thesis noise least at 200 fF and ngspice's at
+    240 fF, below every step's. Unsettled, the points at 200, 240 and 260 fF keep tails of 2.5, 12 and 4.1 %."""
+    tails = [0.3, 0.05, 0.7, 0.2, 0.1] if settled else [0.3, 2.5, 0.7, 12.0, 4.1]
+    rows = []
+    for index, tail in enumerate(tails):
+        rows.append({
+            "c_ff": 180.0 + 20 * index,
+            "restia_length_um": 15.0 + index,
+            "restia_rf_ohm": 6e4 + 2e3 * index,
+            "restia_loop_gain_stable": index < 2,
+            "restia_bandwidth": 15e6,
+            "restia_band_noise": [1.4, 1.3, 1.2, 1.1, 1.5][index] * 1e-9,
+            "restia_thesis_noise": [3.0, 2.5, 2.8, 2.9, 3.1][index] * 1e-8,
+            "restia_band_noise_thesis_form": [0.9, 0.8, 0.85, 0.95, 0.7][index] * 1e-9,
+            "restia_thesis_noise_thesis_form": [3.5, 3.4, 3.3, 3.2, 2.0][index] * 1e-8,
+            "spice_bandwidth": 15.2e6 + 1e4 * index,
+            "spice_band_noise": [1.45, 1.35, 1.25, 1.15, 1.05][index] * 1e-9,
+            "spice_thesis_noise": [3.3, 3.2, 3.1, 2.9, 3.0][index] * 1e-8,
+            "step_stable": tail <= 1.0,
+            "step_tail_pct": tail,
+        })
+    return rows
+
+
+def read_back(path):
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# written by python -m restia sweep (restia/csweep.py); SI units, c_ff in fF, lengths in um"
+    names = lines[1].split(",")
+    return names, [dict(zip(names, line.split(","), strict=True)) for line in lines[2:]]
+
+
+def assert_read_back(path, columns, rows):
+    names, read = read_back(path)
+    assert names == columns
+    assert len(read) == len(rows)
+    for written, row in zip(read, rows):
+        for name in columns:
+            if isinstance(row[name], bool):
+                assert written[name] == ("1" if row[name] else "0"), name
+            else:
+                assert float(written[name]) == pytest.approx(row[name], rel=5e-5, abs=0), name
+
+
+def section(text, name):
+    start = text.index(f"## {name}\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
+def test_report_reads_back_every_figure(tmp_path, case):
+    path = csweep.report([(case, study_rows(), wide_rows_of(), "the 5 steps ran out", timing())], tmp_path, "today")
+    text = path.read_text()
+    lines = text.splitlines()
+
+    assert "Written by `python -m restia sweep` (restia/csweep.py), today." in text
+    assert ("C_PD = 50 pF, load 100 fF, corner tt, bandwidth held at 15 MHz by Rf's segment length (4 to 60 um), "
+            "C from 0 to 160 fF.") in lines
+    assert "The complete model passes. The thesis's form (equation 3.40) would fail; it is reported and not judged." \
+        in lines
+
+    # the table, column by column
+    assert "| bandwidth | +3.0 % | +3.0 % | | | | | |" in lines
+    assert "| band noise | +7.0 % | -13.0 % | 60 fF | 100 fF | 80 fF | 33.3 % | 44.4 % |" in lines
+    assert "| thesis noise | -11.0 % | -17.0 % | 20 fF | 140 fF | 0 fF | 19.7 % | 7.4 % |" in lines
+    assert "restia's largest bandwidth error is +3.0 %." in lines
+
+    # ngspice's band noise is 44.4 % deep with its least inside the sweep, so it has no note
+    assert [line for line in lines if line.startswith("ngspice's ")] == [
+        "ngspice's thesis noise curve is flat within the comparison's tolerance (7.4 % deep against 20 %) and has "
+        "its least value at the end of the sweep (0 fF)."]
+    assert "Misses of the complete form:" not in text
+    assert text.split("Misses of the equation 3.40 form:\n\n")[1].split("\n\n")[0] == \
+        "- least thesis_noise at 140 fF, ngspice's at 0 fF"
+
+    # the wider sweep
+    wide = text.split("### Wider sweep\n\n")[1].split("\n\n")[0].splitlines()
+    assert wide == [
+        "From 180 to 260 fF, Rf re-tuned by restia; the sweep stopped because the 5 steps ran out.",
+        "Every point settled in its ngspice step run (largest tail 0.7 % of the step).",
+        "restia finds AB unstable and Z stable from 220 fF on.",
+        "The thesis's noise (equation 2.88) has its least value at 200 fF in restia's complete model and at 240 fF "
+        "in ngspice at restia's Rf, over the sweep and this wider one.",
+    ]
+    assert "![sweep](sweep.png)" in lines
+    assert (tmp_path / "sweep.png").stat().st_size > 0
+
+    # both CSV files, each from its own rows
+    assert_read_back(tmp_path / "sweep.csv", STEP_COLUMNS, study_rows())
+    assert_read_back(tmp_path / "sweep_wide.csv", WIDE_COLUMNS, wide_rows_of())
+
+
+def test_report_of_a_failing_case_with_unsettled_points(tmp_path, case, monkeypatch):
+    # ngspice's bandwidth at 160 fF 25 % under restia's is a miss of both forms
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    rows = study_rows()
+    rows[8]["spice_bandwidth"] = 12e6
+    path = csweep.report([(case, rows, wide_rows_of(settled=False), "restia finds Z unstable at 280 fF", timing())],
+                         tmp_path, "today")
+    text = path.read_text()
+    lines = text.splitlines()
+    assert "The complete model fails. The thesis's form (equation 3.40) would fail; it is reported and not judged." \
+        in lines
+    assert "| bandwidth | +25.0 % | +25.0 % | | | | | |" in lines
+    assert "restia's largest bandwidth error is +25.0 %." in lines
+    assert text.split("Misses of the complete form:\n\n")[1].split("\n\n")[0] == \
+        "- bandwidth at 160 fF: 1.5e+07 against 1.2e+07 (+25.0%)"
+    assert text.split("Misses of the equation 3.40 form:\n\n")[1].split("\n\n")[0].splitlines() == [
+        "- bandwidth at 160 fF: 1.5e+07 against 1.2e+07 (+25.0%)",
+        "- least thesis_noise at 140 fF, ngspice's at 0 fF"]
+    wide = text.split("### Wider sweep\n\n")[1].split("\n\n")[0].splitlines()
+    assert wide[:2] == [
+        "From 180 to 260 fF, Rf re-tuned by restia; the sweep stopped because restia finds Z unstable at 280 fF.",
+        "3 of 5 points did not settle in their ngspice step run, from 200 fF on, with tails of 2.5 to 12 % of the "
+        "step, although restia finds Z stable there."]
+    assert_read_back(tmp_path / "sweep_wide.csv", WIDE_COLUMNS, wide_rows_of(settled=False))
+
+
+def test_report_without_a_wider_sweep(tmp_path, case, monkeypatch):
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    path = csweep.report([(case, study_rows(), [], "restia cannot hold the bandwidth at 180 fF", timing())],
+                         tmp_path, "today")
+    assert text_after(path.read_text(), "### Wider sweep") == \
+        "No point beyond the sweep: restia cannot hold the bandwidth at 180 fF."
+    assert not (tmp_path / "sweep_wide.csv").exists()
+    assert_read_back(tmp_path / "sweep.csv", STEP_COLUMNS, study_rows())
+
+
+def text_after(text, heading):
+    return text.split(f"{heading}\n\n")[1].split("\n\n")[0]
+
+
+def test_report_note_takes_the_case_tolerance(tmp_path, case, monkeypatch):
+    # at 50 % tolerance ngspice's band noise, 44.4 % deep, is flat as well
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    loose = dataclasses.replace(case, tolerance=0.5)
+    text = csweep.report([(loose, study_rows(), [], "none", timing())], tmp_path, "today").read_text()
+    assert [line for line in text.splitlines() if line.startswith("ngspice's ")] == [
+        "ngspice's band noise curve is flat within the comparison's tolerance (44.4 % deep against 50 %).",
+        "ngspice's thesis noise curve is flat within the comparison's tolerance (7.4 % deep against 50 %) and has "
+        "its least value at the end of the sweep (0 fF)."]
+
+
+def test_report_places_each_time_in_its_own_case(tmp_path, case, monkeypatch):
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    other = dataclasses.replace(case, name="other")
+    results = [(case, study_rows(), [], "none", timing(2.0, 8.0)), (other, study_rows(), [], "none", timing(7.0, 3.0))]
+    text = csweep.report(results, tmp_path, "today").read_text()
+    assert "restia's time over ngspice's is 0.25," in section(text, "sweep")
+    assert "restia's time over ngspice's is 2.33," in section(text, "other")
+    assert_read_back(tmp_path / "other.csv", STEP_COLUMNS, study_rows())
+
+
+def test_report_states_the_study_numbers(tmp_path, case, monkeypatch):
+    # restia's bisection takes 40 halvings and ngspice's stops within 0.5 %, as the report says
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    text = csweep.report([(case, study_rows(), [], "none", timing())], tmp_path, "today").read_text()
+    assert "to within 0.5 % (the noise minima)" in text
+    assert "every figure is within 20 % of ngspice's first run" in text
+    assert "(the 40 halvings of Rf's length against restia's bandwidth" in text
+    assert (csweep.RESTIA_HALVINGS, case.tolerance, case.bandwidth_tolerance) == (40, 0.20, 0.005)
+
+
+@pytest.mark.xfail(strict=True, reason="the report's opening states 20 % and 0.5 % whatever the tolerance and "
+                                       "bandwidth_tolerance of its cases")
+def test_report_states_the_case_tolerances(tmp_path, case, monkeypatch):
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    loose = dataclasses.replace(case, tolerance=0.25, bandwidth_tolerance=0.01)
+    text = csweep.report([(loose, study_rows(), [], "none", timing())], tmp_path, "today").read_text()
+    assert "within 25 %" in text and "within 1 %" in text
+
+
+@pytest.mark.xfail(strict=True, reason="the least thesis noise said to be over the sweep and the wider one is "
+                                       "taken over the wider one alone")
+def test_report_least_thesis_noise_over_both_sweeps(tmp_path, case, monkeypatch):
+    # every wider point's thesis noise above every step's, so both least values lie in the sweep, at 20 fF
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    wide = wide_rows_of()
+    for row in wide:
+        row["restia_thesis_noise"] *= 2
+        row["spice_thesis_noise"] *= 2
+    text = csweep.report([(case, study_rows(), wide, "none", timing())], tmp_path, "today").read_text()
+    assert ("has its least value at 20 fF in restia's complete model and at 20 fF in ngspice at restia's Rf, over "
+            "the sweep and this wider one.") in text
