@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from restia import bias, limits, poles
+from restia import bias, fit, limits, poles
 from restia.poles import PoleError
 from restia.twoport import Stage
 
@@ -102,7 +102,32 @@ def test_choose_takes_the_least_sensitive_c(monkeypatch, least):
     best, scanned = poles.choose(tia, gain, closed)
     grid = [row[0] for row in scanned]
     assert best[0] == min(grid, key=lambda c: abs(c - least))
-    assert grid[0] > gain.unstable and grid[-1] < closed.stable
+
+    # 41 points from 5 % of the window's span above AB's limit to 5 % below Z's last stable C
+    span = closed.stable - gain.unstable
+    assert len(grid) == 41
+    assert grid[0] == pytest.approx(gain.unstable + 0.05 * span, rel=1e-12, abs=0)
+    assert grid[-1] == pytest.approx(closed.stable - 0.05 * span, rel=1e-12, abs=0)
+    assert grid[1] - grid[0] == pytest.approx(0.9 * span / 40, rel=1e-9, abs=0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Gain:
+    gm: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Amplifier:
+    stages: tuple
+
+
+@pytest.mark.parametrize("power", [3, -2])
+def test_sensitivity_by_one_percent_of_gm1(monkeypatch, power):
+    # a decay of gm1 ** power, by central differences 1 % either way around gm1 = 1
+    monkeypatch.setattr(poles, "dominant", lambda tia: (tia.stages[0].gm ** power, 1.0))
+    expected = (1.01 ** power - 0.99 ** power) / 0.02
+    found = poles.sensitivity(Amplifier((Gain(1.0), Gain(5.0))))
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("gain, closed", [
@@ -197,3 +222,102 @@ def test_verdicts_on_the_counts(change, failed):
         fitted.decay = change["fitted_decay"]
     checks = poles.verdicts(found, fitted, change.get("count", 2), change.get("restia_count", 2))
     assert [name for name, passed in checks.items() if not passed] == list(failed)
+
+
+# the report and window.csv
+
+def report_result(table=True, reciprocal=True, poles_count=2, encirclements=2, count=2, restia_count=2):
+    """A pole study's result whose every figure differs from the others: restia at 77.25 MHz and 1.25e7 /s, the
+    step at 80.34 MHz (1.04 times) and 1.1e7 /s (0.88 times)."""
+    found = poles.Prediction(limits.Limit(150.1e-15, 153.8e-15), limits.Limit(169.4e-15, 171.2e-15), 158.3e-15,
+                             1.25e7, 2 * math.pi * 77.25e6, -3.21, poles_count, encirclements,
+                             [(154e-15, 1.2e7, 2 * math.pi * 77e6, -12.4), (158.3e-15, 1.25e7, 2 * math.pi * 77.25e6,
+                                                                             -3.21),
+                              (162e-15, 1.31e7, 2 * math.pi * 77.5e6, 5.6)])
+    fitted = fit.Fit(110e-9, 0.61, 8e-4, 1.1e7, 2 * math.pi * 80.34e6, 0.2, 0.0034, 223.6)
+    time = np.arange(0, 3e-6, 1e-9)
+    value = 0.61 - 8e-4 * np.exp(-1.1e7 * np.clip(time - 110e-9, 0, None)) * np.cos(2 * math.pi * 80.34e6 * time)
+    frequency = np.logspace(3, 10, 50)
+    loop_gain = 3 / (1 + 1j * frequency / 1e7) ** 3
+    tabled = poles.Prediction(limits.Limit(160e-15, 161.2e-15), limits.Limit(191.5e-15, 192.16e-15), 158.3e-15,
+                              2.904e7, 2 * math.pi * 73.883e6, 0.5, 0, 0, [])
+    checks = {"damped frequency within 20 %": True, "decay rate within 20 %": True, "restia: AB unstable": True,
+              "restia: Z stable": poles_count == encirclements,
+              "simulated AB unstable, as restia finds": count == restia_count}
+    return {"case": poles.read_case(CASE), "found": found,
+            "table": tabled if table else "AB is stable up to 600 fF",
+            "reciprocal": (3.425e7, 2 * math.pi * 78.464e6) if reciprocal else "Z has no complex pole pair",
+            "fit": fitted, "waveform": (time, value), "simulated": SimpleNamespace(loop_gain=loop_gain),
+            "broken": SimpleNamespace(loop_gain=0.9 * loop_gain), "count": count, "restia_count": restia_count,
+            "checks": checks, "passed": all(checks.values())}
+
+
+def paragraphs(path):
+    return path.read_text().split("\n\n")
+
+
+def test_report_reads_back_every_figure(tmp_path):
+    path = poles.write_report(report_result(), tmp_path, "today")
+    text = paragraphs(path)
+    assert text[:2] == ["# Pole study", "Written by `python -m restia poles` (restia/poles.py), today."]
+    assert text[2].startswith("tia10's amplifier and Rf behind 7 pF with Cf of 45 fF, at tt. ")
+    assert text[3] == (
+        "restia's Nyquist count finds AB unstable from 153.80 fF and Z unstable from 171.20 fF. Over the window, its "
+        "ends left out by 5 %, the decay rate is least sensitive to gm1 at C = 158.30 fF, where d ln(decay)/d ln(gm1) "
+        "= -3.21 (window.csv). There AB has P = 2 right-half-plane poles and encircles -1 2 times counter-clockwise "
+        "over the whole axis, so Z is stable.")
+    assert text[4].splitlines() == [
+        "| | restia, ngspice's operating point | ngspice step | ratio |",
+        "|---|---|---|---|",
+        "| damped frequency | 77.250 MHz | 80.340 MHz | 1.0400 |",
+        "| decay rate | 1.25e+07 /s | 1.1e+07 /s | 0.8800 |"]
+    assert text[5] == ("The fit starts half a period after the step and spans 224 periods, with a residual of 0.34 % "
+                       "of the ringing (step.png).")
+    assert text[6].startswith("The loop gain simulated after thesis Figure A.3 turns 1 + AB by 2 pi from 1 kHz to "
+                              "10 GHz, as restia's AB for the same break does (2 pi). ")
+    assert text[7] == (
+        "With the same operating point but reciprocal stages, cdg set equal to cgd as in the thesis's model, "
+        "restia's pair at this C has a decay rate of 3.425e+07 /s (3.114 times the step's) and 78.464 MHz. This run "
+        "is reported and not judged.")
+    assert text[8] == (
+        "With the tables' values (reciprocal, since the tables carry no cdg) restia's window is 161.20 to 192.16 fF, "
+        "and at C = 158.30 fF it predicts a decay rate of 2.904e+07 /s and 73.883 MHz, with P = 0. This run is "
+        "reported and not judged.")
+    assert text[9] == "The study passes when both figures are within 20 % and the verdicts below hold:"
+    assert text[10].splitlines() == [
+        "- damped frequency within 20 %: yes", "- decay rate within 20 %: yes", "- restia: AB unstable: yes",
+        "- restia: Z stable: yes", "- simulated AB unstable, as restia finds: yes"]
+    assert text[11] == "Verdict: pass.\n"
+    assert (tmp_path / "step.png").stat().st_size > 0 and (tmp_path / "nyquist.png").stat().st_size > 0
+
+    # window.csv: C in fF, the decay in 1/s, the damped frequency in Hz and the sensitivity
+    lines = (tmp_path / "window.csv").read_text().splitlines()
+    assert lines[:2] == ["# written by python -m restia poles (restia/poles.py); C in fF, decay in 1/s, frequency in Hz",
+                         "c_ff,decay,damped_frequency,sensitivity_to_gm1"]
+    assert [[float(value) for value in line.split(",")] for line in lines[2:]] == [
+        [154.0, 1.2e7, 77e6, -12.4], [158.3, 1.25e7, 77.25e6, -3.21], [162.0, 1.31e7, 77.5e6, 5.6]]
+
+
+def test_report_of_a_failing_study_without_its_side_runs(tmp_path):
+    result = report_result(table=False, reciprocal=False)
+    result["checks"]["decay rate within 20 %"] = False
+    result["passed"] = False
+    text = paragraphs(poles.write_report(result, tmp_path, "today"))
+    assert not any("reciprocal stages" in paragraph for paragraph in text)
+    assert text[7] == "With the tables' values in place of the operating point, restia finds no window: AB is stable " \
+                      "up to 600 fF."
+    assert text[9].splitlines()[1] == "- decay rate within 20 %: no"
+    assert text[10] == "Verdict: fail.\n"
+
+
+@pytest.mark.xfail(strict=True, reason="the report says Z is stable and that restia's count matches the "
+                                       "simulated one whatever the figures and checks it gives")
+@pytest.mark.parametrize("change, claim", [
+    (dict(poles_count=3, encirclements=2), "so Z is stable"),
+    (dict(count=2, restia_count=4), "as restia's AB for the same break does"),
+])
+def test_report_claims_only_what_its_checks_find(tmp_path, change, claim):
+    result = report_result(**change)
+    assert not result["passed"]
+    text = poles.write_report(result, tmp_path, "today").read_text()
+    assert claim not in text
