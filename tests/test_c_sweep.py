@@ -891,6 +891,23 @@ def test_report_note_takes_the_case_tolerance(tmp_path, case, monkeypatch):
         "its least value at the end of the sweep (0 fF)."]
 
 
+@pytest.mark.parametrize("least, flat", [(3.0, False), (3.0 + 1e-6, True), (3.0 - 1e-6, False)])
+def test_report_flat_note_at_the_tolerance(tmp_path, case, monkeypatch, least, flat):
+    # ngspice's thesis noise falls from 4 to least at 80 fF, in units of 2 ** -25 so that 1 - 3 / 4 is exactly 0.25
+    monkeypatch.setattr(csweep, "plot", lambda *args: None)
+    rows = study_rows()
+    for index, row in enumerate(rows):
+        row["tuned_thesis_noise"] = (least if index == 4 else 4.0 - 0.1 * min(index, 8 - index)) * 2 ** -25
+    text = csweep.report([(dataclasses.replace(case, tolerance=0.25), rows, [], "none", timing())], tmp_path,
+                         "today").read_text()
+    notes = [line for line in text.splitlines() if line.startswith("ngspice's ")]
+    if flat:
+        assert notes == ["ngspice's thesis noise curve is flat within the comparison's tolerance (25.0 % deep "
+                         "against 25 %)."]
+    else:
+        assert notes == []
+
+
 def test_report_places_each_time_in_its_own_case(tmp_path, case, monkeypatch):
     monkeypatch.setattr(csweep, "plot", lambda *args: None)
     other = dataclasses.replace(case, name="other")

@@ -1,5 +1,6 @@
 import math
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -52,8 +53,31 @@ def test_ringing_is_recovered(frequency, decay, stop, spacing, jitter):
     assert result.omega == pytest.approx(2 * math.pi * frequency, rel=0.01)
     assert result.decay == pytest.approx(decay, rel=0.01)
     assert result.final == pytest.approx(0.6, abs=1e-3)
+    assert result.amplitude == pytest.approx(0.03, rel=0.01)
+    assert result.phase == pytest.approx(0.4, abs=0.01)
     assert result.residual < 0.05
     assert result.periods == pytest.approx((stop - start) * frequency, rel=0.02)
+
+
+def test_final_value_is_taken_from_the_first_peaks():
+    # 4.8 periods of slow decay, whose second half averages 1.5 mV under the final value
+    time = np.arange(0, 120e-9, 0.2e-9)
+    value = damped(time, 40e6, 5e6)
+    assert np.mean(value[time >= 60e-9]) < 0.6 - 1e-3
+    assert fit.ringing(time, value)[0] == pytest.approx(0.6, rel=0, abs=2e-5)
+
+
+def test_negative_rate_is_turned_into_a_phase(monkeypatch):
+    # x = (offset, cosine, sine, damping, rate); 0.6 cos(-2 a) + 0.8 sin(-2 a) = cos(2 a + atan2(0.8, 0.6))
+    monkeypatch.setattr(fit, "least_squares", lambda *args, **options: SimpleNamespace(
+        x=np.array([0.0, 0.6, 0.8, 0.1, -2.0]), status=1, fun=np.zeros(4)))
+    tau, level = np.arange(4.0), np.array([1.0, -0.5, 0.25, -0.125])
+    final, amplitude, decay, omega, phase, misfit = fit.refine(tau, level, 0.0, 0.3, 3.0)
+    assert (final, misfit) == (0.0, 0.0)
+    assert amplitude == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert decay == pytest.approx(0.3, rel=1e-12, abs=0)
+    assert omega == pytest.approx(6.0, rel=1e-12, abs=0)
+    assert phase == pytest.approx(math.atan2(0.8, 0.6), rel=1e-12, abs=0)
 
 
 def test_envelope_bounds_the_fit():
