@@ -400,6 +400,18 @@ def write_report(result, out, stamp):
         f"| decay rate | {found.decay:.4g} /s | {fitted.decay:.4g} /s | {fitted.decay / found.decay:.4f} |",
     ]
     judged = [f"- {name}: {'yes' if passed else 'no'}" for name, passed in result["checks"].items()]
+    if found.poles == found.encirclements:
+        z_verdict = "so Z is stable"
+    else:
+        z_verdict = f"so Z is not stable (P - N = {found.poles - found.encirclements})"
+    if result["count"] == result["restia_count"]:
+        count_verdict = f"as restia's AB for the same break does ({result['restia_count']} pi)"
+        if result["count"] > 0 and fitted.decay > 0 and found.poles == found.encirclements:
+            count_verdict += (". With Z stable, as the step shows, that is the number of AB's right-half-plane "
+                              "poles, so the simulation also finds AB unstable")
+    else:
+        count_verdict = (f"where restia's AB for the same break turns it by {result['restia_count']} pi, so the "
+                         "simulation and restia disagree on AB")
     text = [
         "# Pole study", "",
         f"Written by `python -m restia poles` (restia/poles.py), {stamp}.", "",
@@ -410,13 +422,12 @@ def write_report(result, out, stamp):
         f"from {found.closed_limit.unstable * 1e15:.2f} fF. Over the window, its ends left out by 5 %, the decay "
         f"rate is least sensitive to gm1 at C = {found.c * 1e15:.2f} fF, where d ln(decay)/d ln(gm1) = "
         f"{found.sensitivity:.2f} (window.csv). There AB has P = {found.poles} right-half-plane poles and "
-        f"encircles -1 {found.encirclements} times counter-clockwise over the whole axis, so Z is stable.", "",
+        f"encircles -1 {found.encirclements} times counter-clockwise over the whole axis, {z_verdict}.", "",
         *rows, "",
         f"The fit starts half a period after the step and spans {fitted.periods:.0f} periods, with a residual of "
         f"{fitted.residual * 100:.2f} % of the ringing (step.png).", "",
         f"The loop gain simulated after thesis Figure A.3 turns 1 + AB by {result['count']} pi from 1 kHz to 10 GHz, "
-        f"as restia's AB for the same break does ({result['restia_count']} pi). With Z stable, as the step shows, "
-        f"that is the number of AB's right-half-plane poles, so the simulation also finds AB unstable (nyquist.png).",
+        f"{count_verdict} (nyquist.png).",
         "",
     ]
     reciprocal = result["reciprocal"]

@@ -310,14 +310,15 @@ def test_report_of_a_failing_study_without_its_side_runs(tmp_path):
     assert text[10] == "Verdict: fail.\n"
 
 
-@pytest.mark.xfail(strict=True, reason="the report says Z is stable and that restia's count matches the "
-                                       "simulated one whatever the figures and checks it gives")
-@pytest.mark.parametrize("change, claim", [
-    (dict(poles_count=3, encirclements=2), "so Z is stable"),
-    (dict(count=2, restia_count=4), "as restia's AB for the same break does"),
+@pytest.mark.parametrize("change, claim, said", [
+    (dict(poles_count=3, encirclements=2), "so Z is stable", "so Z is not stable (P - N = 1)."),
+    (dict(count=2, restia_count=4), "as restia's AB for the same break does",
+     "where restia's AB for the same break turns it by 4 pi, so the simulation and restia disagree on AB"),
 ])
-def test_report_claims_only_what_its_checks_find(tmp_path, change, claim):
+def test_report_claims_only_what_its_checks_find(tmp_path, change, claim, said):
     result = report_result(**change)
     assert not result["passed"]
     text = poles.write_report(result, tmp_path, "today").read_text()
     assert claim not in text
+    assert said in text
+    assert "so the simulation also finds AB unstable" not in text
