@@ -612,7 +612,9 @@ def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_err
     lines = [f"## {case.name}", ""]
     lines.append(f"C_PD = {case.cpd * 1e12:g} pF, load {case.cload * 1e15:g} fF, corner {case.corner}, bandwidth held "
                  f"at {case.bandwidth / 1e6:g} MHz by Rf's segment length ({case.lengths[0]:g} to {case.lengths[1]:g} "
-                 f"um), C from {rows[0]['c_ff']:g} to {rows[-1]['c_ff']:g} fF.")
+                 f"um), C from {rows[0]['c_ff']:g} to {rows[-1]['c_ff']:g} fF. ngspice's own bandwidth is held to "
+                 f"within {case.bandwidth_tolerance * 100:g} % (the noise minima), and the case passes when every "
+                 f"figure is within {case.tolerance * 100:g} % of ngspice's first run.")
     lines.append("")
     verdict = "passes" if complete["passed"] else "fails"
     lines.append(f"The complete model {verdict}. The thesis's form (equation 3.40) "
@@ -656,8 +658,9 @@ def case_report(case, rows, complete, thesis, wide_rows, wide_end, bandwidth_err
     if wide_rows:
         unstable_ab = [row["c_ff"] for row in wide_rows if not row["restia_loop_gain_stable"]]
         settled = all(row["step_stable"] for row in wide_rows)
-        restia_least = wide_rows[argmin(row["restia_thesis_noise"] for row in wide_rows)]["c_ff"]
-        spice_least = wide_rows[argmin(row["spice_thesis_noise"] for row in wide_rows)]["c_ff"]
+        every = rows + wide_rows
+        restia_least = every[argmin(row["restia_thesis_noise"] for row in every)]["c_ff"]
+        spice_least = every[argmin(row["spice_thesis_noise"] for row in every)]["c_ff"]
         lines.append(f"From {wide_rows[0]['c_ff']:g} to {wide_rows[-1]['c_ff']:g} fF, Rf re-tuned by restia; the sweep "
                      f"stopped because {wide_end}.")
         if settled:
@@ -716,9 +719,9 @@ def report(results, out, stamp):
     lines = ["# C sweep", "",
              f"Written by `python -m restia sweep` (restia/csweep.py), {stamp}. Each step re-tunes Rf for restia's "
              "bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned "
-             "against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the "
-             "complete noise model, every figure is within 20 % of ngspice's first run at every step and each "
-             "noise figure's least C is within one step of ngspice's. The CSV files hold every figure.", "",
+             "against ngspice's own bandwidth to within the case's bandwidth tolerance (the noise minima). The study "
+             "passes when, with the complete noise model, every figure is within the case's tolerance of ngspice's "
+             "first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.", "",
              "The study spreads its steps over a pool of workers, so the time of each case is taken in a separate "
              "pass after its steps. One worker process, started for the pass alone, first runs restia's prediction "
              "of every step (the 40 halvings of Rf's length against restia's bandwidth, then the bandwidth and both "

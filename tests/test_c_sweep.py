@@ -805,7 +805,8 @@ def test_report_reads_back_every_figure(tmp_path, case):
 
     assert "Written by `python -m restia sweep` (restia/csweep.py), today." in text
     assert ("C_PD = 50 pF, load 100 fF, corner tt, bandwidth held at 15 MHz by Rf's segment length (4 to 60 um), "
-            "C from 0 to 160 fF.") in lines
+            "C from 0 to 160 fF. ngspice's own bandwidth is held to within 0.5 % (the noise minima), and the case "
+            "passes when every figure is within 20 % of ngspice's first run.") in lines
     assert "The complete model passes. The thesis's form (equation 3.40) would fail; it is reported and not judged." \
         in lines
 
@@ -928,8 +929,6 @@ def test_report_states_the_study_numbers(tmp_path, case, monkeypatch):
     assert (csweep.RESTIA_HALVINGS, case.tolerance, case.bandwidth_tolerance) == (40, 0.20, 0.005)
 
 
-@pytest.mark.xfail(strict=True, reason="the report's opening states 20 % and 0.5 % whatever the tolerance and "
-                                       "bandwidth_tolerance of its cases")
 def test_report_states_the_case_tolerances(tmp_path, case, monkeypatch):
     monkeypatch.setattr(csweep, "plot", lambda *args: None)
     loose = dataclasses.replace(case, tolerance=0.25, bandwidth_tolerance=0.01)
@@ -937,8 +936,6 @@ def test_report_states_the_case_tolerances(tmp_path, case, monkeypatch):
     assert "within 25 %" in text and "within 1 %" in text
 
 
-@pytest.mark.xfail(strict=True, reason="the least thesis noise said to be over the sweep and the wider one is "
-                                       "taken over the wider one alone")
 def test_report_least_thesis_noise_over_both_sweeps(tmp_path, case, monkeypatch):
     # every wider point's thesis noise above every step's, so both least values lie in the sweep, at 20 fF
     monkeypatch.setattr(csweep, "plot", lambda *args: None)
