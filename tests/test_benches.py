@@ -132,6 +132,65 @@ def test_step_worst_tail_in_turn(tmp_path, tt, ringing):
     assert figures["tail_pct"] == figures[f"tail_{ringing}_pct"]
 
 
+def mean_of_sine(amplitude, frequency, start, stop):
+    omega = 2 * math.pi * frequency
+    return amplitude * (math.cos(omega * start) - math.cos(omega * stop)) / (omega * (stop - start))
+
+
+def test_step_windows_with_2mhz_ringing(tmp_path, tt):
+    # one period of 2 MHz fills the tail window from 1.5 to 2 us, so the tail reads the
+    # full 2 mV; the level before the step and the settled level each average part of a
+    # period, 0.80 mV above zero and 0.55 mV below it
+    cell = tmp_path / "ringing.spice"
+    cell.write_text(CELL.read_text().replace("Vring out loop 0", "Vring out loop sin(0 1m 2meg)"))
+    figures = bench("step", tt, tmp_path, cell)
+    before = mean_of_sine(1e-3, 2e6, 50e-9, 100e-9)
+    final = mean_of_sine(1e-3, 2e6, 1.9e-6, 2e-6)
+    assert before == pytest.approx(1e-3 * 0.5 / (0.2 * math.pi))
+    for state, size in STEPS.items():
+        settled = size * 1e-6 * RF * CLOSED + final - before
+        assert figures[f"step_{state}_mv"] == pytest.approx(settled * 1000, abs=0.002)
+        assert figures[f"tail_{state}_pct"] == pytest.approx(2e-3 / abs(settled) * 100, rel=1e-3)
+    up = 1e-6 * RF * CLOSED + final - before
+    assert figures["step_mv"] == pytest.approx(up * 1000, abs=0.002)
+    assert figures["tail_pct"] == pytest.approx(2e-3 / up * 100, rel=1e-3)
+    # the ring peaks 1 mV above zero after the step
+    assert figures["overshoot_pct"] == pytest.approx((1e-3 - final) / up * 100, rel=1e-3)
+
+
+def test_step_windows_with_drift(tmp_path, tt):
+    # out drifts up by 1 mV a microsecond for the whole run, so every window reads
+    # a level set by both its ends
+    cell = tmp_path / "drifting.spice"
+    cell.write_text(CELL.read_text().replace("Vring out loop 0", "Vring out loop pwl(0 0 2u 2m)"))
+    figures = bench("step", tt, tmp_path, cell)
+    slope = 1e-3 / 1e-6
+    before = slope * (50e-9 + 100e-9) / 2
+    final = slope * (1.9e-6 + 2e-6) / 2
+    tail = slope * (2e-6 - 1.5e-6)
+    for state, size in STEPS.items():
+        settled = size * 1e-6 * RF * CLOSED + final - before
+        assert figures[f"step_{state}_mv"] == pytest.approx(settled * 1000, abs=0.002)
+        assert figures[f"tail_{state}_pct"] == pytest.approx(tail / abs(settled) * 100, rel=2e-3)
+    up = 1e-6 * RF * CLOSED + final - before
+    down = 1e-6 * RF * CLOSED - final + before
+    assert figures["step_mv"] == pytest.approx(up * 1000, abs=0.002)
+    assert figures["tail_pct"] == pytest.approx(tail / down * 100, rel=2e-3)
+    # the highest point of out is the end of the run, 50 ns of drift above the settled level
+    assert figures["overshoot_pct"] == pytest.approx(slope * (2e-6 - 1.95e-6) / up * 100, rel=0.01)
+
+
+def test_step_ignores_a_pulse_before_the_step(tmp_path, tt):
+    # 200 mV on out from 20 to 40 ns, before both the level read before the step and the step
+    cell = tmp_path / "early.spice"
+    cell.write_text(CELL.read_text().replace("Vring out loop 0", "Vring out loop pwl(0 0 20n 0 21n 0.2 39n 0.2 40n 0)"))
+    figures = bench("step", tt, tmp_path, cell)
+    step = 1e-6 * RF * CLOSED * 1000
+    assert figures["step_mv"] == pytest.approx(step, rel=1e-3)
+    assert figures["tail_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
 def test_one_thread_a_run(tmp_path):
     deck = "threads\nV1 a 0 1\nR1 a 0 1\n.control\nop\necho \"num_threads = $num_threads\"\n.endc\n.end\n"
     assert "num_threads = 1" in run_deck(deck, tmp_path / "run").splitlines()
