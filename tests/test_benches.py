@@ -28,13 +28,22 @@ def test_ac_closed_form(tmp_path, tt):
     assert figures["peaking_db"] == pytest.approx(0, abs=0.01)
 
 
+def output_noise(density, transimpedance, pole, low, high):
+    # white current noise through transimpedance / (1 + jf/pole), integrated from low to high
+    return math.sqrt(density * transimpedance ** 2 * pole * (math.atan(high / pole) - math.atan(low / pole)))
+
+
 def test_noise_closed_form(tmp_path, tt):
     figures = bench("noise", tt, tmp_path)
-    temperature = tt["temp"] + 273.15
-    # Rf's own noise current over the band; the amplifier's pole is far above it
-    band = math.sqrt(4 * BOLTZMANN * temperature / RF * (10e6 - 1e3))
-    assert figures["irn_na"] == pytest.approx(band * 1e9, rel=0.02)
-    assert figures["irn_input_na"] == pytest.approx(band * 1e9, rel=0.02)
+    density = 4 * BOLTZMANN * (tt["temp"] + 273.15) / RF
+    # Rf's own noise current, cut by the pole of the loop on Cpd at 318 MHz
+    pole = (1 + GAIN) / (2 * math.pi * RF * tt["params"]["cpd"])
+    zt_10k = RF * CLOSED / math.sqrt(1 + (10e3 / pole) ** 2)
+    band = output_noise(density, RF * CLOSED, pole, 1e3, 10e6) / zt_10k
+    wide = output_noise(density, RF * CLOSED, pole, 1e3, 1e9) / zt_10k
+    assert figures["irn_na"] == pytest.approx(band * 1e9, rel=1e-3)
+    assert figures["irn_input_na"] == pytest.approx(math.sqrt(density * (10e6 - 1e3)) * 1e9, rel=1e-3)
+    assert figures["irn_wide_na"] == pytest.approx(wide * 1e9, rel=1e-3)
     assert figures["irn_wide_na"] > 5 * figures["irn_na"]
 
 
@@ -46,15 +55,34 @@ def test_noise_single_pole(tmp_path, tt):
     pole = 1 / (2 * math.pi * RF * 318.31e-15)
     low, high = 1e3, 10e6
     input_referred = math.sqrt(density * (high - low))
-    output = math.sqrt(density * RF ** 2 * pole * (math.atan(high / pole) - math.atan(low / pole)))
+    output = output_noise(density, RF, pole, low, high)
     zt_10k = RF / math.sqrt(1 + (10e3 / pole) ** 2)
     assert pole == pytest.approx(5e6, rel=1e-4)
-    assert figures["irn_input_na"] == pytest.approx(input_referred * 1e9, rel=0.01)
-    assert figures["irn_na"] == pytest.approx(output / zt_10k * 1e9, rel=0.01)
+    # ngspice's inoise_total reads 0.26 % high at 200 points a decade and 0.52 % high at 100
+    assert figures["irn_input_na"] == pytest.approx(input_referred * 1e9, rel=0.004)
+    assert figures["irn_na"] == pytest.approx(output / zt_10k * 1e9, rel=1e-3)
+    assert figures["irn_wide_na"] == pytest.approx(output_noise(density, RF, pole, low, 1e9) / zt_10k * 1e9, rel=1e-3)
     # the transimpedance falls inside the band, so the density integrated reads 1.34 times higher
     ratio = input_referred / (output / zt_10k)
     assert ratio == pytest.approx(1.344, abs=0.001)
     assert figures["irn_input_na"] / figures["irn_na"] == pytest.approx(ratio, rel=0.01)
+
+
+def test_noise_pole_at_10khz(tmp_path, tt):
+    # with the pole at the reference point the transimpedance there is Rf / sqrt(2), and
+    # the band's lower edge, a decade below the pole, leaves out 6 % of the output noise power
+    cell = tmp_path / "low_pole.spice"
+    case = (ROOT / "tests/cases/single_pole_tia10.spice").read_text()
+    cell.write_text(case.replace("Cf in out 318.31f", "Cf in out 159.155p"))
+    figures = bench("noise", tt, tmp_path, cell)
+    density = 4 * BOLTZMANN * (tt["temp"] + 273.15) / RF
+    pole = 1 / (2 * math.pi * RF * 159.155e-12)
+    assert pole == pytest.approx(10e3, rel=1e-4)
+    zt_10k = RF / math.sqrt(2)
+    assert figures["irn_na"] == pytest.approx(output_noise(density, RF, pole, 1e3, 10e6) / zt_10k * 1e9, rel=1e-3)
+    assert figures["irn_wide_na"] == pytest.approx(output_noise(density, RF, pole, 1e3, 1e9) / zt_10k * 1e9, rel=1e-3)
+    # inoise_total reads 0.58 % high here at 200 points a decade and 1.16 % high at 100
+    assert figures["irn_input_na"] == pytest.approx(math.sqrt(density * (10e6 - 1e3)) * 1e9, rel=0.008)
 
 
 def test_op_closed_form(tmp_path, tt):
