@@ -42,12 +42,15 @@ def test_design_prints_finite_peaking(tmp_path, tt):
     assert figures["zt_dbohm"] > 80
 
 
-def stand_in(folder, tt, case, default, **given):
+def stand_in(folder, tt, case, default, changes=(), **given):
     conductances = {state: given.get(state, default) for state in STATES}
     text = (ROOT / f"tests/cases/{case}_tia10.spice").read_text()
     for state, value in conductances.items():
         text = text.replace(f"G_{state} ", f"{value!r} ").replace(f"G_{state})", f"{value!r})")
     assert "G_" not in text
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
     name = "_".join(f"{conductances[state]:.2g}" for state in STATES)
     cell = folder / f"{case}_{name}.spice"
     cell.write_text(text)
@@ -107,6 +110,42 @@ def test_each_lit_state_peaks_worst_in_turn(tmp_path, tt, state):
     # the specification's peaking reads the dark state and 1 uA drawn out of in only
     assert figures["peaking_db"] == max(peaking["dark"], peaking["drawn_1u0"])
     assert (figures["peaking_db"] == peaking[state]) == (state == "drawn_1u0")
+
+
+def lowpass_closed_form(tt, load, capacitance):
+    # a pole on Rin and Cpd times a pole at out, read at 10 kHz and where it falls 3 dB below that
+    input_pole = 1 / (2 * math.pi * 1e3 * tt["params"]["cpd"])
+    output_pole = (1e-3 + load) / (2 * math.pi * (capacitance + tt["params"]["cload"]))
+
+    def squared(frequency):
+        return (1e-3 * 1e3 / (1e-3 + load)) ** 2 / ((1 + (frequency / input_pole) ** 2)
+                                                     * (1 + (frequency / output_pole) ** 2))
+
+    zt_dbohm = 10 * math.log10(squared(10e3))
+    a, b = input_pole ** 2, output_pole ** 2
+    level = 10 ** 0.3 * (1 + 10e3 ** 2 / a) * (1 + 10e3 ** 2 / b)
+    linear = 1 / a + 1 / b
+    x = (math.sqrt(linear ** 2 - 4 * (1 - level) / (a * b)) - linear) * a * b / 2
+    assert 10 * math.log10(squared(math.sqrt(x))) == pytest.approx(zt_dbohm - 3)
+    return zt_dbohm, math.sqrt(x) / 1e6
+
+
+# the top of the response is its value at 10 kHz, which the bench reads a hair below
+# the transimpedance there, -1e-5 dB; the bench clamps that reading to zero
+@pytest.mark.parametrize("capacitance", [200e-12, 31.83e-9])
+def test_lowpass_closed_form(tmp_path, tt, capacitance):
+    changes = [("Cpole out vss 200p", f"Cpole out vss {capacitance!r}")]
+    figures = stand_in(tmp_path, tt, "lowpass", WIDE, changes)
+    zt_dbohm, bandwidth = lowpass_closed_form(tt, WIDE, capacitance)
+    for state in STATES:
+        assert figures[f"zt_{state}_dbohm"] == pytest.approx(zt_dbohm, abs=1e-3)
+        assert figures[f"bw_{state}_mhz"] == pytest.approx(bandwidth, rel=1e-3)
+        assert figures[f"peaking_{state}_db"] == 0
+    assert figures["zt_dbohm"] == pytest.approx(zt_dbohm, abs=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(bandwidth, rel=1e-3)
+    assert figures["bw_lit_mhz"] == pytest.approx(bandwidth, rel=1e-3)
+    assert figures["peaking_db"] == 0
+    assert figures["peaking_lit_db"] == 0
 
 
 @pytest.mark.parametrize("state", LIT)

@@ -23,9 +23,9 @@ def test_ac_closed_form(tmp_path, tt):
     # one pole at (1 + A) / (2 pi Rf Cpd), read 3 dB down rather than at 1/sqrt(2)
     pole = (1 + GAIN) / (2 * math.pi * RF * tt["params"]["cpd"])
     bandwidth = pole * math.sqrt(10 ** 0.3 - 1)
-    assert figures["zt_dbohm"] == pytest.approx(20 * math.log10(zt), abs=0.01)
-    assert figures["bw_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.01)
-    assert figures["peaking_db"] == pytest.approx(0, abs=0.01)
+    assert figures["zt_dbohm"] == pytest.approx(20 * math.log10(zt), abs=0.001)
+    assert figures["bw_mhz"] == pytest.approx(bandwidth / 1e6, rel=1e-3)
+    assert figures["peaking_db"] == 0
 
 
 def output_noise(density, transimpedance, pole, low, high):
