@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -69,13 +70,24 @@ def per_state(figures, kind, unit):
     return {state: figures[f"{kind}_{state}_{unit}"] for state in STATES}
 
 
-# the kick response after a microsecond is 0.112 of its first swing at 3.3 uS
-# and 0.090 at 3.8 uS, on either side of the bench's bound of 0.1
-def test_kick_bound(tmp_path, tt):
-    everywhere = {state: 3.3e-6 for state in STATES}
-    assert resonator(tmp_path, tt, **everywhere)["peaking_db"] == 99
-    everywhere = {state: 3.8e-6 for state in STATES}
-    assert resonator(tmp_path, tt, **everywhere)["peaking_db"] < 99
+def kick_growths(folder):
+    printed = [path.read_text() for path in folder.glob("run_*/ngspice.out")]
+    assert len(printed) == 1
+    growths = dict(re.findall(r"^state (\w+): .* kick growth (\S+)$", printed[0], re.MULTILINE))
+    assert list(growths) == list(STATES)
+    return {state: float(value) for state, value in growths.items()}
+
+
+# the kick response after a microsecond is 0.1008 of its first swing at 3.53 uS
+# and 0.0991 at 3.57 uS, just either side of the bench's bound of 0.1
+@pytest.mark.parametrize("loss, unstable", [(3.53e-6, True), (3.57e-6, False)])
+def test_kick_bound(tmp_path, tt, loss, unstable):
+    figures = resonator(tmp_path, tt, **{state: loss for state in STATES})
+    for state, growth in kick_growths(tmp_path).items():
+        assert (0.1 < growth < 0.101) if unstable else (0.099 < growth < 0.1)
+        assert (figures[f"peaking_{state}_db"] == 99) == unstable
+    assert (figures["peaking_db"] == 99) == unstable
+    assert (figures["peaking_lit_db"] == 99) == unstable
 
 
 @pytest.mark.parametrize("dark, lit", [(PEAKY, DAMPED), (DAMPED, PEAKY)])
@@ -146,6 +158,30 @@ def test_lowpass_closed_form(tmp_path, tt, capacitance):
     assert figures["bw_lit_mhz"] == pytest.approx(bandwidth, rel=1e-3)
     assert figures["peaking_db"] == 0
     assert figures["peaking_lit_db"] == 0
+
+
+def resonator_db(tt, frequency, loss, inductance):
+    omega = 2 * math.pi * frequency
+    input_impedance = 1 / (1 / 1e3 + 1j * omega * tt["params"]["cpd"])
+    admittance = 1j * omega * (1e-12 + tt["params"]["cload"]) + loss + 1 / (100 + 1j * omega * inductance)
+    return 20 * math.log10(abs(1e-3 * input_impedance / admittance))
+
+
+# the bench takes the top of the response from its own points, 100 a decade from 1 kHz;
+# the tank peaks on one of them at 63.3 uH, and at 66.3 uH on one that a grid of 50 a
+# decade leaves out
+@pytest.mark.parametrize("inductance", [63.3e-6, 66.3e-6])
+def test_resonator_closed_form(tmp_path, tt, inductance):
+    changes = [("Ltank out tap 63.3u", f"Ltank out tap {inductance!r}")]
+    figures = stand_in(tmp_path, tt, "resonator", DAMPED, changes)
+    zt_dbohm = resonator_db(tt, 10e3, DAMPED, inductance)
+    points = [1e3 * 10 ** (step / 100) for step in range(100, 601)]
+    peaking = max(resonator_db(tt, frequency, DAMPED, inductance) for frequency in points) - zt_dbohm
+    for state in STATES:
+        assert figures[f"zt_{state}_dbohm"] == pytest.approx(zt_dbohm, abs=1e-3)
+        assert figures[f"peaking_{state}_db"] == pytest.approx(peaking, abs=2e-3)
+    assert figures["peaking_db"] == pytest.approx(peaking, abs=2e-3)
+    assert figures["peaking_lit_db"] == pytest.approx(peaking, abs=2e-3)
 
 
 @pytest.mark.parametrize("state", LIT)
