@@ -160,6 +160,35 @@ def test_lowpass_closed_form(tmp_path, tt, capacitance):
     assert figures["peaking_lit_db"] == 0
 
 
+# a coupling capacitor ahead of the drive puts a high-pass corner at 3 kHz, so the response
+# rises through the -3 dB level near 2.8 kHz before it falls through it above the band
+def test_bandwidth_is_read_where_the_response_falls(tmp_path, tt):
+    coupling = 1 / (2 * math.pi * 1e3 * 3e3)
+    coupled = f"Ebuffer buffer vss in vss 1\nCcouple buffer hp {coupling!r}\nRhp hp vss 1k\nGdrive vss out hp vss 1m"
+    changes = [("Gdrive vss out in vss 1m", coupled)]
+    figures = stand_in(tmp_path, tt, "lowpass", WIDE, changes)
+    input_pole = 1 / (2 * math.pi * 1e3 * tt["params"]["cpd"])
+    output_pole = (1e-3 + WIDE) / (2 * math.pi * (200e-12 + tt["params"]["cload"]))
+
+    def db(frequency):
+        high = (frequency / 3e3) ** 2 / (1 + (frequency / 3e3) ** 2)
+        return 10 * math.log10(500 ** 2 * high / ((1 + (frequency / input_pole) ** 2)
+                                                  * (1 + (frequency / output_pole) ** 2)))
+
+    level = db(10e3) - 3
+    assert db(1e3) < level < db(30e3)
+    low, high = 30e3, 1e9
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if db(middle) > level else (low, middle)
+    assert low / 1e6 > 1
+    for state in STATES:
+        assert figures[f"zt_{state}_dbohm"] == pytest.approx(db(10e3), abs=1e-3)
+        assert figures[f"bw_{state}_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+    assert figures["bw_lit_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+
+
 def resonator_db(tt, frequency, loss, inductance):
     omega = 2 * math.pi * frequency
     input_impedance = 1 / (1 / 1e3 + 1j * omega * tt["params"]["cpd"])
