@@ -1,12 +1,12 @@
 # C sweep
 
-Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit caede6b. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within 0.5 % (the noise minima). The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
+Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit a0d0c7e. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within the case's bandwidth tolerance (the noise minima). The study passes when, with the complete noise model, every figure is within the case's tolerance of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
 
 The study spreads its steps over a pool of workers, so the time of each case is taken in a separate pass after its steps. One worker process, started for the pass alone, first runs restia's prediction of every step (the 40 halvings of Rf's length against restia's bandwidth, then the bandwidth and both forms of both noise figures at the length found) and then ngspice's first run of every step at restia's Rf (the deck written, .ac and .noise in one ngspice run, the output read). Each side is timed as a whole with time.perf_counter. CPU time is the worker's own and, for ngspice, that of its ngspice processes as well. The pass must reproduce each step's length and figures, and the time is reported and not judged.
 
 ## tia10_50pf
 
-C_PD = 50 pF, load 100 fF, corner tt, bandwidth held at 15 MHz by Rf's segment length (4 to 200 um), C from 0 to 160 fF.
+C_PD = 50 pF, load 100 fF, corner tt, bandwidth held at 15 MHz by Rf's segment length (4 to 200 um), C from 0 to 160 fF. ngspice's own bandwidth is held to within 0.5 % (the noise minima), and the case passes when every figure is within 20 % of ngspice's first run.
 
 The complete model passes. The thesis's form (equation 3.40) would fail; it is reported and not judged.
 
@@ -28,10 +28,10 @@ Misses of the equation 3.40 form:
 
 | | steps | wall time | CPU time |
 |---|---|---|---|
-| restia | 9 | 1.12 s | 1.12 s |
-| ngspice | 9 | 1.58 s | 1.57 s |
+| restia | 9 | 1.21 s | 1.21 s |
+| ngspice | 9 | 1.95 s | 1.95 s |
 
-restia's time over ngspice's is 0.711, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 2.11 when the pass began. restia's first step took 0.635 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
+restia's time over ngspice's is 0.619, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 1.84 when the pass began. restia's first step took 0.722 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
 
 ### Wider sweep
 
@@ -44,7 +44,7 @@ The thesis's noise (equation 2.88) has its least value at 780 fF in restia's com
 
 ## tia10_7pf
 
-C_PD = 7 pF, load 100 fF, corner tt, bandwidth held at 20 MHz by Rf's segment length (10 to 800 um), C from 0 to 160 fF.
+C_PD = 7 pF, load 100 fF, corner tt, bandwidth held at 20 MHz by Rf's segment length (10 to 800 um), C from 0 to 160 fF. ngspice's own bandwidth is held to within 0.5 % (the noise minima), and the case passes when every figure is within 20 % of ngspice's first run.
 
 The complete model passes. The thesis's form (equation 3.40) would fail; it is reported and not judged.
 
@@ -71,10 +71,10 @@ Misses of the equation 3.40 form:
 
 | | steps | wall time | CPU time |
 |---|---|---|---|
-| restia | 9 | 1.4 s | 1.4 s |
-| ngspice | 9 | 1.4 s | 1.4 s |
+| restia | 9 | 1.08 s | 1.08 s |
+| ngspice | 9 | 1.46 s | 1.43 s |
 
-restia's time over ngspice's is 0.996, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 2.87 when the pass began. restia's first step took 0.902 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
+restia's time over ngspice's is 0.738, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 2.37 when the pass began. restia's first step took 0.629 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
 
 ### Wider sweep
 
