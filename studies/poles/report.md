@@ -1,6 +1,6 @@
 # Pole study
 
-Written by `python -m restia poles` (restia/poles.py), 2026-12-22, at commit caede6b.
+Written by `python -m restia poles` (restia/poles.py), 2026-12-22, at commit 750e6f8.
 
 tia10's amplifier and Rf behind 7 pF with Cf of 45 fF, at tt. restia takes each stage's small-signal values from ngspice's operating point of the same netlist, with PSP's non-reciprocal cdg in the drain rows, so that the comparison tests the model and not the tables.
 
