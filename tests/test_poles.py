@@ -322,3 +322,19 @@ def test_report_claims_only_what_its_checks_find(tmp_path, change, claim, said):
     assert claim not in text
     assert said in text
     assert "so the simulation also finds AB unstable" not in text
+
+
+# counts that agree at zero turns say nothing of AB's right-half-plane poles
+def test_report_of_counts_agreeing_at_zero(tmp_path):
+    text = poles.write_report(report_result(count=0, restia_count=0), tmp_path, "today").read_text()
+    assert "as restia's AB for the same break does (0 pi) (nyquist.png)." in text
+    assert "so the simulation also finds AB unstable" not in text
+
+
+# a step that grows shows no stable Z, so equal counts say nothing of AB's poles either
+def test_report_of_a_growing_step(tmp_path):
+    result = report_result()
+    result["fit"] = dataclasses.replace(result["fit"], decay=-1.1e7)
+    text = poles.write_report(result, tmp_path, "today").read_text()
+    assert "as restia's AB for the same break does (2 pi) (nyquist.png)." in text
+    assert "so the simulation also finds AB unstable" not in text
