@@ -57,6 +57,18 @@ def test_openloop_prints_both_sides_and_their_ratios(monkeypatch, capsys, tmp_pa
     assert columns(out[3]) == ["ratio", f"{10 ** 0.1:.3f}", "1.067"]
 
 
+def test_openloop_corner_defaults(monkeypatch, capsys, tmp_path):
+    calls = []
+
+    def compare(sizes, work, corner):
+        calls.append(corner)
+        return openloop.Result(40.0, 3.2e6, (0.6, 0.6, 0.6, 0.6)), openloop.Result(40.0, 3.2e6, (0.6, 0.6, 0.6, 0.6))
+
+    monkeypatch.setattr(openloop, "compare", compare)
+    assert main(["openloop", "sizes.toml", "--work", str(tmp_path)]) == 0
+    assert calls == [openloop.Corner("tt", 27.0, 1.2, "typ", 100e-15)]
+
+
 # closedloop
 
 def test_closedloop_prints_both_sides_and_their_ratios(monkeypatch, capsys, tmp_path):

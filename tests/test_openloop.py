@@ -7,7 +7,6 @@ import pytest
 from scipy.optimize import brentq
 
 from restia import bias, openloop
-from restia.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design/tia10/sizes.toml"
@@ -118,27 +117,6 @@ def test_node_figures_are_read_as_in_n1_n2_out(tmp_path, monkeypatch):
     for node in ("in", "n1", "n2", "out"):
         assert f"let {node}_v = v({node})" in decks[0]
         assert f"echo {node}_v = $&{node}_v" in decks[0]
-
-
-def test_command_line_prints_each_column(tmp_path, monkeypatch, capsys):
-    compared = []
-
-    def stand_in(sizes, folder, corner):
-        compared.append((sizes, folder, corner))
-        return (openloop.Result(52.0, 46.0e6, (0.5125, 0.61, 0.62, 0.5131)),
-                openloop.Result(50.0, 50.0e6, (0.515, 0.61, 0.62, 0.5155)))
-
-    monkeypatch.setattr(openloop, "compare", stand_in)
-    assert main(["openloop", str(SIZES), "--work", str(tmp_path)]) == 0
-    assert compared == [(SIZES, tmp_path, openloop.Corner("tt", 27.0, 1.2, "typ", 100e-15))]
-
-    # 2 dB is a ratio of 10^0.1
-    assert [line.split() for line in capsys.readouterr().out.splitlines()] == [
-        ["gain", "dB", "f3", "MHz", "in", "V"],
-        ["restia", "52.000", "46.000", "0.5125"],
-        ["ngspice", "50.000", "50.000", "0.5150"],
-        ["ratio", "1.259", "0.920"],
-    ]
 
 
 # bad input
