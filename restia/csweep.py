@@ -721,7 +721,8 @@ def report(results, out, stamp):
              "bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned "
              "against ngspice's own bandwidth to within the case's bandwidth tolerance (the noise minima). The study "
              "passes when, with the complete noise model, every figure is within the case's tolerance of ngspice's "
-             "first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.", "",
+             "first run at every step and each noise figure's least C is within one step of ngspice's. The CSV "
+             "files hold every figure.", "",
              "The study spreads its steps over a pool of workers, so the time of each case is taken in a separate "
              "pass after its steps. One worker process, started for the pass alone, first runs restia's prediction "
              "of every step (the 40 halvings of Rf's length against restia's bandwidth, then the bandwidth and both "
