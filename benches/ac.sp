@@ -4,8 +4,11 @@ tia10 ac: transimpedance, bandwidth and peaking, dark and under photocurrent in 
 * dark state and 1 uA drawn out of in; bw_lit_mhz and peaking_lit_db are the
 * worst of the eight lit states, since the curve need not be monotonic.
 * An ac analysis draws an unstable circuit as if it were stable, so each state
-* also gets a small current kick in a transient run. A kick response that has not
-* died away after a microsecond marks the state unstable, and its peaking reads 99.
+* also gets a small current kick in a transient run. A kick response still above
+* a tenth of its first swing from 0.5 to 0.6 us marks the state unstable, and its
+* peaking reads 99. The loop's poles lie near its bandwidth, so a stable state
+* decays with a time constant of 10 to 20 ns, and the bound flags any response
+* slower than about 210 ns. A step of 2 ns gives 25 points a period at 20 MHz.
 
 Xdut in out ref vdd vss tia10
 Vdd vdd 0 {vdd}
@@ -30,9 +33,9 @@ foreach current 0 0.5e-6 1e-6 1.5e-6 2e-6 -0.5e-6 -1e-6 -1.5e-6 -2e-6
   alter iph dc = $current
 
   * kick
-  tran 0.5n 1.2u
+  tran 2n 0.6u
   meas tran kick_pp pp v(out) from=20n to=220n
-  meas tran tail_pp pp v(out) from=1.0u to=1.2u
+  meas tran tail_pp pp v(out) from=0.5u to=0.6u
   let growth = tail_pp / kick_pp
   set growth = "$&growth"
 

@@ -18,7 +18,7 @@ set tail_pct = -1e30
 foreach current 1e-6 2e-6 -1e-6 -2e-6
   set state = $states[$index]
   alter @iph[pulse] = [ 0 $current 100n 1n 1n 10u 20u ]
-  tran 0.5n 2u
+  tran 1n 2u
   meas tran before avg v(out) from=50n to=100n
   meas tran final avg v(out) from=1.9u to=2u
   meas tran tail_pp pp v(out) from=1.5u to=2u

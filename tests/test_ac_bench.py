@@ -15,8 +15,8 @@ LIT = ("drawn_0u5", "drawn_1u0", "drawn_1u5", "drawn_2u0",
 STATES = ("dark",) + LIT
 
 # tank losses of the resonator in siemens: the lower the loss, the higher the peak
-PEAKY = 4e-6
-DAMPED = 8e-6
+PEAKY = 12e-6
+DAMPED = 24e-6
 # load of the single pole in siemens: its pole lies at 0.8 MHz with none and 1.6 MHz
 # with 1 mS, below the input pole of 50 pF on Rin at 3.2 MHz
 NARROW = 0.0
@@ -78,9 +78,9 @@ def kick_growths(folder):
     return {state: float(value) for state, value in growths.items()}
 
 
-# the kick response after a microsecond is 0.1008 of its first swing at 3.53 uS
-# and 0.0991 at 3.57 uS, just either side of the bench's bound of 0.1
-@pytest.mark.parametrize("loss, unstable", [(3.53e-6, True), (3.57e-6, False)])
+# the kick response from 0.5 to 0.6 us is 0.1007 of its first swing at 9.2 uS
+# and 0.0994 at 9.26 uS, just either side of the bench's bound of 0.1
+@pytest.mark.parametrize("loss, unstable", [(9.2e-6, True), (9.26e-6, False)])
 def test_kick_bound(tmp_path, tt, loss, unstable):
     figures = resonator(tmp_path, tt, **{state: loss for state in STATES})
     for state, growth in kick_growths(tmp_path).items():
