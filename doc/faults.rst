@@ -49,4 +49,4 @@ The sizes were mended so that the lit rows hold with photocurrent in either sens
 
 An ac analysis shows an unstable amplifier as flat (design review R4), so the ac bench kicks every state in a transient run and prints 99 dB where the kick does not die away. peaking_lit of 2C, the worst of its eight lit states, read at most 1.12 dB and never 99 at the twelve corners of the faults run, and its dark state read 0.30 dB or less at x_ss_108_m40_bcs, ss_cold and x_ss_108_m40_typ (ac bench on the extracted netlist with C doubled, 2026-12-22). 2C is therefore taken as stable, and double_c has no second entry against the stability row. The step bench was not run on 2C. On the sizes before the mend the same held, with a step tail of at most 1.7e-6 % on the schematic at ten corners.
 
-The kick runs at a step of 2 ns to 0.6 us and reads its tail from 0.5 to 0.6 us. On 2C at x_ss_108_m40_bcs under 2 uA drawn out of in, the kick response swings 2.83 mV above its level and rings back to 0.56 mV below it, 19.7 % of the first swing, against 18.9 % with the earlier step of 0.5 ns and window to 1.2 us (ngspice on the faults run's netlist of 2C at commit c0f1621). The ringing has died away into the solver's noise, below 1e-7 of the first swing, in the tail window of either kick. peaking_lit read 1.12048 dB in both.
+The kick runs at a step of 2 ns to 0.6 us and reads its tail from 0.5 to 0.6 us. On 2C at x_ss_108_m40_bcs under 2 uA drawn out of in, the kick response swings 2.84 mV above its level and rings back to 0.56 mV below it, 19.7 % of the first swing, against 18.9 % with the earlier step of 0.5 ns and window to 1.2 us (ngspice on the faults run's netlist of 2C at commit c0f1621). The ringing has died away into the solver's noise, below 1e-7 of the first swing, in the tail window of either kick. peaking_lit read 1.12048 dB in both.
