@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 CHECKER = ROOT / "tools" / "check_antenna.py"
 
+# the drawn cases and their deck runs are made once a module, on one xdist worker
+pytestmark = pytest.mark.xdist_group("antenna")
+
 spec = importlib.util.spec_from_file_location("check_antenna", CHECKER)
 check_antenna = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check_antenna)

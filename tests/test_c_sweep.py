@@ -659,6 +659,8 @@ def study_step(tmp_path_factory):
     return case, prepared, row, folder
 
 
+# the tests of study_step share one xdist worker, so that it runs once
+@pytest.mark.xdist_group("study_step")
 def test_timed_steps_of_a_study_step(study_step):
     case, prepared, row, folder = study_step
     found = csweep.time_steps(case, prepared, folder / "timed", [row])
@@ -683,6 +685,7 @@ def children_seconds(times):
     return times.children_user + times.children_system
 
 
+@pytest.mark.xdist_group("study_step")
 def test_ngspice_cpu_time_holds_its_own_processes(study_step, monkeypatch):
     # ngspice runs as a child, so its CPU time shows only in the children's times; the pass runs in this process
     # here, so that the children's time of each run can be taken around it, beside the one of the whole pass

@@ -11,6 +11,9 @@ from restia.spice import read_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# the netlist and the ngspice runs are made once a module, on one xdist worker
+pytestmark = pytest.mark.xdist_group("closedloop")
+
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):

@@ -15,6 +15,9 @@ CASES = ROOT / "tests" / "cases" / "kit_lvs"
 GDS = ROOT / "build" / "tia10.gds"
 CDL = ROOT / "build" / "tia10.cdl"
 
+# make builds into the repository's build/ and .venv, so every test that runs it shares one xdist worker
+pytestmark = pytest.mark.xdist_group("make")
+
 
 def load(name):
     spec = importlib.util.spec_from_file_location(name, ROOT / "tools" / f"{name}.py")

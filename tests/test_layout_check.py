@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 CHECKER = ROOT / "tools" / "check_layout.py"
 
+# the drawn cases and their checker runs are made once a module, on one xdist worker
+pytestmark = pytest.mark.xdist_group("layout_check")
+
 NMOS_ROW = "nmos row at y 5.50 to 6.50"
 PMOS_ROW = "pmos row at y 11.30 to 12.30"
 P_RING = "p+ ring around the nmos rows"

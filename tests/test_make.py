@@ -1,3 +1,9 @@
+import pytest
+
+# make builds into the repository's build/ and .venv, so every test that runs it shares one xdist worker
+pytestmark = pytest.mark.xdist_group("make")
+
+
 def test_make_test_fails_when_pytest_collects_nothing(make):
     result = make("test", "TESTS=tests/cases/no_tests")
     assert result.returncode != 0

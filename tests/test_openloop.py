@@ -86,6 +86,8 @@ def compared(tmp_path_factory):
     return openloop.compare(SIZES, tmp_path_factory.mktemp("openloop") / "run")
 
 
+# the tests of compared share one xdist worker, so that it runs once
+@pytest.mark.xdist_group("openloop_compared")
 def test_operating_point_agrees_with_ngspice(compared):
     predicted, simulated = compared
     assert len(predicted.nodes) == len(simulated.nodes) == 4
@@ -93,12 +95,14 @@ def test_operating_point_agrees_with_ngspice(compared):
         assert tabled == pytest.approx(measured, abs=0.01)
 
 
+@pytest.mark.xdist_group("openloop_compared")
 def test_gain_agrees_with_ngspice(compared):
     predicted, simulated = compared
     ratio = 10 ** ((predicted.gain_db - simulated.gain_db) / 20)
     assert ratio == pytest.approx(1, abs=0.10), (predicted, simulated)
 
 
+@pytest.mark.xdist_group("openloop_compared")
 def test_bandwidth_agrees_with_ngspice(compared):
     predicted, simulated = compared
     assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.10, abs=0), (predicted, simulated)
