@@ -134,4 +134,4 @@ poles: | $(VENV_STAMP)
 	$(PYTHON) -m restia poles tests/cases/poles/tia10_7pf.toml
 
 test: setup
-	$(PYTHON) -m pytest -q $(TESTS)
+	$(PYTHON) -m pytest -q -n 2 --dist loadgroup $(TESTS)

@@ -21,7 +21,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | command | result |
 |---|---|
 | `make` | builds the schematic netlist build/tia10.spice and the layout build/tia10.gds from source, then runs `signoff run signoff/tia10.toml` |
-| `make test` | runs the tests in tests/ |
+| `make test` | runs the tests in tests/ on two pytest-xdist workers |
 | `make setup` | installs the Debian packages of apt-packages.txt that are missing, and creates .venv from requirements.txt |
 | `make schematic`, `make params`, `make layout` | one step of the build |
 | `make antenna` | runs the kit's antenna deck on build/tia10.gds, and is part of `make` |
@@ -34,6 +34,8 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md and, for each light state of the ac bench, build/crossings/states.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
+
+The tests of one xdist_group mark run on one worker, one after the other. The tests that run make, and so build into build/ and .venv, are in the group make, and those that share a slow module fixture (the drawn antenna and layout cases, the netlist of the closed loop, the ngspice runs of the open loop and the study's step) have a group each, so that the fixture runs once.
 
 The netlist is written by xschem and the layout by Magic, and the GDS is finished with KLayout's Python module under $PYTHON_EXE (default /opt/eda/bin/python3). Through `signoff`, KLayout runs the kit's DRC deck, Magic and netgen run LVS and extraction, and ngspice runs the benches. These tools and the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk) are taken from the machine and are not part of the project.
 
