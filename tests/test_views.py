@@ -8,17 +8,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "tests" / "cases" / "sizes"
 
+# the reader's own faults are tested in test_sizes.py; these show that the tool stops on them
 BAD_SIZES = [
     ("absent.toml", "cannot read the sizes file"),
     ("garbled.toml", "not valid TOML"),
     ("missing_key.toml", "stage2.pmos_w is missing"),
-    ("negative_width.toml", "stage1.nmos_w must be a positive number of um, not -1.5"),
-    ("zero_width.toml", "stage2.diode_w must be a positive number of um, not 0"),
     ("zero_fingers.toml", "replica.fingers must be a whole number of at least 1, not 0"),
-    ("zero_segments.toml", "rf.segments must be a whole number of at least 1, not 0"),
-    ("float_fingers.toml", "stage3.fingers must be a whole number of at least 1, not 3.0"),
-    ("bool_fingers.toml", "stage1.fingers must be a whole number of at least 1, not True"),
-    ("unknown_key.toml", "unknown key rf.width"),
     ("unknown_table.toml", "unknown table [stage4]"),
 ]
 
@@ -101,3 +96,18 @@ def test_committed_schematic_follows_the_sizes(views, tmp_path):
     result = views("schematic", ROOT / "design" / "tia10" / "sizes.toml", output)
     assert result.returncode == 0, result.stderr
     assert output.read_text() == (ROOT / "design" / "tia10" / "tia10.sch").read_text()
+
+
+def test_params_repeat_the_numbers_of_the_file(views, tmp_path):
+    # groups and keys in the reader's order, numbers as the file writes them: cf.w = 5 stays 5
+    result = views("params", SIZES / "good.toml", tmp_path / "params.tcl")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "params.tcl").read_text() == (
+        "# written by tools/tia10_views.py from design/tia10/sizes.toml\n"
+        "set stage1 {l 0.5 nmos_w 1.5 pmos_w 3.0 diode_w 0.75 fingers 24}\n"
+        "set replica {l 0.5 nmos_w 1.5 pmos_w 3.0 diode_w 0.75 fingers 6}\n"
+        "set stage2 {l 0.5 nmos_w 1.5 pmos_w 3.0 diode_w 0.75 fingers 5}\n"
+        "set stage3 {l 0.5 nmos_w 1.5 pmos_w 3.0 diode_w 0.75 fingers 3}\n"
+        "set rf {segments 10 w 0.6 l 30.0}\n"
+        "set c {w 10.0 l 12.5}\n"
+        "set cf {w 5 l 5}\n")

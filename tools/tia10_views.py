@@ -5,13 +5,12 @@
     tia10_views.py schematic SIZES OUT.sch   xschem schematic with the kit's sg13g2_pr symbols
 """
 import sys
-import tomllib
 from pathlib import Path
 
-STAGES = ("stage1", "replica", "stage2", "stage3")
-STAGE_KEYS = ("l", "nmos_w", "pmos_w", "diode_w", "fingers")
-PASSIVES = {"rf": ("segments", "w", "l"), "c": ("w", "l"), "cf": ("w", "l")}
-COUNTS = ("fingers", "segments")
+# run as a script, tools/tia10_views.py; restia sits beside tools/ in the repository root
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from restia import sizes as sizes_file  # noqa: E402
 
 # the kit's rppd symbol at b = 0: 260 ohm per square, 70 ohm um for the heads, width grown by 6 nm
 RPPD_SHEET = 260.0
@@ -19,48 +18,10 @@ RPPD_HEADS = 70.0
 RPPD_GROWTH = 0.006
 
 
-class SizesError(Exception):
-    pass
-
-
-def read_sizes(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SizesError(f"{path}: cannot read the sizes file ({error.strerror})")
-    try:
-        sizes = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})")
-
-    groups = {name: STAGE_KEYS for name in STAGES} | PASSIVES
-    for group, keys in groups.items():
-        table = sizes.get(group)
-        if not isinstance(table, dict):
-            raise SizesError(f"{path}: table [{group}] is missing")
-        for key in keys:
-            value = table.get(key)
-            where = f"{path}: {group}.{key}"
-            if value is None:
-                raise SizesError(f"{where} is missing")
-            if key in COUNTS:
-                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                    raise SizesError(f"{where} must be a whole number of at least 1, not {value!r}")
-            elif not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise SizesError(f"{where} must be a positive number of um, not {value!r}")
-        extra = set(table) - set(keys)
-        if extra:
-            raise SizesError(f"{path}: unknown key {group}.{sorted(extra)[0]}")
-    extra = set(sizes) - set(groups)
-    if extra:
-        raise SizesError(f"{path}: unknown table [{sorted(extra)[0]}]")
-    return sizes
-
-
 def tcl_params(sizes):
     lines = ["# written by tools/tia10_views.py from design/tia10/sizes.toml"]
-    for group, table in sizes.items():
-        pairs = " ".join(f"{key} {value}" for key, value in table.items())
+    for group, keys in sizes_file.GROUPS.items():
+        pairs = " ".join(f"{key} {getattr(getattr(sizes, group), key)}" for key in keys)
         lines.append(f"set {group} {{{pairs}}}")
     return "\n".join(lines) + "\n"
 
@@ -83,7 +44,7 @@ def schematic(sizes):
     def mos(kind, name, x, y, drain, gate, source, bulk, stage, width):
         lines.append(
             f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 "
-            f"{{name={name} l={um(stage['l'])} w={um(width * stage['fingers'])} ng={stage['fingers']} m=1 "
+            f"{{name={name} l={um(stage.l)} w={um(width * stage.fingers)} ng={stage.fingers} m=1 "
             f"model=sg13_lv_{kind} spiceprefix=X}}")
         top, bottom = (drain, source) if kind == "nmos" else (source, drain)
         label(x + 20, y - 30, top)
@@ -100,34 +61,34 @@ def schematic(sizes):
     stages = [("1", "in", "n1", "stage1"), ("2", "n1", "n2", "stage2"),
               ("3", "n2", "out", "stage3"), ("R", "ref", "ref", "replica")]
     for column, (tag, net_in, net_out, key) in enumerate(stages):
-        stage = sizes[key]
+        stage = getattr(sizes, key)
         x = 200 + 400 * column
-        mos("pmos", f"MP{tag}", x, 0, net_out, net_in, "vdd", "vdd", stage, stage["pmos_w"])
-        mos("pmos", f"MD{tag}", x + 180, 0, net_out, net_out, "vdd", "vdd", stage, stage["diode_w"])
-        mos("nmos", f"MN{tag}", x, 200, net_out, net_in, "vss", "vss", stage, stage["nmos_w"])
+        mos("pmos", f"MP{tag}", x, 0, net_out, net_in, "vdd", "vdd", stage, stage.pmos_w)
+        mos("pmos", f"MD{tag}", x + 180, 0, net_out, net_out, "vdd", "vdd", stage, stage.diode_w)
+        mos("nmos", f"MN{tag}", x, 200, net_out, net_in, "vss", "vss", stage, stage.nmos_w)
 
     # feedback resistor in equal rppd segments, out to in
     # each segment carries its resistance as a number, because the symbol's own
     # expr_eng value goes into the CDL as text that the kit's LVS deck cannot read
-    rf = sizes["rf"]
-    nets = ["out"] + [f"rf{i}" for i in range(1, rf["segments"])] + ["in"]
-    ohms = rppd_ohms(rf["w"], rf["l"])
-    for index in range(rf["segments"]):
+    rf = sizes.rf
+    nets = ["out"] + [f"rf{i}" for i in range(1, rf.segments)] + ["in"]
+    ohms = rppd_ohms(rf.w, rf.l)
+    for index in range(rf.segments):
         x = 200 + 120 * index
         lines.append(
             f"C {{sg13g2_pr/rppd.sym}} {x} 500 0 0 "
-            f"{{name=R{index + 1} w={um(rf['w'])} l={um(rf['l'])} model=rppd body=vss spiceprefix=X b=0 m=1 "
+            f"{{name=R{index + 1} w={um(rf.w)} l={um(rf.l)} model=rppd body=vss spiceprefix=X b=0 m=1 "
             f"value={ohms:.6g}}}")
         label(x, 470, nets[index])
         label(x, 530, nets[index + 1])
 
     # feedback and Miller capacitors, top plate first
     for index, (name, top, key) in enumerate([("CF", "out", "cf"), ("CM", "n2", "c")]):
-        x = 200 + 120 * (rf["segments"] + index + 1)
-        cap = sizes[key]
+        x = 200 + 120 * (rf.segments + index + 1)
+        cap = getattr(sizes, key)
         lines.append(
             f"C {{sg13g2_pr/cap_cmim.sym}} {x} 500 0 0 "
-            f"{{name={name} model=cap_cmim w={um(cap['w'])} l={um(cap['l'])} m=1 spiceprefix=X}}")
+            f"{{name={name} model=cap_cmim w={um(cap.w)} l={um(cap.l)} m=1 spiceprefix=X}}")
         label(x, 470, top)
         label(x, 530, "in")
 
@@ -147,8 +108,8 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        sizes = read_sizes(argv[2])
-    except SizesError as error:
+        sizes = sizes_file.read(argv[2])
+    except sizes_file.SizesError as error:
         print(f"tia10_views: {error}; nothing written", file=sys.stderr)
         return 1
     if argv[1] == "params":
