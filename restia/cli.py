@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from restia import abdeck, bias, closedloop, csweep, fit, gmid, openloop, poles
+from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
 
@@ -165,7 +166,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
-            poles.PoleError, fit.FitError, abdeck.AbDeckError, SpiceError, ValueError) as error:
+            poles.PoleError, fit.FitError, abdeck.AbDeckError, SizesError, SpiceError, ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
