@@ -1,12 +1,12 @@
 """Transimpedance and output noise of a TIA netlist in ngspice, for comparison with restia's models."""
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from restia import bias, loop, noise, openloop, passives
+from restia import sizes as sizes_file
 from restia.spice import SpiceError, parse_figures, read_columns, run_deck, tia_bench
 
 REFERENCE = 10e3
@@ -98,32 +98,25 @@ class Predicted:
     nodes: tuple
 
 
-def read_cf(path):
-    try:
-        cf = tomllib.loads(Path(path).read_text())["cf"]
-        w, l = float(cf["w"]), float(cf["l"])
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ClosedLoopError(f"{path}: no [cf] with w and l can be read ({error})")
-    return w, l
-
-
 def tia_of(sizes, corner, folder, tables=None):
-    """restia's closed loop at a corner: stages from the tables, C and Cf from the kit's cmim, Rf from ngspice."""
+    """restia's closed loop at a corner: stages from the tables, C and Cf from the kit's cmim, Rf from ngspice.
+
+    sizes is a Sizes record or the path of a sizes file.
+    """
     params = corner.get("params", {})
     missing = [name for name in ("cpd", "cload") if name not in params]
     if missing:
         raise ClosedLoopError(f"corner {corner.get('name', '?')} has no {' or '.join(missing)}")
-    stages, c_size = bias.read_sizes(sizes)
-    cf_size = read_cf(sizes)
+    sizes = sizes_file.of(sizes)
     cap, res = corner.get("cap", "typ"), corner.get("res", "typ")
     options = {} if tables is None else {"folder": tables}
     tabled = bias.Corner(corner["process"], corner["temp"], corner["vdd"], **options)
-    nodes, values, noises = noise.from_tables(tabled, stages)
+    nodes, values, noises = noise.from_tables(tabled, sizes.stages)
     try:
         rf = passives.feedback_resistor(sizes, Path(folder) / "rppd", res, corner["temp"])
     except passives.PassiveError as error:
         raise ClosedLoopError(str(error))
-    c, cf = bias.cmim(*c_size, cap), bias.cmim(*cf_size, cap)
+    c, cf = bias.cmim(sizes.c.w, sizes.c.l, cap), bias.cmim(sizes.cf.w, sizes.cf.l, cap)
     feedback = loop.Feedback(rf.resistance, cf, rf.capacitance, rf.segments)
     tia = loop.Tia(tuple(values), c, feedback, params["cpd"], params["cload"])
     noisy = noise.Feedback(rf.resistance, cf, rf.capacitance, rf.segments, corner["temp"])

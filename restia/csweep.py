@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, closedloop, loop, noise, openloop, passives, spice
+from restia import sizes as sizes_file
 from restia.spice import SpiceError, read_corners, run_deck, tia_bench
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +37,7 @@ class SweepError(Exception):
 @dataclass(frozen=True)
 class Case:
     name: str
-    sizes: Path
+    sizes: sizes_file.Sizes
     schematic: Path
     limits: Path
     corner: str
@@ -75,8 +76,9 @@ def read_case(path):
     if not (isinstance(lengths, list) and len(lengths) == 2 and all(isinstance(v, (int, float)) for v in lengths)
             and 0 < lengths[0] < lengths[1]):
         raise SweepError(f"{path}: rf_length_um is {lengths!r}, not a rising pair of positive lengths")
-    return Case(data["name"], ROOT / data["sizes"], ROOT / data["schematic"], ROOT / data["limits"], data["corner"],
-                number("cpd"), number("cload"), number("bandwidth"), capacitances, tuple(map(float, lengths)),
+    return Case(data["name"], sizes_file.read(ROOT / data["sizes"]), ROOT / data["schematic"], ROOT / data["limits"],
+                data["corner"], number("cpd"), number("cload"), number("bandwidth"), capacitances,
+                tuple(map(float, lengths)),
                 number("tolerance") if "tolerance" in data else 0.20,
                 number("bandwidth_tolerance") if "bandwidth_tolerance" in data else 0.005)
 
@@ -111,8 +113,8 @@ class Segments:
 
 
 def segments_of(case, corner, folder):
+    count, width = case.sizes.rf.segments, case.sizes.rf.w
     try:
-        count, width, _ = passives.read_rf(case.sizes)
         measured = [passives.rppd(width, length, Path(folder) / f"rppd{index}", corner.get("res", "typ"),
                                   corner["temp"]) for index, length in enumerate(case.lengths)]
     except passives.PassiveError as error:

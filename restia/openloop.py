@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from restia import bias, twoport
+from restia import sizes as sizes_file
 from restia.spice import SpiceError, run_deck, parse_figures
 
 # gain is read at 1 kHz, and the grid runs from 100 Hz to 10 GHz
@@ -76,9 +77,13 @@ def minus_3db(frequency, gain_db, reference=REFERENCE):
 
 
 def predict(sizes, corner=Corner(), tables=None):
-    """Equation 3.2 of Negative capacitances in TIA applications on the stages' table values."""
-    stages, (w, l) = bias.read_sizes(sizes)
-    c = bias.cmim(w, l, corner.cap)
+    """Equation 3.2 of Negative capacitances in TIA applications on the stages' table values.
+
+    sizes is a Sizes record or the path of a sizes file, as for deck, simulate and compare.
+    """
+    sizes = sizes_file.of(sizes)
+    stages = sizes.stages
+    c = bias.cmim(sizes.c.w, sizes.c.l, corner.cap)
     options = {} if tables is None else {"folder": tables}
     tabled = bias.Corner(corner.process, corner.temp, corner.vdd, **options)
     nodes, values = bias.amplifier(tabled, stages, load=corner.load)
@@ -89,7 +94,8 @@ def predict(sizes, corner=Corner(), tables=None):
 
 def deck(sizes, corner=Corner()):
     """ngspice deck of the amplifier with C, biased at out = in through an inductor that opens above DC."""
-    stages, (w, l) = bias.read_sizes(sizes)
+    sizes = sizes_file.of(sizes)
+    stages, w, l = sizes.stages, sizes.c.w, sizes.c.l
     nodes = ["in", "n1", "n2", "out"]
     lines = [
         "open-loop gain of the three-inverter amplifier",
@@ -139,6 +145,7 @@ def simulate(sizes, folder, corner=Corner()):
 
 
 def compare(sizes, folder, corner=Corner(), tables=None):
+    sizes = sizes_file.of(sizes)
     predicted = predict(sizes, corner, tables)
     simulated = simulate(sizes, folder, corner)
     return predicted, simulated

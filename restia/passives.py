@@ -1,8 +1,7 @@
 """Resistance and substrate capacitance of rppd segments, from one short ngspice run of the kit's model."""
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from restia import sizes as sizes_file
 from restia.spice import SpiceError, parse_figures, run_deck
 
 # the capacitance is read at a frequency where the segment's own RC plays no part
@@ -19,22 +18,6 @@ class Resistor:
     segments: int
     resistance: float
     capacitance: float
-
-
-def read_rf(path):
-    """Segment count, width and length in um of [rf] in a sizes file."""
-    try:
-        rf = tomllib.loads(Path(path).read_text())["rf"]
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise PassiveError(f"{path}: no [rf] can be read ({error})")
-    segments = rf.get("segments")
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
-        raise PassiveError(f"{path}: [rf] segments is {segments!r}, not a whole number of at least 1")
-    for key in ("w", "l"):
-        value = rf.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise PassiveError(f"{path}: [rf] {key} is {value!r}, not a positive number")
-    return segments, float(rf["w"]), float(rf["l"])
 
 
 def deck(w, l, res="typ", temp=27.0):
@@ -73,6 +56,7 @@ def rppd(w, l, folder, res="typ", temp=27.0):
 
 
 def feedback_resistor(sizes, folder, res="typ", temp=27.0):
-    segments, w, l = read_rf(sizes)
-    resistance, capacitance = rppd(w, l, folder, res, temp)
-    return Resistor(segments, segments * resistance, segments * capacitance)
+    """The Resistor of an Rf, given as itself, as a Sizes record or as the path of a sizes file."""
+    rf = sizes if isinstance(sizes, sizes_file.Rf) else sizes_file.of(sizes).rf
+    resistance, capacitance = rppd(rf.w, rf.l, folder, res, temp)
+    return Resistor(rf.segments, rf.segments * resistance, rf.segments * capacitance)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, csweep, limits, loop, passives
+from restia import sizes as sizes_file
 from restia.spice import SpiceError, parse_figures, run_deck, tia_bench
 from restia.twoport import Stage
 
@@ -29,7 +30,7 @@ class PoleError(Exception):
 @dataclass(frozen=True)
 class Case:
     name: str
-    sizes: Path
+    sizes: sizes_file.Sizes
     schematic: Path
     limits: Path
     corner: str
@@ -60,8 +61,8 @@ def read_case(path):
     if not (isinstance(window, list) and len(window) == 2 and all(isinstance(v, (int, float)) for v in window)
             and 0 <= window[0] < window[1]):
         raise PoleError(f"{path}: c_range_ff is {window!r}, not a rising pair of capacitances")
-    return Case(data["name"], ROOT / data["sizes"], ROOT / data["schematic"], ROOT / data["limits"], data["corner"],
-                numbers["cpd"], numbers["cload"], numbers["cf_ff"] * 1e-15,
+    return Case(data["name"], sizes_file.read(ROOT / data["sizes"]), ROOT / data["schematic"], ROOT / data["limits"],
+                data["corner"], numbers["cpd"], numbers["cload"], numbers["cf_ff"] * 1e-15,
                 (window[0] * 1e-15, window[1] * 1e-15), numbers["step_a"], numbers["stop_s"])
 
 
@@ -144,15 +145,15 @@ def spice_stages(cell, corner, folder):
 
 
 def table_stages(case, corner):
-    stages, _ = bias.read_sizes(case.sizes)
     tabled = bias.Corner(corner["process"], corner["temp"], corner["vdd"])
-    _, values = bias.amplifier(tabled, stages)
+    _, values = bias.amplifier(tabled, case.sizes.stages)
     return tuple(values)
 
 
 def tia_of(case, corner, stages, folder):
     try:
-        rf = passives.feedback_resistor(case.sizes, Path(folder) / "rppd", corner.get("res", "typ"), corner["temp"])
+        rf = passives.feedback_resistor(case.sizes.rf, Path(folder) / "rppd", corner.get("res", "typ"),
+                                        corner["temp"])
     except passives.PassiveError as error:
         raise PoleError(str(error))
     feedback = loop.Feedback(rf.resistance, case.cf, rf.capacitance, rf.segments)

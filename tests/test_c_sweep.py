@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from restia import bias, csweep, passives
+from restia import bias, csweep, passives, sizes
 from restia.csweep import SweepError
 from restia.spice import read_corners
 
@@ -386,7 +386,8 @@ def case_file(tmp_path, change=lambda text: text):
 def test_read_case(tmp_path):
     case = csweep.read_case(case_file(tmp_path))
     assert case.name == "sweep"
-    assert case.sizes == ROOT / "design/tia10/sizes.toml"
+    assert case.sizes == sizes.read(ROOT / "design/tia10/sizes.toml")
+    assert case.sizes.path == ROOT / "design/tia10/sizes.toml"
     assert len(case.capacitances) == 9
     assert case.capacitances[0] == 0
     assert case.capacitances[-1] == pytest.approx(160e-15, rel=1e-12, abs=0)
@@ -414,6 +415,12 @@ def test_read_case_fails_on_a_bad_value(tmp_path, old, new, message):
     path = case_file(tmp_path, lambda text: text.replace(old, new))
     assert new in path.read_text()
     with pytest.raises(SweepError, match=message):
+        csweep.read_case(path)
+
+
+def test_read_case_reads_the_sizes(tmp_path):
+    path = case_file(tmp_path, lambda text: text.replace('"design/tia10/sizes.toml"', f'"{tmp_path / "none.toml"}"'))
+    with pytest.raises(sizes.SizesError, match="none.toml: cannot read the sizes file"):
         csweep.read_case(path)
 
 

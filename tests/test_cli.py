@@ -96,6 +96,19 @@ def test_closedloop_without_the_corner_fails(monkeypatch, capsys):
     assert err == "restia closedloop: limits.toml has no corner ss\n"
 
 
+
+@pytest.mark.parametrize("command", [["openloop"], ["closedloop", "--limits", str(ROOT / "signoff/tia10.limits.toml")]])
+def test_a_bad_sizes_file_fails_in_one_line(monkeypatch, capsys, tmp_path, command):
+    path = tmp_path / "sizes.toml"
+    path.write_text((ROOT / "design/tia10/sizes.toml").read_text().replace("fingers = 20", "fingers = 0"))
+    name, options = command[0], command[1:]
+    netlist = ["tia10.spice"] if name == "closedloop" else []
+    assert main([name, str(path), *netlist, "--work", str(tmp_path / "run"), *options]) == 1
+    out, err = printed(capsys)
+    assert out == []
+    assert err == f"restia {name}: {path}: stage1.fingers must be a whole number of at least 1, not 0\n"
+
+
 # sweep
 
 def sweep_timing():

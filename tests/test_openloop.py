@@ -7,6 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from restia import bias, openloop
+from restia.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design/tia10/sizes.toml"
@@ -126,22 +127,23 @@ def test_node_figures_are_read_as_in_n1_n2_out(tmp_path, monkeypatch):
 # bad input
 
 def test_missing_sizes_fail(tmp_path):
-    with pytest.raises(bias.BiasError, match="cannot be read"):
+    with pytest.raises(SizesError, match="cannot read the sizes file"):
         openloop.predict(tmp_path / "sizes.toml")
 
 
+# the reader's faults are tested in test_sizes.py; these show that they reach openloop's callers
 @pytest.mark.parametrize("change, message", [
-    (("[stage2]", "[second]"), r"\[stage2\] is missing"),
-    (("fingers = 3", "fingers = 2.5"), "not a whole number"),
-    (("nmos_w = 2.0", "nmos_w = -2.0"), "not a positive number"),
-    (("[c]", "[cap]"), r"\[c\] needs a positive w and l"),
+    (("[stage2]", "[second]"), r"table \[stage2\] is missing"),
+    (("fingers = 3", "fingers = 2.5"), "stage2.fingers must be a whole number"),
+    (("nmos_w = 2.0", "nmos_w = -2.0"), "stage1.nmos_w must be a positive number"),
+    (("[c]", "[cap]"), r"table \[c\] is missing"),
 ])
 def test_bad_sizes_fail(tmp_path, change, message):
     text = SIZES.read_text()
     assert change[0] in text
     path = tmp_path / "sizes.toml"
     path.write_text(text.replace(*change, 1))
-    with pytest.raises(bias.BiasError, match=message):
+    with pytest.raises(SizesError, match=message):
         openloop.predict(path)
 
 
@@ -160,7 +162,8 @@ def test_command_line_names_a_missing_sizes_file(tmp_path):
     result = subprocess.run([sys.executable, "-m", "restia", "openloop", tmp_path / "sizes.toml",
                              "--work", tmp_path / "run"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
-    assert result.stderr.startswith(f"restia openloop: {tmp_path / 'sizes.toml'}: cannot be read")
+    assert result.stderr == (f"restia openloop: {tmp_path / 'sizes.toml'}: "
+                             "cannot read the sizes file (No such file or directory)\n")
 
 
 # operating point: clamps, bisections and windows of bias.py on stand-ins for the tables

@@ -1,9 +1,8 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from restia import passives
+from restia import passives, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design/tia10/sizes.toml"
@@ -35,26 +34,22 @@ def test_corners_move_the_sheet_resistance(tmp_path):
 
 
 def test_feedback_resistor_of_the_sizes(tmp_path):
-    rf = passives.feedback_resistor(SIZES, tmp_path / "run")
-    drawn = tomllib.loads(SIZES.read_text())["rf"]
-    one = passives.rppd(drawn["w"], drawn["l"], tmp_path / "one")
-    assert rf.segments == drawn["segments"] == 8
+    drawn = sizes.read(SIZES)
+    rf = passives.feedback_resistor(drawn, tmp_path / "run")
+    one = passives.rppd(drawn.rf.w, drawn.rf.l, tmp_path / "one")
+    assert rf.segments == drawn.rf.segments == 8
     assert rf.resistance == pytest.approx(8 * one[0], rel=1e-9, abs=0)
     assert rf.capacitance == pytest.approx(8 * one[1], rel=1e-9, abs=0)
+    # its Rf alone, or the path of the file, give the same
+    assert passives.feedback_resistor(drawn.rf, tmp_path / "rf") == rf
+    assert passives.feedback_resistor(SIZES, tmp_path / "path") == rf
 
 
-@pytest.mark.parametrize("change, message", [
-    (("[rf]", "[resistor]"), "no \\[rf\\] can be read"),
-    (("segments = 8", "segments = 0"), "segments is 0"),
-    (("segments = 8", "segments = 2.5"), "segments is 2.5"),
-    (("w = 0.5", "w = -0.5"), "w is -0.5"),
-])
-def test_bad_sizes_fail(tmp_path, change, message):
-    text = SIZES.read_text()
-    assert change[0] in text
+def test_bad_sizes_fail_in_the_reader(tmp_path):
+    # the faults of [rf] are the reader's, tested in test_sizes.py
     path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(*change, 1))
-    with pytest.raises(passives.PassiveError, match=message):
+    path.write_text(SIZES.read_text().replace("segments = 8", "segments = 2.5", 1))
+    with pytest.raises(sizes.SizesError, match="rf.segments must be a whole number of at least 1, not 2.5"):
         passives.feedback_resistor(path, tmp_path / "run")
 
 

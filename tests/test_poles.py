@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from restia import bias, fit, limits, poles
+from restia import bias, fit, limits, poles, sizes
 from restia.poles import PoleError
 from restia.twoport import Stage
 
@@ -45,6 +45,14 @@ def test_bad_case_fails(tmp_path, old, new, message):
     assert old in CASE.read_text()
     with pytest.raises(PoleError, match=message):
         poles.read_case(write_case(tmp_path, lambda text: text.replace(old, new, 1)))
+
+
+def test_read_case_reads_the_sizes(tmp_path):
+    case = poles.read_case(CASE)
+    assert case.sizes == sizes.read(ROOT / "design/tia10/sizes.toml")
+    path = write_case(tmp_path, lambda text: text.replace('"design/tia10/sizes.toml"', f'"{tmp_path / "none.toml"}"'))
+    with pytest.raises(sizes.SizesError, match="none.toml: cannot read the sizes file"):
+        poles.read_case(path)
 
 
 def test_missing_case_fails(tmp_path):
