@@ -2,18 +2,14 @@
 import dataclasses
 import math
 import re
-import tomllib
-from dataclasses import dataclass
-from pathlib import Path
 
 from restia import gmid
+from restia.sizes import Inverter  # noqa: F401  the stage record, kept here for older callers
 from restia.spice import kit_root
 from restia.twoport import Stage
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-STAGES = ("stage1", "stage2", "stage3")
-STAGE_KEYS = ("l", "nmos_w", "pmos_w", "diode_w", "fingers")
 
 # bisections halve the bracket this many times, far below a microvolt
 HALVINGS = 60
@@ -24,47 +20,6 @@ CMIM_SIDEWALL = 40e-18
 
 class BiasError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Inverter:
-    """One stage: nmos and pmos with a common gate, and a diode-connected pmos load.
-
-    Widths are finger widths in um, and each device has the same number of fingers.
-    """
-    name: str
-    l: float
-    nmos_w: float
-    pmos_w: float
-    diode_w: float
-    fingers: int
-
-
-def read_sizes(path):
-    """The three stages and C (w, l in um) of a sizes file."""
-    try:
-        sizes = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise BiasError(f"{path}: cannot be read ({error})")
-    stages = []
-    for name in STAGES:
-        group = sizes.get(name)
-        if not isinstance(group, dict):
-            raise BiasError(f"{path}: [{name}] is missing")
-        values = {}
-        for key in STAGE_KEYS:
-            value = group.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise BiasError(f"{path}: [{name}] {key} is {value!r}, not a positive number")
-            values[key] = float(value)
-        if values["fingers"] != int(values["fingers"]):
-            raise BiasError(f"{path}: [{name}] fingers is {values['fingers']:g}, not a whole number")
-        stages.append(Inverter(name, values["l"], values["nmos_w"], values["pmos_w"], values["diode_w"],
-                               int(values["fingers"])))
-    c = sizes.get("c")
-    if not isinstance(c, dict) or not all(isinstance(c.get(key), (int, float)) and c[key] > 0 for key in ("w", "l")):
-        raise BiasError(f"{path}: [c] needs a positive w and l")
-    return stages, (float(c["w"]), float(c["l"]))
 
 
 def cmim(w, l, corner="typ"):

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from restia import bias, gmid, noise
+from restia import bias, gmid, noise, sizes
 from restia import twoport as tp
 from restia.spice import parse_figures, run_deck
 
@@ -420,7 +420,7 @@ def test_largest_contributor(order, larger):
 
 @pytest.fixture(scope="module")
 def tabled():
-    stages, _ = bias.read_sizes(SIZES)
+    stages = sizes.read(SIZES).stages
     corner = bias.Corner("tt", 27, 1.2)
     return corner, stages, noise.from_tables(corner, stages)
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from restia import sizes
+from restia import bias, sizes
 from restia.sizes import Cmim, Inverter, Rf, SizesError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,3 +164,7 @@ def test_not_utf8(tmp_path):
     with pytest.raises(SizesError, match=rf"^{re.escape(str(path))}: cannot read the sizes file \(not UTF-8"):
         sizes.read(path)
 
+
+
+def test_bias_keeps_its_inverter():
+    assert bias.Inverter is Inverter
