@@ -36,10 +36,15 @@ Lookup
 
 ``gmid.lookup(device, corner, column, l=, w=, vds=, temp=, vgs=)`` or ``gmid=`` in place of ``vgs=`` returns one column in SI units per um of width. It interpolates linearly in VGS along each curve, then linearly between the neighbouring temperatures, lengths, finger widths and drain voltages. A gm/ID is inverted on the falling tail of each neighbouring curve, from its peak in weak inversion to strong inversion, where gm/ID falls strictly with VGS. A point outside the table, an unknown device, corner or column, and a missing or garbled file stop the lookup with a message that names the input.
 
+Sizes
+-----
+
+restia/sizes.py is the one reader of a sizes file such as design/tia10/sizes.toml. ``sizes.read(path)`` returns a ``Sizes`` record of the four inverters (stage1, replica, stage2, stage3), Rf (segments, w, l) and the cmims C and Cf (w, l), and its ``stages`` are the three amplifier stages in signal order. The models (openloop, closedloop, passives, csweep, poles) and tools/tia10_views.py take the record, or a path that they read through it. Every group and key must be there, lengths and widths must be positive finite numbers and fingers and segments whole numbers of at least 1; booleans, unknown keys and unknown tables are refused. A fault stops with a ``SizesError`` that names the file, the group and the key, and the command line prints it in one line. Numbers keep their type from the file, so that the layout parameters repeat it.
+
 Operating point
 ---------------
 
-restia/bias.py reads the stages from a sizes file and finds their DC point with the tables. Each stage is an nmos and a pmos with a common gate and a diode-connected pmos load. A stage's output is found by bisection on the sum of currents into its output node, and the closed loop of the dark amplifier by bisection on out − in, which falls as in rises because the three stages invert. Both bisections stop after 60 halvings. The outputs are kept within the tables' drain voltages (0.3 V to vdd − 0.3 V), and a solution at that edge stops with a message.
+restia/bias.py finds the DC point of the stages of a sizes file with the tables. Each stage is an nmos and a pmos with a common gate and a diode-connected pmos load. A stage's output is found by bisection on the sum of currents into its output node, and the closed loop of the dark amplifier by bisection on out − in, which falls as in rises because the three stages invert. Both bisections stop after 60 halvings. The outputs are kept within the tables' drain voltages (0.3 V to vdd − 0.3 V), and a solution at that edge stops with a message.
 
 At the operating point each stage gives gm (nmos plus pmos), g_out (both gds and the diode's gm and gds), c_gs and c_gd (cgg − cgd and cgd of both devices) and c_out (the three drain junctions and the diode's cgg − cgd). The diode's cgd joins its gate to its own drain and is left out. Equation 2.34 of the thesis counts it, and ``twoport.inverter`` keeps that form for the thesis's Table 4.1.
 
