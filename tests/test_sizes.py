@@ -143,13 +143,15 @@ def test_unknown_top_level_key(tmp_path):
 
 def test_missing_file(tmp_path):
     path = tmp_path / "none.toml"
-    with pytest.raises(SizesError, match=rf"^{re.escape(str(path))}: cannot read the sizes file \(No such file or directory\)$"):
+    with pytest.raises(SizesError) as caught:
         sizes.read(path)
+    assert str(caught.value) == f"{path}: cannot read the sizes file (No such file or directory)"
 
 
 def test_a_folder_is_no_file(tmp_path):
-    with pytest.raises(SizesError, match=rf"^{re.escape(str(tmp_path))}: cannot read the sizes file \(Is a directory\)$"):
+    with pytest.raises(SizesError) as caught:
         sizes.read(tmp_path)
+    assert str(caught.value) == f"{tmp_path}: cannot read the sizes file (Is a directory)"
 
 
 def test_garbled_toml(tmp_path):
