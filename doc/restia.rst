@@ -273,3 +273,12 @@ Pole study
 ``python -m restia poles tests/cases/poles/tia10_7pf.toml`` (``make poles``) takes tia10's amplifier and Rf behind 7 pF with Cf of 45 fF (design review R3). With Rf of 20 µm segments the case had Cf of 30 fF. With the 13 µm segments of the mended sizes that window closes, Z turning unstable at 121.5 fF and AB at 153.5 fF, and 45 fF keeps the product Rf·Cf of 2.5 ns. At 40 fF restia's Nyquist count stops with an error, because 1 + AB turns by 1.6 rad between two points of its frequency grid near 75 MHz. restia is given each stage's small-signal values from ngspice's operating point of the same netlist, drain-row cdg included, so that the comparison tests the model and not the tables. Its numerical limits give the window of C in which AB is unstable and Z stable, and within it, ends left out by 5 %, the C where the decay rate of Z's dominant pole pair is least sensitive to gm1 (by 1 % steps of gm1). ngspice then runs a 10 nA step of photocurrent on the netlist with that C, and restia/fit.py fits a damped sinusoid to out from half a period after the edge. restia/abdeck.py simulates the loop gain after thesis Figure A.3 and counts the phase change of 1 + AB from 1 kHz to 10 GHz (equation A.20). Its break holds the feedback side at DC, so its AB shares the zeros of 1 + AB with equation 2.71 but not its poles, and restia's AB for the same break is counted beside it.
 
 The study passes when the damped frequency and the decay rate are each within 20 % of restia's pair, restia finds AB unstable and Z stable, and the simulated count equals restia's for the same break. In the Pole study report (studies/poles, ``make poles`` at caede6b, 2026-12-22) the window is 153.8 to 169.4 fF and the chosen C 154.6 fF, where restia predicts 77.28 MHz and 1.180 × 10⁷ s⁻¹ and the step gives 77.30 MHz and 1.162 × 10⁷ s⁻¹. AB has two right-half-plane poles and Z none, and both counts are 2. With the tables' values restia's window is 161.2 to 192.2 fF, so at 154.6 fF it finds AB stable. The first run, at 77b7636 with Cf of 30 fF and Rf of 20 µm segments, gave 61.79 MHz and 1.573 × 10⁷ s⁻¹ against the step's 61.85 MHz and 1.572 × 10⁷ s⁻¹. tests/test_poles_study.py runs the study in CI.
+
+Models at the corners
+---------------------
+
+``python -m restia models SIZES NETLIST ...`` (``make models``) runs the open-loop and the closed-loop comparison above at the seven corners of the specification (tt, ss_hot, ss_cold, ff_hot, ff_cold, sf and fs, with their process, vdd, temperature, cmim and rppd corners, C_PD and C_load). Each sizes file is followed by its schematic netlist. ``make models`` takes the drawn sizes with build/tia10.spice and tests/cases/sizes/tia10_l2.toml, the same sizes with L = 2 um in every stage and the replica, with a netlist written from its own schematic under build/models. The open loop is loaded by the corner's C_load. Every corner of every sizes file is one task with its own run folders, and the tasks are spread over ``--jobs`` workers.
+
+A figure passes when restia over ngspice lies within 0.97 to 1.03, the ends included. The five figures are the open-loop gain at 1 kHz (its ratio taken as 10^(ΔdB/20)), its −3 dB frequency, the transimpedance at 10 kHz, its −3 dB frequency and the output noise density at 1 MHz in V/√Hz. A figure that either side cannot compute fails with the message, and counts as the worst. The report gives each figure, its ratio and a verdict for each sizes file and for the whole run, and models.csv holds the same figures in SI units. The study is not a gate and exits 0 whatever its verdict. The report also compares the gds of stage one's nmos at ff_hot from the tables, at restia's operating point, with ngspice's .op of the drawn netlist.
+
+The first run (Models against ngspice report, ``make models JOBS=2`` at 569b4aa, 2026-12-22, 13 s on two workers) has restia's figures from the tables last changed at 7385548. It misses 3 % on 37 of 70 figures. The transimpedance is within 0.09 % and the noise density within +1.8 % at every corner of both sizes files. The transimpedance at 10 kHz is close to Rf, whose resistance restia takes from ngspice runs of one rppd segment. restia's gain and both −3 dB frequencies are low everywhere. For the drawn sizes the gain ratio is 0.935 to 0.987, the open-loop −3 dB frequency 0.957 to 0.987 and the closed-loop one 0.943 to 0.986, except at ff_hot, where the gain ratio is 0.836 and the closed-loop bandwidth 0.844. With L = 2 um the ratios are 0.936 to 0.986, 0.943 to 0.982 and 0.917 to 0.952, and 0.758 and 0.795 at ff_hot. At ff_hot the tables give 197.6 uS for stage one's nmos gds where ngspice's .op gives 155.3 uS, 27 % high, at nodes that agree within 0.2 mV. Stage one sits near 0.57 V there, between the tables' drain voltages of 0.3 and 0.6 V.
