@@ -18,7 +18,7 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles
+.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles models
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff
@@ -132,6 +132,22 @@ sweep: | $(VENV_STAMP)
 # the pole study of restia against a transient step, outside CI; writes studies/poles
 poles: | $(VENV_STAMP)
 	$(PYTHON) -m restia poles tests/cases/poles/tia10_7pf.toml
+
+# restia's open and closed loop against ngspice at every corner, outside CI; writes studies/models
+MODELS_SIZES = tests/cases/sizes/tia10_l2.toml
+JOBS ?=
+
+# the schematic keeps the name tia10, so that its netlist holds the subcircuit tia10
+build/models/tia10_l2/tia10.sch: $(MODELS_SIZES) $(GENERATOR) | $(VENV_STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) tools/tia10_views.py schematic $(MODELS_SIZES) $@
+
+build/models/tia10_l2/tia10.spice: build/models/tia10_l2/tia10.sch tools/xschem_netlist.sh $(XSCHEMRC)
+	tools/xschem_netlist.sh $< $(@D)
+
+models: build/tia10.spice build/models/tia10_l2/tia10.spice | $(VENV_STAMP)
+	$(PYTHON) -m restia models $(SIZES) build/tia10.spice $(MODELS_SIZES) build/models/tia10_l2/tia10.spice \
+		$(if $(JOBS),--jobs $(JOBS))
 
 test: setup
 	$(PYTHON) -m pytest -q -n 2 --dist loadgroup $(TESTS)

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from restia import abdeck, bias, closedloop, csweep, fit, gmid, openloop, poles
+from restia import abdeck, bias, closedloop, csweep, fit, gmid, models, openloop, poles
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
@@ -83,6 +83,26 @@ def pole_study(arguments):
     print(f"wrote {poles.write_report(result, arguments.out, stamp())}")
 
 
+def model_study(arguments):
+    started = time.monotonic()
+    found = models.pairs(arguments.files)
+    corners = models.corners_of(arguments.limits)
+    rows = models.run(found, corners, arguments.work, arguments.jobs)
+    try:
+        gds = models.stage_one_gds(found[0], corners[models.CORNERS.index(models.GDS_CORNER)],
+                                   arguments.work / "gds")
+    except (models.ModelsError, bias.BiasError, SizesError, SpiceError) as error:
+        gds = str(error)
+    seconds = time.monotonic() - started
+    command = " ".join(["python -m restia models", *map(str, arguments.files), "--limits", str(arguments.limits),
+                        "--jobs", str(arguments.jobs)])
+    for sizes in dict.fromkeys(row.sizes for row in rows):
+        judged = models.judge(row for row in rows if row.sizes == sizes)
+        print(f"{sizes}: {judged['rows'] - len(judged['misses'])} of {judged['rows']} figures within 3 %")
+    print(f"{len(rows)} figures in {seconds:.0f} s")
+    print(f"wrote {models.report(rows, gds, arguments.out, stamp(), command, seconds, arguments.jobs)}")
+
+
 def parser():
     main = argparse.ArgumentParser(prog="restia", description="Sizing of inverter-based TIAs on IHP SG13G2.")
     commands = main.add_subparsers(dest="command", required=True, metavar="command")
@@ -155,6 +175,20 @@ def parser():
     pair.add_argument("--out", type=Path, default=Path("studies/poles"))
     pair.add_argument("--work", type=Path, default=Path("build/poles"), help="run folders")
     pair.set_defaults(run=pole_study)
+
+    compare = commands.add_parser("models", help="restia's open and closed loop against ngspice at every corner",
+                                  description="Runs restia openloop and restia closedloop at the seven corners of "
+                                              "the specification for each sizes file and its schematic netlist, "
+                                              "and writes report.md and models.csv with each figure's ratio to "
+                                              "ngspice at 3 %.")
+    compare.add_argument("files", type=Path, nargs="+", metavar="SIZES NETLIST",
+                         help="sizes files, each followed by its netlist with the subcircuit tia10")
+    compare.add_argument("--limits", type=Path, default=Path("signoff/tia10.limits.toml"),
+                         help="file whose [[corner]] tables give the corners")
+    compare.add_argument("--out", type=Path, default=Path("studies/models"))
+    compare.add_argument("--work", type=Path, default=Path("build/models"), help="run folders")
+    compare.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    compare.set_defaults(run=model_study)
     return main
 
 
@@ -166,7 +200,8 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
-            poles.PoleError, fit.FitError, abdeck.AbDeckError, SizesError, SpiceError, ValueError) as error:
+            poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, SizesError, SpiceError,
+            ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

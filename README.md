@@ -31,6 +31,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
 | `make sweep` | runs the C sweep study of restia against ngspice, outside CI, and writes studies/c_sweep (about 2 minutes on 8 cores) |
 | `make poles` | runs the pole study of restia against a transient step, outside CI, and writes studies/poles |
+| `make models` | runs restia's open and closed loop against ngspice at the seven corners for the drawn sizes and for L = 2 um, outside CI, and writes studies/models (`JOBS=2` limits the workers) |
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md and, for each light state of the ac bench, build/crossings/states.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
@@ -52,6 +53,7 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 | `sweep CASE ...` | runs the C sweep of each case file and the wider sweep beyond it, and writes the CSV files, plots and report.md under studies/c_sweep |
 | `poles CASE` | finds the window of C where AB is unstable and Z stable, and compares restia's dominant poles there with a fitted ngspice step and its loop gain with a simulated one, writing studies/poles |
 | `closedloop SIZES NETLIST` | predicts the transimpedance, its −3 dB frequency and the output noise of the TIA and runs ngspice .ac and .noise on the netlist, printing both |
+| `models SIZES NETLIST ...` | runs `openloop` and `closedloop` at the seven corners of the specification for each sizes file and its netlist, and writes report.md and models.csv under studies/models with each figure's ratio to ngspice at 3 % |
 
 The tables, the lookup, the models and the stability limits are described in restia reference, and the noise models in restia noise (both in doc/).
 
