@@ -137,7 +137,7 @@ def tia_of(receiver):
     feedback = receiver.feedback
     return loop.Tia(receiver.stages, receiver.c,
                     loop.Feedback(feedback.resistance, feedback.capacitance, feedback.chain, feedback.segments),
-                    receiver.photodiode, receiver.load)
+                    receiver.photodiode, receiver.load, receiver.parasitics)
 
 
 def restia_bandwidth(receiver):

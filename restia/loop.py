@@ -1,6 +1,6 @@
 """Loop gain, transimpedance, poles and Nyquist count, Negative capacitances in TIA applications, section 2.4 and Appendix A."""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cache, reduce
 from numbers import Integral
 
@@ -54,12 +54,18 @@ class Feedback:
 
 @dataclass(frozen=True)
 class Tia:
-    """The closed loop: three stages, C from in to stage two's output, the feedback, the photodiode and the load."""
+    """The closed loop: three stages, C from in to stage two's output, the feedback, the photodiode and the load.
+
+    parasitics holds the wiring of an extraction. The two-ports and polynomials below take the
+    elements with it added (amplifier_stages, amplifier_c, wired_feedback and the source and load
+    capacitances), while stages, c and feedback stay as drawn.
+    """
     stages: tuple
     c: float
     feedback: Feedback
     c_pd: float
     c_load: float
+    parasitics: tp.Parasitics = tp.NO_PARASITICS
 
     def __post_init__(self):
         object.__setattr__(self, "stages", tp._stages(self.stages))
@@ -68,6 +74,37 @@ class Tia:
         tp._number("C_load", self.c_load)
         if not isinstance(self.feedback, Feedback):
             raise ValueError(f"feedback must be a Feedback, got {self.feedback!r}")
+        if not isinstance(self.parasitics, tp.Parasitics):
+            raise ValueError(f"parasitics must be a Parasitics, got {self.parasitics!r}")
+
+    @property
+    def amplifier_stages(self):
+        return self.parasitics.stages(self.stages)
+
+    @property
+    def amplifier_c(self):
+        return self.c + self.parasitics.in_n2
+
+    @property
+    def wired_feedback(self):
+        """Rf and Cf with in to out added to Cf and, on an RC chain, Rf's inner wiring added to C_R."""
+        wiring = self.parasitics
+        if self.feedback.segments == 0:
+            return replace(self.feedback, cf=self.feedback.cf + wiring.in_out)
+        return replace(self.feedback, cf=self.feedback.cf + wiring.in_out, c_r=self.feedback.c_r + wiring.rf_chain)
+
+    # an ideal Rf has no chain, so its inner wiring is split between its two ends
+    def _ideal_share(self):
+        return self.parasitics.rf_chain / 2 if self.feedback.segments == 0 else 0.0
+
+    @property
+    def source_capacitance(self):
+        """Photodiode, stage one's gate-source capacitance and the wiring of in to ground."""
+        return self.c_pd + self.stages[0].c_gs + self.parasitics.in_ground + self._ideal_share()
+
+    @property
+    def load_capacitance(self):
+        return self.c_load + self.parasitics.out_ground + self._ideal_share()
 
 
 # two-ports on a frequency grid
@@ -85,18 +122,18 @@ def feedback_two_port(s, feedback):
 
 
 def source_admittance(s, tia):
-    """Photodiode and stage one's gate-source capacitance, which the amplifier two-port leaves out."""
-    return tp._grid(s) * (tia.c_pd + tia.stages[0].c_gs)
+    """Photodiode, stage one's gate-source capacitance and in's wiring, which the amplifier two-port leaves out."""
+    return tp._grid(s) * tia.source_capacitance
 
 
 def load_admittance(s, tia):
-    return tp._grid(s) * tia.c_load
+    return tp._grid(s) * tia.load_capacitance
 
 
 def port_admittances(s, tia, amplifier=tp.three_inverter):
     """Nodal matrix of in and out, Negative capacitances in TIA applications, equation A.13."""
     s = tp._grid(s)
-    total = amplifier(s, tia.stages, tia.c) + feedback_two_port(s, tia.feedback)
+    total = amplifier(s, tia.amplifier_stages, tia.amplifier_c) + feedback_two_port(s, tia.wired_feedback)
     total[..., 0, 0] += source_admittance(s, tia)
     total[..., 1, 1] += load_admittance(s, tia)
     return total
@@ -121,8 +158,8 @@ def z_method(s, tia, amplifier=tp.three_inverter):
     i_in is injected into in, so Z is about -Rf at low frequency.
     """
     s = tp._grid(s)
-    a = amplifier(s, tia.stages, tia.c)
-    f = feedback_two_port(s, tia.feedback)
+    a = amplifier(s, tia.amplifier_stages, tia.amplifier_c)
+    f = feedback_two_port(s, tia.wired_feedback)
     forward = a[..., 1, 0] + f[..., 1, 0]
     backward = a[..., 0, 1] + f[..., 0, 1]
     z_in = 1 / (a[..., 0, 0] + f[..., 0, 0] + source_admittance(s, tia))
@@ -249,7 +286,7 @@ class LoopPolynomials:
 
 def polynomials(tia):
     """LoopPolynomials of the full amplifier model (equations 2.41 to 2.44, with c_dg) in the closed loop."""
-    constant, slope = amplifier_pencil(tia.stages, tia.c)
+    constant, slope = amplifier_pencil(tia.amplifier_stages, tia.amplifier_c)
     amplifier = [[np.array([constant[row, column], SCALE * slope[row, column]]) for column in range(4)]
                  for row in range(4)]
 
@@ -268,10 +305,11 @@ def polynomials(tia):
     amplifier_determinant = _determinant(amplifier)
 
     # feedback over B, with the source and load folded in
-    a, b, c, d = chain_polynomials(tia.feedback)
-    cf = np.array([0.0, SCALE * tia.feedback.cf])
-    source = np.array([0.0, SCALE * (tia.c_pd + tia.stages[0].c_gs)])
-    load = np.array([0.0, SCALE * tia.c_load])
+    feedback = tia.wired_feedback
+    a, b, c, d = chain_polynomials(feedback)
+    cf = np.array([0.0, SCALE * feedback.cf])
+    source = np.array([0.0, SCALE * tia.source_capacitance])
+    load = np.array([0.0, SCALE * tia.load_capacitance])
     across = _add(np.array([1.0]), _multiply(cf, b))
     outer = [[_add(d, _multiply(_add(cf, source), b)), -across],
              [-across, _add(a, _multiply(_add(cf, load), b))]]

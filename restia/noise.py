@@ -1,7 +1,7 @@
 """Noise of the three-inverter TIA: stage and feedback sources, the thesis's forms of Negative capacitances in
 TIA applications, section 3.3, and a complete two-port noise model."""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from numbers import Integral, Real
 
@@ -203,7 +203,8 @@ class Receiver:
     """The closed loop: amplifier stages and their noise, C, the feedback network, the photodiode and a load.
 
     Capacitances are in F. Stage one's c_gs joins the photodiode at the input, and load adds to
-    stage three's c_out at the output.
+    stage three's c_out at the output. parasitics is carried as in loop.Tia: every model below
+    takes amplifier_stages, amplifier_c, wired_feedback and the source and load capacitances.
     """
     stages: tuple
     noises: tuple
@@ -211,6 +212,7 @@ class Receiver:
     feedback: Feedback
     photodiode: float
     load: float = 0.0
+    parasitics: tp.Parasitics = tp.NO_PARASITICS
 
     def __post_init__(self):
         object.__setattr__(self, "stages", _stages(self.stages))
@@ -220,15 +222,46 @@ class Receiver:
         _number("load capacitance", self.load)
         if not isinstance(self.feedback, Feedback):
             raise ValueError(f"feedback is not a Feedback: {self.feedback!r}")
+        if not isinstance(self.parasitics, tp.Parasitics):
+            raise ValueError(f"parasitics is not a Parasitics: {self.parasitics!r}")
+
+    @property
+    def amplifier_stages(self):
+        return self.parasitics.stages(self.stages)
+
+    @property
+    def amplifier_c(self):
+        return self.c + self.parasitics.in_n2
+
+    @property
+    def wired_feedback(self):
+        wiring = self.parasitics
+        if self.feedback.segments == 0:
+            return replace(self.feedback, capacitance=self.feedback.capacitance + wiring.in_out)
+        return replace(self.feedback, capacitance=self.feedback.capacitance + wiring.in_out,
+                       chain=self.feedback.chain + wiring.rf_chain)
+
+    # an ideal Rf has no chain, so its inner wiring is split between its two ends
+    def _ideal_share(self):
+        return self.parasitics.rf_chain / 2 if self.feedback.segments == 0 else 0.0
+
+    @property
+    def source_capacitance(self):
+        """The photodiode and the wiring of in to ground; stage one's c_gs is apart."""
+        return self.photodiode + self.parasitics.in_ground + self._ideal_share()
+
+    @property
+    def load_capacitance(self):
+        return self.load + self.parasitics.out_ground + self._ideal_share()
 
     def matrices(self, s):
         """The amplifier's two-port and the sum of amplifier, feedback, source and load admittances."""
         s = np.asarray(s, dtype=complex)
         two_port, _ = _amplifier()
-        amplifier = two_port(s, self.stages, self.c)
-        total = amplifier + self.feedback.admittance(s)
-        total[..., 0, 0] += s * (self.photodiode + self.stages[0].c_gs)
-        total[..., 1, 1] += s * self.load
+        amplifier = two_port(s, self.amplifier_stages, self.amplifier_c)
+        total = amplifier + self.wired_feedback.admittance(s)
+        total[..., 0, 0] += s * (self.source_capacitance + self.stages[0].c_gs)
+        total[..., 1, 1] += s * self.load_capacitance
         return amplifier, total
 
     def transimpedance(self, frequency):
@@ -277,12 +310,12 @@ def spectrum(receiver, frequency, form="complete"):
     amplifier, total = receiver.matrices(s)
     inverse = np.linalg.inv(total)
     transimpedance = inverse[..., 1, 0]
-    stages, noises, feedback = receiver.stages, receiver.noises, receiver.feedback
+    stages, noises, feedback = receiver.amplifier_stages, receiver.noises, receiver.wired_feedback
     stage_psds = [noise.psd(frequency) for noise in noises]
 
     if form == "complete":
         row = inverse[..., 1, :]
-        gains = np.einsum("...p,...pk->...k", row, amplifier_sources(s, stages, receiver.c))
+        gains = np.einsum("...p,...pk->...k", row, amplifier_sources(s, stages, receiver.amplifier_c))
         contributions = {name: np.abs(gains[..., index]) ** 2 * psd
                          for index, (name, psd) in enumerate(zip(STAGE_NAMES, stage_psds))}
         vector, psds = feedback.sources(s)
@@ -302,8 +335,8 @@ def spectrum(receiver, frequency, form="complete"):
 
 def _thesis_output(s, receiver, total, stage_psds):
     """Equations 3.27 to 3.29, Negative capacitances in TIA applications."""
-    _, two, three = receiver.stages
-    dpi1, dpi2, _ = tp.driving_point_admittances(s, receiver.stages, receiver.c)
+    _, two, three = receiver.amplifier_stages
+    dpi1, dpi2, _ = tp.driving_point_admittances(s, receiver.amplifier_stages, receiver.amplifier_c)
     y11, y12, y21, y22 = total[..., 0, 0], total[..., 0, 1], total[..., 1, 0], total[..., 1, 1]
     z_in, z_out = 1 / y11, 1 / y22
     loop = -z_in * z_out * y12 * y21
@@ -322,18 +355,19 @@ def _thesis_output(s, receiver, total, stage_psds):
 
 def _front_end(s, receiver, form):
     """|Theta|^2 of equation 3.47 (with 3.43 to 3.45) or equation 3.50, Negative capacitances in TIA applications."""
-    one, two, _ = receiver.stages
-    feedback = receiver.feedback
-    c_t = receiver.photodiode + one.c_gs
+    stages, c = receiver.amplifier_stages, receiver.amplifier_c
+    one, two, _ = stages
+    feedback = receiver.wired_feedback
+    c_t = receiver.source_capacitance + one.c_gs
     if form == "3.47":
-        y1, y2, _ = tp.stage_admittances(s, receiver.stages)
+        y1, y2, _ = tp.stage_admittances(s, stages)
         gain1 = -one.gm / y1
-        gain2 = -two.gm / (y2 + s * receiver.c)
-        c_tilde = c_t + receiver.c * (1 - gain1 * gain2)
+        gain2 = -two.gm / (y2 + s * c)
+        c_tilde = c_t + c * (1 - gain1 * gain2)
         return np.abs(1 + s * feedback.resistance * (feedback.capacitance + c_tilde)) ** 2 / (
             feedback.resistance * one.gm) ** 2
     gain = one.gm * two.gm / (one.g_out * two.g_out)
-    c_tilde = c_t + receiver.c * (1 - gain)
+    c_tilde = c_t + c * (1 - gain)
     return np.abs(s * (feedback.capacitance + c_tilde)) ** 2 / one.gm ** 2
 
 

@@ -1,6 +1,6 @@
 """Amplifier and feedback-resistor two-ports of Negative capacitances in TIA applications, chapters 2 and 3."""
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from numbers import Integral, Real
 
 import numpy as np
@@ -95,6 +95,48 @@ def _stages(stages):
 def _matrix(y11, y12, y21, y22):
     y11, y12, y21, y22 = np.broadcast_arrays(y11, y12, y21, y22)
     return np.stack([np.stack([y11, y12], axis=-1), np.stack([y21, y22], axis=-1)], axis=-2).astype(complex)
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    """Wiring capacitances of the amplifier's nets from an extraction, in F.
+
+    The *_ground values are each net's capacitance to ac ground (the supplies, the
+    substrate and ref, which the replica holds at a low impedance). The couplings are
+    between two nets. rf_chain is the capacitance of Rf's inner nodes to ground, which
+    joins the RC chain's own. n1_out has no element in the three-inverter two-port and
+    is carried nowhere, so it is kept only to be reported.
+    """
+    in_ground: float = 0.0
+    n1_ground: float = 0.0
+    n2_ground: float = 0.0
+    out_ground: float = 0.0
+    in_n1: float = 0.0
+    n1_n2: float = 0.0
+    n2_out: float = 0.0
+    in_n2: float = 0.0
+    in_out: float = 0.0
+    n1_out: float = 0.0
+    rf_chain: float = 0.0
+    estimate: bool = False
+
+    def __post_init__(self):
+        for field in fields(self):
+            if field.name != "estimate":
+                _number(field.name, getattr(self, field.name))
+
+    def stages(self, stages):
+        """The stages with n1 and n2 to ground in c_out and each gate-drain coupling in both c_gd and c_dg."""
+        couplings = (self.in_n1, self.n1_n2, self.n2_out)
+        grounds = (self.n1_ground, self.n2_ground, 0.0)
+        carried = []
+        for stage, coupling, ground in zip(_stages(stages), couplings, grounds):
+            c_dg = None if stage.c_dg is None else stage.c_dg + coupling
+            carried.append(replace(stage, c_gd=stage.c_gd + coupling, c_dg=c_dg, c_out=stage.c_out + ground))
+        return tuple(carried)
+
+
+NO_PARASITICS = Parasitics()
 
 
 # stage admittances
