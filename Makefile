@@ -18,7 +18,8 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles models
+.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles \
+	models parasitics
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff
@@ -148,6 +149,11 @@ build/models/tia10_l2/tia10.spice: build/models/tia10_l2/tia10.sch tools/xschem_
 models: build/tia10.spice build/models/tia10_l2/tia10.spice | $(VENV_STAMP)
 	$(PYTHON) -m restia models $(SIZES) build/tia10.spice $(MODELS_SIZES) build/models/tia10_l2/tia10.spice \
 		$(if $(JOBS),--jobs $(JOBS))
+
+# node and coupling capacitances of the RC extraction, outside CI; writes design/tia10/parasitics.toml
+parasitics: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
+	signoff extract signoff/tia10.toml tia10
+	$(PYTHON) -m restia parasitics build/extracted/tia10.spice $(SIZES) --out design/tia10/parasitics.toml
 
 test: setup
 	$(PYTHON) -m pytest -q -n 2 --dist loadgroup $(TESTS)

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from restia import abdeck, bias, closedloop, csweep, fit, gmid, models, openloop, poles
+from restia import abdeck, bias, closedloop, csweep, fit, gmid, models, openloop, parasitics, poles
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
@@ -40,14 +40,32 @@ def closed_loop(arguments):
     if arguments.corner not in corners:
         raise closedloop.ClosedLoopError(f"{arguments.limits} has no corner {arguments.corner}")
     corner = corners[arguments.corner]
-    predicted = closedloop.predict(arguments.sizes, corner, arguments.work / "restia")
+    options = {} if arguments.parasitics is None else {"parasitics": arguments.parasitics}
+    predicted = closedloop.predict(arguments.sizes, corner, arguments.work / "restia", **options)
     simulated = closedloop.simulate(arguments.netlist, corner, arguments.work / "ngspice")
+    if arguments.parasitics is not None:
+        carried = predicted.tia.parasitics
+        print(f"restia carries {arguments.parasitics}, {'scaled from other sizes' if carried.estimate else 'as extracted'}")
     print(f"{'':10} {'Zt kohm':>9} {'f3 MHz':>9} {'noise nV/rtHz':>14}")
     for name, result in (("restia", predicted), ("ngspice", simulated)):
         print(f"{name:10} {result.zt_ohm / 1e3:9.3f} {result.f3_hz / 1e6:9.3f} {result.noise_v2_hz ** 0.5 * 1e9:14.3f}")
     print(f"{'ratio':10} {predicted.zt_ohm / simulated.zt_ohm:9.3f} {predicted.f3_hz / simulated.f3_hz:9.3f} "
           f"{predicted.noise_v2_hz / simulated.noise_v2_hz:14.3f}")
     print("noise is the output density at 1 MHz; its ratio is of power")
+
+
+def extracted(arguments):
+    extraction = parasitics.read_netlist(arguments.netlist)
+    print(f"{'net':6} {'vdd fF':>8} {'vss fF':>8} {'other fF':>9} {'pieces':>7}")
+    for net in parasitics.NETS:
+        ground = extraction.ground[net]
+        print(f"{net:6} {ground['vdd'] / 1e-15:8.3f} {ground['vss'] / 1e-15:8.3f} {ground['other'] / 1e-15:9.3f} "
+              f"{extraction.sub_nodes[net]:7d}")
+    for pair in parasitics.PAIRS:
+        print(f"{pair:8} {extraction.coupling[pair] / 1e-15:8.3f} fF")
+    print(f"Rf's inner nodes {extraction.rf_chain / 1e-15:.3f} fF; left out: floating pieces "
+          f"{extraction.floating / 1e-15:.3f} fF, among other nodes {extraction.between / 1e-15:.3f} fF")
+    print(f"wrote {parasitics.write(extraction, arguments.netlist, arguments.sizes, arguments.out, stamp())}")
 
 
 def stamp():
@@ -153,7 +171,18 @@ def parser():
                       help="file whose [[corner]] tables give the corner")
     loop.add_argument("--corner", default="tt")
     loop.add_argument("--work", type=Path, default=Path("build/closedloop"), help="ngspice run folders")
+    loop.add_argument("--parasitics", type=Path, metavar="TOML",
+                      help="node and coupling capacitances for restia's side, e.g. design/tia10/parasitics.toml")
     loop.set_defaults(run=closed_loop)
+
+    wires = commands.add_parser("parasitics", help="node and coupling capacitances of an RC-extracted netlist",
+                                description="Reads the capacitances of in, n1, n2, out and ref from the netlist "
+                                            "that signoff extract writes, sums each net's pieces, and writes them "
+                                            "with the sizes they were extracted from.")
+    wires.add_argument("netlist", type=Path, help="extracted netlist, e.g. build/extracted/tia10.spice")
+    wires.add_argument("sizes", type=Path, help="sizes file of the extracted layout, e.g. design/tia10/sizes.toml")
+    wires.add_argument("--out", type=Path, required=True, help="e.g. design/tia10/parasitics.toml")
+    wires.set_defaults(run=extracted)
 
     study = commands.add_parser("sweep", help="the C sweep of restia against ngspice, with its report",
                                 description="Runs the C sweep of each case file, then the wider sweep on to "
@@ -200,7 +229,8 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
-            poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, SizesError, SpiceError,
+            poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
+            SizesError, SpiceError,
             ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from restia import bias, loop, noise, openloop, passives
+from restia import parasitics as wiring
 from restia import sizes as sizes_file
+from restia import twoport as tp
 from restia.spice import SpiceError, parse_figures, read_columns, run_deck, tia_bench
 
 REFERENCE = 10e3
@@ -98,10 +100,11 @@ class Predicted:
     nodes: tuple
 
 
-def tia_of(sizes, corner, folder, tables=None):
+def tia_of(sizes, corner, folder, tables=None, parasitics=None):
     """restia's closed loop at a corner: stages from the tables, C and Cf from the kit's cmim, Rf from ngspice.
 
-    sizes is a Sizes record or the path of a sizes file.
+    sizes is a Sizes record or the path of a sizes file. parasitics is a parasitics file, carried at
+    those sizes (scaled where they differ from the extracted ones).
     """
     params = corner.get("params", {})
     missing = [name for name in ("cpd", "cload") if name not in params]
@@ -116,17 +119,21 @@ def tia_of(sizes, corner, folder, tables=None):
         rf = passives.feedback_resistor(sizes, Path(folder) / "rppd", res, corner["temp"])
     except passives.PassiveError as error:
         raise ClosedLoopError(str(error))
+    try:
+        extracted = tp.NO_PARASITICS if parasitics is None else wiring.load(parasitics, sizes.path)
+    except wiring.ParasiticsError as error:
+        raise ClosedLoopError(str(error))
     c, cf = bias.cmim(sizes.c.w, sizes.c.l, cap), bias.cmim(sizes.cf.w, sizes.cf.l, cap)
     feedback = loop.Feedback(rf.resistance, cf, rf.capacitance, rf.segments)
-    tia = loop.Tia(tuple(values), c, feedback, params["cpd"], params["cload"])
+    tia = loop.Tia(tuple(values), c, feedback, params["cpd"], params["cload"], extracted)
     noisy = noise.Feedback(rf.resistance, cf, rf.capacitance, rf.segments, corner["temp"])
-    receiver = noise.Receiver(tuple(values), tuple(noises), c, noisy, params["cpd"], params["cload"])
+    receiver = noise.Receiver(tuple(values), tuple(noises), c, noisy, params["cpd"], params["cload"], extracted)
     return tia, receiver, tuple(nodes)
 
 
-def predict(sizes, corner, folder, tables=None):
+def predict(sizes, corner, folder, tables=None, parasitics=None):
     """Transimpedance by the Z-method and output noise by the complete two-port noise model."""
-    tia, receiver, nodes = tia_of(sizes, corner, folder, tables)
+    tia, receiver, nodes = tia_of(sizes, corner, folder, tables, parasitics)
     frequency = np.logspace(math.log10(START), math.log10(STOP), int(round(math.log10(STOP / START) * PER_DECADE)) + 1)
     z = np.abs(loop.transimpedance(2j * np.pi * frequency, tia))
     gain_db = 20 * np.log10(z)
