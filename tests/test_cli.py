@@ -88,6 +88,22 @@ def test_closedloop_prints_both_sides_and_their_ratios(monkeypatch, capsys, tmp_
     assert out[4] == "noise is the output density at 1 MHz; its ratio is of power"
 
 
+@pytest.mark.parametrize("estimate, words", [(False, "as extracted"), (True, "scaled from other sizes")])
+def test_closedloop_names_the_parasitics_it_carries(monkeypatch, capsys, tmp_path, estimate, words):
+    corner = {"temp": 27.0}
+    monkeypatch.setattr(cli, "read_corners", lambda path: {"tt": corner})
+    monkeypatch.setattr(closedloop, "predict", lambda sizes, given, work, parasitics: SimpleNamespace(
+        zt_ohm=52e3, f3_hz=14.2e6, noise_v2_hz=31e-9 ** 2, tia=SimpleNamespace(
+            parasitics=SimpleNamespace(estimate=estimate))) if parasitics == Path("wiring.toml") else None)
+    monkeypatch.setattr(closedloop, "simulate", lambda netlist, given, work: SimpleNamespace(
+        zt_ohm=50e3, f3_hz=15e6, noise_v2_hz=25e-9 ** 2))
+    assert main(["closedloop", "sizes.toml", "tia10.spice", "--work", str(tmp_path),
+                 "--parasitics", "wiring.toml"]) == 0
+    out, _ = printed(capsys)
+    assert out[0] == f"restia carries wiring.toml, {words}"
+    assert columns(out[2]) == ["restia", "52.000", "14.200", "31.000"]
+
+
 def test_closedloop_without_the_corner_fails(monkeypatch, capsys):
     monkeypatch.setattr(cli, "read_corners", lambda path: {"tt": {}})
     assert main(["closedloop", "sizes.toml", "tia10.spice", "--corner", "ss", "--limits", "limits.toml"]) == 1
