@@ -320,7 +320,7 @@ def two_port_currents(frequency, amplifier, feedback, source, load):
 def predicted(frequency, tia):
     """restia's currents of Figure A.3 for a loop.Tia, from the full amplifier model and the RC chain."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return two_port_currents(frequency, tp.three_inverter(s, tia.amplifier_stages, tia.amplifier_c),
+    return two_port_currents(frequency, loop.amplifier_two_port(s, tia),
                              loop.feedback_two_port(s, tia.wired_feedback), loop.source_admittance(s, tia),
                              loop.load_admittance(s, tia))
 

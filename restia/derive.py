@@ -10,6 +10,9 @@ c_gd = sp.symbols("C_gd1:4", nonnegative=True)
 c_dg = sp.symbols("C_dg1:4", nonnegative=True)
 c_out = sp.symbols("C_out1:4", nonnegative=True)
 
+# wiring from stage one's output to out, which the thesis's circuit does not have
+c_ac = sp.Symbol("C_ac", nonnegative=True)
+
 # the stage symbols in the order of stage_values
 PARAMETERS = (*gm, *g_out, *c_gs, *c_gd, *c_dg, *c_out)
 
@@ -55,6 +58,7 @@ def nodal_matrix():
         gate_drain(gate, drain, c_gd[stage], c_dg[stage])
 
     capacitor(0, 2, C)
+    capacitor(1, 3, c_ac)
     return matrix
 
 
@@ -94,17 +98,17 @@ def stage_values(stages):
 
 
 def numeric(expression):
-    """numpy function f(s, stages, c) of an expression or a 2x2 matrix in the symbols above."""
-    arguments = (s, C, *PARAMETERS)
+    """numpy function f(s, stages, c, c_ac=0) of an expression or a 2x2 matrix in the symbols above."""
+    arguments = (s, C, c_ac, *PARAMETERS)
     if isinstance(expression, sp.MatrixBase):
         entries = [sp.lambdify(arguments, entry, "numpy") for entry in expression]
     else:
         entries = [sp.lambdify(arguments, expression, "numpy")]
 
-    def evaluate(frequency, stages, c):
+    def evaluate(frequency, stages, c, coupling=0.0):
         frequency = np.asarray(frequency, dtype=complex)
         values = stage_values(stages)
-        results = [np.broadcast_to(entry(frequency, c, *values), frequency.shape).astype(complex)
+        results = [np.broadcast_to(entry(frequency, c, coupling, *values), frequency.shape).astype(complex)
                    for entry in entries]
         if len(results) == 1:
             return results[0]

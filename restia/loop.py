@@ -121,6 +121,26 @@ def feedback_two_port(s, feedback):
     return resistor + tp._matrix(shunt, -shunt, -shunt, shunt)
 
 
+@cache
+def _nodal_two_port():
+    return derive.numeric(derive.two_port())
+
+
+def nodal_amplifier(s, stages, c, n1_out=0.0):
+    """The amplifier two-port of restia.derive, equal to three_inverter and alone in carrying n1 to out."""
+    return _nodal_two_port()(tp._grid(s), tp._stages(stages), tp._number("C", c), tp._number("n1 to out", n1_out))
+
+
+def amplifier_two_port(s, tia, amplifier=tp.three_inverter):
+    """The amplifier form with the tia's parasitics; a coupling from n1 to out takes the nodal form."""
+    if tia.parasitics.n1_out == 0:
+        return amplifier(s, tia.amplifier_stages, tia.amplifier_c)
+    if amplifier not in (tp.three_inverter, nodal_amplifier):
+        raise ValueError(f"{amplifier.__name__} has no element from n1 to out, and the parasitics put "
+                         f"{tia.parasitics.n1_out * 1e15:.4g} fF there")
+    return nodal_amplifier(s, tia.amplifier_stages, tia.amplifier_c, tia.parasitics.n1_out)
+
+
 def source_admittance(s, tia):
     """Photodiode, stage one's gate-source capacitance and in's wiring, which the amplifier two-port leaves out."""
     return tp._grid(s) * tia.source_capacitance
@@ -133,7 +153,7 @@ def load_admittance(s, tia):
 def port_admittances(s, tia, amplifier=tp.three_inverter):
     """Nodal matrix of in and out, Negative capacitances in TIA applications, equation A.13."""
     s = tp._grid(s)
-    total = amplifier(s, tia.amplifier_stages, tia.amplifier_c) + feedback_two_port(s, tia.wired_feedback)
+    total = amplifier_two_port(s, tia, amplifier) + feedback_two_port(s, tia.wired_feedback)
     total[..., 0, 0] += source_admittance(s, tia)
     total[..., 1, 1] += load_admittance(s, tia)
     return total
@@ -158,7 +178,7 @@ def z_method(s, tia, amplifier=tp.three_inverter):
     i_in is injected into in, so Z is about -Rf at low frequency.
     """
     s = tp._grid(s)
-    a = amplifier(s, tia.amplifier_stages, tia.amplifier_c)
+    a = amplifier_two_port(s, tia, amplifier)
     f = feedback_two_port(s, tia.wired_feedback)
     forward = a[..., 1, 0] + f[..., 1, 0]
     backward = a[..., 0, 1] + f[..., 0, 1]
@@ -207,18 +227,23 @@ def _roots(coefficients):
 @cache
 def _amplifier_pencil_functions():
     matrix = derive.nodal_matrix()
-    arguments = (derive.C, *derive.PARAMETERS)
+    arguments = (derive.C, derive.c_ac, *derive.PARAMETERS)
     return (sp.lambdify(arguments, matrix.subs(derive.s, 0), "numpy"),
             sp.lambdify(arguments, matrix.diff(derive.s), "numpy"))
 
 
-def amplifier_pencil(stages, c):
-    """G and C of the amplifier's nodal matrix G + sC (nodes in, a, b, out), from restia.derive, c_dg included."""
+def amplifier_pencil(stages, c, n1_out=0.0):
+    """G and C of the amplifier's nodal matrix G + sC (nodes in, a, b, out), from restia.derive, c_dg included.
+
+    n1_out is a capacitance from stage one's output to out.
+    """
     stages = tp._stages(stages)
     c = tp._number("C", c)
+    n1_out = tp._number("n1 to out", n1_out)
     constant, slope = _amplifier_pencil_functions()
     values = derive.stage_values(stages)
-    return np.array(constant(c, *values), dtype=float), np.array(slope(c, *values), dtype=float)
+    return (np.array(constant(c, n1_out, *values), dtype=float),
+            np.array(slope(c, n1_out, *values), dtype=float))
 
 
 def chain_polynomials(feedback):
@@ -286,7 +311,7 @@ class LoopPolynomials:
 
 def polynomials(tia):
     """LoopPolynomials of the full amplifier model (equations 2.41 to 2.44, with c_dg) in the closed loop."""
-    constant, slope = amplifier_pencil(tia.amplifier_stages, tia.amplifier_c)
+    constant, slope = amplifier_pencil(tia.amplifier_stages, tia.amplifier_c, tia.parasitics.n1_out)
     amplifier = [[np.array([constant[row, column], SCALE * slope[row, column]]) for column in range(4)]
                  for row in range(4)]
 

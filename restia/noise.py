@@ -186,14 +186,14 @@ def _amplifier():
                                                 for node in range(2)]
 
 
-def amplifier_sources(s, stages, c):
+def amplifier_sources(s, stages, c, n1_out=0.0):
     """Short-circuit noise currents at (in, out) per unit drain noise current of each stage, shape (..., 2, 3)."""
     s = np.asarray(s, dtype=complex)
     _, reach = _amplifier()
     vector = np.zeros(s.shape + (2, 3), dtype=complex)
     for node in range(2):
         for port in range(2):
-            vector[..., port, node] = reach[node][port](s, stages, c)
+            vector[..., port, node] = reach[node][port](s, stages, c, n1_out)
     vector[..., 1, 2] = 1.0
     return vector
 
@@ -258,7 +258,7 @@ class Receiver:
         """The amplifier's two-port and the sum of amplifier, feedback, source and load admittances."""
         s = np.asarray(s, dtype=complex)
         two_port, _ = _amplifier()
-        amplifier = two_port(s, self.amplifier_stages, self.amplifier_c)
+        amplifier = two_port(s, self.amplifier_stages, self.amplifier_c, self.parasitics.n1_out)
         total = amplifier + self.wired_feedback.admittance(s)
         total[..., 0, 0] += s * (self.source_capacitance + self.stages[0].c_gs)
         total[..., 1, 1] += s * self.load_capacitance
@@ -315,7 +315,8 @@ def spectrum(receiver, frequency, form="complete"):
 
     if form == "complete":
         row = inverse[..., 1, :]
-        gains = np.einsum("...p,...pk->...k", row, amplifier_sources(s, stages, receiver.amplifier_c))
+        gains = np.einsum("...p,...pk->...k", row, amplifier_sources(s, stages, receiver.amplifier_c,
+                                                                      receiver.parasitics.n1_out))
         contributions = {name: np.abs(gains[..., index]) ** 2 * psd
                          for index, (name, psd) in enumerate(zip(STAGE_NAMES, stage_psds))}
         vector, psds = feedback.sources(s)

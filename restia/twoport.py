@@ -104,8 +104,8 @@ class Parasitics:
     The *_ground values are each net's capacitance to ac ground (the supplies, the
     substrate and ref, which the replica holds at a low impedance). The couplings are
     between two nets. rf_chain is the capacitance of Rf's inner nodes to ground, which
-    joins the RC chain's own. n1_out has no element in the three-inverter two-port and
-    is carried nowhere, so it is kept only to be reported.
+    joins the RC chain's own. n1_out has no element in the thesis's forms and is carried
+    by the nodal two-port of restia.derive alone.
     """
     in_ground: float = 0.0
     n1_ground: float = 0.0

@@ -267,3 +267,63 @@ def test_command_line_names_a_garbled_line(tmp_path):
     assert result.returncode == 1
     assert result.stderr.strip() == f"restia parasitics: {path}: line 5 has no capacitance in farad: 'C2 n2 vss 1x5f'"
     assert not (tmp_path / "parasitics.toml").exists()
+
+
+def stamped(point, parasitics):
+    """Nodal matrix of the whole circuit (in, n1, n2, out) with an ideal Rf, stamped here apart from restia.derive."""
+    one, two, three = STAGES
+    rf, cf, c, c_pd, c_load = 54e3, 78e-15, 30e-15, 50e-12, 100e-15
+    matrix = np.zeros((4, 4), dtype=complex)
+
+    def capacitor(first, second, value):
+        matrix[[first, second], [first, second]] += point * value
+        matrix[first, second] -= point * value
+        matrix[second, first] -= point * value
+
+    matrix[0, 0] += point * (c_pd + one.c_gs + parasitics.in_ground)
+    matrix[1, 1] += one.g_out + point * (one.c_out + two.c_gs + parasitics.n1_ground)
+    matrix[2, 2] += two.g_out + point * (two.c_out + three.c_gs + parasitics.n2_ground)
+    matrix[3, 3] += three.g_out + point * (three.c_out + c_load + parasitics.out_ground)
+    for gate, (stage, wiring_coupling) in enumerate(zip(STAGES, (parasitics.in_n1, parasitics.n1_n2,
+                                                                  parasitics.n2_out))):
+        drain = gate + 1
+        matrix[drain, gate] += stage.gm
+        matrix[gate, gate] += point * stage.c_gd
+        matrix[gate, drain] -= point * stage.c_gd
+        matrix[drain, drain] += point * stage.c_gd
+        matrix[drain, gate] -= point * stage.drain_coupling
+        capacitor(gate, drain, wiring_coupling)
+    capacitor(0, 2, c + parasitics.in_n2)
+    capacitor(0, 3, cf + parasitics.in_out)
+    capacitor(1, 3, parasitics.n1_out)
+    matrix[[0, 3], [0, 3]] += 1 / rf
+    matrix[0, 3] -= 1 / rf
+    matrix[3, 0] -= 1 / rf
+    return matrix
+
+
+def stamped_transimpedance(s, parasitics):
+    return np.array([np.linalg.inv(stamped(point, parasitics))[3, 0] for point in s])
+
+
+@pytest.mark.parametrize("n1_out", [0.0, 3e-15, 300e-15])
+def test_coupling_from_n1_to_out_is_carried(n1_out):
+    parasitics = dataclasses.replace(WIRING, rf_chain=0.0, n1_out=n1_out)
+    s = 2j * np.pi * np.logspace(3, 9, 61)
+    tia = loop.Tia(STAGES, 30e-15, loop.Feedback(54e3, 78e-15), 50e-12, 100e-15, parasitics)
+    expected = stamped_transimpedance(s, parasitics)
+    assert loop.transimpedance(s, tia) == pytest.approx(expected, rel=1e-9)
+    receiver = noise.Receiver(STAGES, (noise.StageNoise(2e-23),) * 3, 30e-15, noise.Feedback(54e3, 78e-15),
+                              50e-12, 100e-15, parasitics)
+    assert receiver.transimpedance(s.imag / (2 * np.pi)) == pytest.approx(expected, rel=1e-9)
+
+    # at each of Z's poles the stamped matrix must be singular
+    for pole in loop.polynomials(tia).transimpedance_poles():
+        values = np.linalg.svd(stamped(pole, parasitics), compute_uv=False)
+        assert values[-1] < 1e-9 * values[0], pole
+
+
+def test_thesis_forms_refuse_a_coupling_from_n1_to_out():
+    tia = loop.Tia(STAGES, 30e-15, loop.Feedback(54e3, 78e-15), 50e-12, 100e-15, tp.Parasitics(n1_out=1e-15))
+    with pytest.raises(ValueError, match="simplified has no element from n1 to out, and the parasitics put 1 fF there"):
+        loop.transimpedance(2j * np.pi * np.array([1e6]), tia, tp.simplified)
