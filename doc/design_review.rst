@@ -116,7 +116,7 @@ The Design review gives no severity for R1 to R10, and B1 to B6 are the project'
      - high
      - restia's nodal model carries the couplings and node capacitances of the last extraction, an estimate before the first layout.
      - one point of the model against the extracted netlist
-     - Not built (restia:predict). The mended layout's couplings are given in Crossings of the specification's ranges (n2 to out 1.0 fF).
+     - Built for the closed loop: restia/parasitics.py reads the extraction into design/tia10/parasitics.toml (``make parasitics``), scaled as an estimate where the sizes have changed, and loop.Tia and noise.Receiver carry it (restia reference, Parasitics). At tt on the extracted netlist restia's bandwidth is 0.952 of ngspice's with the parasitics and 0.927 without, and tests/test_parasitics.py holds the three figures within 10 %. The predictor that would carry it over the corners is not built (restia:predict).
    * - R18
      - Once crossings and wiring are held, the layout's coupling leaves about 0.84 dB of peaking at C = 0 at the ss, bcs, cold crossing, so C falls to a few fF.
      - medium

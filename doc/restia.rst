@@ -1,7 +1,7 @@
 restia reference
 ================
 
-restia predicts the small-signal behaviour of the three-inverter amplifier from gm/ID tables that it builds itself, and evaluates the models of Negative capacitances in TIA applications on them. This page covers the tables, the operating point, the amplifier models, the loop gain, the stability limits and the closed loop against ngspice. The noise models are described in restia noise.
+restia predicts the small-signal behaviour of the three-inverter amplifier from gm/ID tables that it builds itself, and evaluates the models of Negative capacitances in TIA applications on them. This page covers the tables, the operating point, the amplifier models, the loop gain, the stability limits, the closed loop against ngspice and the parasitics of the extraction. The noise models are described in restia noise.
 
 gm/ID tables
 ------------
@@ -255,6 +255,126 @@ Closed loop against ngspice
      - 1.009 in power
 
 The figures are from ``python -m restia closedloop design/tia10/sizes.toml`` on the netlist of design/tia10/tia10.sch (2026-12-22). tests/test_closedloop.py holds each of the three within 10 %. The rppd segment of 0.5 × 20 um reads 10.30 kΩ and 2.01 fF at typ, and tests/test_passives.py holds both to the kit's sheet resistance, contact resistance and area and edge capacitances within 2 %. On the same schematic restia gives 12.03 nA of noise over the band, where the noise bench on the extracted block reads 12.51 nA at tt.
+
+Parasitics
+----------
+
+``python -m restia parasitics NETLIST SIZES --out design/tia10/parasitics.toml`` (``make parasitics``) reads the wiring capacitances of the nets in, n1, n2, out and ref from the netlist that ``signoff extract signoff/tia10.toml tia10`` writes to build/extracted/tia10.spice. With parasitics = "rc" a net is split into pieces joined by wire resistors, and signoff names every piece but the first NET__*, so each piece is counted with the net before the double underscore. A capacitor is read as two nodes and a value, and the order of its nodes does not matter. A capacitor line without two nodes and a value in farad, or a netlist in which one of the five nets carries no capacitance, stops the command with a message that names the line or the net.
+
+Nodes that are none of the five nets and no supply are Rf's inner nodes between rppd segments and floating pieces, which Magic ties to node 0 through 1e15 Ω. A net's capacitance to any such node is added to its capacitance to ground, which overstates it by at most 0.28 fF on in and 0.10 fF on out. The capacitance of Rf's inner nodes to the supplies joins the RC chain's own capacitance C_R. The floating pieces' capacitance to the supplies and the couplings among these nodes reach the five nets only through the couplings already counted, and are recorded but left out of the model.
+
+The file records the sizes it was extracted from and a sha256 digest of their values, so that a change of comments or order does not count as a change. When the model is given other sizes, every value is scaled and the result is marked as an estimate. A net's capacitance to ground follows the transistor width on it, fingers counted (stage one's gates on in, stage one's drains and stage two's gates on n1, and so on). The couplings follow the array's length in fingers over stage one, the replica and stages two and three, and Rf's inner wiring follows its segment count.
+
+``loop.Tia`` and ``noise.Receiver`` take the result as ``parasitics`` and add it to the elements below, so that the transimpedance, the poles and both noise models see it. ref is held by the replica at a low impedance, so a coupling to ref counts as one to ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - wiring
+     - element of the model
+   * - in to ground
+     - the source admittance, beside C_PD and c_gs1
+   * - n1, n2 to ground
+     - c_out of stages one and two
+   * - out to ground
+     - the load
+   * - in to n1, n1 to n2, n2 to out
+     - c_gd and c_dg of stages one, two and three alike, since a wiring capacitor is reciprocal
+   * - in to n2
+     - C
+   * - in to out
+     - Cf
+   * - n1 to out
+     - a capacitor between nodes a and c of the nodal matrix of restia/derive.py
+   * - Rf's inner nodes to ground
+     - C_R of the RC chain; an ideal Rf takes half at each end
+
+The thesis's closed forms have no element from n1 to out, so a Tia that holds such a coupling takes the amplifier two-port that sympy derives from the nodal matrix, and a closed form other than equations 2.41 to 2.44 stops with a message. The thesis's noise forms 3.40, 3.47 and 3.50 see every parasitic but that one.
+
+The extraction of the sizes of design/tia10/sizes.toml, made by ``make parasitics`` at e4a9523 (2026-12-22), gave the following in fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - net
+     - to vdd
+     - to vss
+     - to other nodes
+     - to n1
+     - to n2
+     - to out
+   * - in
+     - 16.95
+     - 33.16
+     - 0.28
+     - 5.86
+     - 0.60
+     - 1.02
+   * - n1
+     - 18.67
+     - 7.70
+     - 0
+     -
+     - 1.01
+     - 0
+   * - n2
+     - 7.55
+     - 7.35
+     - 0
+     -
+     -
+     - 1.00
+   * - out
+     - 4.59
+     - 5.90
+     - 0.10
+     -
+     -
+     -
+   * - ref
+     - 12.47
+     - 8.53
+     - 0
+     - 5.59
+     - 0
+     - 0
+
+in couples to ref by 5.81 fF. Rf's inner nodes have 1.93 fF to the supplies. The floating pieces have 9.98 fF to the supplies and 2.69 fF lies among the nodes outside the five nets, both left out. Every net but out has four pieces, out two.
+
+At tt the closed loop with and without the parasitics was compared with ngspice on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - tt, extracted netlist
+     - transimpedance at 10 kHz
+     - −3 dB frequency
+     - output noise at 1 MHz
+   * - restia with parasitics
+     - 53.78 kΩ
+     - 19.40 MHz
+     - 61.87 nV/√Hz
+   * - restia without
+     - 53.78 kΩ
+     - 18.90 MHz
+     - 61.80 nV/√Hz
+   * - ngspice
+     - 53.96 kΩ
+     - 20.39 MHz
+     - 62.44 nV/√Hz
+   * - ratio with parasitics
+     - 0.997
+     - 0.952
+     - 0.982 in power
+   * - ratio without
+     - 0.997
+     - 0.927
+     - 0.980 in power
+
+The figures are from ``python -m restia closedloop design/tia10/sizes.toml build/extracted/tia10.spice`` with and without ``--parasitics design/tia10/parasitics.toml`` at 3ddb9c5 (2026-12-22). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.7 % in restia. tests/test_parasitics.py holds restia with the parasitics to ngspice on a copy of this extraction within 10 % on each figure.
 
 C sweep
 -------

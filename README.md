@@ -32,6 +32,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make sweep` | runs the C sweep study of restia against ngspice, outside CI, and writes studies/c_sweep (about 2 minutes on 8 cores) |
 | `make poles` | runs the pole study of restia against a transient step, outside CI, and writes studies/poles |
 | `make models` | runs restia's open and closed loop against ngspice at the seven corners for the drawn sizes and for L = 2 um, outside CI, and writes studies/models (`JOBS=2` limits the workers) |
+| `make parasitics` | extracts build/tia10.gds with `signoff extract` and writes its node and coupling capacitances to design/tia10/parasitics.toml, outside CI |
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md and, for each light state of the ac bench, build/crossings/states.md |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
@@ -52,8 +53,9 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 | `openloop SIZES` | predicts the open-loop gain of the three-inverter amplifier from the tables and runs ngspice .ac on the same amplifier, printing both |
 | `sweep CASE ...` | runs the C sweep of each case file and the wider sweep beyond it, and writes the CSV files, plots and report.md under studies/c_sweep |
 | `poles CASE` | finds the window of C where AB is unstable and Z stable, and compares restia's dominant poles there with a fitted ngspice step and its loop gain with a simulated one, writing studies/poles |
-| `closedloop SIZES NETLIST` | predicts the transimpedance, its −3 dB frequency and the output noise of the TIA and runs ngspice .ac and .noise on the netlist, printing both |
 | `models SIZES NETLIST ...` | runs `openloop` and `closedloop` at the seven corners of the specification for each sizes file and its netlist, and writes report.md and models.csv under studies/models with each figure's ratio to ngspice at 3 % |
+| `closedloop SIZES NETLIST` | predicts the transimpedance, its −3 dB frequency and the output noise of the TIA and runs ngspice .ac and .noise on the netlist, printing both; `--parasitics FILE` adds the wiring of an extraction to restia's side |
+| `parasitics NETLIST SIZES --out FILE` | reads the node and coupling capacitances of in, n1, n2, out and ref from an RC-extracted netlist and writes them with the sizes they came from |
 
 The tables, the lookup, the models and the stability limits are described in restia reference, and the noise models in restia noise (both in doc/).
 
