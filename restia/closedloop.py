@@ -120,7 +120,7 @@ def tia_of(sizes, corner, folder, tables=None, parasitics=None):
     except passives.PassiveError as error:
         raise ClosedLoopError(str(error))
     try:
-        extracted = tp.NO_PARASITICS if parasitics is None else wiring.load(parasitics, sizes.path)
+        extracted = tp.NO_PARASITICS if parasitics is None else wiring.load(parasitics, sizes)
     except wiring.ParasiticsError as error:
         raise ClosedLoopError(str(error))
     c, cf = bias.cmim(sizes.c.w, sizes.c.l, cap), bias.cmim(sizes.cf.w, sizes.cf.l, cap)

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
+from restia import sizes as sizes_file
 from restia import twoport as tp
 
 NETS = ("in", "n1", "n2", "out", "ref")
@@ -16,10 +17,6 @@ PAIRS = tuple(f"{first}_{second}" for first, second in combinations(NETS, 2))
 # node 0 is the substrate; vss taps it as well in tia10
 SUPPLIES = {"vdd": "vdd", "vss": "vss", "0": "substrate"}
 GROUNDS = ("vdd", "vss", "substrate", "other")
-
-INVERTERS = ("stage1", "replica", "stage2", "stage3")
-INVERTER_KEYS = ("l", "nmos_w", "pmos_w", "diode_w", "fingers")
-PASSIVES = {"rf": ("segments", "w", "l"), "c": ("w", "l"), "cf": ("w", "l")}
 
 FEMTO = 1e-15
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -155,26 +152,14 @@ def read_netlist(path, cell="tia10"):
 
 # the sizes record
 
-def read_sizes(path):
-    """Every value of a sizes file that the layout follows, as {group: {key: number}}."""
-    try:
-        sizes = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ParasiticsError(f"{path}: cannot be read ({error})")
+def read_sizes(sizes):
+    """Every value of a Sizes record or sizes file, as {group: {key: number}}, counts as int and the rest as float."""
+    sizes = sizes_file.of(sizes)
     record = {}
-    groups = {name: INVERTER_KEYS for name in INVERTERS} | PASSIVES
-    for name, keys in groups.items():
-        group = sizes.get(name)
-        if not isinstance(group, dict):
-            raise ParasiticsError(f"{path}: [{name}] is missing")
-        record[name] = {}
-        for key in keys:
-            value = group.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise ParasiticsError(f"{path}: [{name}] {key} is {value!r}, not a positive number")
-            if key in ("fingers", "segments") and value != int(value):
-                raise ParasiticsError(f"{path}: [{name}] {key} is {value!r}, not a whole number")
-            record[name][key] = int(value) if key in ("fingers", "segments") else float(value)
+    for group, keys in sizes_file.GROUPS.items():
+        values = getattr(sizes, group)
+        record[group] = {key: int(getattr(values, key)) if key in sizes_file.COUNTS else float(getattr(values, key))
+                         for key in keys}
     return record
 
 
@@ -199,7 +184,7 @@ def device_width(record, net):
 
 def extent(record):
     """The array's length in fingers, which the couplings are taken to follow."""
-    return sum(record[name]["fingers"] for name in INVERTERS)
+    return sum(record[name]["fingers"] for name in sizes_file.STAGES)
 
 
 # the committed record
@@ -308,8 +293,8 @@ def model(extraction, estimate=False):
 
 
 def load(path, sizes):
-    """twoport.Parasitics of a parasitics file for a sizes file: exact where the sizes are those
-    extracted, else scaled and marked as an estimate."""
+    """twoport.Parasitics of a parasitics file for a Sizes record or sizes file: exact where the sizes
+    are those extracted, else scaled and marked as an estimate."""
     extraction, extracted, stamp = read(path)
     record = read_sizes(sizes)
     if digest(record) == stamp:

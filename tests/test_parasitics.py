@@ -10,6 +10,7 @@ import pytest
 from restia import closedloop, loop, noise
 from restia import parasitics as wiring
 from restia import twoport as tp
+from restia.sizes import SizesError
 from restia.spice import read_corners
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -160,8 +161,14 @@ def test_garbled_record_fails(record, old, new, message):
 def test_sizes_without_a_group_fail(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(SIZES.read_text().replace("[replica]", "[copy]"))
-    with pytest.raises(wiring.ParasiticsError, match=r"sizes.toml: \[replica\] is missing"):
+    with pytest.raises(SizesError, match=r"sizes.toml: table \[replica\] is missing"):
         wiring.read_sizes(path)
+
+
+def test_digest_counts_an_integer_width_as_unchanged(record, tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace("nmos_w = 2.0", "nmos_w = 2"))
+    assert not wiring.load(record, path).estimate
 
 
 # the closed-loop model
