@@ -292,7 +292,7 @@ The file records the sizes it was extracted from and a sha256 digest of their va
 
 The thesis's closed forms have no element from n1 to out, so a Tia that holds such a coupling takes the amplifier two-port that sympy derives from the nodal matrix, and a closed form other than equations 2.41 to 2.44 stops with a message. The thesis's noise forms 3.40, 3.47 and 3.50 see every parasitic but that one.
 
-The extraction of the sizes of design/tia10/sizes.toml, made by ``make parasitics`` at e4a9523 (2026-12-22), gave the following in fF.
+The extraction of the sizes of design/tia10/sizes.toml, made by ``make parasitics`` at 40a075a (2026-12-22), gave the following in fF.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +374,7 @@ At tt the closed loop with and without the parasitics was compared with ngspice 
      - 0.927
      - 0.980 in power
 
-The figures are from ``python -m restia closedloop design/tia10/sizes.toml build/extracted/tia10.spice`` with and without ``--parasitics design/tia10/parasitics.toml`` at 3ddb9c5 (2026-12-22). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.7 % in restia. tests/test_parasitics.py holds restia with the parasitics to ngspice on a copy of this extraction within 10 % on each figure.
+The figures are from ``python -m restia closedloop design/tia10/sizes.toml build/extracted/tia10.spice`` with and without ``--parasitics design/tia10/parasitics.toml`` at bb1c99c (2026-12-22). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.7 % in restia. tests/test_parasitics.py holds restia with the parasitics to ngspice on a copy of this extraction within 10 % on each figure.
 
 C sweep
 -------
