@@ -7,6 +7,9 @@ import time
 from pathlib import Path
 
 from restia import abdeck, bias, closedloop, csweep, fit, gmid, models, openloop, parasitics, poles
+import numpy as np
+
+from restia import abdeck, bias, closedloop, csweep, fit, gmid, mismatch, openloop, poles
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
@@ -66,6 +69,42 @@ def extracted(arguments):
     print(f"Rf's inner nodes {extraction.rf_chain / 1e-15:.3f} fF; left out: floating pieces "
           f"{extraction.floating / 1e-15:.3f} fF, among other nodes {extraction.between / 1e-15:.3f} fF")
     print(f"wrote {parasitics.write(extraction, arguments.netlist, arguments.sizes, arguments.out, stamp())}")
+def mismatch_table(arguments):
+    if arguments.offset:
+        return offset(arguments)
+    started = time.monotonic()
+    path, rows = mismatch.measure(arguments.out, arguments.work, arguments.jobs, arguments.samples, arguments.seed)
+    print(f"{'device':14} {'l um':>6} {'w um':>6} {'sigma VT mV':>12} {'sigma beta %':>13}")
+    for device, length, width, sigma_vt, sigma_beta in rows:
+        print(f"{device:14} {length:6g} {width:6g} {sigma_vt:12.3f} {sigma_beta:13.3f}")
+    print(f"wrote {path} ({arguments.samples} samples a point) in {time.monotonic() - started:.1f} s")
+
+
+def offset(arguments):
+    try:
+        corners = read_corners(arguments.limits)
+    except SpiceError as error:
+        raise mismatch.MismatchError(str(error))
+    if arguments.corner not in corners:
+        raise mismatch.MismatchError(f"{arguments.limits} has no corner {arguments.corner}")
+    point = corners[arguments.corner]
+    corner = bias.Corner(point["process"], point["temp"], point["vdd"])
+    result = mismatch.predict_offset(arguments.offset, corner, mismatch.Table.read(arguments.out))
+    print(f"{'contribution':16} {'VT uV':>8} {'beta uV':>8} {'1 sigma uV':>11}")
+    for part in sorted(result.contributions, key=lambda part: -part.sigma):
+        print(f"{part.name:16} {part.threshold * 1e6:8.1f} {part.factor * 1e6:8.1f} {part.sigma * 1e6:11.1f}")
+    print("gains A1 A2 A3 replica: " + " ".join(f"{gain:.3f}" for gain in result.gains))
+    print(f"systematic out - ref at {arguments.corner}: {result.systematic * 1e3:.3f} mV")
+    print(f"3 sigma of out - ref: {result.three_sigma * 1e3:.3f} mV, most from {result.dominant.name}")
+    if arguments.netlist:
+        offsets = mismatch.block_offsets(arguments.netlist, point, arguments.samples_block, arguments.seeds,
+                                         arguments.work / "block", arguments.jobs)
+        for seed, values in offsets.items():
+            print(f"ngspice seed {seed}: {len(values)} samples, mean {values.mean() * 1e3:.3f} mV, "
+                  f"3 sigma {mismatch.SIGMAS * values.std(ddof=1) * 1e3:.3f} mV")
+        pooled = np.concatenate(list(offsets.values()))
+        print(f"ngspice pooled: {len(pooled)} samples, 3 sigma {mismatch.SIGMAS * pooled.std(ddof=1) * 1e3:.3f} mV; "
+              f"restia over ngspice {result.three_sigma / (mismatch.SIGMAS * pooled.std(ddof=1)):.3f}")
 
 
 def stamp():
@@ -218,6 +257,26 @@ def parser():
     compare.add_argument("--work", type=Path, default=Path("build/models"), help="run folders")
     compare.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     compare.set_defaults(run=model_study)
+    spread = commands.add_parser("mismatch", help="sigma of a unit finger's VT and current factor, and the offset",
+                                 description="Runs a fixed-seed ngspice Monte Carlo of unit fingers (ng = 1) of "
+                                             "both devices at every length and finger width of the tables, with "
+                                             "the kit's mismatch models at tt, 27 C, and writes the sigmas to "
+                                             "tables/mismatch.csv. With --offset, predicts the 3 sigma of out - ref "
+                                             "of a sizes file from that table instead.")
+    spread.add_argument("--out", type=Path, default=mismatch.TABLE, help="the table (default: tables/mismatch.csv)")
+    spread.add_argument("--work", type=Path, default=mismatch.WORK, help="run folders (default: build/mismatch/)")
+    spread.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
+    spread.add_argument("--samples", type=int, default=mismatch.SAMPLES, help="fingers a point")
+    spread.add_argument("--seed", type=int, default=mismatch.SEED, help="seed of the first deck")
+    spread.add_argument("--offset", type=Path, metavar="SIZES", help="sizes file whose offset is predicted")
+    spread.add_argument("--corner", default="tt")
+    spread.add_argument("--limits", type=Path, default=Path("signoff/tia10.limits.toml"),
+                        help="file whose [[corner]] tables give the corner")
+    spread.add_argument("--netlist", type=Path,
+                        help="with --offset: netlist of the cell tia10 to run a Monte Carlo of as well")
+    spread.add_argument("--samples-block", type=int, default=60, help="copies of the cell a seed (default: 60)")
+    spread.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3], help="seeds of the block's runs")
+    spread.set_defaults(run=mismatch_table)
     return main
 
 
@@ -231,6 +290,7 @@ def main(argv=None):
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
             SizesError, SpiceError,
+            poles.PoleError, fit.FitError, abdeck.AbDeckError, mismatch.MismatchError, SizesError, SpiceError,
             ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
