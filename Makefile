@@ -20,6 +20,7 @@ PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 
 .PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles \
 	models parasitics
+.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables mismatch sweep poles
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff
@@ -125,6 +126,10 @@ crossings: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, rebuilt from ngspice sweeps, outside CI
 tables: | $(VENV_STAMP)
 	$(PYTHON) -m restia tables
+
+# sigma of a unit finger's threshold and current factor from the kit's mismatch models, outside CI
+mismatch: | $(VENV_STAMP)
+	$(PYTHON) -m restia mismatch
 
 # the C sweep study of restia against ngspice, outside CI; writes studies/c_sweep
 sweep: | $(VENV_STAMP)

@@ -329,11 +329,11 @@ def device_parts(corner, table, stage, vin, vout, weight):
     for name, device, width, vgs, vds in devices:
         common = dict(device=device, width=width, fingers=stage.fingers, l=stage.l, vgs=vgs, vds=vds)
         values[name] = (corner.value(column="gm", **common), corner.value(column="id", **common),
-                        table.unit(device, stage.l, width), device)
+                        table.unit(device, stage.l, width))
     gm = values["nmos"][0] + values["pmos"][0]
     parts = []
-    for name, (device_gm, device_id, unit, _) in values.items():
-        scale = abs(weight) / gm / math.sqrt(stage.fingers)
+    scale = abs(weight) / gm / math.sqrt(stage.fingers)
+    for name, (device_gm, device_id, unit) in values.items():
         parts.append(Contribution(stage.name, name, scale * device_gm * unit.threshold,
                                   scale * device_id * unit.factor))
     return parts
@@ -349,6 +349,10 @@ def predict_offset(design, corner, table=None):
     record = sizes.of(design)
     stages, replica = record.stages, record.replica
     table = table if table is not None else Table.read()
+    for stage in (*stages, replica):
+        for device, width in ((bias.NMOS, stage.nmos_w), (bias.PMOS, stage.pmos_w), (bias.PMOS, stage.diode_w)):
+            table.unit(device, stage.l, width)
+
     nodes = bias.closed_loop(corner, stages)
     ref = replica_point(corner, replica)
 

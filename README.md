@@ -29,6 +29,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make layout-check` | checks the guard rings and the dummy fingers of the array of stage one and the replica in build/tia10.gds, and is part of `make` |
 | `make lef` | writes the abstract build/lef/tia10.lef from build/tia10.gds; lef/tia10.lef is its committed copy, which `make` holds equal to it |
 | `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
+| `make mismatch` | measures the sigma of a unit finger's threshold and current factor with the kit's mismatch models and writes tables/mismatch.csv, outside CI (about 40 s on 2 cores) |
 | `make sweep` | runs the C sweep study of restia against ngspice, outside CI, and writes studies/c_sweep (about 2 minutes on 8 cores) |
 | `make poles` | runs the pole study of restia against a transient step, outside CI, and writes studies/poles |
 | `make models` | runs restia's open and closed loop against ngspice at the seven corners for the drawn sizes and for L = 2 um, outside CI, and writes studies/models (`JOBS=2` limits the workers) |
@@ -50,6 +51,8 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 | command | result |
 |---|---|
 | `tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five MOS corners and three temperatures and writes one CSV per device and corner under tables/ |
+| `mismatch` | runs a fixed-seed Monte Carlo of unit fingers of both devices at every length and finger width of the tables and writes tables/mismatch.csv |
+| `mismatch --offset SIZES` | predicts the 3σ of out − ref from tables/mismatch.csv with each device's share, and with `--netlist NETLIST` runs a Monte Carlo of that netlist beside it |
 | `openloop SIZES` | predicts the open-loop gain of the three-inverter amplifier from the tables and runs ngspice .ac on the same amplifier, printing both |
 | `sweep CASE ...` | runs the C sweep of each case file and the wider sweep beyond it, and writes the CSV files, plots and report.md under studies/c_sweep |
 | `poles CASE` | finds the window of C where AB is unstable and Z stable, and compares restia's dominant poles there with a fitted ngspice step and its loop gain with a simulated one, writing studies/poles |
