@@ -57,7 +57,7 @@ Mismatch
 
 Each sample's drain current is compared with the nominal finger's at |VGS| = 0.7 V and 1.0 V with |VDS| = 0.6 V. To first order ln(I/I0) = ln(1 + Δβ/β) − (gm/I0)·ΔVT, with gm/I0 of the nominal finger, and the two gate voltages give ΔVT and Δβ/β. A positive ΔVT lowers the current of either device. The extraction is held to the kit's PSP model with delvto and factuo set by hand: delvto = 5 mV and factuo = 1.02 on a 2/1 um finger read back as 4.91 mV and 1.91 % for the nmos and 4.96 mV and 1.90 % for the pmos, because velocity saturation passes on only part of a mobility change. The tests hold these cases within 3 % on ΔVT and 6 % on Δβ/β, and a square-law case worked by hand within 2 %.
 
-.. list-table:: Unit finger sigma at L = 1 um (``make mismatch`` at 4d84483, 2026-12-22)
+.. list-table:: Unit finger sigma at L = 1 um (``make mismatch`` at 9031f78, 2026-12-22)
    :header-rows: 1
 
    * - device
@@ -77,7 +77,7 @@ The whole table took 39.4 s on 2 cores, and a second build gave the same file by
 
 ``python -m restia mismatch --offset SIZES`` predicts the 3σ of out − ref, the figure of signoff's offset row. A device of n fingers has the unit sigma over √n. Each device adds a current error of gm·σVT and I·σβ/β at its operating point from the tables, and a stage's errors, divided by its input gm (nmos plus pmos), form an input-referred error e. In the dark the loop holds in = out, so with the stage gains A1, A2, A3 and A = A1·A2·A3, out moves by e1·A/(1 + A) − e2·A2·A3/(1 + A) + e3·A3/(1 + A). Stage two's error thus reaches out divided by A1 and stage three's by A1·A2. The replica has its input tied to its output, so ref moves by eR·AR/(1 + AR). Every draw is independent, so the shares add in power. The command prints each device's share, the gains, the offset without mismatch and the device that contributes most, and ``--netlist`` adds a Monte Carlo of the netlist given: 60 copies of the cell in one deck per seed, each drawing its own mismatch, at the seeds 1, 2 and 3.
 
-.. list-table:: Shares of out − ref at tt, 1σ in uV (``restia mismatch --offset design/tia10/sizes.toml --netlist build/tia10.spice`` at 4d84483, 2026-12-22)
+.. list-table:: Shares of out − ref at tt, 1σ in uV (``restia mismatch --offset design/tia10/sizes.toml --netlist build/tia10.spice`` at 9031f78, 2026-12-22)
    :header-rows: 1
 
    * - device
@@ -101,7 +101,7 @@ The whole table took 39.4 s on 2 cores, and a second build gave the same file by
      - 19.5
      - 2.6
 
-Each stage gain is 7.37 at tt, and the prediction is 3.697 mV at 3σ, most of it from the replica's nmos, which has 2 fingers against stage one's 20. The Monte Carlo of the schematic netlist gave 3.944, 3.503 and 3.888 mV at the three seeds and 3.764 mV over all 180 samples, with a mean of −0.07 mV, so the prediction is 0.982 of it. signoff's offset row had read 3.5 to 4.2 mV at 3σ of 60 samples at three seeds. The test holds the prediction within 20 % of the pooled Monte Carlo, whose own standard error is about 5 %. The whole command took 6 s.
+Each stage gain is 7.37 at tt, and the prediction is 3.697 mV at 3σ, most of it from the replica's nmos, which has 2 fingers against stage one's 20. The Monte Carlo of the schematic netlist gave 3.944, 3.503 and 3.888 mV at the three seeds and 3.764 mV over all 180 samples, with a mean of −0.07 mV, so the prediction is 0.982 of it. signoff's offset row had read 3.5 to 4.2 mV at 3σ of 60 samples at three seeds. The test holds the prediction within 20 % of the pooled Monte Carlo, whose own standard error is about 5 %. The whole command took 6 to 11 s on a shared machine, of which the prediction alone took 4 s.
 
 The kit draws the width and length of an instance once, whatever its finger count, while the netlist draws each stage as one instance with ng fingers. The length part of σβ/β (0.2 % at L = 1 um) therefore does not fall with √n. For stage one's nmos this puts the true σβ/β at about 0.22 % against the 0.10 % that √n gives, which moves the predicted 3σ by about 1 %. The sigmas are measured at tt and 27 °C and used at every corner, and ΔVT and Δβ are taken as uncorrelated.
 
