@@ -18,9 +18,8 @@ GENERATOR = tools/tia10_views.py
 PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
-.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables sweep poles \
-	models parasitics
-.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables mismatch sweep poles
+.PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables mismatch sweep \
+	poles models parasitics
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff

@@ -289,8 +289,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
-            SizesError, SpiceError,
-            poles.PoleError, fit.FitError, abdeck.AbDeckError, mismatch.MismatchError, SizesError, SpiceError,
+            mismatch.MismatchError, SizesError, SpiceError,
             ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
