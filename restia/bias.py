@@ -64,9 +64,11 @@ class Corner:
             raise BiasError(f"vdd of {vdd} V leaves no drain window in the tables ({self.low} to {self.high} V)")
 
     def value(self, device, column, width, fingers, l, vgs, vds):
-        """A column of fingers of one width, the table's value per um times the total width."""
+        """A column of fingers of one width, the table's value per um at that finger count times the total
+        width."""
         try:
-            unit = self.tables[device].value(column, l=l, w=width, vds=vds, temp=self.temp, vgs=vgs)
+            unit = self.tables[device].value(column, l=l, w=width, vds=vds, temp=self.temp, vgs=vgs,
+                                             fingers=fingers)
         except gmid.TableError as error:
             raise BiasError(f"{device} at VGS {vgs:.4f} V, VDS {vds:.4f} V: {error}")
         return unit * width * fingers
@@ -137,8 +139,10 @@ def closed_loop(corner, stages):
 def small_signal(corner, stage, vin, vout):
     """The stage's Stage at its operating point.
 
-    A device's gate-to-ground capacitance is cgg - cgd, since source and bulk are both at an ac
-    ground. The diode's gate and drain share the output, so its cgd carries no current.
+    PSP's capacitances are not reciprocal: the gate row couples to the drain by cgd and the drain row
+    to the gate by cdg, and the drain's own is cdd with the junction cdb beside it. A device's gate
+    to ground is cgg - cgd, since source and bulk are both at an ac ground. The diode's gate and drain
+    share the output, so it adds cgg - cgd + cdd - cdg + cdb there.
     """
     vdd = corner.vdd
     common = dict(fingers=stage.fingers, l=stage.l)
@@ -149,13 +153,18 @@ def small_signal(corner, stage, vin, vout):
     def both(column):
         return corner.value(column=column, **nmos) + corner.value(column=column, **pmos)
 
-    gm = both("gm")
+    def of_diode(column):
+        return corner.value(column=column, **diode)
+
     c_gd = both("cgd")
-    c_gs = both("cgg") - c_gd
-    g_out = both("gds") + corner.value(column="gm", **diode) + corner.value(column="gds", **diode)
-    c_out = both("cdb") + corner.value(column="cdb", **diode)
-    c_out += corner.value(column="cgg", **diode) - corner.value(column="cgd", **diode)
-    return Stage(gm=gm, g_out=g_out, c_gs=c_gs, c_gd=c_gd, c_out=c_out)
+    drain = both("cdd") + both("cdb")
+    drain += of_diode("cgg") - of_diode("cgd") + of_diode("cdd") - of_diode("cdg") + of_diode("cdb")
+    return Stage(gm=both("gm"),
+                 g_out=both("gds") + of_diode("gm") + of_diode("gds"),
+                 c_gs=both("cgg") - c_gd,
+                 c_gd=c_gd,
+                 c_dg=both("cdg"),
+                 c_out=drain - c_gd)
 
 
 def drain_noise(corner, stage, vin, vout):

@@ -22,7 +22,7 @@ def tables(arguments):
                          lengths=arguments.length, widths=arguments.width, drain_voltages=arguments.vds)
     for path in written:
         print(f"wrote {path}")
-    print(f"{len(written)} tables in {time.monotonic() - started:.1f} s")
+    print(f"{len(written)} files in {time.monotonic() - started:.1f} s")
 
 
 def open_loop(arguments):

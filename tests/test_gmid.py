@@ -1,6 +1,10 @@
+import gzip
+import math
 import re
 import subprocess
 import sys
+import tomllib
+import itertools
 from pathlib import Path
 
 import numpy as np
@@ -22,74 +26,109 @@ def case(column, **point):
     return lookup(NMOS, "tt", column, folder=CASE, **point)
 
 
+def text(path):
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as packed:
+            return packed.read()
+    return path.read_text()
+
+
 def rows(path, temp, length, width, vds):
     prefix = f"{temp:g},{length:g},{width:g},{vds:g},"
-    return [line for line in Path(path).read_text().splitlines() if line.startswith(prefix)]
+    return [line for line in text(path).splitlines() if line.startswith(prefix)]
 
 
 def stamp(path):
-    return Path(path).read_text().splitlines()[:2]
+    return text(path).splitlines()[:2]
 
 
 # rebuild against the committed tables
 
 def test_rebuild_matches_the_committed_tables(tmp_path):
     command = [sys.executable, "-m", "restia", "tables", "--out", tmp_path / "tables", "--work", tmp_path / "work",
-               "--jobs", "2", "--corner", "ff", "--temp", "85", "--length", "0.5", "--width", "2", "--vds", "0.9"]
+               "--jobs", "2", "--corner", "ff", "--temp", "85", "--length", "0.5", "--width", "2", "--vds", "0.6"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    written = [tmp_path / f"tables/{device}_ff.csv" for device in DEVICES]
-    assert sorted(result.stdout.splitlines()[:-1]) == [f"wrote {path}" for path in written]
-    assert re.fullmatch(r"2 tables in \d+\.\d s", result.stdout.splitlines()[-1])
-    assert sorted((tmp_path / "tables").iterdir()) == written
+    written = [path for device in DEVICES for path in (gmid.table_path(tmp_path / "tables", device, "ff"),
+                                                       gmid.fingers_path(tmp_path / "tables", device, "ff"))]
+    assert sorted(result.stdout.splitlines()[:-1]) == sorted(f"wrote {path}" for path in written)
+    assert re.fullmatch(r"4 files in \d+\.\d s", result.stdout.splitlines()[-1])
+    assert sorted((tmp_path / "tables").iterdir()) == sorted(written)
 
     # the header names the subset's grid and otherwise reads as the committed one, column names included
-    subset = {"temp_c": "85", "l_um": "0.5", "w_um": "2", "vds_v": "0.9"}
+    subset = {"temp_c": "85", "l_um": "0.5", "w_um": "2", "vds_v": "0.6"}
     for device in DEVICES:
-        built, committed = tmp_path / f"tables/{device}_ff.csv", ROOT / f"tables/{device}_ff.csv"
-        assert stamp(built)[1] == f"# kit: {gmid.kit_version()}"
-        lines = committed.read_text().splitlines()
-        header = [line for line in lines if line.startswith("#")]
-        expected = [f"# {key}: {subset[key]}" if key in subset else line
-                    for line, key in ((line, line[2:].partition(":")[0]) for line in header)]
-        expected.append(lines[len(header)])
-        assert built.read_text().splitlines()[:len(expected)] == expected
-        assert len(rows(built, 85, 0.5, 2, 0.9)) == len(gmid.gate_voltages())
-        assert rows(built, 85, 0.5, 2, 0.9) == rows(committed, 85, 0.5, 2, 0.9)
+        for name in (gmid.table_path, gmid.fingers_path):
+            built, committed = name(tmp_path / "tables", device, "ff"), name(ROOT / "tables", device, "ff")
+            assert stamp(built)[1] == f"# kit: {gmid.kit_version()}"
+            lines = text(committed).splitlines()
+            header = [line for line in lines if line.startswith("#")]
+            expected = [f"# {key}: {subset[key]}" if key in subset else line
+                        for line, key in ((line, line[2:].partition(":")[0]) for line in header)]
+            expected.append(lines[len(header)])
+            assert text(built).splitlines()[:len(expected)] == expected
+            assert rows(built, 85, 0.5, 2, 0.6) == rows(committed, 85, 0.5, 2, 0.6)
+        assert len(rows(gmid.table_path(tmp_path / "tables", device, "ff"), 85, 0.5, 2, 0.6)) == len(gmid.GATE_VOLTAGES)
 
 
-# gate capacitances against an ac run (design review R2)
+def test_committed_tables_reach_the_supply_and_stay_small():
+    # vdd's +10 % on the drain axis, and a few MB in all
+    for device, corner in itertools.product(DEVICES, gmid.CORNERS):
+        table = gmid.load(device, corner)
+        assert table.drain_voltages[-1] >= 1.32 and table.gate[-1] >= 1.32
+        assert np.max(np.diff(table.drain_voltages[table.drain_voltages <= 0.72])) <= 0.06 + 1e-9
+    size = sum(path.stat().st_size for path in (ROOT / "tables").iterdir())
+    assert size < 5e6
 
-AC_DECK = """* gate currents of two {width} um fingers of {device} at VGS = VDS = {bias} V
+
+# capacitances against an ac run (design review R2 and B6)
+
+AC_DECK = """* terminal currents of {fingers} fingers of {device}, {width} um each, at VGS = VDS = {bias} V
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 vd d 0 dc {drain} ac 0
 vg g 0 dc {drain} ac 1
-xm1 d g 0 0 {device} w={total}u l=0.13u ng=2
+xm1 d g 0 0 {device} w={total}u l=0.13u ng={fingers}
 .control
+op
+let rg = @n.xm1.n{device}[rg]
+let gm = @n.xm1.n{device}[gm]
+print rg gm
 ac lin 1 {frequency} {frequency}
 let cgg = -imag(i(vg)) / (2 * pi * {frequency})
-print cgg
+let cdg = imag(i(vd)) / (2 * pi * {frequency})
+print cgg cdg
 alter vg ac = 0
 alter vd ac = 1
 ac lin 1 {frequency} {frequency}
 let cgd = imag(i(vg)) / (2 * pi * {frequency})
-print cgd
+let cdd = -imag(i(vd)) / (2 * pi * {frequency})
+print cgd cdd
 .endc
 .end
 """
 
 
+@pytest.mark.parametrize("fingers", [2, 3])
 @pytest.mark.parametrize("device", DEVICES)
-def test_gate_capacitances_match_an_ac_run(tmp_path, device):
-    # the pmos sits with source and bulk at ground, as in the sweeps
+def test_capacitances_match_an_ac_run(tmp_path, device, fingers):
+    # the pmos sits with source and bulk at ground, as in the sweeps; the drain row's own capacitance
+    # holds the junction, which the tables keep apart in cdb
     drain = -0.6 if device.endswith("pmos") else 0.6
-    deck = AC_DECK.format(device=device, width=2, total=4, bias=0.6, drain=drain, frequency=FREQUENCY)
-    measured = parse_figures(run_deck(deck, tmp_path / "ac"), ("cgg", "cgd"))
-    for column in ("cgg", "cgd"):
-        table = lookup(device, "tt", column, l=0.13, w=2, vds=0.6, temp=27, vgs=0.6)
+    deck = AC_DECK.format(device=device, width=2, total=2 * fingers, fingers=fingers, bias=0.6, drain=drain,
+                          frequency=FREQUENCY)
+    measured = parse_figures(run_deck(deck, tmp_path / "ac"), ("rg", "gm", "cgg", "cgd", "cdg", "cdd"))
+    point = dict(l=0.13, w=2, vds=0.6, temp=27, vgs=0.6, fingers=fingers)
+    table = {column: lookup(device, "tt", column, **point) * 2 * fingers for column in gmid.COLUMNS}
+    table["cdd"] += table["cdb"]
+    # the kit's gate resistance delays the gate, and the lagging gm current reads as gm rg cgg more cdg
+    table["cdg"] += measured["gm"] * measured["rg"] * table["cgg"]
+    for column in ("cgg", "cgd", "cdg", "cdd"):
         assert measured[column] > 0
-        assert table * 4 == pytest.approx(measured[column], rel=0.05, abs=0), column
+        assert table[column] == pytest.approx(measured[column], rel=0.02, abs=0), column
+    # the drain row is not reciprocal by far more than the bound, so a table with cdg = cgd fails here
+    assert measured["cdg"] > 1.1 * measured["cgd"]
 
 
 NOISE_DECK = """* drain noise of two 2 um fingers of sg13_lv_nmos at VGS = VDS = 0.6 V
@@ -119,156 +158,216 @@ def test_noise_columns_match_a_noise_run(tmp_path):
     assert sfl / 1e6 + sid == pytest.approx(measured["at_1meg"], rel=0.01, abs=0)
 
 
+# the lookup against ngspice off the grid, at tia10's operating points (design review R36 to R38)
+
+POINTS = tomllib.loads((CASE / "points.toml").read_text())["point"]
+BOUNDS = {"id": 0.01, "gm": 0.01, "gds": 0.02, "cgg": 0.02, "cgd": 0.02, "cdg": 0.02, "cdd": 0.02, "cdb": 0.02}
+
+
+def operating_points(group, corner, temp, folder):
+    """Each point's table columns from ngspice's operating point of one instance at that bias."""
+    lines = [f"* off-grid points at mos_{corner}, {temp:g} C", f".lib cornerMOSlv.lib mos_{corner}", f".temp {temp:g}"]
+    for index, point in enumerate(group):
+        sign = -1 if point["device"].endswith("pmos") else 1
+        lines += [f"vg{index} g{index} 0 {sign * point['vgs']:g}", f"vd{index} d{index} 0 {sign * point['vds']:g}",
+                  f"xm{index} d{index} g{index} 0 0 {point['device']} w={point['w'] * point['fingers']:g}u "
+                  f"l={point['l']:g}u ng={point['fingers']}"]
+    lines += [".control", "op"]
+    names = []
+    for index, point in enumerate(group):
+        for value in gmid.OPERATING_POINT:
+            names.append(f"p{index}_{value}")
+            lines += [f"let {names[-1]} = @n.xm{index}.n{point['device']}[{value}]", f"echo {names[-1]} = $&{names[-1]}"]
+    figures = parse_figures(run_deck("\n".join(lines + [".endc", ".end", ""]), folder), names)
+    return [dict(zip(gmid.COLUMNS, gmid.table_rows([figures[f"p{index}_{value}"] for value in gmid.OPERATING_POINT],
+                                                   point["w"] * point["fingers"])))
+            for index, point in enumerate(group)]
+
+
+def test_points_cover_what_the_tables_must_hold():
+    assert {point["l"] for point in POINTS} == {0.5, 1.0, 2.0}
+    assert {point["fingers"] % 2 for point in POINTS} == {0, 1}
+    assert all(point["vds"] not in gmid.DRAIN_VOLTAGES for point in POINTS)
+
+
+def test_lookup_holds_ngspice_off_the_grid(tmp_path):
+    key = lambda point: (point["corner"], point["temp"])
+    errors = []
+    for (corner, temp), group in itertools.groupby(sorted(POINTS, key=key), key=key):
+        group = list(group)
+        for point, simulated in zip(group, operating_points(group, corner, temp, tmp_path / f"{corner}{temp}")):
+            for column, bound in BOUNDS.items():
+                found = lookup(point["device"], corner, column, l=point["l"], w=point["w"], vds=point["vds"],
+                               temp=temp, vgs=point["vgs"], fingers=point["fingers"])
+                if abs(found / simulated[column] - 1) > bound:
+                    errors.append(f"{point['name']}: {column} {found:.4g} against {simulated[column]:.4g}")
+    assert not errors
+
+
 # interpolation on the closed-form case
 
-def test_a_grid_point_reads_back_exactly():
-    assert case("id", l=0.5, w=1, vds=0.9, temp=85, vgs=0.4) == pytest.approx(1.1e-5, rel=1e-6, abs=0)
-    assert case("gmid", l=0.5, w=1, vds=0.9, temp=85, vgs=0.4) == pytest.approx(4.8, rel=1e-6, abs=0)
+sys.path.insert(0, str(CASE))
+import make_case  # noqa: E402
 
 
-@pytest.mark.parametrize("column, value", [
-    ("id", 9.35e-6), ("gm", 4.488e-5), ("gds", 0.55e-6), ("cgg", 2.725e-15), ("sid", 1.4e-24), ("sfl", 1.4e-17),
+def exact(column, temp=27, l=0.13, w=1, vds=0.3, vgs=0.2):
+    return make_case.value(column, temp, l, w, vds, vgs)
+
+
+@pytest.mark.parametrize("column", gmid.COLUMNS)
+def test_a_grid_point_reads_back_in_si_units(column):
+    point = dict(temp=85, l=0.5, w=4, vds=0.7, vgs=0.3)
+    assert case(column, **point) == pytest.approx(exact(column, **point), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("column", gmid.COLUMNS)
+@pytest.mark.parametrize("vds, vgs", [(0.61, 0.237), (0.3, 0.05), (0.89, 0.399), (0.42, 0.4)])
+def test_between_grid_points_the_logarithm_is_bicubic(column, vds, vgs):
+    # the case's logarithms are cubics in both voltages, which the spline holds exactly
+    point = dict(temp=27, l=0.13, w=4, vds=vds, vgs=vgs)
+    assert case(column, **point) == pytest.approx(exact(column, **point), rel=1e-9, abs=0)
+
+
+def test_the_lookup_is_not_the_bilinear_mean():
+    # sfl bends most in the case: at the middle of four grid points their mean lies 0.5 % off the curve
+    corners = [exact("sfl", vds=vds, vgs=vgs) for vds in (0.3, 0.5) for vgs in (0.2, 0.3)]
+    middle = case("sfl", temp=27, l=0.13, w=1, vds=0.4, vgs=0.25)
+    assert middle == pytest.approx(exact("sfl", vds=0.4, vgs=0.25), rel=1e-9, abs=0)
+    assert abs(sum(corners) / 4 / middle - 1) > 0.004
+
+
+@pytest.mark.parametrize("temp", [40, 84])
+def test_linear_between_two_temperatures(temp):
+    share = (temp - 27) / 58
+    expected = (1 - share) * exact("cgg", temp=27) + share * exact("cgg", temp=85)
+    assert case("cgg", temp=temp, l=0.13, w=1, vds=0.3, vgs=0.2) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert exact("cgg", temp=27) < case("cgg", temp=temp, l=0.13, w=1, vds=0.3, vgs=0.2) < exact("cgg", temp=85)
+
+
+@pytest.mark.parametrize("ratio", [19.9, 12.5, 8, 7.4])
+def test_gmid_is_inverted(ratio):
+    # gm/ID is 20 exp(-2.5 vgs) in the case
+    vgs = math.log(20 / ratio) / 2.5
+    assert case("vgs", l=0.5, w=1, vds=0.55, temp=27, gmid=ratio) == pytest.approx(vgs, rel=1e-9, abs=1e-12)
+    assert case("gmid", l=0.5, w=1, vds=0.55, temp=27, vgs=vgs) == pytest.approx(ratio, rel=1e-9, abs=0)
+    assert case("cdd", l=0.5, w=1, vds=0.55, temp=27, gmid=ratio) == pytest.approx(
+        exact("cdd", l=0.5, vds=0.55, vgs=vgs), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("ratio", [20.01, 7.35])
+def test_gmid_outside_the_curve(ratio):
+    with pytest.raises(TableError, match=rf"gm/ID = {ratio:g} /V is outside the table at L = 0.13 um, w = 1 um, "
+                                         rf"VDS = 0.3 V, 27 C \(7.358 to 20 /V\)"):
+        case("cgg", l=0.13, w=1, vds=0.3, temp=27, gmid=ratio)
+
+
+# finger counts (design review R37, R38)
+
+def term(column, fingers, vds=0.55, l=0.5):
+    overlap = make_case.overlap(27, l, 1, vds)
+    junction = make_case.junction(27, l, 1, vds)
+    base = exact(column, l=l, vds=vds)
+    if column in ("cgd", "cdg", "cdd"):
+        return base + overlap * (2 / fingers - 1)
+    if column == "cgg":
+        return base + 2 * overlap * (2 / fingers - 1)
+    if column == "cdb" and fingers % 2:
+        return base * (1 + junction / fingers)
+    return base
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4, 20, 21])
+@pytest.mark.parametrize("column", gmid.COLUMNS)
+def test_finger_counts(column, fingers):
+    found = case(column, l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=fingers)
+    assert found == pytest.approx(term(column, fingers), rel=1e-9, abs=0)
+
+
+def test_odd_and_even_finger_counts_differ_in_the_junction_only():
+    three, four = (case("cdb", l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=count) for count in (3, 4))
+    assert four == pytest.approx(exact("cdb", l=0.5, vds=0.55), rel=1e-9, abs=0)
+    assert three / four == pytest.approx(1 + (0.8 + 0.05 * 0.55) / 3, rel=1e-9, abs=0)
+    assert case("cgd", l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=20) < exact("cgd", l=0.5, vds=0.55)
+
+
+@pytest.mark.parametrize("fingers", [0, -2, 2.0, True, None])
+def test_finger_count_must_be_whole(fingers):
+    with pytest.raises(TableError, match="finger count of"):
+        case("cgg", l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=fingers)
+
+
+# the finger-count terms of a sweep
+
+def columns(**values):
+    row = np.ones((3, len(gmid.COLUMNS)))
+    for column, column_values in values.items():
+        row[:, gmid.COLUMNS.index(column)] = column_values
+    return row
+
+
+def test_finger_terms_of_a_sweep():
+    two = columns(cgg=[2, 3, 4], cgd=[1, 2, 3], cdg=[1, 1.5, 2], cdd=[1, 2, 2], cdb=[1, 1, 1])
+    one = columns(cgg=[2.2, 3.2, 4.2], cgd=[1.1, 2.1, 3.1], cdg=[1.1, 1.6, 2.1], cdd=[1.1, 2.1, 2.1], cdb=[1.8, 1.8, 1.8])
+    overlap, junction = gmid.finger_terms(two, one, "the stand-in")
+    assert overlap == pytest.approx(0.1, rel=1e-12, abs=0)
+    assert junction == pytest.approx(0.8, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("change, named", [
+    # an overlap 2 % off at one gate voltage, either way
+    (dict(cgd=[1.102, 2.1, 3.1]), "overlap of one finger beyond two moves with bias"),
+    (dict(cdd=[1.1, 2.098, 2.1]), "overlap of one finger beyond two moves with bias"),
+    (dict(cdb=[1.8, 1.82, 1.8]), "drain junction of one finger against two moves with the gate"),
+    (dict(cdb=[1.8, 1.8, 1.78]), "drain junction of one finger against two moves with the gate"),
+    (dict(cgg=[2.0, 3.0, 4.0]), "overlap"),
+    (dict(cdb=[1, 1, 1]), "drain junction"),
 ])
-def test_columns_read_back_in_si_units(column, value):
-    assert case(column, l=0.5, w=4, vds=0.9, temp=85, vgs=0.4) == pytest.approx(value, rel=1e-6, abs=0)
-
-
-@pytest.mark.parametrize("column, low, high", [("id", 9e-6, 16e-6), ("gmid", 20 / 3, 5)])
-def test_vgs_between_two_points(column, low, high):
-    # id rises and gm/ID falls from 0.2 to 0.3 V
-    value = case(column, l=0.13, w=1, vds=0.3, temp=27, vgs=0.23)
-    assert value == pytest.approx(0.7 * low + 0.3 * high, rel=1e-6, abs=0)
-    assert min(low, high) < value < max(low, high)
-
-
-def cgg(l, w, vds, temp, vgs):
-    return 1e-15 * (0.95 + 2 * l + vgs + 0.001 * temp + 0.1 * vds + 0.05 * w)
-
-
-def gds(l, w, vds, temp, vgs):
-    return 1e-6 * (4.1 - 2 * l - vgs - 0.01 * temp - vds - 0.1 * w)
-
-
-@pytest.mark.parametrize("name, low, high", [("l", 0.13, 0.5), ("w", 1, 4), ("vds", 0.3, 0.9), ("temp", 27, 85)])
-@pytest.mark.parametrize("column, form", [("cgg", cgg), ("gds", gds)])
-def test_between_two_neighbours(name, low, high, column, form):
-    # cgg rises and gds falls in every coordinate, and 30 % of the way tells the neighbours apart
-    point = dict(l=0.13, w=1, vds=0.3, temp=27, vgs=0.2)
-    point[name] = low + 0.3 * (high - low)
-    value = case(column, **point)
-    ends = [form(**(point | {name: end})) for end in (low, high)]
-    assert value == pytest.approx(0.7 * ends[0] + 0.3 * ends[1], rel=1e-6, abs=0)
-    assert min(ends) < value < max(ends)
-
-
-def test_gmid_is_inverted_on_each_neighbour():
-    # gm/ID = 8 lies at 0.16 V for L = 0.13 um and at 0.2 V for 0.5 um
-    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=8) == pytest.approx(0.16, rel=1e-6, abs=0)
-    assert case("vgs", l=0.5, w=1, vds=0.3, temp=27, gmid=8) == pytest.approx(0.2, rel=1e-6, abs=0)
-    value = case("cgg", l=0.241, w=1, vds=0.3, temp=27, gmid=8)
-    expected = 0.7 * cgg(0.13, 1, 0.3, 27, 0.16) + 0.3 * cgg(0.5, 1, 0.3, 27, 0.2)
-    assert value == pytest.approx(expected, rel=1e-6, abs=0)
-
-
-def test_gmid_and_vgs_agree():
-    vgs = case("vgs", l=0.13, w=2.5, vds=0.9, temp=85, gmid=12.5)
-    assert case("gmid", l=0.13, w=2.5, vds=0.9, temp=85, vgs=vgs) == pytest.approx(12.5, rel=1e-6, abs=0)
+def test_finger_terms_that_move_with_bias_fail(change, named):
+    two = columns(cgg=[2, 3, 4], cgd=[1, 2, 3], cdg=[1, 1.5, 2], cdd=[1, 2, 2], cdb=[1, 1, 1])
+    one = columns(**(dict(cgg=[2.2, 3.2, 4.2], cgd=[1.1, 2.1, 3.1], cdg=[1.1, 1.6, 2.1], cdd=[1.1, 2.1, 2.1],
+                          cdb=[1.8, 1.8, 1.8]) | change))
+    with pytest.raises(TableError, match=f"the stand-in: the {named}" if " " in named else named):
+        gmid.finger_terms(two, one, "the stand-in")
 
 
 # bad input
 
 @pytest.mark.parametrize("point, named", [
-    (dict(l=0.5001), "L = 0.5001"),
-    (dict(l=0.1299), "L = 0.1299"),
-    (dict(w=4.001), "finger width w = 4.001"),
-    (dict(w=0.999), "finger width w = 0.999"),
-    (dict(vds=0.9001), "VDS = 0.9001"),
-    (dict(vds=0.2999), "VDS = 0.2999"),
+    (dict(l=0.3), "L = 0.3 um is not among the tables' 0.13 0.5 um"),
+    (dict(l=0.5001), "L = 0.5001 um is not among"),
+    (dict(w=2), "finger width w = 2 um is not among the tables' 1 4 um"),
+    (dict(w=0.999), "finger width w = 0.999 um is not among"),
+    (dict(vds=0.9001), "VDS = 0.9001 V is outside the table"),
+    (dict(vds=0.2999), "VDS = 0.2999 V is outside the table"),
     (dict(temp=26.9), "temperature = 26.9"),
     (dict(temp=85.1), "temperature = 85.1"),
-    (dict(l=0.5 + 1e-8), "L = 0.5 um is outside"),
-    (dict(l=0.13 - 1e-8), "L = 0.13 um is outside"),
     (dict(vgs=0.4001), "VGS = 0.4001"),
     (dict(vgs=-0.0001), "VGS = -0.0001"),
-    (dict(gmid=20.001), "gm/ID = 20.001"),
-    (dict(gmid=3.999), "gm/ID = 3.999"),
     (dict(l=float("nan")), "L = nan"),
     (dict(w=float("nan")), "finger width w = nan"),
+    (dict(vds=float("inf")), "VDS = inf"),
+    (dict(gmid=float("nan")), "gm/ID = nan"),
 ])
 def test_outside_the_table(point, named):
     point = dict(l=0.13, w=1, vds=0.3, temp=27) | point
-    if "vgs" not in point:
-        point.setdefault("gmid", 10)
+    if "gmid" not in point:
+        point.setdefault("vgs", 0.2)
     with pytest.raises(TableError, match=named):
         case("cgg", **point)
 
 
-def test_limits_of_the_table_are_inside():
-    assert case("cgg", l=0.5, w=4, vds=0.9, temp=85, vgs=0.4) == pytest.approx(cgg(0.5, 4, 0.9, 85, 0.4), rel=1e-6, abs=0)
-    assert case("cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0) == pytest.approx(cgg(0.13, 1, 0.3, 27, 0), rel=1e-6, abs=0)
-    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=20) == pytest.approx(0)
-    assert case("vgs", l=0.13, w=1, vds=0.3, temp=27, gmid=4) == pytest.approx(0.4, rel=1e-6, abs=0)
-
-
-@pytest.mark.parametrize("l", [0.5 + 1e-10, 0.13 - 1e-10])
-def test_a_part_in_a_billion_past_the_grid_is_on_it(l):
-    # a coordinate within 1e-9 of the grid's span of its end reads the end
-    end = 0.5 if l > 0.3 else 0.13
-    assert case("cgg", l=l, w=1, vds=0.3, temp=27, vgs=0.2) == pytest.approx(cgg(end, 1, 0.3, 27, 0.2), rel=1e-9, abs=0)
-
-
-def curve_of(ratios):
-    # id of 1 and gm equal to the wanted gm/ID, in the table's columns
-    curve = np.zeros((len(ratios), len(gmid.COLUMNS)))
-    curve[:, gmid.COLUMNS.index("id")] = 1.0
-    curve[:, gmid.COLUMNS.index("gm")] = ratios
-    return curve
-
-
-def inverse(ratios, value):
-    table = gmid.Table("nokit.csv", {}, None, None, None, None, np.arange(len(ratios)) * 0.1, None)
-    return table.inverse(curve_of(ratios), value, "the stand-in")
-
-
-@pytest.mark.parametrize("ratios, value, weights", [
-    # gm/ID rises in weak inversion to 20 /V, then falls; 13 /V also lies on the rising part
-    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 13.0, [(3, 1 / 6), (4, 5 / 6)]),
-    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 12.0, [(4, 1.0)]),
-    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 20.0, [(2, 1.0)]),
-    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 8.0, [(5, 1.0)]),
-    # a flat step ends the rise; only the strictly falling tail is searched
-    ([20.0, 18.0, 18.0, 14.0, 8.0], 16.0, [(2, 0.5), (3, 0.5)]),
-])
-def test_gmid_is_inverted_on_the_falling_tail(ratios, value, weights):
-    found = inverse(ratios, value)
-    assert [index for index, _ in found] == [index for index, _ in weights]
-    assert [weight for _, weight in found] == pytest.approx([weight for _, weight in weights], rel=1e-12, abs=0)
-
-
-@pytest.mark.parametrize("ratios, value, bounds", [
-    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 20.001, "8 to 20"),
-    ([10.0, 15.0, 20.0, 18.0, 12.0, 8.0], 7.999, "8 to 20"),
-    # 19 /V lies on the first fall, but a rise follows it, so the tail starts at 13 /V
-    ([20.0, 18.0, 12.0, 13.0, 9.0], 19.0, "9 to 13"),
-    # a flat step ends the rise too, so the tail starts after it
-    ([20.0, 18.0, 18.0, 14.0, 8.0], 19.0, "8 to 18"),
-])
-def test_gmid_off_the_falling_tail_fails(ratios, value, bounds):
-    named = re.escape(f"gm/ID = {value:g} /V is outside the table at the stand-in ({bounds} /V)")
-    with pytest.raises(TableError, match=named):
-        inverse(ratios, value)
-
-
-def test_gmid_outside_one_neighbour_only():
-    # 22 /V is within L = 0.5 um but above the top of L = 0.13 um
-    with pytest.raises(TableError, match=r"gm/ID = 22 .*L = 0.13 um, w = 1 um"):
-        case("cgg", l=0.3, w=1, vds=0.3, temp=27, gmid=22)
+@pytest.mark.parametrize("point", [dict(vds=0.9 + 1e-10), dict(vds=0.3 - 1e-10), dict(vgs=0.4 + 1e-10),
+                                   dict(l=0.5 + 1e-10), dict(w=1 - 1e-10)])
+def test_a_part_in_a_billion_past_the_grid_is_on_it(point):
+    point = dict(l=0.13, w=1, vds=0.3, temp=27, vgs=0.2) | point
+    ends = {key: round(value, 6) for key, value in point.items()}
+    assert case("cgg", **point) == pytest.approx(exact("cgg", **ends), rel=1e-8, abs=0)
 
 
 @pytest.mark.parametrize("device, corner, column, named", [
     ("sg13_lv_nmos", "typical", "cgg", "corner 'typical'"),
     ("sg13_hv_nmos", "tt", "cgg", "device 'sg13_hv_nmos'"),
-    ("sg13_lv_nmos", "tt", "cgb", "column 'cgb'"),
+    ("sg13_lv_nmos", "tt", "cgs", "column 'cgs'"),
 ])
 def test_unknown_names(device, corner, column, named):
     with pytest.raises(TableError, match=named):
@@ -280,17 +379,23 @@ def test_one_of_gmid_and_vgs():
         case("cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0.2, gmid=8)
 
 
-def garbled(tmp_path, change):
-    lines = (CASE / "sg13_lv_nmos_tt.csv").read_text().splitlines()
-    (tmp_path / "sg13_lv_nmos_tt.csv").write_text("\n".join(change(lines)) + "\n")
+def case_lines():
+    with gzip.open(CASE / "sg13_lv_nmos_tt.csv.gz", "rt") as packed:
+        return packed.read().splitlines()
+
+
+def garbled(tmp_path, change=lambda lines: lines, fingers=lambda lines: lines):
+    gmid.write_gzip(tmp_path / "sg13_lv_nmos_tt.csv.gz", "\n".join(change(case_lines())) + "\n")
+    companion = (CASE / "sg13_lv_nmos_tt_fingers.csv").read_text().splitlines()
+    (tmp_path / "sg13_lv_nmos_tt_fingers.csv").write_text("\n".join(fingers(companion)) + "\n")
     return tmp_path
 
 
-def with_field(lines, column, text):
-    # line 14 is the row at temp 27, l 0.13, w 1, vds 0.3, vgs 0.1
-    fields = lines[13].split(",")
+def with_field(lines, column, text, line=13):
+    # line 13 is the row at temp 27, l 0.13, w 1, vds 0.3, vgs 0.1
+    fields = lines[line - 1].split(",")
     fields[(gmid.KEYS + gmid.COLUMNS).index(column)] = text
-    return lines[:13] + [",".join(fields)] + lines[14:]
+    return lines[:line - 1] + [",".join(fields)] + lines[line:]
 
 
 def with_header(lines, key, text):
@@ -298,36 +403,88 @@ def with_header(lines, key, text):
 
 
 @pytest.mark.parametrize("change, named", [
-    (lambda lines: with_field(lines, "cgd", "0.3x"), r"line 14: '0.3x' in column cgd"),
-    (lambda lines: with_field(lines, "sid", ""), r"line 14: '' in column sid"),
-    (lambda lines: with_field(lines, "sid", "inf"), r"line 14: 'inf' in column sid"),
-    (lambda lines: with_field(lines, "w", "4"), r"line 14 is not at temp 27, l 0.13, w 1, vds 0.3, vgs 0.1"),
+    (lambda lines: with_field(lines, "cgd", "0.3x"), r"line 13: '0.3x' in column cgd"),
+    (lambda lines: with_field(lines, "sid", ""), r"line 13: '' in column sid"),
+    (lambda lines: with_field(lines, "sid", "inf"), r"line 13: 'inf' in column sid"),
+    (lambda lines: with_field(lines, "id", "0"), r"line 13: id must be positive"),
+    (lambda lines: with_field(lines, "w", "4"), r"line 13 is not at temp 27, l 0.13, w 1, vds 0.3, vgs 0.1"),
     (lambda lines: [line.rsplit(",", 1)[0] if not line.startswith("#") else line for line in lines],
      "column sfl is missing"),
     (lambda lines: [line.replace(",w,", ",") if line.startswith("temp,") else line for line in lines],
      "column w is missing"),
-    (lambda lines: lines[:-4], "76 of 80 rows, the file is truncated"),
-    (lambda lines: lines[:-1] + [",".join(lines[-1].split(",")[:5])], r"line 92 has 5 fields"),
+    (lambda lines: [line.replace("cdg,cdd", "cdd,cdg") if line.startswith("temp,") else line for line in lines],
+     "line 11 must be temp,l,w,vds,vgs,id"),
+    (lambda lines: lines[:-4], "156 of 160 rows, the file is truncated"),
+    (lambda lines: lines + [lines[-1]], "161 rows, more than the 160 of its header"),
+    (lambda lines: lines[:-1] + [",".join(lines[-1].split(",")[:5])], r"line 171 has 5 fields"),
     (lambda lines: [line for line in lines if not line.startswith("# l_um")], "header line l_um is missing"),
-    (lambda lines: [line for line in lines if not line.startswith("# w_um")], "header line w_um is missing"),
+    (lambda lines: [line for line in lines if not line.startswith("# vds_v")], "header line vds_v is missing"),
     (lambda lines: with_header(lines, "w_um", "1 x"), "header line w_um is not a list of numbers"),
     (lambda lines: with_header(lines, "w_um", "4 1"), "header line w_um is not a rising list"),
-    (lambda lines: with_header(lines, "w_um", "1 2"), r"line 23 is not at temp 27, l 0.13, w 2, vds 0.3, vgs 0"),
+    (lambda lines: with_header(lines, "vds_v", "0.3 0.5 0.7"), "at least four drain and four gate voltages"),
     (lambda lines: with_header(lines, "units", "temp C, l um, vds V, vgs V, id A/um"), "header line units is not"),
-    (lambda lines: lines[:13] + lines[14:] + [lines[13]],
-     r"line 14 is not at temp 27, l 0.13, w 1, vds 0.3, vgs 0.1"),
     (lambda lines: [line.replace("sg13_lv_nmos", "sg13_lv_pmos") for line in lines], "holds 'sg13_lv_pmos'"),
+    (lambda lines: with_header(lines, "corner", "mos_ss"), "holds corner 'mos_ss', not mos_tt"),
+    # gm may be negative at the lowest gate voltage only, where leakage makes it so
+    (lambda lines: with_field(lines, "gm", "-1e-05", line=14), "gm at L = 0.13 um, w = 1 um, VDS = 0.3 V, 27 C "
+                                                                 "is not positive above its lowest gate voltages"),
+    (lambda lines: with_field(lines, "cdd", "0", line=15), "cdd at L = 0.13 um"),
 ])
 def test_garbled_tables(tmp_path, change, named):
     folder = garbled(tmp_path, change)
     with pytest.raises(TableError, match=named) as raised:
+        lookup(NMOS, "tt", "cdd", l=0.13, w=1, vds=0.3, temp=27, vgs=0.2, folder=folder)
+    assert "sg13_lv_nmos_tt.csv.gz" in str(raised.value)
+
+
+def test_gm_of_an_off_device_is_continued_from_above(tmp_path):
+    # the second row (vgs 0.1) of one curve negative, and the first left out of the continuation too
+    lines = with_field(with_field(case_lines(), "gm", "-1e-07", line=12), "gm", "0", line=13)
+    folder = garbled(tmp_path, lambda _: lines)
+    on_grid = dict(l=0.13, w=1, vds=0.3, temp=27)
+    assert lookup(NMOS, "tt", "gm", vgs=0.2, folder=folder, **on_grid) == pytest.approx(exact("gm"), rel=1e-9, abs=0)
+    low = [lookup(NMOS, "tt", "gm", vgs=vgs, folder=folder, **on_grid) for vgs in (0, 0.1, 0.2, 0.3)]
+    assert min(low) > 0
+    # log-linear below 0.2 V, on the slope from 0.2 to 0.3 V
+    assert low[1] / low[2] == pytest.approx(low[2] / low[3], rel=1e-9, abs=0)
+    assert low[0] / low[1] == pytest.approx(low[2] / low[3], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change, named", [
+    (lambda lines: lines[:-1], "31 rows, not the 32 of its table"),
+    (lambda lines: lines[:7] + [lines[7].replace(",0.5,", ",0.7,", 1)] + lines[8:],
+     "line 8 is not at temp 27, l 0.13, w 1, vds 0.5"),
+    (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",x"] + lines[8:], "line 8: 'x' in column junction"),
+    (lambda lines: lines[:7] + [lines[7].rsplit(",", 1)[0] + ",0"] + lines[8:], "line 8: overlap and junction must be positive"),
+    (lambda lines: [line for line in lines if not line.startswith("# units")], "header line units is missing"),
+    (lambda lines: [line.replace("vds,", "") if line.startswith("temp,") else line for line in lines],
+     "line 6 must be temp,l,w,vds,overlap,junction"),
+    (lambda lines: [line.replace("mos_tt", "mos_ff") for line in lines], "holds corner 'mos_ff'"),
+])
+def test_garbled_finger_terms(tmp_path, change, named):
+    folder = garbled(tmp_path, fingers=change)
+    with pytest.raises(TableError, match=named) as raised:
         lookup(NMOS, "tt", "cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0.2, folder=folder)
-    assert "sg13_lv_nmos_tt.csv" in str(raised.value)
+    assert "sg13_lv_nmos_tt_fingers.csv" in str(raised.value)
 
 
 def test_missing_table(tmp_path):
-    with pytest.raises(TableError, match=r"no table of sg13_lv_nmos at corner ss: .*sg13_lv_nmos_ss.csv is missing"):
+    with pytest.raises(TableError, match=r"no table of sg13_lv_nmos at corner ss: .*sg13_lv_nmos_ss.csv.gz is missing"):
         lookup(NMOS, "ss", "cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0.2, folder=tmp_path)
+
+
+def test_missing_finger_terms(tmp_path):
+    folder = garbled(tmp_path)
+    (folder / "sg13_lv_nmos_tt_fingers.csv").unlink()
+    with pytest.raises(TableError, match=r"no finger-count terms of sg13_lv_nmos at corner tt: .*fingers.csv is missing"):
+        lookup(NMOS, "tt", "cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0.2, folder=folder)
+
+
+def test_a_table_that_is_not_gzip(tmp_path):
+    folder = garbled(tmp_path)
+    (folder / "sg13_lv_nmos_tt.csv.gz").write_text("temp,l,w\n")
+    with pytest.raises(TableError, match=r"sg13_lv_nmos_tt.csv.gz: cannot be read"):
+        lookup(NMOS, "tt", "cgg", l=0.13, w=1, vds=0.3, temp=27, vgs=0.2, folder=folder)
 
 
 # sweeps and the kit's version
@@ -355,14 +512,14 @@ def sweep_file(tmp_path, change=lambda lines: lines):
 
 
 @pytest.mark.parametrize("change, named", [
-    (lambda lines: lines[:-1], "55 points, not 56"),
+    (lambda lines: lines[:-1], "22 points, not 23"),
     (lambda lines: lines[:3] + [lines[3].replace("1.000000e-06", "nan", 1)] + lines[4:],
      "line 4 holds a value that is not finite"),
     (lambda lines: lines[:3] + [lines[3].replace("1.000000e-06", "x", 1)] + lines[4:],
      "line 4 is not a row of numbers"),
-    (lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:], "line 4 has 11 values, not 12"),
-    (lambda lines: lines[:3] + [lines[3] + " 1.000000e-06"] + lines[4:], "line 4 has 13 values, not 12"),
-    (lambda lines: lines[:3] + [lines[3].replace("4.800000e-02", "5.000000e-02")] + lines[4:], "line 4 is at 0.05"),
+    (lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:], "line 4 has 12 values, not 13"),
+    (lambda lines: lines[:3] + [lines[3] + " 1.000000e-06"] + lines[4:], "line 4 has 14 values, not 13"),
+    (lambda lines: lines[:3] + [lines[3].replace("1.200000e-01", "1.300000e-01")] + lines[4:], "line 4 is at 0.13"),
     (lambda lines: [lines[0].replace("[sfl]", "[sid]")] + lines[1:], "does not name the swept vectors"),
     (lambda lines: [lines[0].replace("xm1", "xm2")] + lines[1:], "does not name the swept vectors"),
 ])
