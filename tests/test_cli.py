@@ -25,13 +25,13 @@ def columns(line):
 
 # tables
 
-def test_tables_prints_each_table_and_their_count(monkeypatch, capsys, tmp_path):
-    written = [tmp_path / "sg13_lv_nmos_tt.csv", tmp_path / "sg13_lv_pmos_tt.csv", tmp_path / "sg13_lv_nmos_ff.csv"]
+def test_tables_prints_each_file_and_their_count(monkeypatch, capsys, tmp_path):
+    written = [tmp_path / "sg13_lv_nmos_tt.csv.gz", tmp_path / "sg13_lv_nmos_tt_fingers.csv", tmp_path / "sg13_lv_nmos_ff.csv.gz"]
     monkeypatch.setattr(gmid, "build", lambda **options: written)
     assert main(["tables", "--out", str(tmp_path), "--jobs", "1"]) == 0
     out, err = printed(capsys)
     assert out[:3] == [f"wrote {path}" for path in written]
-    assert re.fullmatch(r"3 tables in \d+\.\d s", out[3])
+    assert re.fullmatch(r"3 files in \d+\.\d s", out[3])
     assert len(out) == 4 and err == ""
 
 
