@@ -440,9 +440,10 @@ def write_report(result, out, stamp):
     if isinstance(table, str):
         text += [f"With the tables' values in place of the operating point, restia finds no window: {table}.", ""]
     else:
-        text += [f"With the tables' values (reciprocal, since the tables carry no cdg) restia's window is "
+        text += [f"With the tables' values, their cdg and cdd in the drain rows, restia's window is "
                  f"{table.gain_limit.unstable * 1e15:.2f} to {table.closed_limit.unstable * 1e15:.2f} fF, and at "
-                 f"C = {found.c * 1e15:.2f} fF it predicts a decay rate of {table.decay:.4g} /s and "
+                 f"C = {found.c * 1e15:.2f} fF it predicts a decay rate of {table.decay:.4g} /s "
+                 f"({table.decay / fitted.decay:.3f} times the step's) and "
                  f"{table.omega / (2 * math.pi) / 1e6:.3f} MHz, with P = {table.poles}. This run is reported and "
                  "not judged.", ""]
     text += [f"The study passes when both figures are within {PASS_TOLERANCE * 100:g} % and the verdicts below "

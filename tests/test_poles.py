@@ -288,9 +288,9 @@ def test_report_reads_back_every_figure(tmp_path):
         "restia's pair at this C has a decay rate of 3.425e+07 /s (3.114 times the step's) and 78.464 MHz. This run "
         "is reported and not judged.")
     assert text[8] == (
-        "With the tables' values (reciprocal, since the tables carry no cdg) restia's window is 161.20 to 192.16 fF, "
-        "and at C = 158.30 fF it predicts a decay rate of 2.904e+07 /s and 73.883 MHz, with P = 0. This run is "
-        "reported and not judged.")
+        "With the tables' values, their cdg and cdd in the drain rows, restia's window is 161.20 to 192.16 fF, and "
+        "at C = 158.30 fF it predicts a decay rate of 2.904e+07 /s (2.640 times the step's) and 73.883 MHz, with "
+        "P = 0. This run is reported and not judged.")
     assert text[9] == "The study passes when both figures are within 20 % and the verdicts below hold:"
     assert text[10].splitlines() == [
         "- damped frequency within 20 %: yes", "- decay rate within 20 %: yes", "- restia: AB unstable: yes",
