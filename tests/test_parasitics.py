@@ -255,7 +255,14 @@ def one_point(tt, tmp_path_factory):
 def test_extracted_netlist_agrees_with_the_parasitics(one_point, figure):
     with_wiring, _, simulated = one_point
     assert not with_wiring.tia.parasitics.estimate
-    assert getattr(with_wiring, figure) == pytest.approx(getattr(simulated, figure), rel=0.10, abs=0), one_point
+    assert getattr(with_wiring, figure) == pytest.approx(getattr(simulated, figure), rel=0.03, abs=0), one_point
+
+
+def test_the_wiring_brings_the_bandwidth_to_the_extraction(one_point):
+    # at tt the wiring moves the bandwidth by about 3 %, and restia with it lands within 1 %
+    with_wiring, without, simulated = one_point
+    assert with_wiring.f3_hz == pytest.approx(simulated.f3_hz, rel=0.01, abs=0)
+    assert abs(with_wiring.f3_hz / simulated.f3_hz - 1) < abs(without.f3_hz / simulated.f3_hz - 1) / 5
 
 
 def test_command_line_writes_the_record(tmp_path):

@@ -1,6 +1,6 @@
 # Pole study
 
-Written by `python -m restia poles` (restia/poles.py), 2026-12-22, at commit c081a92.
+Written by `python -m restia poles` (restia/poles.py), 2026-12-22, at commit f0e7067.
 
 tia10's amplifier and Rf behind 7 pF with Cf of 45 fF, at tt. restia takes each stage's small-signal values from ngspice's operating point of the same netlist, with PSP's non-reciprocal cdg in the drain rows, so that the comparison tests the model and not the tables.
 
@@ -17,7 +17,7 @@ The loop gain simulated after thesis Figure A.3 turns 1 + AB by 2 pi from 1 kHz 
 
 With the same operating point but reciprocal stages, cdg set equal to cgd as in the thesis's model, restia's pair at this C has a decay rate of 3.425e+07 /s (2.949 times the step's) and 78.464 MHz. This run is reported and not judged.
 
-With the tables' values (reciprocal, since the tables carry no cdg) restia's window is 153.84 to 169.48 fF, and at C = 154.58 fF it predicts a decay rate of 1.184e+07 /s and 77.281 MHz, with P = 2. This run is reported and not judged.
+With the tables' values, their cdg and cdd in the drain rows, restia's window is 153.84 to 169.48 fF, and at C = 154.58 fF it predicts a decay rate of 1.184e+07 /s (1.020 times the step's) and 77.281 MHz, with P = 2. This run is reported and not judged.
 
 The study passes when both figures are within 20 % and the verdicts below hold:
 
