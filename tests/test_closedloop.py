@@ -103,17 +103,17 @@ def compared(netlist, tt, tmp_path_factory):
 
 def test_transimpedance_agrees_with_ngspice(compared):
     predicted, simulated = compared
-    assert predicted.zt_ohm == pytest.approx(simulated.zt_ohm, rel=0.10, abs=0), (predicted, simulated)
+    assert predicted.zt_ohm == pytest.approx(simulated.zt_ohm, rel=0.03, abs=0), (predicted, simulated)
 
 
 def test_bandwidth_agrees_with_ngspice(compared):
     predicted, simulated = compared
-    assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.10, abs=0), (predicted, simulated)
+    assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.03, abs=0), (predicted, simulated)
 
 
 def test_output_noise_agrees_with_ngspice(compared):
     predicted, simulated = compared
-    assert predicted.noise_v2_hz == pytest.approx(simulated.noise_v2_hz, rel=0.10, abs=0), (predicted, simulated)
+    assert predicted.noise_v2_hz == pytest.approx(simulated.noise_v2_hz, rel=0.03, abs=0), (predicted, simulated)
 
 
 def test_command_line_names_an_unknown_corner(netlist, tmp_path):

@@ -93,20 +93,20 @@ def test_operating_point_agrees_with_ngspice(compared):
     predicted, simulated = compared
     assert len(predicted.nodes) == len(simulated.nodes) == 4
     for tabled, measured in zip(predicted.nodes, simulated.nodes):
-        assert tabled == pytest.approx(measured, abs=0.01)
+        assert tabled == pytest.approx(measured, abs=0.002)
 
 
 @pytest.mark.xdist_group("openloop_compared")
 def test_gain_agrees_with_ngspice(compared):
     predicted, simulated = compared
     ratio = 10 ** ((predicted.gain_db - simulated.gain_db) / 20)
-    assert ratio == pytest.approx(1, abs=0.10), (predicted, simulated)
+    assert ratio == pytest.approx(1, abs=0.03), (predicted, simulated)
 
 
 @pytest.mark.xdist_group("openloop_compared")
 def test_bandwidth_agrees_with_ngspice(compared):
     predicted, simulated = compared
-    assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.10, abs=0), (predicted, simulated)
+    assert predicted.f3_hz == pytest.approx(simulated.f3_hz, rel=0.03, abs=0), (predicted, simulated)
 
 
 def test_node_figures_are_read_as_in_n1_n2_out(tmp_path, monkeypatch):
