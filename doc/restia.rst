@@ -6,7 +6,7 @@ restia predicts the small-signal behaviour of the three-inverter amplifier from 
 gm/ID tables
 ------------
 
-``python -m restia tables`` (``make tables``) sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice and writes tables/DEVICE_CORNER.csv for the MOS corners tt, ss, ff, sf and fs. Each ngspice run covers one device, corner, temperature and channel length, has a run folder of its own with a copy of the kit's .spiceinit, and runs on one thread. The runs are spread over the cores.
+``python -m restia tables`` (``make tables``) sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice and writes, for each of the MOS corners tt, ss, ff, sf and fs, tables/DEVICE_CORNER.csv.gz and its finger-count terms in tables/DEVICE_CORNER_fingers.csv. Each ngspice run covers one device, corner, temperature and channel length, has a run folder of its own with a copy of the kit's .spiceinit, and runs on one thread. The runs are spread over the cores.
 
 .. list-table::
    :header-rows: 1
@@ -21,20 +21,26 @@ gm/ID tables
    * - w
      - finger width 1, 2 and 4 um
    * - vds
-     - 0.3, 0.6, 0.9 and 1.2 V
+     - 0.06 to 0.72 V in 60 mV steps, then 0.84 to 1.32 V in 120 mV steps
    * - vgs
-     - 0 to 1.32 V in 24 mV steps
+     - 0, 0.12 and 0.24 V, 0.3 to 0.96 V in 60 mV steps, then 1.08, 1.2 and 1.32 V
 
-Each device is simulated as two fingers of width w that share a drain (ng = 2), and every column is given per um of total width: id, gm, gds, cgg, cgs, cgd, cdb (the drain junction), sid (thermal drain noise) and sfl (flicker noise at 1 Hz). The PSP model reports the overlap capacitances apart, so cgg, cgs and cgd include cgsol and cgdol (design review R2). For the pmos, vgs and vds are VSG and VSD. Values are stored to four significant digits in uA, uS, fF and (pA)²/Hz per um, and the first lines of each file name the generator, the kit's version (read from the kit's changelog), the device, the corner and the units.
+Each device is simulated as two fingers of width w that share a drain (ng = 2), and every column is given per um of total width: id, gm, gds, cgg, cgd, cdg, cdd, cdb, sid (thermal drain noise) and sfl (flicker noise at 1 Hz). PSP's charge model is not reciprocal, so the gate row's coupling to the drain (cgd) and the drain row's coupling to the gate (cdg) are both kept, with the drain row's own capacitance cdd beside them (design review B6). The model reports the overlaps apart, so cgg carries cgsol and cgdol, and cgd, cdg and cdd carry cgdol (design review R2). cdb is the drain junction. For the pmos, vgs and vds are VSG and VSD. Values are stored to four significant digits in uA, uS, fF and (pA)²/Hz per um, and the first lines of each file name the generator, the kit's version (read from the kit's changelog), the device, the corner and the units. The tables are gzip-compressed CSV, written without a time stamp, so that a rebuild gives the same bytes.
 
-Finger width is a key because the kit's devices do not scale with it. At L = 1 um and tt a pmos finger at VSG = VSD = 0.684 V carries 5.10, 4.81 and 4.61 uA/um at 1, 2 and 4 um, and an nmos finger at 0.516 V carries 11.3, 11.8 and 12.7 uA/um. Tables of one 1 um finger predicted the open-loop gain of the drawn amplifier 12 % high and its −3 dB frequency 11 % low. A lone finger also has twice the drain junction per um of a device whose fingers share drains.
+The drain axis reaches vdd's +10 % and is finest where tia10's stages sit (0.36 to 0.8 V, dark and with 2 uA either way). A step of 0.3 V read the gds of stage one's nmos 27 % high at ff, 85 °C, 1.32 V (design review R36). The gate axis is coarse in deep subthreshold and strong inversion, where the logarithm of every column is smooth. The grid was chosen on a finer ngspice sweep in 12 mV steps of VGS and 20 mV of VDS (tt, 27 °C, L of 0.5, 1 and 2 um, 2 um fingers, both devices), with the lookup run on the grid's points of it (a one-off comparison, 2026-12-22, not kept in the repository). For VGS of 0.3 to 0.9 V, VDS of 0.25 to 1.1 V and VDS ≥ VGS − 0.3 V it left at most 0.25 % on id, 0.5 % on gm, 2.3 % on gds and 2.7 % on the capacitances, and where VDS ≥ VGS − 0.15 V under 0.9 % on every column. The errors are largest at the edge of saturation.
 
-The full set is 8.1 MB and was rebuilt from nothing in 13.4 s on 8 cores (``make tables``, 2026-12-22), byte for byte equal to the committed files.
+The overlap and the drain junction per um depend on the finger count (design review R37, R38). The sweep runs a one-finger device beside each two-finger one, and the fingers file keeps, for each temperature, length, width and drain voltage, the overlap that one finger has beyond two (per side) and the ratio of their drain junctions less one. The overlap per um follows a + c/ng, so at ng fingers cgd, cdg and cdd gain overlap·(2/ng − 1) and cgg twice that. An odd count adds a drain at one end, and cdb is cdb2·(1 + junction/ng), while every even count has cdb2. id, gm, gds and the noise do not depend on the finger count. The build stops where the overlap moves with bias by more than 1 % or the junction ratio with the gate voltage, and neither did over the whole grid.
+
+Finger width is a key because the kit's devices do not scale with it. At L = 1 um and tt a pmos finger at VSG = VSD = 0.684 V carries 5.10, 4.81 and 4.61 uA/um at 1, 2 and 4 um, and an nmos finger at 0.516 V carries 11.3, 11.8 and 12.7 uA/um. Lengths and widths are therefore read only where they were swept.
+
+The full set is 4.1 MB (8.1 MB for the earlier four drain voltages) and was rebuilt from nothing in 17.8 s with three workers (``make tables``, 2026-12-22).
 
 Lookup
 ------
 
-``gmid.lookup(device, corner, column, l=, w=, vds=, temp=, vgs=)`` or ``gmid=`` in place of ``vgs=`` returns one column in SI units per um of width. It interpolates linearly in VGS along each curve, then linearly between the neighbouring temperatures, lengths, finger widths and drain voltages. A gm/ID is inverted on the falling tail of each neighbouring curve, from its peak in weak inversion to strong inversion, where gm/ID falls strictly with VGS. A point outside the table, an unknown device, corner or column, and a missing or garbled file stop the lookup with a message that names the input.
+``gmid.lookup(device, corner, column, l=, w=, vds=, temp=, vgs=, fingers=2)`` or ``gmid=`` in place of ``vgs=`` returns one column in SI units per um of total width at that finger count. Each column is a bicubic interpolating spline of its logarithm over VDS and VGS, built on first use, and linear between the two neighbouring temperatures. L and w must be among the swept ones. Gate-induced leakage makes gm negative at VGS = 0 in some curves, and such leading points are continued log-linearly from the two above them for the spline, while the file keeps the simulated value. A gm/ID is inverted on the falling tail of the curve, from its peak in weak inversion to strong inversion, where gm/ID falls strictly with VGS. A point outside the table, a length or width that was not swept, a finger count that is not a whole number of at least 1, an unknown device, corner or column, and a missing or garbled table or fingers file stop the lookup with a message that names the input.
+
+tests/test_gmid.py holds the lookup to ngspice's operating point at 13 points off the grid (tests/cases/gmid/points.toml): tia10's nodes at tt, ff and ss, 85 °C and −40 °C, 1.08 to 1.32 V, dark and with 2 uA drawn from in or pushed into it, for the drawn sizes and at L of 0.5 and 2 um, with 3, 4 and 20 fingers. The bounds are 1 % on id and gm and 2 % on gds and the capacitances. In a run of the same comparison (2026-12-22) the largest errors were 0.04 % on id, 0.04 % on gm, 0.09 % on gds and 0.13 % on the capacitances. The test of design review R2 holds cgg, cgd, cdg and cdd + cdb to the terminal currents of an ngspice AC run at one point, with two and three fingers, within 2 %. The kit's gate resistance makes the drain current lag, and the run reads gm·rg·cgg more cdg than the charge model gives (0.12 fF, 4.8 % for the 4 um nmos), so the test adds it from the run's own rg and gm.
 
 Sizes
 -----
@@ -44,9 +50,9 @@ restia/sizes.py is the one reader of a sizes file such as design/tia10/sizes.tom
 Operating point
 ---------------
 
-restia/bias.py finds the DC point of the stages of a sizes file with the tables. Each stage is an nmos and a pmos with a common gate and a diode-connected pmos load. A stage's output is found by bisection on the sum of currents into its output node, and the closed loop of the dark amplifier by bisection on out − in, which falls as in rises because the three stages invert. Both bisections stop after 60 halvings. The outputs are kept within the tables' drain voltages (0.3 V to vdd − 0.3 V), and a solution at that edge stops with a message.
+restia/bias.py finds the DC point of the stages of a sizes file with the tables. Each stage is an nmos and a pmos with a common gate and a diode-connected pmos load. A stage's output is found by bisection on the sum of currents into its output node, and the closed loop of the dark amplifier by bisection on out − in, which falls as in rises because the three stages invert. Both bisections stop after 60 halvings. The outputs are kept within the tables' drain voltages (0.06 V to vdd − 0.06 V), and a solution at that edge stops with a message.
 
-At the operating point each stage gives gm (nmos plus pmos), g_out (both gds and the diode's gm and gds), c_gs and c_gd (cgg − cgd and cgd of both devices) and c_out (the three drain junctions and the diode's cgg − cgd). The diode's cgd joins its gate to its own drain and is left out. Equation 2.34 of the thesis counts it, and ``twoport.inverter`` keeps that form for the thesis's Table 4.1.
+At the operating point each stage gives gm (nmos plus pmos), g_out (both gds and the diode's gm and gds), c_gs (cgg − cgd of both devices), c_gd (cgd of both, the gate row), c_dg (cdg of both, the drain row) and c_out, which with c_gd makes the drain's diagonal: cdd and cdb of both devices and, since the diode's gate and drain share the output, its cgg − cgd + cdd − cdg + cdb. Each value is read at the stage's own finger count. Equation 2.34 of the thesis counts the diode's cgd in full, and ``twoport.inverter`` keeps that form for the thesis's Table 4.1.
 
 cmim capacitance is taken from the kit's model: cap_carea of the cornerCAP.lib section times the area, plus 40 aF/um of perimeter.
 
@@ -146,7 +152,7 @@ restia/derive.py builds the nodal matrix of the circuit of Figure 2.3 (rebuilt f
 
 With the thesis's Table 4.1 values the stage gains give A1·A2 = 84.31 and A0 = −316.9 (thesis: 84.4 and −316), and equation 4.1 gives 4.594 GHz for C = 70 fF (thesis: 4.59 GHz). These values are in tests/cases/twoport/table_4_1.toml.
 
-The thesis uses one gate-drain capacitance per stage in both the gate row and the drain row, but the kit's PSP model is charge-based and not reciprocal. At tia10's operating point the nmos of stage one has an intrinsic cgd of 1.08 fF (gate row) and cdg of 106 fF (drain row), plus 16.7 fF of overlap in both (ngspice .op of that device at its bias, 2026-12-22). The dominant pole pair of Z is sensitive to this where AB is unstable: in the pole study behind 7 pF with Cf = 30 fF, restia with cdg in the drain rows predicts a decay rate of 1.573 × 10⁷ s⁻¹ against 1.572 × 10⁷ s⁻¹ fitted to ngspice's step, and with reciprocal stages 3.01 × 10⁷ s⁻¹ at the same C (Pole study report, ``make poles`` at 77b7636, 2026-12-22). A ``Stage`` therefore takes an optional c_dg, which replaces C_gd in the forward terms sC_gd − g_m and in the drain rows of restia/derive.py, and cdd takes C_gd's place on the drain diagonal through c_out. The polynomials, the Nyquist count and the complete noise model carry it too. Left unset, c_dg equals c_gd and every form is the thesis's. The tests hold the closed forms to the derivation with c_dg unequal to c_gd as well. The gm/ID tables carry no cdg, so restia's table-based stages stay reciprocal.
+The thesis uses one gate-drain capacitance per stage in both the gate row and the drain row, but the kit's PSP model is charge-based and not reciprocal. At tia10's operating point the nmos of stage one has an intrinsic cgd of 1.08 fF (gate row) and cdg of 106 fF (drain row), plus 16.7 fF of overlap in both (ngspice .op of that device at its bias, 2026-12-22). The dominant pole pair of Z is sensitive to this where AB is unstable: in the pole study behind 7 pF with Cf = 30 fF, restia with cdg in the drain rows predicts a decay rate of 1.573 × 10⁷ s⁻¹ against 1.572 × 10⁷ s⁻¹ fitted to ngspice's step, and with reciprocal stages 3.01 × 10⁷ s⁻¹ at the same C (Pole study report, ``make poles`` at 77b7636, 2026-12-22). A ``Stage`` therefore takes an optional c_dg, which replaces C_gd in the forward terms sC_gd − g_m and in the drain rows of restia/derive.py, and cdd takes C_gd's place on the drain diagonal through c_out. The polynomials, the Nyquist count and the complete noise model carry it too. Left unset, c_dg equals c_gd and every form is the thesis's. The tests hold the closed forms to the derivation with c_dg unequal to c_gd as well. The gm/ID tables carry cdg and cdd, so restia's table-based stages carry them too. In the same pole study the stages from the tables give a decay rate of 1.184 × 10⁷ s⁻¹, 1.020 times the step's, where the tables without cdg gave 2.904 × 10⁷ s⁻¹ (Pole study report, ``make poles`` at f0e7067 and at 750e6f8, 2026-12-22).
 
 Open-loop gain against ngspice
 ------------------------------
@@ -162,19 +168,19 @@ Open-loop gain against ngspice
      - −3 dB frequency
      - in
    * - restia
-     - 52.04 dB
-     - 43.64 MHz
-     - 0.5163 V
+     - 52.526 dB
+     - 48.570 MHz
+     - 0.5162 V
    * - ngspice
-     - 52.53 dB
-     - 45.20 MHz
+     - 52.529 dB
+     - 48.539 MHz
      - 0.5162 V
    * - ratio
-     - 0.946
-     - 0.966
+     - 1.000
+     - 1.001
      -
 
-The figures are from ``python -m restia openloop design/tia10/sizes.toml`` (2026-12-22). tests/test_openloop.py holds both ratios within 10 % and each node voltage within 10 mV.
+The figures are from ``python -m restia openloop design/tia10/sizes.toml`` (2026-12-22, at 40ed7dc). tests/test_openloop.py holds both ratios within 3 % and each node voltage within 2 mV. With the earlier tables of four drain voltages restia read 52.04 dB and 43.64 MHz.
 
 Loop gain and transimpedance
 ----------------------------
@@ -297,19 +303,19 @@ Closed loop against ngspice
      - −3 dB frequency
      - output noise at 1 MHz
    * - restia
-     - 82.14 kΩ
-     - 15.11 MHz
-     - 90.38 nV/√Hz
+     - 53.784 kΩ
+     - 19.832 MHz
+     - 61.589 nV/√Hz
    * - ngspice
-     - 82.15 kΩ
-     - 16.00 MHz
-     - 89.97 nV/√Hz
+     - 53.784 kΩ
+     - 19.837 MHz
+     - 61.534 nV/√Hz
    * - ratio
      - 1.000
-     - 0.944
-     - 1.009 in power
+     - 1.000
+     - 1.002 in power
 
-The figures are from ``python -m restia closedloop design/tia10/sizes.toml`` on the netlist of design/tia10/tia10.sch (2026-12-22). tests/test_closedloop.py holds each of the three within 10 %. The rppd segment of 0.5 × 20 um reads 10.30 kΩ and 2.01 fF at typ, and tests/test_passives.py holds both to the kit's sheet resistance, contact resistance and area and edge capacitances within 2 %. On the same schematic restia gives 12.03 nA of noise over the band, where the noise bench on the extracted block reads 12.51 nA at tt.
+The figures are from ``python -m restia closedloop design/tia10/sizes.toml build/tia10.spice`` (2026-12-22, at 40ed7dc). tests/test_closedloop.py holds each of the three within 3 %. The drawn rppd segment of 0.5 × 13 um reads 6.742 kΩ and 1.342 fF at typ, and tests/test_passives.py holds a segment to the kit's sheet resistance, contact resistance and area and edge capacitances within 2 %.
 
 Parasitics
 ----------
@@ -457,3 +463,5 @@ Models at the corners
 A figure passes when restia over ngspice lies within 0.97 to 1.03, the ends included. The five figures are the open-loop gain at 1 kHz (its ratio taken as 10^(ΔdB/20)), its −3 dB frequency, the transimpedance at 10 kHz, its −3 dB frequency and the output noise density at 1 MHz in V/√Hz. A figure that either side cannot compute fails with the message, and counts as the worst. The report gives each figure, its ratio and a verdict for each sizes file and for the whole run, and models.csv holds the same figures in SI units. The study is not a gate and exits 0 whatever its verdict. The report also compares the gds of stage one's nmos at ff_hot from the tables, at restia's operating point, with ngspice's .op of the drawn netlist.
 
 The first run (Models against ngspice report, ``make models JOBS=2`` at 569b4aa, 2026-12-22, 13 s on two workers) has restia's figures from the tables last changed at 7385548. It misses 3 % on 37 of 70 figures. The transimpedance is within 0.09 % and the noise density within +1.8 % at every corner of both sizes files. The transimpedance at 10 kHz is close to Rf, whose resistance restia takes from ngspice runs of one rppd segment. restia's gain and both −3 dB frequencies are low everywhere. For the drawn sizes the gain ratio is 0.935 to 0.987, the open-loop −3 dB frequency 0.957 to 0.987 and the closed-loop one 0.943 to 0.986, except at ff_hot, where the gain ratio is 0.836 and the closed-loop bandwidth 0.844. With L = 2 um the ratios are 0.936 to 0.986, 0.943 to 0.982 and 0.917 to 0.952, and 0.758 and 0.795 at ff_hot. At ff_hot the tables give 197.6 uS for stage one's nmos gds where ngspice's .op gives 155.3 uS, 27 % high, at nodes that agree within 0.2 mV. Stage one sits near 0.57 V there, between the tables' drain voltages of 0.3 and 0.6 V.
+
+The run on the tables of the finer drain axis, with cdg, cdd and the finger-count terms (Models against ngspice report, ``make models JOBS=2`` at c081a92, 2026-12-22, 20 s on two workers), meets 3 % on all 70 figures. For the drawn sizes the ratios are 0.9994 to 1.0006 on the gain, 1.0003 to 1.0009 on the open-loop −3 dB frequency, 0.9993 to 1.0005 on the closed-loop one and 1.0005 to 1.0013 on the noise density. With L = 2 um they are 0.9999 to 1.0004, 1.0006 to 1.0008, 1.0001 to 1.0004 and 1.0022 to 1.0042. At ff_hot the tables give 155.32 uS for stage one's nmos gds against ngspice's 155.33 uS.
