@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review, R15 to R19 from its second review of the plan, R20 to R25 from its second block review and R26 to R30 from its review of the doubler's draft. The project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, B5 in the C sweep, B6 in the pole study, and B7 and B8 while running the benches in both senses of photocurrent. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
+The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review, R15 to R19 from its second review of the plan, R20 to R25 from its second block review, R26 to R30 from its review of the doubler's draft, R31 to R35 from its review of the doubler's specification and R36 to R38 from its third block review. The project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, B5 in the C sweep, B6 in the pole study, and B7 and B8 while running the benches in both senses of photocurrent. Each row names the test or run that must show the finding stays fixed, and the state names the run it rests on, where there is one, by command and date.
 
 The Design review gives no severity for R1 to R10, and B1 to B6 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
 
@@ -26,7 +26,7 @@ The Design review gives no severity for R1 to R10, and B1 to B6 are the project'
      - high
      - The tables add cgsol and cgdol.
      - a table test against an AC run at one point
-     - Met. At tt, L = 0.13 um, 2 um fingers and VGS = VDS = 0.6 V the table's cgg and cgd agree with the gate currents of an ngspice AC run within 0.1 % for both devices (tests/test_gmid.py, 2026-12-22).
+     - Met. At tt, L = 0.13 um, 2 um fingers and VGS = VDS = 0.6 V, with two and with three fingers, the table's cgg, cgd, cdg and cdd + cdb agree with the terminal currents of an ngspice AC run within 2 % for both devices, cdg once the lag of the kit's gate resistance (gm·rg·cgg) is added (tests/test_gmid.py, 2026-12-22).
    * - R3
      - At 50 pF the window of unstable loop gain and stable transimpedance is a few tens of fF wide, and closed when Cf is small.
      - medium
@@ -116,7 +116,7 @@ The Design review gives no severity for R1 to R10, and B1 to B6 are the project'
      - high
      - restia's nodal model carries the couplings and node capacitances of the last extraction, an estimate before the first layout.
      - one point of the model against the extracted netlist
-     - Built for the closed loop: restia/parasitics.py reads the extraction into design/tia10/parasitics.toml (``make parasitics``), scaled as an estimate where the sizes have changed, and loop.Tia and noise.Receiver carry it (restia reference, Parasitics). At tt on the extracted netlist restia's bandwidth is 0.952 of ngspice's with the parasitics and 0.927 without, and tests/test_parasitics.py holds the three figures within 10 %. The predictor that would carry it over the corners is not built (restia:predict).
+     - Built for the closed loop: restia/parasitics.py reads the extraction into design/tia10/parasitics.toml (``make parasitics``), scaled as an estimate where the sizes have changed, and loop.Tia and noise.Receiver carry it (restia reference, Parasitics). At tt on the extracted netlist restia's bandwidth is 1.001 of ngspice's with the parasitics and 0.973 without, on the tables of R36 (0.952 and 0.927 on the earlier tables), and tests/test_parasitics.py holds the three figures within 3 % and the bandwidth within 1 % (2026-12-22). The predictor that would carry it over the corners is not built (restia:predict).
    * - R18
      - Once crossings and wiring are held, the layout's coupling leaves about 0.84 dB of peaking at C = 0 at the ss, bcs, cold crossing, so C falls to a few fF.
      - medium
@@ -195,6 +195,54 @@ The Design review gives no severity for R1 to R10, and B1 to B6 are the project'
      - Stress limits per device class from the kit's ratings less 10 %, a junction row, and the output precharged or the wells switched. tia10's lit states run in both senses.
      - the doubler's stress and junction benches; for tia10 the ac, step and op benches in both senses (R21)
      - Not built for the doubler (doubler:*). For tia10 the pushed sense is run at every corner and every crossing, and it was where bandwidth_lit was missed (B8).
+   * - R31
+     - A raw peak-to-peak at the cathode reads the RC filter still settling: 380 uV over 1 us at 200 us from a cold start against 1.1 to 1.2 uV once a fitted line is removed.
+     - high
+     - bias_ripple is the peak-to-peak over the last 20 clock periods after removing the line fitted over them, from a run started at the settled voltages, with the slope printed beside it.
+     - the doubler's bias_ripple bench
+     - Not built (doubler:*).
+   * - R32
+     - Holding every transistor to 90 % of its rating fails ordinary sg13_lv plate drivers at ff: an inverter chain overshot to 1.391 V (92.7 % of 1.5 V).
+     - medium
+     - The 10 % margin holds for the sg13_hv switches and the cmim, and sg13_lv devices are held to the kit's 1.5 V, as tia10 is at 1.32 V, in two rows.
+     - the doubler's stress bench
+     - Not built (doubler:*).
+   * - R33
+     - The junction row names the drain, but the junctions at risk are on the flying nodes, and which diffusion is the drain is a drawing convention. With precharge alone a flying node sat 0.27 V above the output after 30 edges.
+     - high
+     - The row is the largest forward voltage between either diffusion of every transistor and its well or the substrate, and between every well and the substrate. The wells follow the higher node, or the plate swing ramps up.
+     - the doubler's junction bench
+     - Not built (doubler:*).
+   * - R34
+     - Ideal current loads pull the output and cathode below ground once the clock stops and vdd is gone (−0.54 V and −0.74 V at 1.6 ms), so the junction row fails every design.
+     - medium
+     - In the stress runs the load is a resistor drawing iload at the settled output, and the photodiode a junction diode with C_pd and iph across it. Clock stop and ramp-down run in the dark.
+     - the doubler's stress and junction benches
+     - Not built (doubler:*).
+   * - R35
+     - The transient benches as drafted cost 4 to 5 CPU hours a CI run, and the pad's rppd bodies on a floating sub! node gave a singular matrix.
+     - medium
+     - One start-up run of about 1.2 ms per corner prints t90, stress and junction figures, the other benches start from the settled ports and run about 30 periods, the full pad model stays in a DC and AC bench and the ramp-down, and sub! is tied to vss.
+     - the doubler's CI time
+     - Not built (doubler:*).
+   * - R36
+     - The tables stepped VDS by 0.3 V, and tia10's stages sit between two grid points where gds falls fourfold. Linear interpolation read stage one's nmos gds 27 % high at ff, 85 °C, 1.32 V, the open-loop gain and closed-loop bandwidth 16 % low, up to 54 % on gds and 25 % on bandwidth at L = 2 um, and 146 % on a pmos gds under 2 uA.
+     - high
+     - The drain axis runs from 0.06 V in 60 mV steps to 0.72 V and in 120 mV steps to 1.32 V, and each column is a bicubic spline of its logarithm over VDS and VGS.
+     - tests/test_gmid.py at 13 off-grid points of tia10's operating points, dark and at ±2 uA, L of 0.5, 1 and 2 um (gds within 2 %); the Models against ngspice report
+     - Met. The largest lookup error at those points is 0.09 % on gds (tests/test_gmid.py, 2026-12-22). At the seven corners restia is within 0.09 % of ngspice on the open-loop gain and both −3 dB frequencies for the drawn sizes and within 0.08 % with L = 2 um, and within 0.13 % and 0.42 % on the noise density, where the first run missed 3 % on 37 of 70 figures (``make models JOBS=2`` at c081a92 and at 569b4aa, 2026-12-22). Stage one's nmos gds at ff_hot reads 155.32 uS against ngspice's 155.33 uS.
+   * - R37
+     - The overlap per um follows a + c/ng, and tables at 2 fingers overstate the overlap by 10 to 18 % at 12 to 32 fingers, so stage one's cgd read 14 to 28 % high.
+     - medium
+     - The sweep runs a one-finger device beside each two-finger one, and the fingers file keeps the overlap one finger has beyond two. cgd, cdg and cdd gain overlap·(2/ng − 1) and cgg twice that. The build stops where the term moves with bias by more than 1 %.
+     - tests/test_gmid.py: the off-grid points with 3, 4 and 20 fingers, the AC run with 2 and 3 fingers, the closed-form case at 1 to 21 fingers
+     - Met. The capacitances at the off-grid points are within 0.13 % of ngspice, and the AC run within 2 % (tests/test_gmid.py, 2026-12-22).
+   * - R38
+     - The kit gives an odd finger count a larger drain junction, so tia10's 3-finger stages read cdb 21 to 23 % low.
+     - medium
+     - The fingers file keeps the ratio of a one-finger drain junction to a two-finger one less one, for each drain voltage, and an odd count has cdb2·(1 + junction/ng).
+     - tests/test_gmid.py: the off-grid points with 3 fingers, the closed-form case
+     - Met. cdb of the 3-finger points is within 0.03 % of ngspice (tests/test_gmid.py, 2026-12-22).
    * - B1
      - The bandwidth and peaking rows are dark, but under 1 uA the diode load of stage three loses drive and the crossover rises. At ss_cold on the schematic the dark state gave 15.8 MHz and 0 dB, the lit state 26.5 MHz and 0.36 dB.
      - high
@@ -230,7 +278,7 @@ The Design review gives no severity for R1 to R10, and B1 to B6 are the project'
      - high
      - Stage takes an optional drain-row c_dg, carried by the two-ports, the derivation, the polynomials and the noise model. The pole study feeds it from ngspice's operating point and agrees within 0.1 %. The gm/ID tables carry no cdg, so table-based predictions stay reciprocal.
      - tests/test_twoport.py, tests/test_loop.py and tests/test_noise.py with c_dg unequal to c_gd, tests/test_poles_study.py
-     - Met for the pole study (``make poles`` at 77b7636, 2026-12-22). Open for the tables: sizing from the tables, not built yet (restia:sizing), will need cdg and cdd columns.
+     - Met for the pole study (``make poles`` at 77b7636, 2026-12-22) and for the tables. The tables carry cdg and cdd (R2, R36), and in the pole study the stages from the tables give a decay rate of 1.184e7 /s, 1.020 times the step's, where the tables without them gave 2.904e7 /s (``make poles`` at f0e7067 and at 750e6f8, 2026-12-22).
    * - B7
      - restia's ngspice runs copied the kit's .spiceinit, which leaves ngspice at two threads, and OMP_NUM_THREADS does not reach it. Eight ac benches side by side on eight cores had not ended after 200 s, against 45 s with one thread each, and no run was one thread as the project requires.
      - medium

@@ -416,26 +416,26 @@ At tt the closed loop with and without the parasitics was compared with ngspice 
      - output noise at 1 MHz
    * - restia with parasitics
      - 53.78 kΩ
-     - 19.40 MHz
-     - 61.87 nV/√Hz
+     - 20.41 MHz
+     - 61.66 nV/√Hz
    * - restia without
      - 53.78 kΩ
-     - 18.90 MHz
-     - 61.80 nV/√Hz
+     - 19.83 MHz
+     - 61.59 nV/√Hz
    * - ngspice
      - 53.96 kΩ
      - 20.39 MHz
      - 62.44 nV/√Hz
    * - ratio with parasitics
      - 0.997
-     - 0.952
-     - 0.982 in power
+     - 1.001
+     - 0.975 in power
    * - ratio without
      - 0.997
-     - 0.927
-     - 0.980 in power
+     - 0.973
+     - 0.973 in power
 
-The figures are from ``python -m restia closedloop design/tia10/sizes.toml build/extracted/tia10.spice`` with and without ``--parasitics design/tia10/parasitics.toml`` at bb1c99c (2026-12-22). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.7 % in restia. tests/test_parasitics.py holds restia with the parasitics to ngspice on a copy of this extraction within 10 % on each figure.
+The figures are from ``restia.closedloop.predict`` with and without the parasitics read from tests/fixtures/parasitics/tia10_extracted.spice, a copy of the extraction of the drawn sizes, and ``restia.closedloop.simulate`` on it, on the tables of the finer drain axis (2026-12-22, at 40ed7dc). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.9 % in restia. With the earlier tables of four drain voltages restia read 19.40 and 18.90 MHz (``python -m restia closedloop`` at bb1c99c). tests/test_parasitics.py holds restia with the parasitics to ngspice on that copy within 3 % on each figure and within 1 % on the bandwidth, and asks the parasitics to bring the bandwidth at least five times closer than restia without them.
 
 C sweep
 -------
