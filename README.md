@@ -28,7 +28,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make kit-lvs` | writes the schematic in the LVS form of the kit's symbols to build/tia10.cdl and runs the kit's KLayout LVS deck on it and build/tia10.gds, and is part of `make` |
 | `make layout-check` | checks the guard rings and the dummy fingers of the array of stage one and the replica in build/tia10.gds, and is part of `make` |
 | `make lef` | writes the abstract build/lef/tia10.lef from build/tia10.gds; lef/tia10.lef is its committed copy, which `make` holds equal to it |
-| `make tables` | rebuilds the gm/ID tables under tables/ from ngspice sweeps, outside CI (about 10 s on 8 cores) |
+| `make tables` | rebuilds the gm/ID tables and their finger-count terms under tables/ from ngspice sweeps, outside CI (about 18 s on 3 cores) |
 | `make mismatch` | measures the sigma of a unit finger's threshold and current factor with the kit's mismatch models and writes tables/mismatch.csv, outside CI (about 40 s on 2 cores) |
 | `make sweep` | runs the C sweep study of restia against ngspice, outside CI, and writes studies/c_sweep (about 2 minutes on 8 cores) |
 | `make poles` | runs the pole study of restia against a transient step, outside CI, and writes studies/poles |
@@ -50,7 +50,7 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 
 | command | result |
 |---|---|
-| `tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five MOS corners and three temperatures and writes one CSV per device and corner under tables/ |
+| `tables` | sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five MOS corners and three temperatures and writes one gzip-compressed CSV and one file of finger-count terms per device and corner under tables/ |
 | `mismatch` | runs a fixed-seed Monte Carlo of unit fingers of both devices at every length and finger width of the tables and writes tables/mismatch.csv |
 | `mismatch --offset SIZES` | predicts the 3σ of out − ref from tables/mismatch.csv with each device's share, and with `--netlist NETLIST` runs a Monte Carlo of that netlist beside it |
 | `openloop SIZES` | predicts the open-loop gain of the three-inverter amplifier from the tables and runs ngspice .ac on the same amplifier, printing both |
