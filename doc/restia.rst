@@ -107,7 +107,7 @@ The whole table took 39.4 s on 2 cores, and a second build gave the same file by
      - 19.5
      - 2.6
 
-Each stage gain is 7.37 at tt, and the prediction is 3.697 mV at 3σ, most of it from the replica's nmos, which has 2 fingers against stage one's 20. The Monte Carlo of the schematic netlist gave 3.944, 3.503 and 3.888 mV at the three seeds and 3.764 mV over all 180 samples, with a mean of −0.07 mV, so the prediction is 0.982 of it. signoff's offset row had read 3.5 to 4.2 mV at 3σ of 60 samples at three seeds. The test holds the prediction within 20 % of the pooled Monte Carlo, whose own standard error is about 5 %. The whole command took 6 to 11 s on a shared machine, of which the prediction alone took 4 s. On the tables of the finer drain axis (the same command at 40ed7dc) each stage gain is 7.506, the replica's nmos gives 1110.2 uV at 1σ and the prediction is 3.706 mV, 0.985 of the pooled Monte Carlo.
+Each stage gain is 7.37 at tt, and the prediction is 3.697 mV at 3σ, most of it from the replica's nmos, which has 2 fingers against stage one's 20. The Monte Carlo of the schematic netlist gave 3.944, 3.503 and 3.888 mV at the three seeds and 3.764 mV over all 180 samples, with a mean of −0.07 mV, so the prediction is 0.982 of it. signoff's offset row had read 3.5 to 4.2 mV at 3σ of 60 samples at three seeds. The test holds the prediction within 20 % of the pooled Monte Carlo, whose own standard error is about 5 %. The whole command took 6 to 11 s on a shared machine, of which the prediction alone took 4 s. On the tables of the finer drain axis (the same command at 40ed7dc) each stage gain is 7.506, the replica's nmos gives 1110.2 uV at 1σ and the prediction is 3.706 mV, 0.985 of the pooled Monte Carlo. signoff's offset row on the drawn block, in the run of .ci/run at 955b6aa (30 samples of the extracted netlist), read −3.848 to 3.483 mV, a mean of −0.182 mV and a 3σ of 3.665 mV, so the prediction is 1.011 of it.
 
 The kit draws the width and length of an instance once, whatever its finger count, while the netlist draws each stage as one instance with ng fingers. The length part of σβ/β (0.2 % at L = 1 um) therefore does not fall with √n. For stage one's nmos this puts the true σβ/β at about 0.22 % against the 0.10 % that √n gives, which moves the predicted 3σ by about 1 %. The sigmas are measured at tt and 27 °C and used at every corner, and ΔVT and Δβ are taken as uncorrelated.
 
