@@ -61,7 +61,7 @@ Mismatch
 
 ``python -m restia mismatch`` (``make mismatch``) measures the sigma of the threshold voltage and of the current factor of a unit finger (one finger of width w at length l, ng = 1) for sg13_lv_nmos and sg13_lv_pmos at every length and finger width of the gm/ID tables, and writes tables/mismatch.csv. The kit switches mismatch on through the sections mos_tt_mismatch and the like of cornerMOSlv.lib, in which every instance of sg13_lv_nmos or sg13_lv_pmos draws its own delvto and factuo (σ of 3.9 mV·um and 0.5 %·um for the nmos, 2.2 mV·um and 0.33 %·um for the pmos, over the square root of the area) and its own width and length (σ of 4 nm and 2 nm per instance), seeded by ``.option seed``. signoff's offset row uses the same sections, with one ngspice run per sample. restia places 1000 fingers of each width side by side in one deck instead, with one nominal finger per width whose draws are turned off by mm_ok = 0, so that one run per device and length gives every sample. The ten runs use the seeds 2801 to 2810, at tt and 27 °C, two at a time on one thread each.
 
-Each sample's drain current is compared with the nominal finger's at |VGS| = 0.7 V and 1.0 V with |VDS| = 0.6 V. To first order ln(I/I0) = ln(1 + Δβ/β) − (gm/I0)·ΔVT, with gm/I0 of the nominal finger, and the two gate voltages give ΔVT and Δβ/β. A positive ΔVT lowers the current of either device. The extraction is held to the kit's PSP model with delvto and factuo set by hand: delvto = 5 mV and factuo = 1.02 on a 2/1 um finger read back as 4.91 mV and 1.91 % for the nmos and 4.96 mV and 1.90 % for the pmos, because velocity saturation passes on only part of a mobility change. The tests hold these cases within 3 % on ΔVT and 6 % on Δβ/β, and a square-law case worked by hand within 2 %.
+Each sample's drain current is compared with the nominal finger's at |VGS| = 0.7 V and 1.0 V with |VDS| = 0.6 V. To first order ln(I/I0) = ln(1 + Δβ/β) − (gm/I0)·ΔVT, with gm/I0 of the nominal finger, and the two gate voltages give ΔVT and Δβ/β. A positive ΔVT lowers the current of either device. The extraction is held to the kit's PSP model with delvto and factuo set on the instance: delvto = 5 mV and factuo = 1.02 on a 2/1 um finger read back as 4.91 mV and 1.91 % for the nmos and 4.96 mV and 1.90 % for the pmos, because velocity saturation passes on only part of a mobility change. The tests hold these cases within 3 % on ΔVT and 6 % on Δβ/β, and a square-law case in closed form within 2 %.
 
 .. list-table:: Unit finger sigma at L = 1 um (``make mismatch`` at 9031f78, 2026-12-22)
    :header-rows: 1

@@ -34,3 +34,12 @@ def views():
 @pytest.fixture(scope="session")
 def tt():
     return read_corners(ROOT / "signoff" / "tia10.limits.toml")["tt"]
+
+
+# the drawn schematic's netlist, written once a module
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    subprocess.run([ROOT / "tools/xschem_netlist.sh", ROOT / "design/tia10/tia10.sch", folder], check=True,
+                   capture_output=True, timeout=120)
+    return folder / "tia10.spice"

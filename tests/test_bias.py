@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,14 +7,6 @@ from restia.spice import read_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 FIELDS = ("gm", "g_out", "c_gs", "c_gd", "c_dg", "c_out")
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("schematic")
-    subprocess.run([ROOT / "tools/xschem_netlist.sh", ROOT / "design/tia10/tia10.sch", folder], check=True,
-                   capture_output=True, timeout=120)
-    return folder / "tia10.spice"
 
 
 # each stage's small-signal values from the tables against PSP's own operating point of the drawn netlist,

@@ -16,14 +16,6 @@ pytestmark = pytest.mark.xdist_group("closedloop")
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("schematic")
-    subprocess.run([ROOT / "tools/xschem_netlist.sh", ROOT / "design/tia10/tia10.sch", folder], check=True,
-                   capture_output=True, timeout=120)
-    return folder / "tia10.spice"
-
-
-@pytest.fixture(scope="module")
 def tt():
     return read_corners(ROOT / "signoff/tia10.limits.toml")["tt"]
 

@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -23,14 +22,6 @@ def tt():
 @pytest.fixture(scope="module")
 def corner(tt):
     return bias.Corner(tt["process"], tt["temp"], tt["vdd"])
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("schematic")
-    subprocess.run([ROOT / "tools/xschem_netlist.sh", ROOT / "design/tia10/tia10.sch", folder], check=True,
-                   capture_output=True, timeout=120)
-    return folder / "tia10.spice"
 
 
 def table_text(sigmas=lambda device, length, width: (2.0, 0.4), skip=None, header=mismatch.HEADER_KEYS):

@@ -181,7 +181,7 @@ WIRING = tp.Parasitics(in_ground=56e-15, n1_ground=32e-15, n2_ground=15e-15, out
 
 
 def folded(parasitics):
-    """The loop with every parasitic written into the element it joins, by hand."""
+    """The loop with every parasitic written into the element it joins, without a parasitics record."""
     one, two, three = STAGES
     stages = (dataclasses.replace(one, c_gd=one.c_gd + parasitics.in_n1, c_dg=one.c_dg + parasitics.in_n1,
                                   c_out=one.c_out + parasitics.n1_ground),
