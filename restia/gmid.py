@@ -1,6 +1,5 @@
 """gm/ID tables of the sg13_lv devices: ngspice sweeps written as CSV, and interpolation in them."""
 import gzip
-import io
 import math
 import os
 import re
@@ -460,7 +459,7 @@ class Table:
             line_number = index + 2 + row
             numbers = read_numbers(line, line_number, names, path)
             if any(abs(found - wanted) > 1e-9 for found, wanted in zip(numbers, point)):
-                where = ", ".join(f"{key:} {value:g}" for key, value in zip(KEYS, point))
+                where = ", ".join(f"{key} {value:g}" for key, value in zip(KEYS, point))
                 raise TableError(f"{path}: line {line_number} is not at {where}")
             if numbers[len(KEYS)] <= 0:
                 raise TableError(f"{path}: line {line_number}: id must be positive")
