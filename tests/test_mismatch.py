@@ -130,6 +130,23 @@ def test_missing_table_is_named(tmp_path):
         mismatch.Table.read(tmp_path / "mismatch.csv")
 
 
+@pytest.mark.parametrize("row, column, text", [
+    ("sg13_lv_nmos,1,2,", "sigma_vt", "0"),
+    ("sg13_lv_nmos,1,2,", "sigma_vt", "-2"),
+    ("sg13_lv_pmos,1,4,", "sigma_beta", "0"),
+])
+def test_a_sigma_that_is_not_positive_is_named(tmp_path, row, column, text):
+    lines = mismatch.TABLE.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines, start=1) if line.startswith(row))
+    fields = lines[number - 1].split(",")
+    fields[mismatch.COLUMNS.index(column)] = text
+    lines[number - 1] = ",".join(fields)
+    path = write(tmp_path, "\n".join(lines) + "\n")
+    with pytest.raises(mismatch.MismatchError,
+                       match=rf"mismatch.csv: line {number}: {column} is {text}, not a positive number$"):
+        mismatch.Table.read(path)
+
+
 def test_missing_row_is_named(tmp_path):
     path = write(tmp_path, table_text(skip=("sg13_lv_pmos", 0.5, 4.0)))
     with pytest.raises(mismatch.MismatchError, match=r"mismatch.csv: no row for sg13_lv_pmos at L = 0.5 um, W = 4 um"):
@@ -192,6 +209,15 @@ def test_no_contributions_fail():
         mismatch.dominant(())
 
 
+def test_sigma_of_a_contribution_by_hand():
+    # 3 and 4 mV give 5 mV, where a linear sum would give 7
+    assert mismatch.Contribution("stage1", "nmos", 3e-3, 4e-3).sigma == pytest.approx(5e-3, rel=1e-12)
+    assert mismatch.Contribution("stage1", "nmos", 4e-3, 3e-3).sigma == pytest.approx(5e-3, rel=1e-12)
+    offset = mismatch.Offset(0.0, (part("nmos", 3e-3), part("pmos", 4e-3)), ())
+    assert offset.sigma == pytest.approx(5e-3, rel=1e-12)
+    assert offset.three_sigma == pytest.approx(15e-3, rel=1e-12)
+
+
 @pytest.mark.parametrize("large, expected", [("sg13_lv_nmos", "replica nmos"), ("sg13_lv_pmos", "replica pmos")])
 def test_prediction_reports_the_dominant_device(tmp_path, corner, large, expected):
     # the replica has the fewest fingers, so the device given the larger sigma leads there
@@ -210,6 +236,20 @@ def test_stage_two_is_referred_over_stage_one_gain(tmp_path, corner):
     fingers = 20 / 3
     # same unit and operating point: stage two's share is stage one's over A1, times sqrt(20/3) for its fingers
     assert second.threshold == pytest.approx(first.threshold / result.gains[0] * math.sqrt(fingers), rel=0.02)
+
+
+def test_stage_three_is_referred_over_the_gain_of_stages_one_and_two(tmp_path, corner):
+    # the three drawn stages sit at one operating point, so every share of stage three is stage one's over
+    # A1 A2, times sqrt(20/3) for its fingers
+    table = mismatch.Table.read(write(tmp_path, table_text()))
+    result = mismatch.predict_offset(SIZES, corner, table)
+    fingers = 20 / 3
+    for device in ("nmos", "pmos", "diode"):
+        first, third = (next(p for p in result.contributions if p.name == f"stage{index} {device}")
+                        for index in (1, 3))
+        scale = math.sqrt(fingers) / (result.gains[0] * result.gains[1])
+        assert third.threshold == pytest.approx(first.threshold * scale, rel=1e-6), device
+        assert third.factor == pytest.approx(first.factor * scale, rel=1e-6), device
 
 
 def test_prediction_against_a_monte_carlo_of_the_schematic(netlist, tt, corner):
