@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -62,8 +63,12 @@ def test_a_record_is_taken_as_it_is():
 
 def test_records_are_frozen():
     read = sizes.read(DESIGN)
-    with pytest.raises(AttributeError):
+    with pytest.raises(dataclasses.FrozenInstanceError, match=r"^cannot assign to field 'segments'$"):
         read.rf.segments = 2
+    with pytest.raises(dataclasses.FrozenInstanceError, match=r"^cannot assign to field 'fingers'$"):
+        read.stage1.fingers = 2
+    with pytest.raises(dataclasses.FrozenInstanceError, match=r"^cannot assign to field 'cf'$"):
+        read.cf = read.c
 
 
 @pytest.mark.parametrize("name, message", BAD_CASES)
