@@ -377,6 +377,9 @@ def test_table_marks_at_a_limit_of_zero(tmp_path, point, row, mark):
     ("pair.toml", "unknown_corner.csv", "line 4: 'fast' is not a corner of"),
     ("pair.toml", "twice.csv", "line 8: a second figure of peaking at slow"),
     ("tt_bandwidth.toml", "worst_first.csv", "line 5: row bandwidth is not run at slow"),
+    ("pair.toml", "other_unit.csv", "line 5: row bandwidth is in kHz, but in MHz in tests/cases/crossings/pair.toml"),
+    ("sheet.toml", "other_unit_samples.csv",
+     "line 15: row offset_samples is in V, but in mV in tests/cases/crossings/sheet.toml"),
 ])
 def test_table_bad_input(tmp_path, config, values, says):
     markdown, sheet = tmp_path / "table.md", tmp_path / "table.csv"
@@ -385,6 +388,32 @@ def test_table_bad_input(tmp_path, config, values, says):
     assert says in result.stderr
     assert not markdown.exists() and not sheet.exists()
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("changed", [None, "noise"])
+def test_table_of_the_project_in_the_units_of_its_rows(tmp_path, monkeypatch, changed):
+    # a figure of every row at tt, in its row's own unit as signoff writes it, or one row in pA
+    monkeypatch.chdir(ROOT)
+    config = tmp_path / "tia10.toml"
+    assert crossings("config", "signoff/tia10.toml", config).returncode == 0
+    files = tool.read_config("signoff/tia10.toml")
+    rows = tool.read_rows(files, tool.read_corners(files))
+    values = tmp_path / "values.csv"
+    lines = [",".join(tool.VALUES_HEADER)]
+    for row in rows.values():
+        where = f'"tt, 3sigma of {row.samples} samples"' if row.kind == "sampled" else "tt"
+        lines.append(f"{row.name},{where},1,{'pA' if row.name == changed else row.unit},layout")
+    values.write_text("\n".join(lines) + "\n")
+    result = crossings("table", config, values, tmp_path / "table.md")
+    if changed is None:
+        assert result.returncode == 0, result.stderr
+        assert "| Point | Process | VDD (V) | Temp (°C) | Passives | transimpedance (dBOhm) | bandwidth (MHz) |" in (
+            tmp_path / "table.md").read_text()
+    else:
+        number = next(index for index, line in enumerate(lines, start=1) if line.startswith("noise,"))
+        assert result.returncode == 1
+        assert f"line {number}: row noise is in pA, but in nA in {config}; nothing written" in result.stderr
+        assert not (tmp_path / "table.md").exists()
 
 
 @pytest.mark.parametrize("content, message", [

@@ -326,6 +326,9 @@ def crossings_table(config_path, values_path):
         row = rows.get(figure.row)
         if row is None:
             raise CrossingsError(f"{values_path}, line {line}: row {figure.row} is not a [[spec]] row of {config_path}")
+        if row.unit and figure.unit and figure.unit != row.unit:
+            raise CrossingsError(f"{values_path}, line {line}: row {row.name} is in {figure.unit}, "
+                                 f"but in {row.unit} in {config_path}")
         if row.kind in ("sampled", "layout"):
             continue
         if row.kind == "corner":
