@@ -5,9 +5,11 @@ from pathlib import Path
 import pytest
 
 from restia import closedloop, models, openloop
+from restia import sizes as sizes_file
 from restia.cli import main
 from restia.models import Row
 from restia.sizes import SizesError
+from restia.spice import header, parse_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/tia10.limits.toml"
@@ -275,6 +277,43 @@ def test_stage_one_gds_on_the_schematic_netlist(tmp_path):
     # out = in through Rf in the dark, so both see n1 near in
     for nodes in (found.table_nodes, found.spice_nodes):
         assert 0.3 < nodes[0] < 1.0 and abs(nodes[1] - nodes[0]) < 0.01
+
+
+def lone_gds(corner, stage, points, folder):
+    """gds of a stage's nmos alone, from ngspice's .op at each (in, n1) of points."""
+    lines = [f"* {stage.name} nmos alone at {len(points)} operating points", header(corner).rstrip()]
+    for index, (vin, vout) in enumerate(points):
+        lines += [f"vg{index} g{index} 0 {float(vin):.9g}", f"vd{index} d{index} 0 {float(vout):.9g}",
+                  f"xm{index} d{index} g{index} 0 0 sg13_lv_nmos w={stage.nmos_w * stage.fingers:g}u "
+                  f"l={stage.l:g}u ng={stage.fingers}"]
+    lines += [".control", "op"]
+    for index in range(len(points)):
+        lines += [f"let gds{index} = @n.xm{index}.nsg13_lv_nmos[gds]", f"echo gds{index} = $&gds{index}"]
+    names = [f"gds{index}" for index in range(len(points))]
+    figures = parse_figures(run_deck("\n".join(lines + [".endc", ".end", ""]), folder), names)
+    return [figures[name] for name in names]
+
+
+@pytest.mark.xdist_group("models")
+def test_stage_one_gds_where_in_and_n1_lie_apart(tmp_path, views):
+    # stage one's nmos fingers at 4 um in place of 2 um put in at 0.48 V and n1 at 0.57 V at ff_hot. The
+    # tables gave gds within 0.007 % of the lone device's at both points, and 1.73 times it with in and n1
+    # swapped, so the bound sits at 0.03 %
+    case = ROOT / "tests/cases/sizes/wide_stage_one_nmos.toml"
+    assert views("schematic", case, tmp_path / "tia10.sch").returncode == 0
+    subprocess.run([ROOT / "tools/xschem_netlist.sh", tmp_path / "tia10.sch", tmp_path], check=True,
+                   capture_output=True, timeout=120)
+    corner = models.corners_of(LIMITS)[models.CORNERS.index("ff_hot")]
+    found = models.stage_one_gds(models.Pair(case, tmp_path / "tia10.spice"), corner, tmp_path / "gds")
+    for vin, vout in (found.table_nodes, found.spice_nodes):
+        assert vout - vin > 0.08
+
+    stage = sizes_file.read(case).stage1
+    at_table, at_spice = lone_gds(corner, stage, (found.table_nodes, found.spice_nodes), tmp_path / "lone")
+    assert found.table == pytest.approx(at_table, rel=3e-4, abs=0)
+    assert found.table_at_spice == pytest.approx(at_spice, rel=3e-4, abs=0)
+    # the cell's device and the lone one at the same printed voltages
+    assert found.spice == pytest.approx(at_spice, rel=1e-4, abs=0)
 
 
 def test_the_gds_deck_needs_a_readable_netlist(tmp_path):
