@@ -235,6 +235,20 @@ def test_ideal_rf_takes_its_inner_wiring_at_both_ends():
     assert tia.load_capacitance == pytest.approx(101e-15)
 
 
+def test_ideal_rf_takes_its_inner_wiring_at_both_ends_in_the_noise_model():
+    parasitics = tp.Parasitics(rf_chain=2e-15)
+    receiver = noise.Receiver(STAGES, (noise.StageNoise(2e-23),) * 3, 30e-15, noise.Feedback(54e3, 78e-15),
+                              50e-12, 100e-15, parasitics)
+    assert receiver.source_capacitance - 50e-12 == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert receiver.load_capacitance == pytest.approx(101e-15, rel=1e-9, abs=0)
+
+    # the same split as loop.Tia, seen in the transimpedance
+    tia = loop.Tia(STAGES, 30e-15, loop.Feedback(54e3, 78e-15), 50e-12, 100e-15, parasitics)
+    frequency = np.logspace(3, 9, 61)
+    assert receiver.transimpedance(frequency) == pytest.approx(
+        loop.transimpedance(2j * np.pi * frequency, tia), rel=1e-9, abs=0)
+
+
 # one point against ngspice on the extracted netlist
 
 @pytest.fixture(scope="module")
@@ -341,3 +355,4 @@ def test_thesis_forms_refuse_a_coupling_from_n1_to_out():
     tia = loop.Tia(STAGES, 30e-15, loop.Feedback(54e3, 78e-15), 50e-12, 100e-15, tp.Parasitics(n1_out=1e-15))
     with pytest.raises(ValueError, match="simplified has no element from n1 to out, and the parasitics put 1 fF there"):
         loop.transimpedance(2j * np.pi * np.array([1e6]), tia, tp.simplified)
+
