@@ -249,6 +249,30 @@ def test_ideal_rf_takes_its_inner_wiring_at_both_ends_in_the_noise_model():
         loop.transimpedance(2j * np.pi * frequency, tia), rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("form", ["3.40", "3.47", "3.50"])
+def test_thesis_forms_see_the_parasitics(form):
+    frequency = np.logspace(3, 9, 61)
+    noises = (noise.StageNoise(2e-23, 1e-17), noise.StageNoise(3e-23, 2e-17), noise.StageNoise(5e-23))
+
+    def receiver(tia, parasitics):
+        feedback = noise.Feedback(tia.feedback.rf, tia.feedback.cf, tia.feedback.c_r, tia.feedback.segments)
+        return noise.Receiver(tia.stages, noises, tia.c, feedback, tia.c_pd, tia.c_load, parasitics)
+
+    by_hand = noise.spectrum(receiver(folded(WIRING), tp.NO_PARASITICS), frequency, form)
+    with_wiring = noise.spectrum(receiver(carried(WIRING), WIRING), frequency, form)
+    assert with_wiring.contributions.keys() == by_hand.contributions.keys()
+    for name, psd in with_wiring.contributions.items():
+        assert psd == pytest.approx(by_hand.contributions[name], rel=1e-9, abs=0), name
+    assert with_wiring.input == pytest.approx(by_hand.input, rel=1e-9, abs=0)
+
+    # each of in's wirings on its own moves the input noise
+    for name in ("in_ground", "in_n2", "in_out"):
+        alone = tp.Parasitics(**{name: getattr(WIRING, name)})
+        moved = noise.spectrum(receiver(carried(alone), alone), frequency, form).input
+        bare = noise.spectrum(receiver(carried(tp.NO_PARASITICS), tp.NO_PARASITICS), frequency, form).input
+        assert np.max(np.abs(moved / bare - 1)) > 1e-5, name
+
+
 # one point against ngspice on the extracted netlist
 
 @pytest.fixture(scope="module")
