@@ -380,3 +380,35 @@ def test_thesis_forms_refuse_a_coupling_from_n1_to_out():
     with pytest.raises(ValueError, match="simplified has no element from n1 to out, and the parasitics put 1 fF there"):
         loop.transimpedance(2j * np.pi * np.array([1e6]), tia, tp.simplified)
 
+
+def stamped_noise(frequency, parasitics, noises):
+    """Output noise of each source from stamped(): stage k's drain current into its drain, Rf's between in and out."""
+    contributions = {name: [] for name in noise.STAGE_NAMES + ("rf",)}
+    resistor = 4 * 1.380649e-23 * 300.15 / 54e3
+    for value in frequency:
+        row = np.linalg.inv(stamped(2j * np.pi * value, parasitics))[3]
+        for name, drain, source in zip(noise.STAGE_NAMES, (1, 2, 3), noises):
+            contributions[name].append(abs(row[drain]) ** 2 * source.psd(np.array([value]))[0])
+        contributions["rf"].append(abs(row[3] - row[0]) ** 2 * resistor)
+    return {name: np.array(values) for name, values in contributions.items()}
+
+
+@pytest.mark.parametrize("n1_out", [3e-15, 300e-15])
+def test_noise_with_a_coupling_from_n1_to_out_equals_the_stamped_solution(n1_out):
+    parasitics = dataclasses.replace(WIRING, rf_chain=0.0, n1_out=n1_out)
+    noises = (noise.StageNoise(2e-23, 1e-17), noise.StageNoise(3e-23, 2e-17), noise.StageNoise(5e-23))
+    frequency = np.logspace(3, 9, 61)
+    receiver = noise.Receiver(STAGES, noises, 30e-15, noise.Feedback(54e3, 78e-15), 50e-12, 100e-15, parasitics)
+    found = noise.spectrum(receiver, frequency)
+    expected = stamped_noise(frequency, parasitics, noises)
+    transimpedance = stamped_transimpedance(2j * np.pi * frequency, parasitics)
+    assert found.contributions.keys() == expected.keys()
+    for name, psd in expected.items():
+        assert found.contributions[name] == pytest.approx(psd, rel=1e-6, abs=0), name
+    output = sum(expected.values())
+    assert found.output == pytest.approx(output, rel=1e-6, abs=0)
+    assert found.input == pytest.approx(output / np.abs(transimpedance) ** 2, rel=1e-6, abs=0)
+
+    # without the coupling, stage one's share is another
+    uncoupled = stamped_noise(frequency, dataclasses.replace(parasitics, n1_out=0.0), noises)
+    assert not np.allclose(uncoupled["stage1"], expected["stage1"], rtol=1e-4, atol=0)
