@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from restia.spice import SpiceError, parse_figures, read_corners, run_bench
+from restia.spice import SpiceError, parse_figures, read_corners, run_bench, run_deck, tia_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("zt_dbohm", "bw_mhz", "peaking_db", "bw_lit_mhz", "peaking_lit_db")
@@ -88,6 +88,34 @@ def test_kick_bound(tmp_path, tt, loss, unstable):
         assert (figures[f"peaking_{state}_db"] == 99) == unstable
     assert (figures["peaking_db"] == 99) == unstable
     assert (figures["peaking_lit_db"] == 99) == unstable
+
+
+def swing_times(cell, tt, folder):
+    kick = next(line for line in (ROOT / "benches/ac.sp").read_text().splitlines() if line.startswith("Ikick"))
+    deck = "\n".join([tia_bench(cell.read_text(), tt), kick, ".control", "tran 2n 0.6u",
+                      "meas tran peak_at max_at v(out) from=20n to=120n",
+                      "meas tran trough_at min_at v(out) from=20n to=300n",
+                      "meas tran next_at min_at v(out) from=300n to=600n",
+                      *(f"echo \"{name} = $&{name}\"" for name in ("peak_at", "trough_at", "next_at")),
+                      ".endc", ".end", ""])
+    return parse_figures(run_deck(deck, folder), ("peak_at", "trough_at", "next_at"))
+
+
+# the tank peaks at 59 ns and reaches its first trough near 160 ns, so a window that ends
+# before the trough reads about 0.7 of the first swing, and the kick growth of 0.097
+# becomes 0.137
+def test_kick_reads_the_first_swing_through_its_trough(tmp_path, tt):
+    cell = ROOT / "tests/cases/ringing_tia10.spice"
+    times = swing_times(cell, tt, tmp_path / "swing")
+    assert times["peak_at"] < 120e-9 < times["trough_at"] < 200e-9
+    assert 4e6 < 1 / (times["next_at"] - times["trough_at"]) < 5e6
+
+    figures = run_bench(ROOT / "benches/ac.sp", cell, tt, tmp_path / "run_ringing", FIGURES)
+    for state, growth in kick_growths(tmp_path).items():
+        assert 0.095 < growth < 0.1, state
+        assert figures[f"peaking_{state}_db"] < 99, state
+    assert figures["peaking_db"] < 99
+    assert figures["peaking_lit_db"] < 99
 
 
 @pytest.mark.parametrize("dark, lit", [(PEAKY, DAMPED), (DAMPED, PEAKY)])
