@@ -250,7 +250,8 @@ def stub_command(tmp_path):
     ("mismatch", 1, "KIT LVS FAIL: tia10 against TIA10: nomatch (unmatched nets 1), see {run}/tia10.lvsdb"),
 ])
 def test_verdict_line_names_the_run_and_its_time(stub_command, mode, status, verdict):
-    # the stub takes 0.5 s, so the deck's time lies between that and the whole command's
+    # the stub takes 0.5 s, so the deck's time lies between that and the whole command's; the verdict
+    # rounds it to 0.1 s, which can lift it up to 0.05 s past the command's own time
     returncode, lines, seconds, netlist, run = stub_command(mode)
     assert returncode == status, lines
     assert len(lines) == 1, lines
@@ -258,7 +259,7 @@ def test_verdict_line_names_the_run_and_its_time(stub_command, mode, status, ver
     assert lines[0].startswith(line + " (deck "), lines
     deck = re.fullmatch(r" \(deck (\d+\.\d) s\)", lines[0][len(line):])
     assert deck, lines
-    assert 0.5 <= float(deck.group(1)) <= seconds
+    assert 0.5 <= float(deck.group(1)) <= seconds + 0.05
 
 
 def test_time_limit_is_300_s_unless_given(monkeypatch, tmp_path):
