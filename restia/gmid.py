@@ -194,10 +194,17 @@ def finger_terms(two, one, where):
     overlap = float(np.median(shares))
     ratios = one[:, COLUMNS.index(JUNCTION)] / two[:, COLUMNS.index(JUNCTION)] - 1
     junction = float(np.median(ratios))
-    if not overlap > 0 or np.max(np.abs(shares - overlap)) > FINGER_SPREAD * overlap:
+    if not overlap > 0:
+        raise TableError(f"{where}: one finger has no overlap beyond two ({overlap:.4g} F/um, "
+                         f"{np.min(shares):.4g} to {np.max(shares):.4g} F/um over the bias)")
+    if np.max(np.abs(shares - overlap)) > FINGER_SPREAD * overlap:
         raise TableError(f"{where}: the overlap of one finger beyond two moves with bias "
                          f"({np.min(shares):.4g} to {np.max(shares):.4g} F/um)")
-    if not junction > 0 or np.max(np.abs(ratios - junction)) > FINGER_SPREAD * junction:
+    if not junction > 0:
+        raise TableError(f"{where}: the drain junction of one finger is not larger than two's "
+                         f"(ratio less one {junction:.4g}, {np.min(ratios):.4g} to {np.max(ratios):.4g} "
+                         f"over the gate)")
+    if np.max(np.abs(ratios - junction)) > FINGER_SPREAD * junction:
         raise TableError(f"{where}: the drain junction of one finger against two moves with the gate "
                          f"({np.min(ratios):.4g} to {np.max(ratios):.4g})")
     return overlap, junction

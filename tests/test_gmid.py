@@ -305,29 +305,38 @@ def columns(**values):
     return row
 
 
+# a stand-in sweep of three gate voltages whose one finger has 0.1 more overlap and a junction ratio of 0.8
+TWO = dict(cgg=[2, 3, 4], cgd=[1, 2, 3], cdg=[1, 1.5, 2], cdd=[1, 2, 2], cdb=[1, 1, 1])
+ONE = dict(cgg=[2.2, 3.2, 4.2], cgd=[1.1, 2.1, 3.1], cdg=[1.1, 1.6, 2.1], cdd=[1.1, 2.1, 2.1], cdb=[1.8, 1.8, 1.8])
+
+
 def test_finger_terms_of_a_sweep():
-    two = columns(cgg=[2, 3, 4], cgd=[1, 2, 3], cdg=[1, 1.5, 2], cdd=[1, 2, 2], cdb=[1, 1, 1])
-    one = columns(cgg=[2.2, 3.2, 4.2], cgd=[1.1, 2.1, 3.1], cdg=[1.1, 1.6, 2.1], cdd=[1.1, 2.1, 2.1], cdb=[1.8, 1.8, 1.8])
-    overlap, junction = gmid.finger_terms(two, one, "the stand-in")
+    overlap, junction = gmid.finger_terms(columns(**TWO), columns(**ONE), "the stand-in")
     assert overlap == pytest.approx(0.1, rel=1e-12, abs=0)
     assert junction == pytest.approx(0.8, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change, named", [
-    # an overlap 2 % off at one gate voltage, either way
+    # 2 % off at one gate voltage, either way
     (dict(cgd=[1.102, 2.1, 3.1]), "overlap of one finger beyond two moves with bias"),
     (dict(cdd=[1.1, 2.098, 2.1]), "overlap of one finger beyond two moves with bias"),
     (dict(cdb=[1.8, 1.82, 1.8]), "drain junction of one finger against two moves with the gate"),
     (dict(cdb=[1.8, 1.8, 1.78]), "drain junction of one finger against two moves with the gate"),
-    (dict(cgg=[2.0, 3.0, 4.0]), "overlap"),
-    (dict(cdb=[1, 1, 1]), "drain junction"),
+    (dict(cgg=[2.0, 3.0, 4.0]), "overlap of one finger beyond two moves with bias"),
 ])
 def test_finger_terms_that_move_with_bias_fail(change, named):
-    two = columns(cgg=[2, 3, 4], cgd=[1, 2, 3], cdg=[1, 1.5, 2], cdd=[1, 2, 2], cdb=[1, 1, 1])
-    one = columns(**(dict(cgg=[2.2, 3.2, 4.2], cgd=[1.1, 2.1, 3.1], cdg=[1.1, 1.6, 2.1], cdd=[1.1, 2.1, 2.1],
-                          cdb=[1.8, 1.8, 1.8]) | change))
-    with pytest.raises(TableError, match=f"the stand-in: the {named}" if " " in named else named):
-        gmid.finger_terms(two, one, "the stand-in")
+    with pytest.raises(TableError, match=f"the stand-in: the {named}"):
+        gmid.finger_terms(columns(**TWO), columns(**(ONE | change)), "the stand-in")
+
+
+@pytest.mark.parametrize("change, named", [
+    # one finger equal to two on cgg, cgd, cdg and cdd at every gate voltage
+    ({key: TWO[key] for key in gmid.OVERLAPS}, r"one finger has no overlap beyond two \(0 F/um, 0 to 0 F/um"),
+    (dict(cdb=TWO["cdb"]), r"the drain junction of one finger is not larger than two's \(ratio less one 0, 0 to 0"),
+])
+def test_finger_terms_that_vanish_fail(change, named):
+    with pytest.raises(TableError, match=f"the stand-in: {named}"):
+        gmid.finger_terms(columns(**TWO), columns(**(ONE | change)), "the stand-in")
 
 
 # bad input
