@@ -310,16 +310,28 @@ TWO = dict(cgg=[2, 3, 4], cgd=[1, 2, 3], cdg=[1, 1.5, 2], cdd=[1, 2, 2], cdb=[1,
 ONE = dict(cgg=[2.2, 3.2, 4.2], cgd=[1.1, 2.1, 3.1], cdg=[1.1, 1.6, 2.1], cdd=[1.1, 2.1, 2.1], cdb=[1.8, 1.8, 1.8])
 
 
-def test_finger_terms_of_a_sweep():
-    overlap, junction = gmid.finger_terms(columns(**TWO), columns(**ONE), "the stand-in")
+@pytest.mark.parametrize("change", [
+    {},
+    # 0.95 % off at one gate voltage, either way
+    dict(cgd=[1.10095, 2.1, 3.1]),
+    dict(cdd=[1.1, 2.09905, 2.1]),
+    dict(cdb=[1.8, 1.8076, 1.8]),
+    dict(cdb=[1.8, 1.8, 1.7924]),
+])
+def test_finger_terms_of_a_sweep(change):
+    overlap, junction = gmid.finger_terms(columns(**TWO), columns(**(ONE | change)), "the stand-in")
     assert overlap == pytest.approx(0.1, rel=1e-12, abs=0)
     assert junction == pytest.approx(0.8, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change, named", [
-    # 2 % off at one gate voltage, either way
+    # 1.05 % and 2 % off at one gate voltage, either way
+    (dict(cgd=[1.10105, 2.1, 3.1]), "overlap of one finger beyond two moves with bias"),
+    (dict(cdd=[1.1, 2.09895, 2.1]), "overlap of one finger beyond two moves with bias"),
     (dict(cgd=[1.102, 2.1, 3.1]), "overlap of one finger beyond two moves with bias"),
     (dict(cdd=[1.1, 2.098, 2.1]), "overlap of one finger beyond two moves with bias"),
+    (dict(cdb=[1.8, 1.8084, 1.8]), "drain junction of one finger against two moves with the gate"),
+    (dict(cdb=[1.8, 1.8, 1.7916]), "drain junction of one finger against two moves with the gate"),
     (dict(cdb=[1.8, 1.82, 1.8]), "drain junction of one finger against two moves with the gate"),
     (dict(cdb=[1.8, 1.8, 1.78]), "drain junction of one finger against two moves with the gate"),
     (dict(cgg=[2.0, 3.0, 4.0]), "overlap of one finger beyond two moves with bias"),
