@@ -263,10 +263,10 @@ def test_gmid_outside_the_curve(ratio):
 
 # finger counts (design review R37, R38)
 
-def term(column, fingers, vds=0.55, l=0.5):
-    overlap = make_case.overlap(27, l, 1, vds)
-    junction = make_case.junction(27, l, 1, vds)
-    base = exact(column, l=l, vds=vds)
+def term(column, fingers, temp, vds=0.55, l=0.5):
+    overlap = make_case.overlap(temp, l, 1, vds)
+    junction = make_case.junction(temp, l, 1, vds)
+    base = exact(column, temp=temp, l=l, vds=vds)
     if column in ("cgd", "cdg", "cdd"):
         return base + overlap * (2 / fingers - 1)
     if column == "cgg":
@@ -276,18 +276,25 @@ def term(column, fingers, vds=0.55, l=0.5):
     return base
 
 
+@pytest.mark.parametrize("temp", [27, 85, 70])
 @pytest.mark.parametrize("fingers", [1, 2, 3, 4, 20, 21])
 @pytest.mark.parametrize("column", gmid.COLUMNS)
-def test_finger_counts(column, fingers):
-    found = case(column, l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=fingers)
-    assert found == pytest.approx(term(column, fingers), rel=1e-9, abs=0)
+def test_finger_counts(column, fingers, temp):
+    # the case's overlap and junction rise with temperature, and between 27 and 85 C the lookup is
+    # linear in the finger terms as in the rest
+    share = (temp - 27) / 58
+    expected = (1 - share) * term(column, fingers, 27) + share * term(column, fingers, 85)
+    found = case(column, l=0.5, w=1, vds=0.55, temp=temp, vgs=0.2, fingers=fingers)
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def test_odd_and_even_finger_counts_differ_in_the_junction_only():
-    three, four = (case("cdb", l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=count) for count in (3, 4))
-    assert four == pytest.approx(exact("cdb", l=0.5, vds=0.55), rel=1e-9, abs=0)
-    assert three / four == pytest.approx(1 + (0.8 + 0.05 * 0.55) / 3, rel=1e-9, abs=0)
-    assert case("cgd", l=0.5, w=1, vds=0.55, temp=27, vgs=0.2, fingers=20) < exact("cgd", l=0.5, vds=0.55)
+@pytest.mark.parametrize("temp, junction", [(27, 0.8275), (85, 0.8855)])
+def test_odd_and_even_finger_counts_differ_in_the_junction_only(temp, junction):
+    three, four = (case("cdb", l=0.5, w=1, vds=0.55, temp=temp, vgs=0.2, fingers=count) for count in (3, 4))
+    assert four == pytest.approx(exact("cdb", temp=temp, l=0.5, vds=0.55), rel=1e-9, abs=0)
+    assert three / four == pytest.approx(1 + junction / 3, rel=1e-9, abs=0)
+    assert case("cgd", l=0.5, w=1, vds=0.55, temp=temp, vgs=0.2, fingers=20) < exact("cgd", temp=temp, l=0.5,
+                                                                                      vds=0.55)
 
 
 @pytest.mark.parametrize("fingers", [0, -2, 2.0, True, None])

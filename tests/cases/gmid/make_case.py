@@ -34,11 +34,11 @@ def value(column, temp, l, w, vds, vgs):
 
 
 def overlap(temp, l, w, vds):
-    return 0.1e-15 * (1 + 0.01 * l)
+    return 0.1e-15 * (1 + 0.01 * l) * (1 + 0.002 * (temp - 27))
 
 
 def junction(temp, l, w, vds):
-    return 0.8 + 0.05 * vds
+    return 0.8 + 0.05 * vds + 0.001 * (temp - 27)
 
 
 def main(folder):
