@@ -456,6 +456,10 @@ def with_header(lines, key, text):
     # gm may be negative at the lowest gate voltage only, where leakage makes it so
     (lambda lines: with_field(lines, "gm", "-1e-05", line=14), "gm at L = 0.13 um, w = 1 um, VDS = 0.3 V, 27 C "
                                                                  "is not positive above its lowest gate voltages"),
+    # gm of 0 or below at VGS 0, 0.1 and 0.2, positive at the last two only
+    (lambda lines: with_field(with_field(with_field(lines, "gm", "-1e-07", line=12), "gm", "0", line=13), "gm",
+                              "-2e-07", line=14),
+     "gm at L = 0.13 um, w = 1 um, VDS = 0.3 V, 27 C is not positive above its lowest gate voltages"),
     (lambda lines: with_field(lines, "cdd", "0", line=15), "cdd at L = 0.13 um"),
 ])
 def test_garbled_tables(tmp_path, change, named):
