@@ -346,7 +346,7 @@ def inside(grid, value, name, unit, path):
         raise TableError(f"{name} = {value!r} is not a number")
     span = tolerance(grid)
     if value < grid[0] - span or value > grid[-1] + span:
-        raise TableError(f"{name} = {value:g} {unit} is outside the table ({grid[0]:g} to {grid[-1]:g} {unit}) "
+        raise TableError(f"{name} = {value:.12g} {unit} is outside the table ({grid[0]:g} to {grid[-1]:g} {unit}) "
                          f"of {path}")
     return float(min(max(value, grid[0]), grid[-1]))
 
@@ -369,7 +369,7 @@ def on_grid(grid, value, name, unit, path):
         raise TableError(f"{name} = {value!r} is not a number")
     found = np.nonzero(np.abs(grid - value) <= tolerance(grid))[0]
     if not len(found):
-        raise TableError(f"{name} = {value:g} {unit} is not among the tables' "
+        raise TableError(f"{name} = {value:.12g} {unit} is not among the tables' "
                          f"{' '.join(f'{point:g}' for point in grid)} {unit} of {path}")
     return int(found[0])
 

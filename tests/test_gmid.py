@@ -392,6 +392,22 @@ def test_a_part_in_a_billion_past_the_grid_is_on_it(point):
     assert case("cgg", **point) == pytest.approx(exact("cgg", **ends), rel=1e-8, abs=0)
 
 
+@pytest.mark.parametrize("point, named", [
+    # 1e-7 lies past the tolerance of every axis, 1e-9 of its span and at least 1e-9
+    (dict(vds=0.9 + 1e-7), r"VDS = 0.9000001 V is outside the table \(0.3 to 0.9 V\)"),
+    (dict(vds=0.3 - 1e-7), r"VDS = 0.2999999 V is outside the table \(0.3 to 0.9 V\)"),
+    (dict(l=0.5 + 1e-7), "L = 0.5000001 um is not among the tables' 0.13 0.5 um"),
+    (dict(l=0.13 - 1e-7), "L = 0.1299999 um is not among the tables' 0.13 0.5 um"),
+    (dict(w=4 + 1e-7), "finger width w = 4.0000001 um is not among the tables' 1 4 um"),
+    (dict(vgs=0.4 + 1e-7), r"VGS = 0.4000001 V is outside the table \(0 to 0.4 V\)"),
+    (dict(temp=85 + 1e-7), r"temperature = 85.0000001 C is outside the table \(27 to 85 C\)"),
+])
+def test_a_ten_millionth_past_the_grid_is_off_it(point, named):
+    point = dict(l=0.13, w=1, vds=0.3, temp=27, vgs=0.2) | point
+    with pytest.raises(TableError, match=named):
+        case("cgg", **point)
+
+
 @pytest.mark.parametrize("device, corner, column, named", [
     ("sg13_lv_nmos", "typical", "cgg", "corner 'typical'"),
     ("sg13_hv_nmos", "tt", "cgg", "device 'sg13_hv_nmos'"),
