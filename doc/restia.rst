@@ -40,7 +40,44 @@ Lookup
 
 ``gmid.lookup(device, corner, column, l=, w=, vds=, temp=, vgs=, fingers=2)`` or ``gmid=`` in place of ``vgs=`` returns one column in SI units per um of total width at that finger count. Each column is a bicubic interpolating spline of its logarithm over VDS and VGS, built on first use, and linear between the two neighbouring temperatures. L and w must be among the swept ones. Gate-induced leakage makes gm negative at VGS = 0 in some curves, and such leading points are continued log-linearly from the two above them for the spline, while the file keeps the simulated value. A gm/ID is inverted on the falling tail of the curve, from its peak in weak inversion to strong inversion, where gm/ID falls strictly with VGS. A point outside the table, a length or width that was not swept, a finger count that is not a whole number of at least 1, an unknown device, corner or column, and a missing or garbled table or fingers file stop the lookup with a message that names the input.
 
-tests/test_gmid.py holds the lookup to ngspice's operating point at 13 points off the grid (tests/cases/gmid/points.toml): tia10's nodes at tt, ff and ss, 85 °C and −40 °C, 1.08 to 1.32 V, dark and with 2 uA drawn from in or pushed into it, for the drawn sizes and at L of 0.5 and 2 um, with 3, 4 and 20 fingers. The bounds are 1 % on id and gm and 2 % on gds and the capacitances. In a run of the same comparison (2026-12-22) the largest errors were 0.04 % on id, 0.04 % on gm, 0.09 % on gds and 0.13 % on the capacitances. The test of design review R2 holds cgg, cgd, cdg and cdd + cdb to the terminal currents of an ngspice AC run at one point, with two and three fingers, within 2 %. The kit's gate resistance makes the drain current lag, and the run reads gm·rg·cgg more cdg than the charge model gives (0.12 fF, 4.8 % for the 4 um nmos), so the test adds it from the run's own rg and gm.
+tests/test_gmid.py holds the lookup to ngspice's operating point at 13 points off the grid (tests/cases/gmid/points.toml): tia10's nodes at tt, ff and ss, 85 °C and −40 °C, 1.08 to 1.32 V, dark and with 2 uA drawn from in or pushed into it, for the drawn sizes and at L of 0.5 and 2 um, with 3, 4 and 20 fingers. Each bound is about three times the largest error at these points, so that a finger-count term 0.5 % off, in the fingers files or in the lookup, fails on cdd or on an odd count's cdb. The bounds hold at these 13 points only. They are not the accuracy of the grid, which is given above from the finer sweep and is larger near the edge of saturation.
+
+.. list-table:: Lookup against ngspice at the off-grid points (largest errors of a run at 5015517, 2026-12-22)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - column
+     - largest error
+     - bound
+   * - id
+     - 0.035 %
+     - 0.12 %
+   * - gm
+     - 0.038 %
+     - 0.12 %
+   * - gds
+     - 0.089 %
+     - 0.3 %
+   * - cgg
+     - 0.128 %
+     - 0.4 %
+   * - cgd
+     - 0.043 %
+     - 0.13 %
+   * - cdg
+     - 0.134 %
+     - 0.4 %
+   * - cdd
+     - 0.030 %
+     - 0.09 %
+   * - cdb, even finger count
+     - 0.021 %
+     - 0.06 %
+   * - cdb, odd finger count
+     - 0.028 %
+     - 0.09 %
+
+The test of design review R2 holds cgg, cgd, cdg and cdd + cdb to the terminal currents of an ngspice AC run at one point, with two and three fingers, within 2 %. The kit's gate resistance makes the drain current lag, and the run reads gm·rg·cgg more cdg than the charge model gives (0.12 fF, 4.8 % for the 4 um nmos), so the test adds it from the run's own rg and gm.
 
 Sizes
 -----

@@ -161,7 +161,11 @@ def test_noise_columns_match_a_noise_run(tmp_path):
 # the lookup against ngspice off the grid, at tia10's operating points (design review R36 to R38)
 
 POINTS = tomllib.loads((CASE / "points.toml").read_text())["point"]
-BOUNDS = {"id": 0.01, "gm": 0.01, "gds": 0.02, "cgg": 0.02, "cgd": 0.02, "cdg": 0.02, "cdd": 0.02, "cdb": 0.02}
+# about three times the largest error of a run at these points, so that a finger-count term 0.5 % off fails
+# on cdd or on an odd count's cdb
+BOUNDS = {"id": 0.0012, "gm": 0.0012, "gds": 0.003, "cgg": 0.004, "cgd": 0.0013, "cdg": 0.004, "cdd": 0.0009,
+          "cdb": 0.0006}
+ODD_CDB = 0.0009
 
 
 def operating_points(group, corner, temp, folder):
@@ -197,10 +201,14 @@ def test_lookup_holds_ngspice_off_the_grid(tmp_path):
         group = list(group)
         for point, simulated in zip(group, operating_points(group, corner, temp, tmp_path / f"{corner}{temp}")):
             for column, bound in BOUNDS.items():
+                if column == "cdb" and point["fingers"] % 2:
+                    bound = ODD_CDB
                 found = lookup(point["device"], corner, column, l=point["l"], w=point["w"], vds=point["vds"],
                                temp=temp, vgs=point["vgs"], fingers=point["fingers"])
-                if abs(found / simulated[column] - 1) > bound:
-                    errors.append(f"{point['name']}: {column} {found:.4g} against {simulated[column]:.4g}")
+                error = abs(found / simulated[column] - 1)
+                if error > bound:
+                    errors.append(f"{point['name']}: {column} {found:.4g} against {simulated[column]:.4g}, "
+                                  f"{100 * error:.3f} % over {100 * bound:g} %")
     assert not errors
 
 
