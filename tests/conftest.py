@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def make():
     # a make above this suite passes its level and jobserver on, which the inner make must not inherit
     environment = {key: value for key, value in os.environ.items()
