@@ -18,6 +18,11 @@ CASES = ROOT / "tests/cases/parasitics"
 SIZES = ROOT / "design/tia10/sizes.toml"
 FEMTO = 1e-15
 
+
+def near(expected, rel=1e-9):
+    # pytest.approx alone would pass any two values in F or V^2/Hz, by its absolute tolerance of 1e-12
+    return pytest.approx(expected, rel=rel, abs=0)
+
 # make builds into the repository's build/, so every test of the extraction shares the make group's worker
 BUILT = pytest.mark.xdist_group("make")
 
@@ -78,34 +83,34 @@ def test_couplings_read_alike_in_either_order():
 def test_pieces_of_a_net_are_summed():
     extraction = wiring.read_netlist(CASES / "five_nets.spice")
     assert extraction.sub_nodes == {"in": 3, "n1": 2, "n2": 1, "out": 2, "ref": 1}
-    assert extraction.ground["in"] == pytest.approx({"vdd": 4 * FEMTO, "vss": 3 * FEMTO, "substrate": 0, "other": 0})
-    assert extraction.ground["out"]["vss"] == pytest.approx(5 * FEMTO)
-    assert extraction.coupling["in_n1"] == pytest.approx(0.5 * FEMTO)
-    assert extraction.coupling["n1_n2"] == pytest.approx(0.25 * FEMTO)
-    assert extraction.coupling["n2_out"] == pytest.approx(0.125 * FEMTO)
+    assert extraction.ground["in"] == near({"vdd": 4 * FEMTO, "vss": 3 * FEMTO, "substrate": 0, "other": 0})
+    assert extraction.ground["out"]["vss"] == near(5 * FEMTO)
+    assert extraction.coupling["in_n1"] == near(0.5 * FEMTO)
+    assert extraction.coupling["n1_n2"] == near(0.25 * FEMTO)
+    assert extraction.coupling["n2_out"] == near(0.125 * FEMTO)
 
 
 def test_nodes_outside_the_nets_are_accounted_for():
     extraction = wiring.read_netlist(CASES / "other_nodes.spice")
-    assert extraction.ground["in"]["other"] == pytest.approx(0.5 * FEMTO)
-    assert extraction.ground["out"]["other"] == pytest.approx(0.25 * FEMTO)
-    assert extraction.rf_chain == pytest.approx(3 * FEMTO)
-    assert extraction.floating == pytest.approx(4 * FEMTO)
-    assert extraction.between == pytest.approx(0.125 * FEMTO)
+    assert extraction.ground["in"]["other"] == near(0.5 * FEMTO)
+    assert extraction.ground["out"]["other"] == near(0.25 * FEMTO)
+    assert extraction.rf_chain == near(3 * FEMTO)
+    assert extraction.floating == near(4 * FEMTO)
+    assert extraction.between == near(0.125 * FEMTO)
 
 
 def test_model_takes_ref_and_other_nodes_as_ground():
     extraction = wiring.read_netlist(CASES / "couplings_forward.spice")
     carried = wiring.model(extraction)
-    assert carried.in_ground == pytest.approx(4 * FEMTO)
-    assert carried.n1_ground == pytest.approx(7 * FEMTO)
-    assert carried.n2_ground == pytest.approx(9 * FEMTO)
-    assert carried.out_ground == pytest.approx(10 * FEMTO)
+    assert carried.in_ground == near(4 * FEMTO)
+    assert carried.n1_ground == near(7 * FEMTO)
+    assert carried.n2_ground == near(9 * FEMTO)
+    assert carried.out_ground == near(10 * FEMTO)
     assert (carried.in_n1, carried.in_n2, carried.in_out, carried.n1_n2, carried.n1_out, carried.n2_out) == \
-        pytest.approx((1 * FEMTO, 2 * FEMTO, 3 * FEMTO, 5 * FEMTO, 6 * FEMTO, 8 * FEMTO))
+        near((1 * FEMTO, 2 * FEMTO, 3 * FEMTO, 5 * FEMTO, 6 * FEMTO, 8 * FEMTO))
     other = wiring.model(wiring.read_netlist(CASES / "other_nodes.spice"))
-    assert other.in_ground == pytest.approx(10.5 * FEMTO)
-    assert other.rf_chain == pytest.approx(3 * FEMTO)
+    assert other.in_ground == near(10.5 * FEMTO)
+    assert other.rf_chain == near(3 * FEMTO)
 
 
 @BUILT
@@ -155,12 +160,12 @@ def test_changed_sizes_are_scaled_and_marked_as_estimates(record, extracted):
     extraction = wiring.read_netlist(extracted)
     grounded = {net: sum(extraction.ground[net].values()) for net in wiring.NETS}
     ref = extraction.coupling
-    assert carried.in_ground == pytest.approx(grounded["in"] * 144 / 120 + ref["in_ref"] * 32 / 28, rel=1e-5)
-    assert carried.n1_ground == pytest.approx(grounded["n1"] * 186 / 158 + ref["n1_ref"] * 32 / 28, rel=1e-5)
-    assert carried.n2_ground == pytest.approx(grounded["n2"] + ref["n2_ref"] * 32 / 28, rel=1e-5)
+    assert carried.in_ground == near(grounded["in"] * 144 / 120 + ref["in_ref"] * 32 / 28, rel=1e-5)
+    assert carried.n1_ground == near(grounded["n1"] * 186 / 158 + ref["n1_ref"] * 32 / 28, rel=1e-5)
+    assert carried.n2_ground == near(grounded["n2"] + ref["n2_ref"] * 32 / 28, rel=1e-5)
     for name in ("in_n1", "n1_n2", "n2_out", "in_n2", "in_out"):
-        assert getattr(carried, name) == pytest.approx(getattr(exact, name) * 32 / 28, rel=1e-5), name
-    assert carried.rf_chain == pytest.approx(exact.rf_chain, rel=1e-5)
+        assert getattr(carried, name) == near(getattr(exact, name) * 32 / 28, rel=1e-5), name
+    assert carried.rf_chain == near(exact.rf_chain, rel=1e-5)
 
 
 @BUILT
@@ -222,9 +227,9 @@ def carried(parasitics):
 
 def test_stage_two_keeps_its_reciprocal_coupling():
     stages = WIRING.stages(STAGES)
-    assert stages[1].c_dg is None and stages[1].drain_coupling == pytest.approx(10e-15)
-    assert stages[0].c_gd == pytest.approx(65.9e-15) and stages[0].c_dg == pytest.approx(85.9e-15)
-    assert stages[2].c_gd == pytest.approx(14e-15) and stages[2].c_dg == pytest.approx(9e-15)
+    assert stages[1].c_dg is None and stages[1].drain_coupling == near(10e-15)
+    assert stages[0].c_gd == near(65.9e-15) and stages[0].c_dg == near(85.9e-15)
+    assert stages[2].c_gd == near(14e-15) and stages[2].c_dg == near(9e-15)
     assert stages[2].c_out == STAGES[2].c_out
 
 
@@ -248,15 +253,15 @@ def test_noise_sees_the_parasitics():
     by_hand = noise.spectrum(receiver(folded(WIRING), tp.NO_PARASITICS), frequency)
     with_wiring = noise.spectrum(receiver(carried(WIRING), WIRING), frequency)
     without = noise.spectrum(receiver(carried(tp.NO_PARASITICS), tp.NO_PARASITICS), frequency)
-    assert with_wiring.output == pytest.approx(by_hand.output, rel=1e-9)
-    assert with_wiring.transimpedance == pytest.approx(by_hand.transimpedance, rel=1e-9)
+    assert with_wiring.output == near(by_hand.output)
+    assert with_wiring.transimpedance == near(by_hand.transimpedance)
     assert not np.allclose(with_wiring.output, without.output, rtol=1e-3, atol=0)
 
 
 def test_ideal_rf_takes_its_inner_wiring_at_both_ends():
     tia = loop.Tia(STAGES, 30e-15, loop.Feedback(54e3, 78e-15), 50e-12, 100e-15, tp.Parasitics(rf_chain=2e-15))
-    assert tia.source_capacitance == pytest.approx(50e-12 + STAGES[0].c_gs + 1e-15)
-    assert tia.load_capacitance == pytest.approx(101e-15)
+    assert tia.source_capacitance == near(50e-12 + STAGES[0].c_gs + 1e-15)
+    assert tia.load_capacitance == near(101e-15)
 
 
 def test_ideal_rf_takes_its_inner_wiring_at_both_ends_in_the_noise_model():
