@@ -58,6 +58,7 @@ def test_netlist_without_a_net_names_it(tmp_path, net):
 @pytest.mark.parametrize("case, message", [
     ("garbled_value", "line 5 has no capacitance in farad: 'C2 n2 vss 1x5f'"),
     ("garbled_nodes", "line 6 is not a capacitor with two nodes and a value: 'C3 out 1f'"),
+    ("negative_value", "line 8 has a capacitance that is not a non-negative number: 'C9 n2 out -0.125f'"),
 ])
 def test_garbled_capacitor_names_the_line(case, message):
     with pytest.raises(wiring.ParasiticsError, match=re.escape(f"{case}.spice: {message}")):
@@ -163,9 +164,36 @@ def test_changed_sizes_are_scaled_and_marked_as_estimates(record, extracted):
     assert carried.in_ground == near(grounded["in"] * 144 / 120 + ref["in_ref"] * 32 / 28, rel=1e-5)
     assert carried.n1_ground == near(grounded["n1"] * 186 / 158 + ref["n1_ref"] * 32 / 28, rel=1e-5)
     assert carried.n2_ground == near(grounded["n2"] + ref["n2_ref"] * 32 / 28, rel=1e-5)
+    assert carried.out_ground == near(grounded["out"] + ref["out_ref"] * 32 / 28, rel=1e-5)
     for name in ("in_n1", "n1_n2", "n2_out", "in_n2", "in_out"):
         assert getattr(carried, name) == near(getattr(exact, name) * 32 / 28, rel=1e-5), name
     assert carried.rf_chain == near(exact.rf_chain, rel=1e-5)
+
+
+@BUILT
+def test_stage_three_scales_out_by_its_own_drains(record, extracted):
+    carried = wiring.load(record, CASES / "stage3_5_fingers.toml")
+    assert carried.estimate
+
+    # out holds stage three's drains (7 um a finger), n2 stage two's drains (3 x 7 um) and stage three's
+    # gates (6 um); the array grows from 28 to 30 fingers
+    extraction = wiring.read_netlist(extracted)
+    grounded = {net: sum(extraction.ground[net].values()) for net in wiring.NETS}
+    ref = extraction.coupling
+    assert carried.out_ground == near(grounded["out"] * 35 / 21 + ref["out_ref"] * 30 / 28, rel=1e-5)
+    assert carried.n2_ground == near(grounded["n2"] * 51 / 39 + ref["n2_ref"] * 30 / 28, rel=1e-5)
+    assert carried.n1_ground == near(grounded["n1"] + ref["n1_ref"] * 30 / 28, rel=1e-5)
+
+
+@BUILT
+def test_rf_chain_scales_by_the_segment_count(record, extracted):
+    exact = wiring.model(wiring.read_netlist(extracted))
+    carried = wiring.load(record, CASES / "rf_10_segments.toml")
+    assert carried.estimate
+    assert carried.rf_chain == near(exact.rf_chain * 10 / 8, rel=1e-5)
+    for field in dataclasses.fields(tp.Parasitics):
+        if field.name not in ("estimate", "rf_chain"):
+            assert getattr(carried, field.name) == near(getattr(exact, field.name), rel=1e-5), field.name
 
 
 @BUILT
