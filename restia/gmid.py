@@ -188,11 +188,17 @@ def finger_terms(two, one, where):
     must hold at every bias and the junction, which sees only the drain, at every gate voltage, or a
     finger count other than two cannot be read from the tables.
     """
-    two, one = np.asarray(two), np.asarray(one)
+    two, one = np.asarray(two, dtype=float), np.asarray(one, dtype=float)
+    if not (np.all(np.isfinite(two)) and np.all(np.isfinite(one))):
+        raise TableError(f"{where}: a column of the finger sweep is not a finite number")
     shares = np.concatenate([(one[:, COLUMNS.index(column)] - two[:, COLUMNS.index(column)]) / sides
                              for column, sides in OVERLAPS.items()])
     overlap = float(np.median(shares))
-    ratios = one[:, COLUMNS.index(JUNCTION)] / two[:, COLUMNS.index(JUNCTION)] - 1
+    bottoms = two[:, COLUMNS.index(JUNCTION)]
+    if not np.all(bottoms > 0):
+        raise TableError(f"{where}: two fingers have no drain junction ({JUNCTION} {np.min(bottoms):.4g} F "
+                         f"at its least over the gate)")
+    ratios = one[:, COLUMNS.index(JUNCTION)] / bottoms - 1
     junction = float(np.median(ratios))
     if not overlap > 0:
         raise TableError(f"{where}: one finger has no overlap beyond two ({overlap:.4g} F/um, "

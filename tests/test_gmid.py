@@ -366,6 +366,17 @@ def test_finger_terms_that_vanish_fail(change, named):
         gmid.finger_terms(columns(**TWO), columns(**(ONE | change)), "the stand-in")
 
 
+@pytest.mark.parametrize("two, one, named", [
+    (TWO | dict(cdb=[1, 0, 1]), ONE, r"two fingers have no drain junction \(cdb 0 F"),
+    (TWO | dict(cdb=[1, -1, 1]), ONE, r"two fingers have no drain junction \(cdb -1 F"),
+    (TWO, ONE | dict(cgd=[1.1, float("inf"), 3.1]), "a column of the finger sweep is not a finite number"),
+    (TWO | dict(cdg=[1, float("nan"), 2]), ONE, "a column of the finger sweep is not a finite number"),
+])
+def test_finger_terms_of_a_sweep_that_cannot_be_divided_fail(two, one, named):
+    with pytest.raises(TableError, match=f"the stand-in: {named}"):
+        gmid.finger_terms(columns(**two), columns(**one), "the stand-in")
+
+
 # bad input
 
 @pytest.mark.parametrize("point, named", [
