@@ -472,7 +472,7 @@ At tt the closed loop with and without the parasitics was compared with ngspice 
      - 0.973
      - 0.973 in power
 
-The figures are from ``restia.closedloop.predict`` with and without the parasitics read from signoff's RC extraction of the drawn layout, of which the tests then kept a copy, and ``restia.closedloop.simulate`` on that extracted netlist, on the tables of the finer drain axis (2026-12-22, at 40ed7dc). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.9 % in restia. With the earlier tables of four drain voltages restia read 19.40 and 18.90 MHz (``python -m restia closedloop`` at bb1c99c). tests/test_parasitics.py now extracts the layout in the session (``make schematic layout``, then ``signoff extract``) and holds restia with the parasitics to ngspice on that extraction within 3 % on each figure and within 1 % on the bandwidth, and asks the parasitics to bring the bandwidth at least five times closer than restia without them.
+The figures are from ``restia.closedloop.predict`` with and without the parasitics read from signoff's RC extraction of the drawn layout, and ``restia.closedloop.simulate`` on that extracted netlist, on the tables of the finer drain axis (2026-12-22, at 40ed7dc). On the schematic netlist ngspice reads 19.84 MHz, so the wiring raises the bandwidth by 2.8 % in ngspice and by 2.9 % in restia. With the earlier tables of four drain voltages restia read 19.40 and 18.90 MHz (``python -m restia closedloop`` at bb1c99c). tests/test_parasitics.py extracts the layout in the session (``make schematic layout``, then ``signoff extract``) and holds restia with the parasitics to ngspice on that extraction within 3 % on each figure and within 1 % on the bandwidth, and asks the parasitics to bring the bandwidth at least five times closer than restia without them.
 
 C sweep
 -------
