@@ -84,8 +84,8 @@ def test_envelope_bounds_the_fit():
     time, value, start = step(40e6, 2e7, 450e-9, 0.2e-9, seed=7)
     result = fit.fit_step(time, value, start)
     lower, upper = fit.envelope(result, [start, start + 1 / result.decay])
-    assert upper - lower == pytest.approx(2 * result.amplitude * np.array([1, math.exp(-1)]), rel=1e-12)
-    assert (upper + lower) / 2 == pytest.approx([result.final] * 2, rel=1e-12)
+    assert upper - lower == pytest.approx(2 * result.amplitude * np.array([1, math.exp(-1)]), rel=1e-12, abs=0)
+    assert (upper + lower) / 2 == pytest.approx([result.final] * 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("better", ["data", "guess"])
@@ -300,8 +300,8 @@ def test_unequal_vectors_fail():
 def test_round_trip_through_wrdata(tmp_path, header):
     time, value, start = step(15e6, 4e6, 1000e-9, 0.5e-9, seed=11, jitter=True)
     read_time, read_value = fit.read_waveform(wrdata(tmp_path / "step.txt", time, value, header))
-    assert read_time == pytest.approx(time, rel=1e-8)
-    assert read_value == pytest.approx(value, rel=1e-8)
+    assert read_time == pytest.approx(time, rel=1e-8, abs=0)
+    assert read_value == pytest.approx(value, rel=1e-8, abs=0)
     result = fit.fit_step(read_time, read_value, start)
     assert result.frequency == pytest.approx(15e6, rel=0.01)
     assert result.decay == pytest.approx(4e6, rel=0.01)
