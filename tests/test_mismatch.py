@@ -211,11 +211,11 @@ def test_no_contributions_fail():
 
 def test_sigma_of_a_contribution_by_hand():
     # 3 and 4 mV give 5 mV, where a linear sum would give 7
-    assert mismatch.Contribution("stage1", "nmos", 3e-3, 4e-3).sigma == pytest.approx(5e-3, rel=1e-12)
-    assert mismatch.Contribution("stage1", "nmos", 4e-3, 3e-3).sigma == pytest.approx(5e-3, rel=1e-12)
+    assert mismatch.Contribution("stage1", "nmos", 3e-3, 4e-3).sigma == pytest.approx(5e-3, rel=1e-12, abs=0)
+    assert mismatch.Contribution("stage1", "nmos", 4e-3, 3e-3).sigma == pytest.approx(5e-3, rel=1e-12, abs=0)
     offset = mismatch.Offset(0.0, (part("nmos", 3e-3), part("pmos", 4e-3)), ())
-    assert offset.sigma == pytest.approx(5e-3, rel=1e-12)
-    assert offset.three_sigma == pytest.approx(15e-3, rel=1e-12)
+    assert offset.sigma == pytest.approx(5e-3, rel=1e-12, abs=0)
+    assert offset.three_sigma == pytest.approx(15e-3, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("large, expected", [("sg13_lv_nmos", "replica nmos"), ("sg13_lv_pmos", "replica pmos")])
@@ -248,8 +248,8 @@ def test_stage_three_is_referred_over_the_gain_of_stages_one_and_two(tmp_path, c
         first, third = (next(p for p in result.contributions if p.name == f"stage{index} {device}")
                         for index in (1, 3))
         scale = math.sqrt(fingers) / (result.gains[0] * result.gains[1])
-        assert third.threshold == pytest.approx(first.threshold * scale, rel=1e-6), device
-        assert third.factor == pytest.approx(first.factor * scale, rel=1e-6), device
+        assert third.threshold == pytest.approx(first.threshold * scale, rel=1e-6, abs=0), device
+        assert third.factor == pytest.approx(first.factor * scale, rel=1e-6, abs=0), device
 
 
 def test_prediction_against_a_monte_carlo_of_the_schematic(netlist, tt, corner):
