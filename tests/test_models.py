@@ -54,7 +54,7 @@ def test_ratio_within_3_percent(ratio, passed):
 @pytest.mark.parametrize("ratio, passed", [(1.0301, False), (1.0299, True), (0.9699, False), (0.9701, True)])
 def test_gain_ratio_is_taken_from_the_db_difference(ratio, passed):
     gain = Row("sizes.toml", "tt", "gain_db", 50.0 + 20 * math.log10(ratio), 50.0)
-    assert gain.ratio == pytest.approx(ratio, rel=1e-12)
+    assert gain.ratio == pytest.approx(ratio, rel=1e-12, abs=0)
     assert gain.passed is passed
 
 
@@ -201,7 +201,7 @@ def test_a_corner_gives_the_five_figures(monkeypatch, tmp_path):
     rows = models.compare_corner((models.Pair(Path("s.toml"), Path("n.spice")), corner, str(tmp_path)))
     assert [(figure.figure, figure.restia, figure.spice) for figure in rows] == [
         ("gain_db", 50.0, 50.5), ("open_f3_hz", 40e6, 41e6), ("zt_ohm", 5e4, 5e4), ("closed_f3_hz", 20e6, 21e6),
-        ("noise_v_rthz", pytest.approx(math.sqrt(4e-15)), pytest.approx(1e-7))]
+        ("noise_v_rthz", pytest.approx(math.sqrt(4e-15), rel=1e-6, abs=0), pytest.approx(1e-7, rel=1e-6, abs=0))]
     assert rows[4].ratio == pytest.approx(math.sqrt(0.4))
     assert all(figure.corner == "tt" and figure.sizes == "s.toml" and figure.note == "" for figure in rows)
 
