@@ -23,6 +23,7 @@ def near(expected, rel=1e-9):
     # pytest.approx alone would pass any two values in F or V^2/Hz, by its absolute tolerance of 1e-12
     return pytest.approx(expected, rel=rel, abs=0)
 
+
 # make builds into the repository's build/, so every test of the extraction shares the make group's worker
 BUILT = pytest.mark.xdist_group("make")
 
