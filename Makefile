@@ -19,7 +19,7 @@ PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
 .PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables mismatch sweep \
-	poles models parasitics
+	poles models parasitics cedge
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff
@@ -137,6 +137,11 @@ sweep: | $(VENV_STAMP)
 # the pole study of restia against a transient step, outside CI; writes studies/poles
 poles: | $(VENV_STAMP)
 	$(PYTHON) -m restia poles tests/cases/poles/tia10_7pf.toml
+
+# peaking against C at the worst lit crossing, on the extraction, outside CI; writes studies/predict/c_edge.*
+cedge: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
+	signoff extract signoff/tia10.toml tia10 --to build/cedge/extracted --out build/cedge/extract
+	$(PYTHON) -m restia cedge build/cedge/extracted/tia10.spice
 
 # restia's open and closed loop against ngspice at every corner, outside CI; writes studies/models
 MODELS_SIZES = tests/cases/sizes/tia10_l2.toml

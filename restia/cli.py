@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from restia import abdeck, bias, closedloop, csweep, fit, gmid, models, openloop, parasitics, poles
+from restia import abdeck, bias, cedge, closedloop, csweep, fit, gmid, models, openloop, parasitics, poles
 import numpy as np
 
 from restia import abdeck, bias, closedloop, csweep, fit, gmid, mismatch, openloop, poles
@@ -140,6 +140,24 @@ def pole_study(arguments):
     print(f"wrote {poles.write_report(result, arguments.out, stamp())}")
 
 
+def c_edge(arguments):
+    limits = cedge.limits_of(arguments.config)
+    result = cedge.sweep(arguments.netlist, arguments.sizes, arguments.config, arguments.work, arguments.point,
+                         arguments.jobs)
+    edges = cedge.spice_edges(result, limits["peaking_lit"])
+    top = max(result.grid)
+    for state in cedge.STATES:
+        print(f"{state:11} 1 dB edge {cedge.edge_text(edges[state], top)}")
+    rows = result.double["rows"]
+    print(f"2C ({result.double_ff:.2f} fF): " + ", ".join(f"{row} {rows[row]:.3f} dB" for row in cedge.ROWS)
+          + f"; breaks {' and '.join(cedge.breaks(rows, limits)) or 'neither row'}")
+    print(f"{len(result.grid) + 2} runs in {result.seconds:.0f} s")
+    command = " ".join(["python -m restia cedge", str(arguments.netlist), "--sizes", str(arguments.sizes),
+                        "--config", str(arguments.config), "--point", arguments.point, "--jobs", str(arguments.jobs)])
+    for path in cedge.write(result, limits, arguments.out, command, stamp()):
+        print(f"wrote {path}")
+
+
 def model_study(arguments):
     started = time.monotonic()
     found = models.pairs(arguments.files)
@@ -244,6 +262,20 @@ def parser():
     pair.add_argument("--work", type=Path, default=Path("build/poles"), help="run folders")
     pair.set_defaults(run=pole_study)
 
+    edge = commands.add_parser("cedge", help="peaking against C at the worst lit crossing, on an extracted netlist",
+                               description="Runs the ac bench on the netlist with only C changed, from 0 to 160 fF "
+                                           "in 20 fF steps, at the drawn C and at twice it, and writes c_edge.csv "
+                                           "and c_edge.md with each state's 1 dB edge in C.")
+    edge.add_argument("netlist", type=Path, help="extracted netlist with the subcircuit tia10")
+    edge.add_argument("--sizes", type=Path, default=Path("design/tia10/sizes.toml"))
+    edge.add_argument("--config", type=Path, default=Path("signoff/tia10.toml"),
+                      help="file whose [[corner]] tables give the point")
+    edge.add_argument("--point", default=cedge.POINT)
+    edge.add_argument("--out", type=Path, default=Path("studies/predict"))
+    edge.add_argument("--work", type=Path, default=Path("build/cedge"), help="run folders")
+    edge.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default: 2)")
+    edge.set_defaults(run=c_edge)
+
     compare = commands.add_parser("models", help="restia's open and closed loop against ngspice at every corner",
                                   description="Runs restia openloop and restia closedloop at the seven corners of "
                                               "the specification for each sizes file and its schematic netlist, "
@@ -289,7 +321,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
-            mismatch.MismatchError, SizesError, SpiceError,
+            mismatch.MismatchError, cedge.EdgeError, SizesError, SpiceError,
             ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
