@@ -263,9 +263,10 @@ def edge(capacitances, peakings, limit):
     return Edge(float(c[first - 1] + share * (c[first] - c[first - 1])), "inside")
 
 
-def spice_edges(result, limit):
-    capacitances = sorted(result.grid)
-    return {state: edge(capacitances, [result.grid[c][state]["peaking_db"] for c in capacitances], limit)
+def spice_edges(grid, limit):
+    """Every state's edge from ngspice's figures by C in fF, then state, as Sweep.grid or read_csv give them."""
+    capacitances = sorted(grid)
+    return {state: edge(capacitances, [grid[c][state]["peaking_db"] for c in capacitances], limit)
             for state in STATES}
 
 
@@ -334,6 +335,41 @@ def write_csv(path, result, heading):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_csv(path):
+    """ngspice's figures of a c_edge.csv by C in fF, then state; every state at every C, each once."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise EdgeError(f"{path}: cannot be read ({error})")
+    rows = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+    names = ("C_fF", "state", "peaking_db", "bw_mhz", "zt_dbohm")
+    if not rows or rows[0][1].split(",") != list(names):
+        raise EdgeError(f"{path}: the header is not {','.join(names)}")
+    grid = {}
+    for number, line in rows[1:]:
+        fields = line.split(",")
+        try:
+            if len(fields) != len(names):
+                raise ValueError
+            c, state = float(fields[0]), fields[1]
+            values = {name: float(field) for name, field in zip(names[2:], fields[2:])}
+            if not all(math.isfinite(value) for value in (c, *values.values())):
+                raise ValueError
+        except ValueError:
+            raise EdgeError(f"{path}: line {number} is not a C, a state and three numbers: {line!r}") from None
+        if state not in STATES or state in grid.get(c, {}):
+            raise EdgeError(f"{path}: line {number} gives {state!r} at {c:g} fF, "
+                            f"which is {'no state' if state not in STATES else 'there twice'}")
+        grid.setdefault(c, {})[state] = values
+    for c, states in grid.items():
+        missing = [state for state in STATES if state not in states]
+        if missing:
+            raise EdgeError(f"{path}: {c:g} fF has no {', '.join(missing)}")
+    if len(grid) < 2:
+        raise EdgeError(f"{path}: fewer than two C")
+    return grid
+
+
 def edge_text(found, top_ff):
     if found.status == "inside":
         return f"{found.c_ff:.1f} fF"
@@ -347,7 +383,7 @@ def edge_text(found, top_ff):
 def report(result, limits, command, stamp):
     limit = limits["peaking_lit"]
     capacitances = sorted(result.grid)
-    edges = spice_edges(result, limit)
+    edges = spice_edges(result.grid, limit)
     corner = result.corner
     params = corner["params"]
     lines = [f"## Peaking against C at {result.point}", "",

@@ -144,7 +144,7 @@ def c_edge(arguments):
     limits = cedge.limits_of(arguments.config)
     result = cedge.sweep(arguments.netlist, arguments.sizes, arguments.config, arguments.work, arguments.point,
                          arguments.jobs)
-    edges = cedge.spice_edges(result, limits["peaking_lit"])
+    edges = cedge.spice_edges(result.grid, limits["peaking_lit"])
     top = max(result.grid)
     for state in cedge.STATES:
         print(f"{state:11} 1 dB edge {cedge.edge_text(edges[state], top)}")

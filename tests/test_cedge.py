@@ -154,6 +154,39 @@ def test_run_whose_rows_disagree_with_its_states_stops(monkeypatch, tmp_path):
         cedge.run("* cell\n", {}, tmp_path, "c_040.0fF")
 
 
+def test_csv_reads_back_as_written(tmp_path):
+    grid = {c: {state: {"peaking_db": round(c / 100 + index / 10, 4), "bw_mhz": 20.0 + index, "zt_dbohm": 93.5}
+                for index, state in enumerate(cedge.STATES)} for c in (0.0, 20.0, 40.0)}
+    result = cedge.Sweep(cedge.POINT, {}, grid, {}, {}, 27.08, 54.16, (4.42, 4.42), 1.0, 2)
+    cedge.write_csv(tmp_path / "c_edge.csv", result, "heading")
+    assert cedge.read_csv(tmp_path / "c_edge.csv") == grid
+    assert cedge.spice_edges(grid, 0.45)["drawn_2u0"] == cedge.Edge(pytest.approx(5.0, rel=1e-9, abs=0), "inside")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:5] + lines[6:], "0 fF has no drawn_1u5"),
+    (lambda lines: lines + [lines[3]], "line 30 gives 'drawn_0u5' at 0 fF, which is there twice"),
+    (lambda lines: lines[:3] + [lines[3].replace("0.1000", "0.1O00")] + lines[4:], "line 4 is not a C, a state"),
+    (lambda lines: lines[:3] + [lines[3].replace("drawn_0u5", "drawn_nokit")] + lines[4:], "which is no state"),
+])
+def test_garbled_csv_stops(tmp_path, change, message):
+    grid = {c: {state: {"peaking_db": 0.1, "bw_mhz": 20.0, "zt_dbohm": 93.5} for state in cedge.STATES}
+            for c in (0.0, 20.0, 40.0)}
+    cedge.write_csv(tmp_path / "c_edge.csv", cedge.Sweep(cedge.POINT, {}, grid, {}, {}, 0, 0, (1, 1), 1.0, 2), "heading")
+    lines = (tmp_path / "c_edge.csv").read_text().splitlines()
+    (tmp_path / "c_edge.csv").write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(cedge.EdgeError, match=message):
+        cedge.read_csv(tmp_path / "c_edge.csv")
+
+
+def test_committed_csv_gives_the_edges_of_the_report():
+    grid = cedge.read_csv(ROOT / "studies/predict/c_edge.csv")
+    assert sorted(grid) == list(cedge.GRID_FF)
+    report = (ROOT / "studies/predict/c_edge.md").read_text()
+    for state, found in cedge.spice_edges(grid, 1.0).items():
+        assert f"| {state} |" in report and f"| {cedge.edge_text(found, 160.0)} |" in report
+
+
 # restia's side, on a stand-in for restia.predict.evaluate
 
 class Prediction:
