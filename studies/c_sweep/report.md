@@ -1,6 +1,6 @@
 # C sweep
 
-Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit a0d0c7e. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within the case's bandwidth tolerance (the noise minima). The study passes when, with the complete noise model, every figure is within the case's tolerance of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
+Written by `python -m restia sweep` (restia/csweep.py), 2026-12-22, at commit 5d93ac2. Each step re-tunes Rf for restia's bandwidth and runs ngspice at that Rf (the figure-by-figure comparison) and again with Rf re-tuned against ngspice's own bandwidth to within the case's bandwidth tolerance (the noise minima). The study passes when, with the complete noise model, every figure is within the case's tolerance of ngspice's first run at every step and each noise figure's least C is within one step of ngspice's. The CSV files hold every figure.
 
 The study spreads its steps over a pool of workers, so the time of each case is taken in a separate pass after its steps. One worker process, started for the pass alone, first runs restia's prediction of every step (the 40 halvings of Rf's length against restia's bandwidth, then the bandwidth and both forms of both noise figures at the length found) and then ngspice's first run of every step at restia's Rf (the deck written, .ac and .noise in one ngspice run, the output read). Each side is timed as a whole with time.perf_counter. CPU time is the worker's own and, for ngspice, that of its ngspice processes as well. The pass must reproduce each step's length and figures, and the time is reported and not judged.
 
@@ -12,11 +12,11 @@ The complete model passes. The thesis's form (equation 3.40) would fail; it is r
 
 | figure | largest error, complete | largest error, equation 3.40 | least C, restia complete | least C, restia 3.40 | least C, ngspice tuned | depth, restia | depth, ngspice tuned |
 |---|---|---|---|---|---|---|---|
-| bandwidth | -5.0 % | -5.0 % | | | | | |
-| band noise | -0.2 % | -15.5 % | 0 fF | 160 fF | 0 fF | 0.6 % | 0.5 % |
-| thesis noise | -7.2 % | -12.2 % | 160 fF | 160 fF | 160 fF | 22.7 % | 23.8 % |
+| bandwidth | +0.0 % | +0.0 % | | | | | |
+| band noise | +0.2 % | -15.9 % | 0 fF | 160 fF | 0 fF | 0.5 % | 0.5 % |
+| thesis noise | +0.3 % | -6.2 % | 160 fF | 160 fF | 160 fF | 23.8 % | 23.8 % |
 
-restia's largest bandwidth error is -5.0 %.
+restia's largest bandwidth error is +0.0 %.
 ngspice's band noise curve is flat within the comparison's tolerance (0.5 % deep against 20 %) and has its least value at the end of the sweep (0 fF).
 ngspice's thesis noise curve has its least value at the end of the sweep (160 fF).
 
@@ -28,17 +28,17 @@ Misses of the equation 3.40 form:
 
 | | steps | wall time | CPU time |
 |---|---|---|---|
-| restia | 9 | 1.21 s | 1.21 s |
-| ngspice | 9 | 1.95 s | 1.95 s |
+| restia | 9 | 1.31 s | 1.31 s |
+| ngspice | 9 | 1.1 s | 1.1 s |
 
-restia's time over ngspice's is 0.619, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 1.84 when the pass began. restia's first step took 0.722 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
+restia's time over ngspice's is 1.19, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 6.45 when the pass began. restia's first step took 0.81 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
 
 ### Wider sweep
 
-From 180 to 1360 fF, Rf re-tuned by restia; the sweep stopped because restia finds Z unstable at 1380 fF, its numerical closed-loop limit along the sweep.
-5 of 60 points did not settle in their ngspice step run, from 1280 fF on, with tails of 2.3 to 140 % of the step, although restia finds Z stable there.
-restia finds AB unstable and Z stable from 980 fF on.
-The thesis's noise (equation 2.88) has its least value at 780 fF in restia's complete model and at 760 fF in ngspice at restia's Rf, over the sweep and this wider one.
+From 180 to 1340 fF, Rf re-tuned by restia; the sweep stopped because restia finds Z unstable at 1360 fF, its numerical closed-loop limit along the sweep.
+4 of 59 points did not settle in their ngspice step run, from 1280 fF on, with tails of 1.7 to 75 % of the step, although restia finds Z stable there.
+restia finds AB unstable and Z stable from 940 fF on.
+The thesis's noise (equation 2.88) has its least value at 760 fF in restia's complete model and at 780 fF in ngspice at restia's Rf, over the sweep and this wider one.
 
 ![tia10_50pf](tia10_50pf.png)
 
@@ -50,37 +50,37 @@ The complete model passes. The thesis's form (equation 3.40) would fail; it is r
 
 | figure | largest error, complete | largest error, equation 3.40 | least C, restia complete | least C, restia 3.40 | least C, ngspice tuned | depth, restia | depth, ngspice tuned |
 |---|---|---|---|---|---|---|---|
-| bandwidth | -0.8 % | -0.8 % | | | | | |
-| band noise | +1.7 % | -49.7 % | 160 fF | 160 fF | 160 fF | 3.3 % | 3.3 % |
-| thesis noise | -14.3 % | -14.3 % | 160 fF | 160 fF | 160 fF | 10.2 % | 9.8 % |
+| bandwidth | +0.2 % | +0.2 % | | | | | |
+| band noise | +1.1 % | -49.6 % | 160 fF | 160 fF | 160 fF | 3.2 % | 3.3 % |
+| thesis noise | +1.7 % | +8.0 % | 160 fF | 160 fF | 160 fF | 10.0 % | 9.8 % |
 
-restia's largest bandwidth error is -0.8 %.
+restia's largest bandwidth error is +0.2 %.
 ngspice's band noise curve is flat within the comparison's tolerance (3.3 % deep against 20 %) and has its least value at the end of the sweep (160 fF).
 ngspice's thesis noise curve is flat within the comparison's tolerance (9.8 % deep against 20 %) and has its least value at the end of the sweep (160 fF).
 
 Misses of the equation 3.40 form:
 
-- band_noise at 60 fF: 1.78e-09 against 2.289e-09 (-22.2%)
-- band_noise at 80 fF: 1.588e-09 against 2.279e-09 (-30.3%)
-- band_noise at 100 fF: 1.418e-09 against 2.269e-09 (-37.5%)
-- band_noise at 120 fF: 1.277e-09 against 2.259e-09 (-43.5%)
-- band_noise at 140 fF: 1.176e-09 against 2.249e-09 (-47.7%)
-- band_noise at 160 fF: 1.126e-09 against 2.239e-09 (-49.7%)
+- band_noise at 60 fF: 1.739e-09 against 2.286e-09 (-23.9%)
+- band_noise at 80 fF: 1.545e-09 against 2.276e-09 (-32.1%)
+- band_noise at 100 fF: 1.377e-09 against 2.267e-09 (-39.2%)
+- band_noise at 120 fF: 1.244e-09 against 2.257e-09 (-44.9%)
+- band_noise at 140 fF: 1.157e-09 against 2.248e-09 (-48.5%)
+- band_noise at 160 fF: 1.127e-09 against 2.238e-09 (-49.6%)
 
 ### Time
 
 | | steps | wall time | CPU time |
 |---|---|---|---|
-| restia | 9 | 1.08 s | 1.08 s |
-| ngspice | 9 | 1.46 s | 1.43 s |
+| restia | 9 | 1.25 s | 1.25 s |
+| ngspice | 9 | 1.1 s | 1.08 s |
 
-restia's time over ngspice's is 0.738, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 2.37 when the pass began. restia's first step took 0.629 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
+restia's time over ngspice's is 1.14, from the wall times. Both were taken serially on one worker in this run, with the machine's 1-minute load average at 5.34 when the pass began. restia's first step took 0.771 s of its time, and it includes the one-time derivation of the symbolic noise model in the new process.
 
 ### Wider sweep
 
 From 180 to 620 fF, Rf re-tuned by restia; the sweep stopped because restia finds Z unstable at 640 fF, its numerical closed-loop limit along the sweep.
-Every point settled in its ngspice step run (largest tail 0.0013 % of the step).
+Every point settled in its ngspice step run (largest tail 0.013 % of the step).
 restia finds AB unstable and Z stable from 180 fF on.
-The thesis's noise (equation 2.88) has its least value at 500 fF in restia's complete model and at 520 fF in ngspice at restia's Rf, over the sweep and this wider one.
+The thesis's noise (equation 2.88) has its least value at 520 fF in restia's complete model and at 520 fF in ngspice at restia's Rf, over the sweep and this wider one.
 
 ![tia10_7pf](tia10_7pf.png)
