@@ -20,7 +20,7 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - medium
      - A complete two-port noise model, with the thesis's forms kept as named variants. C in tia10 is set for bandwidth.
      - the C sweep, both noise figures, both cases
-     - Met. The complete form is within 7.2 % of ngspice in both noise figures behind 50 pF and 14.3 % behind 7 pF (C sweep report, ``make sweep`` at caede6b, 2026-12-22).
+     - Met. The complete form is within 0.3 % of ngspice in both noise figures behind 50 pF and 1.7 % behind 7 pF (C sweep report, ``make sweep`` at 5d93ac2, 2026-12-22).
    * - R2
      - PSP reports overlap capacitance apart. For sg13_lv_nmos 1/0.13 um at 0.6 V the instance gives cgg of 0.36 fF and an AC run 1.60 fF.
      - high
@@ -128,7 +128,7 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - medium
      - ngspice's curve for the minimum is re-tuned against ngspice's own bandwidth, and the report gives each curve's depth beside the bandwidth error.
      - the C sweep
-     - Met. restia's bandwidth is at most 5.0 % off behind 50 pF, and restia's least C equals ngspice's for every noise figure of both cases (C sweep report, ``make sweep`` at caede6b, 2026-12-22).
+     - Met. restia's bandwidth is at most 0.2 % off, and restia's least C equals ngspice's for every noise figure of both cases (C sweep report, ``make sweep`` at 5d93ac2, 2026-12-22).
    * - R20
      - The noise row divides the band's output noise by the 10 kHz transimpedance, which falls inside the band. At x_ss_108_t85_bcs that gives 18.2 nA against 18.8 nA for the input-referred density integrated over the band.
      - medium
@@ -272,7 +272,7 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - medium
      - None yet. The sweep's gated range ends at 160 fF and tia10 uses 30 fF, and the pole study holds restia's poles to a transient step.
      - the wider sweep of the C sweep report (not gated), the pole study
-     - Open. On the mended sizes 5 of 60 wider points did not settle, from 1280 fF against restia's limit of 1380 fF (``make sweep`` at caede6b, 2026-12-22).
+     - Open. With cdg and cdd in the tables 4 of 59 wider points did not settle, from 1280 fF against restia's limit of 1360 fF, so the gap narrowed from 100 to 80 fF (``make sweep`` at 5d93ac2, 2026-12-22).
    * - B6
      - PSP's charge model is not reciprocal (stage one's nmos cgd 1.08 fF, cdg 106 fF), and the reciprocal model gave Z's dominant pair a decay rate of 3.01e7 /s against the step's 1.572e7 /s.
      - high

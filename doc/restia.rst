@@ -481,7 +481,7 @@ C sweep
 
 The study passes when, with the complete noise model, every figure is within 20 % of ngspice's first run at every step, and each noise figure's least C is within one step of ngspice's re-tuned curve. Equation 3.40 is judged the same way and reported. tests/test_c_sweep_study.py runs both cases in CI. After the gated range, a wider sweep goes on in the same steps until restia's Nyquist count finds Z unstable, and a step of photocurrent in ngspice checks each point.
 
-The C sweep report (in studies/c_sweep, written by ``make sweep`` at caede6b on 2026-12-22, on the sizes with Rf of 13 µm segments and Cf of 78 fF) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 5.0 % and its noise within 14.3 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (0.5 % and 3.3 % deep). The wider sweep puts the least noise of equation 2.88 at 780 fF in restia and 760 fF in ngspice behind 50 pF, and at 500 fF in restia and 520 fF in ngspice behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 620 fF. Behind 50 pF ngspice's step runs stop settling from 1280 fF, below restia's limit of 1380 fF (design review B5). The first run, at 0fd820f on the sizes with Rf of 20 µm segments and Cf of 47 fF, gave 6.2 % and 9.4 %, and unsettled steps from 1080 fF against restia's 1180 fF.
+The C sweep report (in studies/c_sweep, written by ``make sweep`` at 5d93ac2 on 2026-12-22, on the tables with the drain-row capacitances cdg and cdd) holds the figures, the CSV files and a plot of each case. The complete model passes both cases. restia's bandwidth is within 0.2 % and its noise within 1.7 % of ngspice at every step, and its least C equals ngspice's for every noise figure. Every noise curve has its least value at an end of the gated sweep, and both in-band curves are flat within the tolerance (0.5 % and 3.3 % deep). The wider sweep puts the least noise of equation 2.88 at 760 fF in restia and 780 fF in ngspice behind 50 pF, and at 520 fF in both behind 7 pF. Behind 7 pF the loop gain is unstable from 180 fF while Z stays stable up to 620 fF. Behind 50 pF ngspice's step runs stop settling from 1280 fF, below restia's limit of 1360 fF (design review B5). The run at caede6b, on tables without cdg and cdd, gave 5.0 % and 14.3 %, and restia's limit at 1380 fF.
 
 The report also gives, for each case, the time of restia's prediction of its nine steps, re-tuning of Rf included, against the time of ngspice's first run (.ac and .noise at restia's Rf) of the same steps. Because the study runs its steps in a pool of workers, both are timed in a separate pass of the same run, serially in one worker process started for it, with time.perf_counter for wall time and the CPU time beside it. The pass must reproduce each step's length and figures, and its time is not judged. In the run above (1-minute load averages of 2.1 and 2.9), restia took 1.12 s against ngspice's 1.58 s behind 50 pF (a ratio of 0.71), and 1.40 s against 1.40 s behind 7 pF (1.00). Of restia's time, 0.64 s and 0.90 s are its first step, which includes the one-time derivation of the symbolic noise model, so the ratio moves with that one cost. Every ngspice run there had one thread (design review B7).
 
