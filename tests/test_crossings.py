@@ -595,7 +595,7 @@ def test_states_worst_of_each(tmp_path):
     with open(sheet, newline="") as file:
         lines = list(csv.DictReader(file))
     assert len(lines) == 27
-    assert {"point": "slow", "state": "drawn_1u5", "peaking_db": "1.36", "bw_mhz": "23.0"} in lines
+    assert {"point": "slow", "state": "drawn_1u5", "peaking_db": "1.36", "bw_mhz": "23.0", "zt_dbohm": "98.31"} in lines
 
 
 def every_state(text):
@@ -654,16 +654,17 @@ def test_states_read_back(tmp_path):
     # the csv keeps the printed text of each figure, point by point in the order of the corners
     with open(sheet, newline="") as file:
         lines = list(csv.reader(file))
-    assert lines[0] == ["point", "state", "peaking_db", "bw_mhz"]
+    assert lines[0] == ["point", "state", "peaking_db", "bw_mhz", "zt_dbohm"]
     order = ["dark", "drawn_0u5", "drawn_1u0", "drawn_1u5", "drawn_2u0",
              "pushed_0u5", "pushed_1u0", "pushed_1u5", "pushed_2u0"]
     assert [line[:2] for line in lines[1:]] == [[point, state] for point in ("tt", "slow", "fast") for state in order]
-    assert lines[10:19] == [
+    assert [line[:4] for line in lines[10:19]] == [
         ["slow", "dark", "0.03", "14.1"], ["slow", "drawn_0u5", "0.06", "16.0"], ["slow", "drawn_1u0", "0.46", "19.5"],
         ["slow", "drawn_1u5", "1.36", "23.0"], ["slow", "drawn_2u0", "2.76", "27.5"],
         ["slow", "pushed_0u5", "0.02", "13.0"], ["slow", "pushed_1u0", "0.01", "12.1"],
         ["slow", "pushed_1u5", "0", "11.4"], ["slow", "pushed_2u0", "0", "10.8"],
     ]
+    assert {line[4] for line in lines[1:]} == {"98.31"}
 
 
 def test_states_in_the_dark_only(tmp_path):
@@ -677,8 +678,29 @@ def test_states_in_the_dark_only(tmp_path):
     assert "## Every state" not in text
     assert worst_rows(text) == {"dark": ["0.03", "slow", "12.5", "fast"]}
     with open(sheet, newline="") as file:
-        assert list(csv.reader(file))[1:] == [["tt", "dark", "0", "16.4"], ["slow", "dark", "0.03", "14.1"],
-                                              ["fast", "dark", "0", "12.5"]]
+        assert list(csv.reader(file))[1:] == [["tt", "dark", "0", "16.4", "98.31"],
+                                              ["slow", "dark", "0.03", "14.1", "98.31"],
+                                              ["fast", "dark", "0", "12.5", "98.31"]]
+
+
+def test_states_keep_each_transimpedance_in_its_own_place(tmp_path):
+    def lower(corner, text):
+        return text.replace("zt_drawn_1u5_dbohm = 98.31", "zt_drawn_1u5_dbohm = 97.12") if corner == "slow" else text
+    result, _, sheet = states(tmp_path, state_logs(tmp_path, lower))
+    assert result.returncode == 0, result.stderr
+    with open(sheet, newline="") as file:
+        lines = list(csv.DictReader(file))
+    lowered = [(line["point"], line["state"]) for line in lines if line["zt_dbohm"] == "97.12"]
+    assert lowered == [("slow", "drawn_1u5")]
+
+
+def test_states_without_a_transimpedance_fail(tmp_path):
+    def drop(corner, text):
+        return text.replace("zt_pushed_1u0_dbohm = 98.31\n", "") if corner == "fast" else text
+    result, markdown, sheet = states(tmp_path, state_logs(tmp_path, drop))
+    assert result.returncode != 0
+    assert "fast/run.log: no zt figure of pushed_1u0" in result.stderr
+    assert not markdown.exists() and not sheet.exists()
 
 
 def swap(first, second, name):

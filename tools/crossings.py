@@ -440,8 +440,10 @@ def crossings_table(config_path, values_path):
 
 # figures of each light state, read from the ac bench's run logs
 
-STATE_FIGURE = re.compile(r"^(peaking|bw)_(dark|(?:drawn|pushed)_\du\d)_(db|mhz) = (\S*)\s*$")
+STATE_FIGURE = re.compile(r"^(peaking|bw|zt)_(dark|(?:drawn|pushed)_\du\d)_(db|mhz|dbohm) = (\S*)\s*$")
 STATE_KINDS = {"peaking": ("db", "ac.peaking_lit_db", "largest"), "bw": ("mhz", "ac.bw_lit_mhz", "least")}
+# the transimpedance of each state goes into the table but is judged by no row of its own
+STATE_UNITS = {"peaking": "db", "bw": "mhz", "zt": "dbohm"}
 
 
 def read_state_log(path):
@@ -457,8 +459,8 @@ def read_state_log(path):
         if not match:
             continue
         kind, state, unit, text = match.groups()
-        if unit != STATE_KINDS[kind][0]:
-            raise CrossingsError(f"{path}: {kind}_{state}_{unit} is not in {STATE_KINDS[kind][0]}")
+        if unit != STATE_UNITS[kind]:
+            raise CrossingsError(f"{path}: {kind}_{state}_{unit} is not in {STATE_UNITS[kind]}")
         try:
             value = Decimal(text)
         except InvalidOperation:
@@ -495,7 +497,7 @@ def states_table(config_path, runs):
         if not figures:
             raise CrossingsError(f"{Path(runs) / name / 'run.log'}: no figure of any light state")
         here = {state for _, state in figures}
-        for kind in STATE_KINDS:
+        for kind in STATE_UNITS:
             lacking = sorted(state for state in here if (kind, state) not in figures)
             if lacking:
                 raise CrossingsError(f"{Path(runs) / name / 'run.log'}: no {kind} figure of {', '.join(lacking)}")
@@ -544,10 +546,11 @@ def states_table(config_path, runs):
                          f"| {cell('bw', found['bw', state, figure.where])} |")
     markdown = "\n".join(lines) + "\n"
 
-    table = [["point", "state", "peaking_db", "bw_mhz"]]
+    table = [["point", "state", "peaking_db", "bw_mhz", "zt_dbohm"]]
     for name in corners:
         for state in states:
-            table.append([name, state, found["peaking", state, name].text, found["bw", state, name].text])
+            table.append([name, state, found["peaking", state, name].text, found["bw", state, name].text,
+                          found["zt", state, name].text])
     return markdown, table, worst
 
 
