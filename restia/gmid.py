@@ -357,6 +357,16 @@ def inside(grid, value, name, unit, path):
     return float(min(max(value, grid[0]), grid[-1]))
 
 
+def inside_all(grid, values, name, unit, path):
+    """inside() over an array: the first value that is not a number or lies outside stops the lookup."""
+    values = np.asarray(values, dtype=float)
+    span = tolerance(grid)
+    bad = ~np.isfinite(values) | (values < grid[0] - span) | (values > grid[-1] + span)
+    if bad.any():
+        inside(grid, float(values.flat[int(np.argmax(bad.ravel()))]), name, unit, path)
+    return np.clip(values, grid[0], grid[-1])
+
+
 def bracket(grid, value, name, unit, path):
     """Neighbouring grid points of value and their weights; value must lie within the grid."""
     value = inside(grid, value, name, unit, path)
@@ -554,6 +564,55 @@ class Table:
         if upper == start or ratios[upper] == gmid:
             return float(dense[upper])
         return float(brentq(lambda vgs: ratio(vgs) - gmid, dense[upper - 1], dense[upper], xtol=1e-12))
+
+    def points(self, it, il, iw, column, vds, vgs, fingers):
+        """point() over arrays of VDS and VGS."""
+        value = np.exp(self.spline(it, il, iw, column).ev(vds, vgs))
+        if fingers == FINGERS:
+            return value
+        terms = self.fingers[it, il, iw]
+        overlap, junction = (np.interp(vds, self.drain_voltages, terms[:, part]) for part in (0, 1))
+        if column in OVERLAPS:
+            value = value + OVERLAPS[column] * overlap * (FINGERS / fingers - 1)
+        if column == JUNCTION and fingers % 2:
+            value = value * (1 + junction / fingers)
+        return value
+
+    def place(self, l, w, temp, fingers):
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise TableError(f"a finger count of {fingers!r} is not a whole number of at least 1")
+        temps = bracket(self.temperatures, temp, "temperature", "C", self.path)
+        il = on_grid(self.lengths, l, "L", "um", self.path)
+        iw = on_grid(self.widths, w, "finger width w", "um", self.path)
+        return temps, il, iw
+
+    def values(self, column, *, l, w, vds, vgs, temp, fingers=FINGERS):
+        """value() at arrays of VDS and VGS, for one L, finger width, temperature and finger count."""
+        if column not in COLUMNS:
+            raise TableError(f"unknown column {column!r}; arrays are read of {', '.join(COLUMNS)}")
+        temps, il, iw = self.place(l, w, temp, fingers)
+        vds = inside_all(self.drain_voltages, vds, "VDS", "V", self.path)
+        vgs = inside_all(self.gate, vgs, "VGS", "V", self.path)
+        vds, vgs = np.broadcast_arrays(vds, vgs)
+        total = np.zeros(vds.shape)
+        for it, weight in temps:
+            total += weight * self.points(it, il, iw, column, vds, vgs, fingers)
+        return total
+
+    def drain_current(self, *, l, w, vds, vgs, temp):
+        """id per um at arrays of VDS and VGS, with its slopes in VDS and VGS from the same spline."""
+        temps, il, iw = self.place(l, w, temp, FINGERS)
+        vds = inside_all(self.drain_voltages, vds, "VDS", "V", self.path)
+        vgs = inside_all(self.gate, vgs, "VGS", "V", self.path)
+        vds, vgs = np.broadcast_arrays(vds, vgs)
+        current, by_drain, by_gate = (np.zeros(vds.shape) for _ in range(3))
+        for it, weight in temps:
+            spline = self.spline(it, il, iw, "id")
+            value = weight * np.exp(spline.ev(vds, vgs))
+            current += value
+            by_drain += value * spline.ev(vds, vgs, dx=1)
+            by_gate += value * spline.ev(vds, vgs, dy=1)
+        return current, by_drain, by_gate
 
     def value(self, column, *, l, w, vds, temp, gmid=None, vgs=None, fingers=FINGERS):
         if column not in COLUMNS + DERIVED:
