@@ -150,12 +150,12 @@ def toml_value(value):
     raise CrossingsError(f"cannot write {value!r} as TOML")
 
 
-def crossings_config(config_path):
+def new_points(config_path):
+    """The configuration's corners, and each point of the product of the ranges that none of them holds."""
     files = read_config(config_path)
     corners = read_corners(files)
     if "tt" not in corners:
         raise CrossingsError(f"{config_path}: no corner named tt among {', '.join(corners) or 'none'}")
-    params = corners["tt"].get("params", {})
     held = {key_of(corner) for corner in corners.values()}
 
     points = []
@@ -166,6 +166,12 @@ def crossings_config(config_path):
         if name in corners:
             raise CrossingsError(f"{config_path}: corner {name} exists but is not the point it names")
         points.append((name, process, vdd, temp, passives))
+    return corners, points
+
+
+def crossings_config(config_path):
+    corners, points = new_points(config_path)
+    params = corners["tt"].get("params", {})
 
     lines = [f"# written by tools/crossings.py from {config_path}",
              f"include = {toml_value(str(config_path))}",
