@@ -339,12 +339,13 @@ def device_parts(corner, table, stage, vin, vout, weight):
     return parts
 
 
-def predict_offset(design, corner, table=None):
+def predict_offset(design, corner, table=None, nodes=None, ref=None):
     """out - ref from the mismatch of every device, with each device's share.
 
     A stage's current error e (over its input gm) moves the closed loop's out by
     e1 A/(1 + A), e2 A2 A3/(1 + A) and e3 A3/(1 + A), where A = A1 A2 A3, and ref by
-    eR AR/(1 + AR) of the diode-connected replica.
+    eR AR/(1 + AR) of the diode-connected replica. nodes [in, n1, n2, out] and ref, when
+    given, are taken as the operating point instead of solving it again.
     """
     record = sizes.of(design)
     stages, replica = record.stages, record.replica
@@ -353,8 +354,8 @@ def predict_offset(design, corner, table=None):
         for device, width in ((bias.NMOS, stage.nmos_w), (bias.PMOS, stage.pmos_w), (bias.PMOS, stage.diode_w)):
             table.unit(device, stage.l, width)
 
-    nodes = bias.closed_loop(corner, stages)
-    ref = replica_point(corner, replica)
+    nodes = bias.closed_loop(corner, stages) if nodes is None else list(nodes)
+    ref = replica_point(corner, replica) if ref is None else ref
 
     gains = [small.gm / small.g_out for small in (bias.small_signal(corner, stage, vin, vout)
                                                    for stage, vin, vout in zip(stages, nodes, nodes[1:]))]
