@@ -9,7 +9,7 @@ from pathlib import Path
 from restia import abdeck, bias, cedge, closedloop, csweep, fit, gmid, models, openloop, parasitics, poles
 import numpy as np
 
-from restia import abdeck, bias, closedloop, csweep, fit, gmid, mismatch, openloop, poles
+from restia import abdeck, bias, closedloop, csweep, fit, gmid, mismatch, openloop, poles, predict
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
@@ -105,6 +105,34 @@ def offset(arguments):
         pooled = np.concatenate(list(offsets.values()))
         print(f"ngspice pooled: {len(pooled)} samples, 3 sigma {mismatch.SIGMAS * pooled.std(ddof=1) * 1e3:.3f} mV; "
               f"restia over ngspice {result.three_sigma / (mismatch.SIGMAS * pooled.std(ddof=1)):.3f}")
+
+
+def predicted(arguments):
+    started = time.perf_counter()
+    prediction = predict.evaluate(arguments.sizes, arguments.config, arguments.parasitics)
+    table = predict.worst(prediction.rows, arguments.config)
+    if arguments.out:
+        try:
+            predict.write_csv(prediction, arguments.out / "predicted.csv")
+            predict.write_states_csv(prediction, arguments.out / "states.csv")
+        except OSError as error:
+            raise predict.PredictError(f"{error.filename}: cannot be written ({error.strerror})")
+    print(f"{'row':16} {'worst point':20} {'value':>11} {'unit':6} {'limit':16} margin")
+    for entry in table:
+        limit = entry["limit"] + (" stretch" if entry["stretch"] else "")
+        if entry["where"] is None:
+            print(f"{entry['row']:16} not predicted ({entry['figure']}){'':10} {limit}")
+            continue
+        share = "" if entry["margin_pct"] is None else f" ({entry['margin_pct']:.1f} %)"
+        print(f"{entry['row']:16} {entry['where']:20} {entry['value']:11.5g} {entry['unit']:6} {limit:16} "
+              f"{entry['margin']:.4g} {entry['unit']}{share}")
+    seconds = prediction.seconds
+    elapsed = time.perf_counter() - started
+    print(f"{len(prediction.points)} points in {len(predict.STATES)} light states: {elapsed:.2f} s, of which the DC "
+          f"solve {seconds['dc']:.2f} s, loading the tables {seconds['tables']:.2f} s and the rppd runs "
+          f"{seconds['passives']:.2f} s")
+    if arguments.out:
+        print(f"wrote {arguments.out / 'predicted.csv'} and {arguments.out / 'states.csv'}")
 
 
 def stamp():
@@ -309,6 +337,20 @@ def parser():
     spread.add_argument("--samples-block", type=int, default=60, help="copies of the cell a seed (default: 60)")
     spread.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3], help="seeds of the block's runs")
     spread.set_defaults(run=mismatch_table)
+
+    every = commands.add_parser("predict", help="every row of the configuration at every point and light state",
+                                description="Solves the operating point of the stages and the replica from the "
+                                            "tables, in the dark and at each photocurrent of the ac bench, and "
+                                            "predicts every row of the configuration at its corners and at every "
+                                            "point of the product of its ranges, as make crossings runs them. "
+                                            "Prints each row's worst point and its margin.")
+    every.add_argument("sizes", type=Path, help="sizes file, e.g. design/tia10/sizes.toml")
+    every.add_argument("--config", type=Path, default=predict.CONFIG,
+                       help=f"signoff configuration (default: {predict.CONFIG})")
+    every.add_argument("--parasitics", type=Path, default=predict.PARASITICS,
+                       help=f"node and coupling capacitances (default: {predict.PARASITICS})")
+    every.add_argument("--out", type=Path, metavar="DIR", help="folder for predicted.csv and states.csv")
+    every.set_defaults(run=predicted)
     return main
 
 
@@ -321,7 +363,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
-            mismatch.MismatchError, cedge.EdgeError, SizesError, SpiceError,
+            mismatch.MismatchError, cedge.EdgeError, predict.PredictError, SizesError, SpiceError,
             ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1

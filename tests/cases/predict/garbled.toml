@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[corner]
+name = "tt"
+process = "tt"

@@ -1,0 +1,17 @@
+# a corner whose process has no tables
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {cpd = 50e-12, cload = 100e-15}
+
+[[corner]]
+name = "other_kit"
+process = "nokit"
+vdd = 1.2
+temp = 27
+params = {cpd = 50e-12, cload = 100e-15}
