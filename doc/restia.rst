@@ -502,3 +502,41 @@ A figure passes when restia over ngspice lies within 0.97 to 1.03, the ends incl
 The first run (Models against ngspice report, ``make models JOBS=2`` at 569b4aa, 2026-12-22, 13 s on two workers) has restia's figures from the tables last changed at 7385548. It misses 3 % on 37 of 70 figures. The transimpedance is within 0.09 % and the noise density within +1.8 % at every corner of both sizes files. The transimpedance at 10 kHz is close to Rf, whose resistance restia takes from ngspice runs of one rppd segment. restia's gain and both −3 dB frequencies are low everywhere. For the drawn sizes the gain ratio is 0.935 to 0.987, the open-loop −3 dB frequency 0.957 to 0.987 and the closed-loop one 0.943 to 0.986, except at ff_hot, where the gain ratio is 0.836 and the closed-loop bandwidth 0.844. With L = 2 um the ratios are 0.936 to 0.986, 0.943 to 0.982 and 0.917 to 0.952, and 0.758 and 0.795 at ff_hot. At ff_hot the tables give 197.6 uS for stage one's nmos gds where ngspice's .op gives 155.3 uS, 27 % high, at nodes that agree within 0.2 mV. Stage one sits near 0.57 V there, between the tables' drain voltages of 0.3 and 0.6 V.
 
 The run on the tables of the finer drain axis, with cdg, cdd and the finger-count terms (Models against ngspice report, ``make models JOBS=2`` at c081a92, 2026-12-22, 20 s on two workers), meets 3 % on all 70 figures. For the drawn sizes the ratios are 0.9994 to 1.0006 on the gain, 1.0003 to 1.0009 on the open-loop −3 dB frequency, 0.9993 to 1.0005 on the closed-loop one and 1.0005 to 1.0013 on the noise density. With L = 2 um they are 0.9999 to 1.0004, 1.0006 to 1.0008, 1.0001 to 1.0004 and 1.0022 to 1.0042. At ff_hot the tables give 155.32 uS for stage one's nmos gds against ngspice's 155.33 uS.
+
+Prediction at every point
+-------------------------
+
+``python -m restia predict SIZES`` predicts every row of the configuration (signoff/tia10.toml by default) at every point that ``make crossings`` runs: the configuration's corners, then each point of the product of the ranges that none of them holds, named and ordered as tools/crossings.py names them, 63 points for tia10. restia/predict.py takes the points from that tool's ``new_points``, so that both lists are one. Rf is the rppd chain at the point's res corner and temperature, from one ngspice run of a segment for each pair of them (at most nine), C and Cf are the cmim at its cap corner, cpd and cload come from its params, and the wiring is that of design/tia10/parasitics.toml carried to the sizes. A point whose process has no tables, or whose temperature lies outside them, stops the command with a message that names the point, and so does a configuration that cannot be read. ``--out DIR`` writes predicted.csv, in the columns of signoff's spec/values.csv without the netlist, and states.csv with the three ac figures of every point and state.
+
+The operating point is solved in the dark and in the eight lit states of the ac bench, 0.5, 1, 1.5 and 2 uA drawn out of in or pushed into it. Photocurrent drawn out of in is sourced by stage three through Rf, so out − in equals the current times Rf's DC resistance, and stage three's output carries that current. All points of one process and temperature are solved at once, in every state, by Newton steps on the four node voltages. The slopes come from the derivative of the same id spline that the lookups read (``gmid.Table.drain_current``), and a step is cut to 0.1 V. The replica's ref is found by Newton steps kept inside a bisection bracket. tests/test_predict.py holds the nodes to the bisections of restia/bias.py within 1 µV, in the dark and in two lit states with Rf's term added to the bisection.
+
+Each state's transimpedance at 10 kHz, −3 dB frequency and peaking are read from ``loop.transimpedance`` at that state's small-signal values on the ac bench's grid (100 points a decade from 1 kHz to 1 GHz), as in ``closedloop.predict``. The ac bench marks a state unstable, with a peaking of 99 dB, when its response to a 5 ns kick from 0.5 to 0.6 us is above a tenth of its first swing. restia computes that response, and the step bench's tail, from the poles and residues of the whole closed loop's nodal matrix G + sC, whose poles equal those of ``loop.polynomials``. The tail is out's peak-to-peak from 1.5 to 2 us after a step at 100 ns, over the settled step, for 1 and 2 uA in either sense at that state's operating point. The noise figures are those of the noise bench in the dark: the output noise from 1 kHz to 10 MHz over |Z(10 kHz)| (``noise.specification_noise``), and the input-referred density integrated over the same band at 200 points a decade. The offset at every corner is out − ref in the dark, the supply current sums the pmos and diode currents of the three stages and the replica, and the decision swing is the smaller of the rise of out under 1 uA drawn and its fall under 1 uA pushed. The offset's 3σ is predicted at tt alone, by ``mismatch.predict_offset`` at the operating point solved here.
+
+.. list-table:: Rows formed from the states
+   :header-rows: 1
+
+   * - Figure
+     - Rows
+     - Value at a point
+   * - ac.zt_dbohm
+     - transimpedance
+     - the lesser of the dark state and 1 uA drawn
+   * - ac.bw_mhz
+     - bandwidth
+     - the lesser of the dark state and 1 uA drawn
+   * - ac.peaking_db
+     - peaking
+     - the greater of the dark state and 1 uA drawn
+   * - ac.bw_lit_mhz
+     - bandwidth_lit
+     - the least of the eight lit states
+   * - ac.peaking_lit_db
+     - peaking_lit
+     - the greatest of the eight lit states
+   * - step.tail_pct
+     - stability
+     - the greatest of the four steps
+
+The command prints, for each row, the worst point, its value, the limit and the margin in the row's unit and in percent of the limit, the first of equal values winning. A row with both bounds is judged against the nearer one. The area row is measured on the layout and is printed as not predicted.
+
+On one core (``taskset``, one BLAS thread, at 4f473a0, 2026-12-22) the command took 4.0 s over the 63 points and nine states, 5.0 s with Python's start. Of that, reading the tables of the five processes took 1.7 s and the first use of the symbolic noise model about 0.7 s, both once in a process. A second evaluation in the same process took 1.4 s, of which the DC solve took 0.26 s, the ac figures 0.32 s, the poles and time responses 0.24 s and the noise 0.53 s. On the same core ``bias.closed_loop`` took 1.07 s for the dark state of one point, which puts its bisections at about 10 minutes for the 567 states.
