@@ -650,10 +650,13 @@ def evaluate(sizes, config=CONFIG, parasitics=PARASITICS, points=None, c=None, f
     for point in every:
         groups.setdefault((point.process, point.temp), []).append(point)
     solved = {}
-    for (process, _), group in groups.items():
+    for (process, temp), group in groups.items():
         tables_of = tuple(gmid.load(device, process, tables) for device in (bias.NMOS, bias.PMOS))
         lap("tables")
-        result = solve(tables_of, sizes, group, np.array([resistors[point.name].resistance for point in group]))
+        try:
+            result = solve(tables_of, sizes, group, np.array([resistors[point.name].resistance for point in group]))
+        except gmid.TableError as error:
+            raise PredictError(f"{sizes.path} at {process}, {temp:g} C: {error}")
         for index, point in enumerate(group):
             solved[point.name] = (result, index)
         lap("dc")
