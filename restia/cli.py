@@ -6,10 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-from restia import abdeck, bias, cedge, closedloop, csweep, fit, gmid, models, openloop, parasitics, poles
 import numpy as np
 
-from restia import abdeck, bias, closedloop, csweep, fit, gmid, mismatch, openloop, poles, predict
+from restia import (abdeck, bias, cedge, closedloop, csweep, fit, gmid, mismatch, models, openloop, parasitics,
+                    poles, predict)
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
