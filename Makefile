@@ -19,7 +19,7 @@ PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
 .PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables mismatch sweep \
-	poles models parasitics cedge
+	poles models parasitics cedge predict
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff
@@ -163,6 +163,20 @@ models: build/tia10.spice build/models/tia10_l2/tia10.spice | $(VENV_STAMP)
 parasitics: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 	signoff extract signoff/tia10.toml tia10
 	$(PYTHON) -m restia parasitics build/extracted/tia10.spice $(SIZES) --out design/tia10/parasitics.toml
+
+# restia's prediction held to a crossings run made here, both timed on one core, outside CI; writes studies/predict
+predict: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
+	@mkdir -p build/predict
+	$(PYTHON) tools/crossings.py config signoff/tia10.toml build/predict/crossings.toml
+	@echo "signoff run build/predict/crossings.toml --only spec -j 1 (output in build/predict/signoff.log)"
+	@signoff run build/predict/crossings.toml --only spec -j 1 --out build/predict/signoff \
+		>build/predict/signoff.log 2>&1; test $$? -le 1
+	$(PYTHON) tools/crossings.py states build/predict/crossings.toml build/predict/signoff/spec/ac \
+		build/predict/states.md --csv build/predict/states.csv
+	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m restia predict $(SIZES) --out studies/predict \
+		--against build/predict/signoff/spec/values.csv --states build/predict/states.csv \
+		--signoff-log build/predict/signoff.log --cedge studies/predict/c_edge.csv \
+		--crossings-run "make predict at $$(git rev-parse --short HEAD), $$(date -u +%F)"; test $$? -le 1
 
 test: setup
 	$(PYTHON) -m pytest -q -n 2 --dist loadgroup $(TESTS)

@@ -437,3 +437,57 @@ def write(result, limits, out, command, stamp):
               f"C in fF at cap_{result.corner.get('cap', 'typ')}")
     (out / "c_edge.md").write_text("\n".join(report(result, limits, command, stamp)))
     return out / "c_edge.csv", out / "c_edge.md"
+
+
+# restia against the committed sweep
+
+def spice_rows_at(grid, c_ff):
+    """The peaking rows of ngspice's sweep at c_ff, each state's peaking interpolated linearly in C."""
+    capacitances = sorted(grid)
+    if not capacitances[0] <= c_ff <= capacitances[-1]:
+        raise EdgeError(f"{c_ff:g} fF lies outside the sweep ({capacitances[0]:g} to {capacitances[-1]:g} fF)")
+    return rows_of({state: float(np.interp(c_ff, capacitances, [grid[c][state]["peaking_db"] for c in capacitances]))
+                    for state in STATES})
+
+
+def against_text(evaluate, sizes, sweep_csv, config, point=POINT, step_ff=2.0):
+    """Markdown of restia's edges and 2C's rows against ngspice's sweep in sweep_csv, and the figures behind it."""
+    limits = limits_of(config)
+    limit = limits["peaking_lit"]
+    grid = read_csv(sweep_csv)
+    spice = spice_edges(grid, limit)
+    top = max(grid)
+    found = restia_edges(evaluate, sizes, spice, limit, point, step_ff, top)
+
+    drawn = sizes_file.of(sizes).c
+    cap = corner_of(config, point).get("cap", "typ")
+    double_ff = 2 * bias.cmim(drawn.w, drawn.l, cap) * 1e15
+    restia_rows = rows_of(restia_peakings(evaluate, sizes, double_ff * 1e-15, point))
+    spice_rows = spice_rows_at(grid, double_ff)
+
+    lines = [f"restia's peaking of every state at {point} along C from 0 to {top:g} fF in {step_ff:g} fF steps, "
+             f"with only C changed, against ngspice's sweep in {sweep_csv} (the ac bench on the RC-extracted "
+             f"netlist). The edge is the C at which a state's peaking first rises past {limit:g} dB.", "",
+             "| state | ngspice's edge | restia's edge | restia less ngspice |", "|---|---|---|---|"]
+    for state in STATES:
+        error = found.errors[state]
+        lines.append(f"| {state} | {edge_text(spice[state], top)} | {edge_text(found.edges[state], top)} "
+                     f"| {'' if error is None else f'{error:+.1f} fF'} |")
+    inside = [error for error in found.errors.values() if error is not None]
+    if inside:
+        largest = max(inside, key=abs)
+        lines += ["", f"Where both edges lie in the sweep restia's is {min(inside):+.1f} to {max(inside):+.1f} fF "
+                      f"from ngspice's, at most {abs(largest):.1f} fF."]
+    restia_broken, spice_broken = breaks(restia_rows, limits), breaks(spice_rows, limits)
+    lines += ["", f"Twice the drawn C is {double_ff:.2f} fF at cap_{cap}. ngspice's figures there are interpolated "
+                  f"between the sweep's steps.", "",
+              "| row | limit | restia at 2C | ngspice at 2C |", "|---|---|---|---|"]
+    for row in ROWS:
+        lines.append(f"| {row} | {limits[row]:g} dB | {restia_rows[row]:.3f} dB | {spice_rows[row]:.3f} dB |")
+    verdict = "the same" if restia_broken == spice_broken else "not the same"
+    lines += ["", f"restia predicts that 2C breaks {', '.join(restia_broken) or 'no row'}, and ngspice's sweep "
+                  f"breaks {', '.join(spice_broken) or 'no row'}: {verdict}."]
+    figures = {"errors": found.errors, "restia_edges": found.edges, "spice_edges": spice,
+               "double_ff": double_ff, "restia_rows": restia_rows, "spice_rows": spice_rows,
+               "same_break": restia_broken == spice_broken}
+    return "\n".join(lines), figures

@@ -1,13 +1,16 @@
 import argparse
 import datetime
 import os
+import re
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 import numpy as np
 
+from restia import against as against_module
 from restia import (abdeck, bias, cedge, closedloop, csweep, fit, gmid, mismatch, models, openloop, parasitics,
                     poles, predict)
 from restia.sizes import SizesError
@@ -109,6 +112,8 @@ def offset(arguments):
 
 def predicted(arguments):
     started = time.perf_counter()
+    if arguments.against and not (arguments.states and arguments.out):
+        raise predict.PredictError("--against needs --states, signoff's states table of the same run, and --out")
     prediction = predict.evaluate(arguments.sizes, arguments.config, arguments.parasitics)
     table = predict.worst(prediction.rows, arguments.config)
     if arguments.out:
@@ -133,6 +138,47 @@ def predicted(arguments):
           f"{seconds['passives']:.2f} s")
     if arguments.out:
         print(f"wrote {arguments.out / 'predicted.csv'} and {arguments.out / 'states.csv'}")
+    if arguments.against:
+        return against(arguments, prediction, elapsed)
+
+
+def spec_seconds(log):
+    """signoff's own time of the spec group, from the log of its run."""
+    try:
+        text = Path(log).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise predict.PredictError(f"{log}: cannot be read ({error})")
+    found = re.findall(r"^(?:PASS|FAIL|OPEN)\s+spec\s+.*, (\d+(?:\.\d+)?) s$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise predict.PredictError(f"{log}: {len(found)} lines give the spec group's time, not one")
+    return float(found[0])
+
+
+def against(arguments, prediction, elapsed):
+    sections = {}
+    if arguments.signoff_log:
+        spent = spec_seconds(arguments.signoff_log)
+        sections["Time"] = (
+            f"restia predict took {elapsed:.1f} s over {len(prediction.points)} points and "
+            f"{len(predict.STATES)} light states, the DC solve {prediction.seconds['dc']:.2f} s of it, and signoff's "
+            f"spec run over the same points took {spent:.0f} s by its own count ({arguments.signoff_log}), "
+            f"so restia took {elapsed / spent:.4f} of signoff's time. Both ran in the same `make predict`, one "
+            f"after the other, each on one core.")
+    if arguments.cedge:
+        text, _ = cedge.against_text(predict.evaluate, arguments.sizes, arguments.cedge, arguments.config)
+        sections["Peaking against C at the worst lit crossing"] = text
+    with tempfile.TemporaryDirectory() as folder:
+        config = Path(folder) / "crossings.toml"
+        try:
+            config.write_text(predict.crossings().crossings_config(arguments.config)[0])
+        except predict.crossings().CrossingsError as error:
+            raise predict.PredictError(str(error))
+        status = against_module.run_against(arguments.out / "predicted.csv", arguments.out / "states.csv",
+                                            arguments.against, arguments.states, config, arguments.out,
+                                            design=str(arguments.sizes), run=arguments.crossings_run,
+                                            sections=sections)
+    print(f"restia predict --against: {'pass' if status == 0 else 'miss'}, see {arguments.out / 'report.md'}")
+    return status
 
 
 def stamp():
@@ -350,6 +396,16 @@ def parser():
     every.add_argument("--parasitics", type=Path, default=predict.PARASITICS,
                        help=f"node and coupling capacitances (default: {predict.PARASITICS})")
     every.add_argument("--out", type=Path, metavar="DIR", help="folder for predicted.csv and states.csv")
+    every.add_argument("--against", type=Path, metavar="VALUES",
+                       help="signoff's spec/values.csv of a crossings run, to hold the prediction to")
+    every.add_argument("--states", type=Path, metavar="STATES",
+                       help="with --against: the light states' table of the same run, as tools/crossings.py writes it")
+    every.add_argument("--crossings-run", metavar="TEXT",
+                       help="with --against: the crossings run named by command, date and commit")
+    every.add_argument("--signoff-log", type=Path, metavar="LOG",
+                       help="with --against: signoff's log of that run, for the time of its spec group")
+    every.add_argument("--cedge", type=Path, metavar="CSV",
+                       help="with --against: ngspice's sweep of C at the worst lit crossing (studies/predict/c_edge.csv)")
     every.set_defaults(run=predicted)
     return main
 
@@ -360,11 +416,12 @@ def main(argv=None):
         print(f"restia {arguments.command}: --jobs must be at least 1", file=sys.stderr)
         return 2
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
             mismatch.MismatchError, cedge.EdgeError, predict.PredictError, SizesError, SpiceError,
             ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    # a study that ran and missed returns 1
+    return status if isinstance(status, int) else 0
