@@ -243,3 +243,40 @@ def test_report_gives_each_edge_and_what_2c_breaks():
     assert "| dark | 0.00 | 0.20 |" in text and "| 100.0 fF |" in text and "| 55.6 fF |" in text
     assert "| peaking_lit | 1 dB | 0.360 dB | 1.250 dB | -0.250 dB |" in text
     assert "2C breaks peaking_lit by 0.250 dB." in text
+
+
+# restia against the committed sweep
+
+def sweep_csv(path, slopes, grid=(0, 40, 80, 120, 160)):
+    lines = ["# a hand-made sweep whose peaking rises by slopes[state] dB a fF", "C_fF,state,peaking_db,bw_mhz,zt_dbohm"]
+    lines += [f"{c},{state},{slopes[state] * c:.6f},20,94" for c in grid for state in cedge.STATES]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_spice_rows_between_two_steps(tmp_path):
+    slopes = dict.fromkeys(cedge.STATES, 0.0) | {"dark": 1 / 200, "drawn_1u0": 1 / 100, "drawn_2u0": 1 / 40}
+    grid = cedge.read_csv(sweep_csv(tmp_path / "sweep.csv", slopes))
+    assert cedge.spice_rows_at(grid, 54.0) == {"peaking": exact(0.54, 1e-6), "peaking_lit": exact(1.35, 1e-6)}
+    with pytest.raises(cedge.EdgeError, match=r"170 fF lies outside the sweep \(0 to 160 fF\)"):
+        cedge.spice_rows_at(grid, 170.0)
+
+
+@pytest.mark.parametrize("restia_lit, same", [(1 / 40, True), (1 / 80, False)])
+def test_against_text_gives_the_edges_and_2c(tmp_path, restia_lit, same):
+    # ngspice reaches 1 dB at 40 fF on drawn_2u0; twice the drawn C (54.16 fF at bcs) then breaks peaking_lit
+    spice_slopes = dict.fromkeys(cedge.STATES, 1 / 400) | {"drawn_2u0": 1 / 40}
+    restia_slopes = dict.fromkeys(cedge.STATES, 1 / 400) | {"drawn_2u0": restia_lit}
+    text, figures = cedge.against_text(stand_in(restia_slopes, []), SIZES,
+                                       sweep_csv(tmp_path / "sweep.csv", spice_slopes), CONFIG, step_ff=4.0)
+    assert figures["double_ff"] == exact(2 * bias.cmim(4.42, 4.42, "bcs") * 1e15)
+    assert figures["spice_edges"]["drawn_2u0"] == cedge.Edge(exact(40.0, 1e-9), "inside")
+    assert figures["spice_rows"]["peaking_lit"] == exact(figures["double_ff"] / 40, 1e-6)
+    assert figures["same_break"] is same
+    if same:
+        assert abs(figures["errors"]["drawn_2u0"]) < 1e-9
+        assert "restia predicts that 2C breaks peaking_lit, and ngspice's sweep breaks peaking_lit: the same." in text
+    else:
+        assert figures["errors"]["drawn_2u0"] == exact(40.0, 1e-9)
+        assert "restia predicts that 2C breaks no row, and ngspice's sweep breaks peaking_lit: not the same." in text
+    assert "| drawn_2u0 | 40.0 fF |" in text

@@ -35,6 +35,8 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make models` | runs restia's open and closed loop against ngspice at the seven corners for the drawn sizes and for L = 2 um, outside CI, and writes studies/models (`JOBS=2` limits the workers) |
 | `make parasitics` | extracts build/tia10.gds with `signoff extract` and writes its node and coupling capacitances to design/tia10/parasitics.toml, outside CI |
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md and, for each light state of the ac bench, build/crossings/states.md |
+| `make cedge` | sweeps C from 0 to 160 fF at x_ss_108_m40_bcs on the extracted block with the ac bench, outside CI, and writes studies/predict/c_edge.csv and c_edge.md (about 1 minute on 2 cores) |
+| `make predict` | runs signoff's spec group over the crossings on one core, then `restia predict --against` on its figures, outside CI, and writes studies/predict/report.md with both times |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
 
@@ -58,6 +60,9 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 | `poles CASE` | finds the window of C where AB is unstable and Z stable, and compares restia's dominant poles there with a fitted ngspice step and its loop gain with a simulated one, writing studies/poles |
 | `models SIZES NETLIST ...` | runs `openloop` and `closedloop` at the seven corners of the specification for each sizes file and its netlist, and writes report.md and models.csv under studies/models with each figure's ratio to ngspice at 3 % |
 | `closedloop SIZES NETLIST` | predicts the transimpedance, its −3 dB frequency and the output noise of the TIA and runs ngspice .ac and .noise on the netlist, printing both; `--parasitics FILE` adds the wiring of an extraction to restia's side |
+| `predict SIZES` | solves the operating point of the stages and the replica in the dark and at the eight photocurrents of the ac bench and predicts every row at every point of `make crossings`, printing each row's worst point and margin; `--out DIR` writes the figures |
+| `predict SIZES --out DIR --against VALUES --states STATES` | holds that prediction to signoff's values.csv and light-state table of a crossings run, and writes report.md and compared.csv into DIR; exit 1 on a miss |
+| `cedge NETLIST` | runs the ac bench on an extracted netlist with only C changed, from 0 to 160 fF, and writes each light state's 1 dB edge |
 | `parasitics NETLIST SIZES --out FILE` | reads the node and coupling capacitances of in, n1, n2, out and ref from an RC-extracted netlist and writes them with the sizes they came from |
 
 The tables, the lookup, the models and the stability limits are described in restia reference, and the noise models in restia noise (both in doc/).
