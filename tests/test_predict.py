@@ -286,3 +286,15 @@ def test_the_command_prints_a_line_per_row(tmp_path):
         written = list(csv.reader(file))
     assert written[0] == ["row", "where", "value", "unit"]
     assert ["offset", "tt"] == written[[line[0] for line in written].index("offset")][:2]
+
+
+@pytest.mark.parametrize("point", POINTS)
+def test_swing_is_the_smaller_sense_and_near_rf_times_1ua(prediction, sizes, point):
+    out = {state: prediction.nodes[point, state][3] for state in ("dark", "drawn_1u0", "pushed_1u0")}
+    rise, fall = out["drawn_1u0"] - out["dark"], out["dark"] - out["pushed_1u0"]
+    assert rise != fall
+    assert figure(prediction, point, "swing_mv") == pytest.approx(min(rise, fall) * 1e3, rel=1e-12, abs=0)
+
+    # by hand: out moves by 1 uA times Rf, less what the loop's finite gain leaves at in
+    rf = prediction.tias[point, "dark"].feedback.rf
+    assert figure(prediction, point, "swing_mv") == pytest.approx(1e-6 * rf * 1e3, rel=0.01, abs=0)
