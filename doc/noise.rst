@@ -47,12 +47,12 @@ and the output per injected current is the second row of its inverse. The transi
 
    S_out = |(Y_T⁻¹)₂₁·h_in + (Y_T⁻¹)₂₂·h_out|² · S
 
-so the two port currents of one source stay correlated. The output PSDs of the sources add, and the input-referred PSD is S_out/|Z|². The PSD means something only where the closed loop is stable, which restia/loop.py decides.
+so the two port currents of one source stay correlated. The output PSDs of the sources add, and the input-referred PSD is S_out over the squared magnitude of Z. The PSD means something only where the closed loop is stable, which restia/loop.py decides.
 
 Forms
 -----
 
-``spectrum(receiver, frequency, form)`` returns the output PSD of each source, the transimpedance and the input-referred PSD. The thesis's input-referred forms are carried to the output by |Z|² of the closed loop, as its equation 2.88 does.
+``spectrum(receiver, frequency, form)`` returns the output PSD of each source, the transimpedance and the input-referred PSD. The thesis's input-referred forms are carried to the output by the squared magnitude of the closed loop's Z, as its equation 2.88 does.
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,7 @@ Mismatch
 
 ``python -m restia mismatch`` (``make mismatch``) measures the sigma of the threshold voltage and of the current factor of a unit finger (one finger of width w at length l, ng = 1) for sg13_lv_nmos and sg13_lv_pmos at every length and finger width of the gm/ID tables, and writes tables/mismatch.csv. The kit switches mismatch on through the sections mos_tt_mismatch and the like of cornerMOSlv.lib, in which every instance of sg13_lv_nmos or sg13_lv_pmos draws its own delvto and factuo (σ of 3.9 mV·um and 0.5 %·um for the nmos, 2.2 mV·um and 0.33 %·um for the pmos, over the square root of the area) and its own width and length (σ of 4 nm and 2 nm per instance), seeded by ``.option seed``. signoff's offset row uses the same sections, with one ngspice run per sample. restia places 1000 fingers of each width side by side in one deck instead, with one nominal finger per width whose draws are turned off by mm_ok = 0, so that one run per device and length gives every sample. The ten runs use the seeds 2801 to 2810, at tt and 27 °C, two at a time on one thread each.
 
-Each sample's drain current is compared with the nominal finger's at |VGS| = 0.7 V and 1.0 V with |VDS| = 0.6 V. To first order ln(I/I0) = ln(1 + Δβ/β) − (gm/I0)·ΔVT, with gm/I0 of the nominal finger, and the two gate voltages give ΔVT and Δβ/β. A positive ΔVT lowers the current of either device. The extraction is held to the kit's PSP model with delvto and factuo set on the instance: delvto = 5 mV and factuo = 1.02 on a 2/1 um finger read back as 4.91 mV and 1.91 % for the nmos and 4.96 mV and 1.90 % for the pmos, because velocity saturation passes on only part of a mobility change. The tests hold these cases within 3 % on ΔVT and 6 % on Δβ/β, and a square-law case in closed form within 2 %.
+Each sample's drain current is compared with the nominal finger's at VGS of 0.7 V and 1.0 V and VDS of 0.6 V, each in magnitude. To first order ln(I/I0) = ln(1 + Δβ/β) − (gm/I0)·ΔVT, with gm/I0 of the nominal finger, and the two gate voltages give ΔVT and Δβ/β. A positive ΔVT lowers the current of either device. The extraction is held to the kit's PSP model with delvto and factuo set on the instance: delvto = 5 mV and factuo = 1.02 on a 2/1 um finger read back as 4.91 mV and 1.91 % for the nmos and 4.96 mV and 1.90 % for the pmos, because velocity saturation passes on only part of a mobility change. The tests hold these cases within 3 % on ΔVT and 6 % on Δβ/β, and a square-law case in closed form within 2 %.
 
 .. list-table:: Unit finger sigma at L = 1 um (``make mismatch`` at 9031f78, 2026-12-22)
    :header-rows: 1
@@ -510,7 +510,7 @@ Prediction at every point
 
 The operating point is solved in the dark and in the eight lit states of the ac bench, 0.5, 1, 1.5 and 2 uA drawn out of in or pushed into it. Photocurrent drawn out of in is sourced by stage three through Rf, so out − in equals the current times Rf's DC resistance, and stage three's output carries that current. All points of one process and temperature are solved at once, in every state, by Newton steps on the four node voltages. The slopes come from the derivative of the same id spline that the lookups read (``gmid.Table.drain_current``), and a step is cut to 0.1 V. The replica's ref is found by Newton steps kept inside a bisection bracket. tests/test_predict.py holds the nodes to the bisections of restia/bias.py within 1 µV, in the dark and in two lit states with Rf's term added to the bisection.
 
-Each state's transimpedance at 10 kHz, −3 dB frequency and peaking are read from ``loop.transimpedance`` at that state's small-signal values on the ac bench's grid (100 points a decade from 1 kHz to 1 GHz), as in ``closedloop.predict``. The ac bench marks a state unstable, with a peaking of 99 dB, when its response to a 5 ns kick from 0.5 to 0.6 us is above a tenth of its first swing. restia computes that response, and the step bench's tail, from the poles and residues of the whole closed loop's nodal matrix G + sC, whose poles equal those of ``loop.polynomials``. The tail is out's peak-to-peak from 1.5 to 2 us after a step at 100 ns, over the settled step, for 1 and 2 uA in either sense at that state's operating point. The noise figures are those of the noise bench in the dark: the output noise from 1 kHz to 10 MHz over |Z(10 kHz)| (``noise.specification_noise``), and the input-referred density integrated over the same band at 200 points a decade. The offset at every corner is out − ref in the dark, the supply current sums the pmos and diode currents of the three stages and the replica, and the decision swing is the smaller of the rise of out under 1 uA drawn and its fall under 1 uA pushed. The offset's 3σ is predicted at tt alone, by ``mismatch.predict_offset`` at the operating point solved here.
+Each state's transimpedance at 10 kHz, −3 dB frequency and peaking are read from ``loop.transimpedance`` at that state's small-signal values on the ac bench's grid (100 points a decade from 1 kHz to 1 GHz), as in ``closedloop.predict``. The ac bench marks a state unstable, with a peaking of 99 dB, when its response to a 5 ns kick from 0.5 to 0.6 us is above a tenth of its first swing. restia computes that response, and the step bench's tail, from the poles and residues of the whole closed loop's nodal matrix G + sC, whose poles equal those of ``loop.polynomials``. The tail is out's peak-to-peak from 1.5 to 2 us after a step at 100 ns, over the settled step, for 1 and 2 uA in either sense at that state's operating point. The noise figures are those of the noise bench in the dark: the output noise from 1 kHz to 10 MHz over the magnitude of Z at 10 kHz (``noise.specification_noise``), and the input-referred density integrated over the same band at 200 points a decade. The offset at every corner is out − ref in the dark, the supply current sums the pmos and diode currents of the three stages and the replica, and the decision swing is the smaller of the rise of out under 1 uA drawn and its fall under 1 uA pushed. The offset's 3σ is predicted at tt alone, by ``mismatch.predict_offset`` at the operating point solved here.
 
 .. list-table:: Rows formed from the states
    :header-rows: 1
@@ -540,3 +540,73 @@ Each state's transimpedance at 10 kHz, −3 dB frequency and peaking are read fr
 The command prints, for each row, the worst point, its value, the limit and the margin in the row's unit and in percent of the limit, the first of equal values winning. A row with both bounds is judged against the nearer one. The area row is measured on the layout and is printed as not predicted.
 
 On one core (``taskset``, one BLAS thread, at 4f473a0, 2026-12-22) the command took 4.0 s over the 63 points and nine states, 5.0 s with Python's start. Of that, reading the tables of the five processes took 1.7 s and the first use of the symbolic noise model about 0.7 s, both once in a process. A second evaluation in the same process took 1.4 s, of which the DC solve took 0.26 s, the ac figures 0.32 s, the poles and time responses 0.24 s and the noise 0.53 s. On the same core ``bias.closed_loop`` took 1.07 s for the dark state of one point, which puts its bisections at about 10 minutes for the 567 states.
+
+Against signoff
+~~~~~~~~~~~~~~~
+
+``restia predict SIZES --out DIR --against VALUES --states STATES`` holds the prediction to signoff's spec/values.csv of a crossings run and to the table of its light states that ``tools/crossings.py states`` writes from the ac bench's logs, and writes report.md and compared.csv into DIR (restia/against.py). Every figure is paired point by point and state by state. The transimpedance must lie within 0.5 dB, the bandwidth of every light level, both noise figures and the supply current within 10 %, the peaking within 0.2 dB wherever either figure is above 0.1 dB, the offset at the corners within 0.5 mV and the offset's 3σ within 25 %. Each row's worst point must be the same in both, or signoff's figure at restia's worst point must lie within 2 % of signoff's worst, and the same is asked of the worst light level of the transimpedance, the bandwidth and the peaking. A missing point or state, a garbled number, an unknown row or a unit that disagrees stops the comparison with a message that names the file and line. The command exits with 1 on a miss.
+
+tests/test_predict_study.py runs the comparison in CI against the crossings run at 5d93ac2 committed in tests/cases/predict. On the drawn sizes all 2458 figures lie within their tolerance, and 11 of the 13 rows and all three light-level searches find signoff's worst point.
+
+.. list-table:: Largest error of each row against the crossings run at 5d93ac2 (tests/test_predict_study.py, 2026-12-22)
+   :header-rows: 1
+
+   * - Row
+     - Largest error
+     - Where
+     - Worst point, restia and signoff
+   * - transimpedance
+     - −0.033 dB
+     - x_sf_132_t85_bcs
+     - x_ss_108_m40_bcs in both
+   * - bandwidth
+     - −0.56 %
+     - x_ss_108_m40_bcs
+     - x_ff_132_t85_wcs in both
+   * - bandwidth, every light level
+     - −1.55 %
+     - x_ss_108_m40_bcs, drawn_2u0
+     - x_ff_108_t85_wcs, pushed_2u0 in both
+   * - peaking_lit
+     - +0.104 dB
+     - x_ss_108_m40_bcs, drawn_2u0
+     - x_ss_108_m40_bcs in both
+   * - noise
+     - −4.27 %
+     - x_ff_132_m40_wcs
+     - x_ss_108_t85_bcs in both
+   * - noise_input
+     - −4.38 %
+     - x_ff_132_m40_wcs
+     - x_ss_108_t85_bcs in both
+   * - supply_current
+     - +2.03 %
+     - ff_cold
+     - ff_cold in both
+   * - offset (3σ)
+     - +1.11 %
+     - tt
+     - tt
+   * - offset_corners
+     - +0.126 mV
+     - x_sf_132_t85_wcs
+     - x_sf_132_t85_typ and x_sf_132_t85_wcs (listed miss)
+   * - decision_swing
+     - −0.38 %
+     - x_fs_132_t85_bcs
+     - x_ss_108_m40_bcs in both
+   * - stability
+     - not held
+     -
+     - tt and x_ss_108_m40_typ (listed miss)
+
+Two worst points miss, and both stay in the test as listed misses. restia's DC model carries no leakage, so it puts out − ref at 0 to 1e-12 mV at every point and its worst point of offset_corners is arbitrary, while signoff reads −0.02 to −0.13 mV. signoff's figure at restia's worst point is −0.1225 mV against −0.1262 mV at its own worst, 2.9 % apart. The cause of signoff's offset was not traced. signoff's stability tails, 8e-8 to 3.2e-7 %, are ngspice's numerical floor, which no linear model reproduces (restia gives 4.5e-71 %). restia:predict stays on signoff/pending with both.
+
+``make predict`` runs signoff's spec group over the 63 points with ``-j 1`` and then the comparison on its figures, with the time of both and the section below, and writes studies/predict.
+
+Peaking against C
+~~~~~~~~~~~~~~~~~
+
+C is set by the peaking margin at the worst lit crossing, x_ss_108_m40_bcs. ``make cedge`` runs the ac bench there on signoff's RC extraction with only C changed, as a square cap_cmim from 0 to 160 fF in 20 fF steps, and writes studies/predict/c_edge.csv and c_edge.md (restia/cedge.py). restia's peaking at the same point on a 2 fF grid is held to it in the report of ``make predict``. Its 1 dB edges lie 3.8 to 6.2 fF below ngspice's in the five states that reach 1 dB within the sweep (dark 144.6 against 148.4 fF, drawn_2u0 41.1 against 47.3 fF), so restia's margin in C errs on the safe side. With twice the drawn C (54.16 fF at cap_bcs) restia predicts peaking_lit at 1.214 dB and ngspice's sweep gives 1.115 dB, interpolated between its steps, and both break peaking_lit and not peaking (``make cedge`` at 52bb6dd and restia at fd46e38, 2026-12-22).
+
+Behind 50 pF the C sweep's wider run, on the tables with cdg and cdd, puts restia's closed-loop limit at 1360 fF and ngspice's first unsettled step at 1280 fF, 80 fF apart where it was 100 fF (design review B5, ``make sweep`` at 5d93ac2).
