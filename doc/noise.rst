@@ -69,7 +69,7 @@ Forms
      - the output short-circuit noise current of the three stages, and Rf as one source
    * - 3.47
      - 3.41 to 3.47
-     - stage one through |1 + sR_f(C_f + C̃_T(f))|²/(R_f·g_m1)², and Rf
+     - stage one through ``|1 + sR_f(C_f + C̃_T(f))|²/(R_f·g_m1)²``, and Rf
    * - 3.50
      - 3.48 to 3.50
      - stage one through (2πf(C_f + C̃_T))²/g_m1² with the DC gains, and Rf
