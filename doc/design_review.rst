@@ -104,19 +104,19 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - high
      - restia reads its corners from the project's configuration and also evaluates the whole product of the ranges, with the passives at their own corners.
      - a sizing test over the product of the ranges, ``make crossings``
-     - Sizing is not built (restia:sizing). ``make crossings`` runs the whole product outside CI, and three crossings are corners in CI.
+     - restia predict evaluates all 63 points of the product, and every figure lies within its tolerance of the crossings run at 5d93ac2 (tests/test_predict_study.py, 2026-12-22). Sizing is not built (restia:sizing).
    * - R16
      - Sizing solves the dark operating point only, while peaking binds under 1 uA. Over 40 schematic points the dark state read 0 dB and the lit state up to 1.02 dB.
      - high
      - Sizing solves the DC point in the dark and lit, holds bandwidth and peaking in every state and predicts double_c in the worst.
      - a sizing test, the bandwidth_lit and peaking_lit rows, the double_c fault
-     - Sizing is not built (restia:sizing). The ac bench holds the dark state and eight lit states at every corner (R21).
+     - restia predict solves the dark and the eight lit states at every point, and its worst light level of each ac figure is signoff's (tests/test_predict_study.py, 2026-12-22). Sizing is not built (restia:sizing).
    * - R17
      - The sizing model has no wiring capacitance. C of 80 fF reads 0.58 dB lit at ss_cold on the schematic and 1.05 dB with the three extracted couplings added.
      - high
      - restia's nodal model carries the couplings and node capacitances of the last extraction, scaled as an estimate where the sizes have changed.
      - one point of the model against the extracted netlist
-     - Built for the closed loop. At tt restia's bandwidth is 1.001 of ngspice's on the extracted netlist with the parasitics and 0.973 without (tests/test_parasitics.py, 2026-12-22), and the predictor over the corners is not built (restia:predict).
+     - Met for prediction. With the parasitics restia's bandwidth is within 1.6 % of the extracted block at every point and light state (tests/test_predict_study.py, 2026-12-22).
    * - R18
      - Once crossings and wiring are held, the layout's coupling leaves about 0.84 dB of peaking at C = 0 at the ss, bcs, cold crossing, so C falls to a few fF.
      - medium
@@ -146,7 +146,7 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - high
      - restia predict is held to an ngspice sweep of C at the worst lit crossing on the extracted netlist, and the margin is stated in fF from ngspice's 1 dB edge.
      - restia predict's C sweep at the worst lit crossing
-     - Not built (restia:predict).
+     - Met. restia's 1 dB edges lie 3.8 to 6.2 fF below ngspice's at x_ss_108_m40_bcs, and both find that 2C breaks peaking_lit (``make cedge`` at 52bb6dd, restia at fd46e38, 2026-12-22).
    * - R23
      - The least-noise objective cannot choose C. With Rf fixed noise_input at x_ss_108_t85_bcs is 18.876, 18.870 and 18.862 nA at C of 0, 61 and 122 fF, inside the model's 7 % error.
      - medium
@@ -164,7 +164,7 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - medium
      - The DC solve is vectorised over points and light states, and predict's time is measured against signoff's run of the same points.
      - restia predict's time in its report
-     - Not built (restia:predict).
+     - Met. restia predict takes 4.1 s for 63 points and nine states on one core, where one dark point took 1.07 s before (``python -m restia predict``, 2026-12-22); the time against signoff's is in the predict report.
    * - R26
      - The doubler's cathode net must cross a pad to the off-chip photodiode and 1 nF, and every kit pad clamps to its iovdd. With the output at 6.4 V the cathode sat at 3.71 V and the pad drew 27 uA.
      - high
