@@ -3,13 +3,13 @@ import csv
 import datetime
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-STATES = ("dark", "drawn_0u5", "drawn_1u0", "drawn_1u5", "drawn_2u0",
-          "pushed_0u5", "pushed_1u0", "pushed_1u5", "pushed_2u0")
+from restia import predict
+
+STATES = tuple(name for name, _ in predict.STATES)
 ROWS_HEADER = ["row", "where", "value", "unit"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATES_HEADER = ["point", "state", "zt_dbohm", "bw_mhz", "peaking_db"]
@@ -18,8 +18,6 @@ STATES_HEADER = ["point", "state", "zt_dbohm", "bw_mhz", "peaking_db"]
 STATE_FIGURES = {"zt_dbohm": ("dBOhm", "ac.zt_dbohm", "ac.zt_dbohm"),
                  "bw_mhz": ("MHz", "ac.bw_mhz", "ac.bw_lit_mhz"),
                  "peaking_db": ("dB", "ac.peaking_db", "ac.peaking_lit_db")}
-STATE_LOG = re.compile(r"^(zt|bw|peaking)_(dark|(?:drawn|pushed)_\du\d)_(dbohm|mhz|db) = (\S*)\s*$")
-LOG_FIGURES = {("zt", "dbohm"): "zt_dbohm", ("bw", "mhz"): "bw_mhz", ("peaking", "db"): "peaking_db"}
 
 WORST_SHARE = Decimal("0.02")
 EVERY_LEVEL = "every light level"
@@ -158,95 +156,27 @@ class Comparison:
 
 # the configuration's corners and rows
 
-def read_toml(path, included_by=None):
-    source = f"{path}, included by {included_by}" if included_by else str(path)
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise AgainstError(f"{source}: cannot be read ({error.strerror})")
-    except UnicodeDecodeError:
-        raise AgainstError(f"{source}: not text")
-    except tomllib.TOMLDecodeError as error:
-        raise AgainstError(f"{source}: not valid TOML ({error})")
-
-
-def read_tables(path, chain=(), included_by=None):
-    # includes come ahead of the file itself, as in signoff, so the locked corners lead
-    config = read_toml(path, included_by)
-    include = config.get("include", [])
-    if isinstance(include, str):
-        include = [include]
-    if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
-        raise AgainstError(f"{path}: include must be a path or a list of paths")
-    files = []
-    for name in include:
-        if name in chain or name == str(path):
-            raise AgainstError(f"{path}: includes {name}, which includes {path} again")
-        files += read_tables(name, chain + (str(path),), path)
-    return files + [(str(path), config)]
-
-
-def entries(path, config, key):
-    table = config.get(key, [])
-    if not isinstance(table, list) or not all(isinstance(entry, dict) for entry in table):
-        raise AgainstError(f"{path}: {key} must be written as [[{key}]] tables")
-    return table
-
-
-def bound(path, entry, key):
-    value = entry.get(key)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise AgainstError(f"{path}: row {entry.get('name')} has {key} = {value!r}, not a number")
-    number = Decimal(repr(value))
-    if not number.is_finite():
-        raise AgainstError(f"{path}: row {entry.get('name')} has {key} = {value!r}, not a number")
-    return number
-
-
 def read_config(path):
-    files = read_tables(path)
-    corners = []
-    for source, config in files:
-        for corner in entries(source, config, "corner"):
-            name = corner.get("name")
-            if not isinstance(name, str) or not name:
-                raise AgainstError(f"{source}: a [[corner]] has no name")
-            if name in corners:
-                raise AgainstError(f"{source}: corner {name} is defined twice")
-            corners.append(name)
-    benches = {bench.get("name") for source, config in files for bench in entries(source, config, "bench")}
-
-    rows = {}
-    for source, config in files:
-        for entry in entries(source, config, "spec"):
-            name = entry.get("name")
-            if not isinstance(name, str) or not name:
-                raise AgainstError(f"{source}: a [[spec]] row has no name")
-            if name in rows:
-                raise AgainstError(f"{source}: row {name} is defined twice")
-            figure = entry.get("figure")
-            if not isinstance(figure, str) or "." not in figure:
-                raise AgainstError(f"{source}: row {name} has no figure of the form BENCH.NAME")
-            low, high = bound(source, entry, "min"), bound(source, entry, "max")
-            if low is None and high is None:
-                continue
-            only = entry.get("corners")
-            if only is not None and (not isinstance(only, list) or any(corner not in corners for corner in only)):
-                raise AgainstError(f"{source}: row {name} has corners {only!r}, not a list of its corners")
-            if entry.get("samples"):
-                kind = "sampled"
-            elif figure.split(".")[0] not in benches:
-                kind = "layout"
-            elif entry.get("stretch") is True:
-                kind = "stretch"
-            else:
-                kind = "corner"
-            rows[name] = Row(name, figure, str(entry.get("unit", "")), low, high, kind, only, entry.get("statistic"))
+    """The corners and the rows with a bound of a configuration, read as tools/crossings.py reads them."""
+    tool = predict.crossings()
+    try:
+        files = tool.read_config(path)
+        corners = tool.read_corners(files)
+        found = tool.read_rows(files, corners)
+    except tool.CrossingsError as error:
+        raise AgainstError(str(error))
     if not corners:
         raise AgainstError(f"{path}: no [[corner]]")
-    return corners, rows
+    statistics = {entry.get("name"): entry.get("statistic")
+                  for source, config in files for entry in tool.entries(source, config, "spec")}
+    benches = {bench.get("name") for source, config in files for bench in tool.entries(source, config, "bench")}
+    rows = {}
+    for row in found.values():
+        # a stretch row measured on the layout, such as the area, is not predicted
+        kind = "layout" if row.figure.split(".")[0] not in benches else row.kind
+        rows[row.name] = Row(row.name, row.figure, row.unit, row.low, row.high, kind, row.corners,
+                             statistics.get(row.name))
+    return list(corners), rows
 
 
 # the two sides' files
@@ -359,40 +289,7 @@ def read_states(path, points, header, required):
     return found
 
 
-def read_state_logs(folder, points):
-    # the ac bench's own logs, folder/POINT/run.log, which print the transimpedance of each state as well
-    found = {}
-    for point in points:
-        path = Path(folder) / point / "run.log"
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise AgainstError(f"{path}: cannot be read ({error.strerror})")
-        except UnicodeDecodeError:
-            raise AgainstError(f"{path}: not text")
-        for count, line in enumerate(text.splitlines(), start=1):
-            match = STATE_LOG.match(line.strip())
-            if not match:
-                continue
-            kind, state, unit, value = match.groups()
-            name = LOG_FIGURES.get((kind, unit))
-            if name is None or state not in STATES:
-                raise AgainstError(f"{path}, line {count}: {kind}_{state}_{unit} is not a figure of a light state "
-                                   "in its unit")
-            figures = found.setdefault((point, state), {})
-            if name in figures:
-                raise AgainstError(f"{path}, line {count}: {kind}_{state}_{unit} is printed twice")
-            figures[name] = (number(value, f"{path}, line {count}: {kind}_{state}_{unit} at point {point}"), count)
-        for state in STATES:
-            lacking = [name for name in STATE_FIGURES if name not in found.get((point, state), {})]
-            if lacking:
-                raise AgainstError(f"{path}: point {point} has no {', '.join(lacking)} of state {state}")
-    return found
-
-
 def read_simulated_states(path, points):
-    if Path(path).is_dir():
-        return read_state_logs(path, points), True
     try:
         with open(path, newline="") as file:
             first = next(csv.reader(file), [])
@@ -400,10 +297,12 @@ def read_simulated_states(path, points):
         raise AgainstError(f"{path}: cannot be read ({error.strerror})")
     except (csv.Error, UnicodeDecodeError) as error:
         raise AgainstError(f"{path}: not a readable CSV file ({error})")
-    # tools/crossings.py's states table carries no transimpedance; a copy with the column is read as well
-    written = ["point", "state", "peaking_db", "bw_mhz"]
-    header = first if first in (written, written + ["zt_dbohm"], STATES_HEADER) else written
-    return read_states(path, points, header, STATE_FIGURES), "zt_dbohm" in header
+    # the columns of tools/crossings.py's states table, or those of restia's own
+    written = ["point", "state", "peaking_db", "bw_mhz", "zt_dbohm"]
+    if first not in (written, STATES_HEADER):
+        raise AgainstError(f"{path}: the first line is not {','.join(written)}, as tools/crossings.py states "
+                           "writes it")
+    return read_states(path, points, first, STATE_FIGURES)
 
 
 # comparing
@@ -499,7 +398,7 @@ def compare(predicted_rows, predicted_states, values, states, config):
                     raise AgainstError(f"{path}: row {row.name} has no figure at point {point}{also}")
 
     predicted_state_figures = read_states(predicted_states, points, STATES_HEADER, STATE_FIGURES)
-    simulated_state_figures, with_zt = read_simulated_states(states, points)
+    simulated_state_figures = read_simulated_states(states, points)
 
     # every figure at every point
     figures, worst, notes = [], [], []
@@ -514,7 +413,7 @@ def compare(predicted_rows, predicted_states, values, states, config):
         candidates = [(point, row, predicted[name, point].value, simulated[name, point].value) for name, point in keys]
         worst.append(worst_test(row.name, "", candidates, row.unit))
 
-    compared = [name for name in STATE_FIGURES if name != "zt_dbohm" or with_zt]
+    compared = list(STATE_FIGURES)
     for name in compared:
         unit = STATE_FIGURES[name][0]
         for state in STATES:
@@ -535,9 +434,6 @@ def compare(predicted_rows, predicted_states, values, states, config):
     for line in predicted_layout:
         notes.append(f"restia's {line.row.name} of {short(line.value)} {line.row.unit} ({predicted_rows}, line "
                      f"{line.number}) is left out, because signoff measures it on the layout.")
-    if not with_zt:
-        notes.append(f"{states} carries no transimpedance of each light state, so zt_dbohm is compared "
-                     "through the row transimpedance alone, in the dark.")
     return Comparison(str(config), str(predicted_rows), str(predicted_states), str(values), str(states), points,
                       list(rows.values()), figures, worst, notes)
 

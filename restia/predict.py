@@ -607,7 +607,7 @@ def cmim(sizes, corner, c):
         raise PredictError(f"cap corner {corner}: {error}")
 
 
-def evaluate(sizes, config=CONFIG, parasitics=PARASITICS, points=None, c=None, folder=WORK, tables=gmid.TABLES):
+def evaluate(sizes, config=CONFIG, parasitics=PARASITICS, points=None, c=None, folder=None, tables=gmid.TABLES):
     """Every figure of every state at every point of `make crossings`, or at the named points among them.
 
     c, in F, takes the place of C's capacitance at every point. Rf is the rppd chain at the point's res
@@ -624,6 +624,8 @@ def evaluate(sizes, config=CONFIG, parasitics=PARASITICS, points=None, c=None, f
         seconds[part] += now - clock
         clock = now
 
+    # each process runs its rppd decks in a folder of its own, so that two evaluations never share one
+    folder = WORK / f"worker{os.getpid()}" if folder is None else folder
     sizes = sizes_file.of(sizes)
     if c is not None and (isinstance(c, bool) or not isinstance(c, (int, float)) or not math.isfinite(c) or c < 0):
         raise PredictError(f"C of {c!r} is not a capacitance in F")

@@ -128,17 +128,10 @@ def test_a_light_state_just_inside_or_past_its_tolerance(tmp_path, figure, point
     assert comparison.passed is (within is not False)
 
 
-def test_states_without_transimpedance_leave_it_to_the_row():
-    comparison = compare(states="states.csv")
-    assert comparison.passed
-    assert not [figure for figure in comparison.figures if figure.figure == "zt_dbohm"]
-    assert any("zt_dbohm" in note for note in comparison.notes)
-
-
-def test_the_ac_logs_read_as_the_states_table():
-    from_logs, from_table = compare(states=CASES / "ac"), compare()
-    assert [(figure.figure, figure.point, figure.state, figure.simulated) for figure in from_logs.figures] == \
-        [(figure.figure, figure.point, figure.state, figure.simulated) for figure in from_table.figures]
+def test_states_without_transimpedance_stop():
+    with pytest.raises(against.AgainstError, match=r"states.csv: the first line is not "
+                                                   r"point,state,peaking_db,bw_mhz,zt_dbohm, as tools/crossings.py"):
+        compare(states="states.csv")
 
 
 # worst points
@@ -230,17 +223,6 @@ def test_a_missing_or_garbled_input_stops(files, message):
     assert message in str(error.value)
 
 
-def test_a_state_log_without_a_state_stops(tmp_path):
-    for point in ("tt", "slow", "fast"):
-        (tmp_path / point).mkdir()
-        text = (CASES / "ac" / point / "run.log").read_text()
-        if point == "slow":
-            text = "\n".join(line for line in text.splitlines() if not line.startswith("bw_pushed_1u0"))
-        (tmp_path / point / "run.log").write_text(text)
-    with pytest.raises(against.AgainstError, match="slow/run.log: point slow has no bw_mhz of state pushed_1u0"):
-        compare(states=tmp_path)
-
-
 # report and table
 
 def test_a_pass_is_written(tmp_path):
@@ -263,11 +245,11 @@ def test_a_pass_is_written(tmp_path):
 def test_a_miss_is_written(tmp_path):
     rows = edited(tmp_path, "rows.csv", row_figure("bandwidth", "slow", "27.51"))
     out = tmp_path / "out"
-    status = against.run_against(rows, CASES / "predicted_states.csv", CASES / "values.csv", CASES / "states.csv",
-                                 CONFIG, out)
+    status = against.run_against(rows, CASES / "predicted_states.csv", CASES / "values.csv",
+                                 CASES / "states_zt.csv", CONFIG, out)
     assert status == 1
     report = (out / "report.md").read_text()
-    assert "Verdict: miss. 1 of 91 figures lie outside" in report
+    assert "Verdict: miss. 1 of 118 figures lie outside" in report
     assert "- bandwidth at slow: restia 27.51 MHz, signoff 25 MHz, +10.04 % against 10 %" in report
     with open(out / "compared.csv", newline="") as file:
         missed = [line for line in csv.DictReader(file) if line["within"] == "no"]
@@ -275,7 +257,7 @@ def test_a_miss_is_written(tmp_path):
 
 
 def test_nothing_is_written_on_a_garbled_input(tmp_path):
-    with pytest.raises(against.AgainstError):
+    with pytest.raises(against.AgainstError, match="values_garbled.csv, line"):
         against.run_against(CASES / "rows.csv", CASES / "predicted_states.csv", CASES / "values_garbled.csv",
-                            CASES / "states.csv", CONFIG, tmp_path / "out")
+                            CASES / "states_zt.csv", CONFIG, tmp_path / "out")
     assert not (tmp_path / "out").exists()

@@ -295,6 +295,6 @@ def test_swing_is_the_smaller_sense_and_near_rf_times_1ua(prediction, sizes, poi
     assert rise != fall
     assert figure(prediction, point, "swing_mv") == pytest.approx(min(rise, fall) * 1e3, rel=1e-12, abs=0)
 
-    # by hand: out moves by 1 uA times Rf, less what the loop's finite gain leaves at in
+    # a hand calculation: out moves by 1 uA times Rf, less what the loop's finite gain leaves at in
     rf = prediction.tias[point, "dark"].feedback.rf
     assert figure(prediction, point, "swing_mv") == pytest.approx(1e-6 * rf * 1e3, rel=0.01, abs=0)
