@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -167,16 +166,18 @@ def against(arguments, prediction, elapsed):
     if arguments.cedge:
         text, _ = cedge.against_text(predict.evaluate, arguments.sizes, arguments.cedge, arguments.config)
         sections["Peaking against C at the worst lit crossing"] = text
-    with tempfile.TemporaryDirectory() as folder:
-        config = Path(folder) / "crossings.toml"
-        try:
-            config.write_text(predict.crossings().crossings_config(arguments.config)[0])
-        except predict.crossings().CrossingsError as error:
-            raise predict.PredictError(str(error))
-        status = against_module.run_against(arguments.out / "predicted.csv", arguments.out / "states.csv",
-                                            arguments.against, arguments.states, config, arguments.out,
-                                            design=str(arguments.sizes), run=arguments.crossings_run,
-                                            sections=sections)
+    # the points of the run, written as make crossings writes them, beside the report that names them
+    config = arguments.out / "crossings.toml"
+    try:
+        config.write_text(predict.crossings().crossings_config(arguments.config)[0])
+    except predict.crossings().CrossingsError as error:
+        raise predict.PredictError(str(error))
+    except OSError as error:
+        raise predict.PredictError(f"{config}: cannot be written ({error.strerror})")
+    status = against_module.run_against(arguments.out / "predicted.csv", arguments.out / "states.csv",
+                                        arguments.against, arguments.states, config, arguments.out,
+                                        design=str(arguments.sizes), run=arguments.crossings_run,
+                                        sections=sections)
     print(f"restia predict --against: {'pass' if status == 0 else 'miss'}, see {arguments.out / 'report.md'}")
     return status
 
