@@ -164,7 +164,7 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - medium
      - The DC solve is vectorised over points and light states, and predict's time is measured against signoff's run of the same points.
      - restia predict's time in its report
-     - Met. restia predict takes 4.1 s for 63 points and nine states on one core, where one dark point took 1.07 s before (``python -m restia predict``, 2026-12-22); the time against signoff's is in the predict report.
+     - Met. restia predict took 5.0 s over 63 points and nine states against 1512 s for signoff's spec run of the same points, both on one core (``make predict`` at 6976be8, 2026-12-22).
    * - R26
      - The doubler's cathode net must cross a pad to the off-chip photodiode and 1 nF, and every kit pad clamps to its iovdd. With the output at 6.4 V the cathode sat at 3.71 V and the pad drew 27 uA.
      - high

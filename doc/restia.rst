@@ -602,7 +602,7 @@ tests/test_predict_study.py runs the comparison in CI against the crossings run 
 
 Two worst points miss, and both stay in the test as listed misses. restia's DC model carries no leakage, so it puts out − ref at 0 to 1e-12 mV at every point and its worst point of offset_corners is arbitrary, while signoff reads −0.02 to −0.13 mV. signoff's figure at restia's worst point is −0.1225 mV against −0.1262 mV at its own worst, 2.9 % apart. The op bench's log of that run splits it at x_sf_132_t85_wcs into out − in of −0.04 mV, a current through Rf, and in − ref of −0.085 mV, stage one's trip point against the replica's. restia's tables carry no gate or junction leakage, and their drain current per um does not depend on the finger count, so it predicts neither part. Neither cause was traced further. signoff's stability tails, 8e-8 to 3.2e-7 %, are ngspice's numerical floor, which no linear model reproduces (restia gives 4.5e-71 %). restia:predict stays on signoff/pending with both.
 
-``make predict`` runs signoff's spec group over the 63 points with ``-j 1`` and then the comparison on its figures, with the time of both and the section below, and writes studies/predict.
+``make predict`` runs signoff's spec group over the 63 points with ``-j 1`` and then the comparison on its figures, with the time of both and the section below, and writes studies/predict. In its run at 6976be8 (2026-12-22) the comparison gave the same verdict and errors as the test, and restia predict took 5.0 s against 1512 s for signoff's spec run, 0.0033 of signoff's time, each on one core.
 
 Peaking against C
 ~~~~~~~~~~~~~~~~~
