@@ -40,7 +40,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
 
-`.ci/run` is what CI runs: it installs what it uses, then runs `make test` and `make`, and prints signoff/pending. On a clean clone of main at 2d85452, with an empty HOME and a copy of shared beside it, under `taskset -c 0,1`, it took 6 min 44 s, the median of three whole-process runs (6 min 31 s to 6 min 54 s), all three ending in `SIGNOFF PASS`. Of that, the tests took 73 to 81 s, signoff's spec check 149 to 167 s and its faults check 130 to 142 s.
+`.ci/run` is what CI runs: it installs what it uses, then runs `make test` and `make`, and prints signoff/pending. On a clean clone of main at 4e0bddb, with an empty HOME and a copy of shared beside it, under `taskset -c 0,1`, one run took 7 min 36 s and ended in `SIGNOFF PASS` (2026-12-22), while other work shared the machine. Of that, the tests took 115 s, signoff's spec check 161 s and its faults check 145 s. The run at 5d93ac2, before restia predict, took 6 min 44 s.
 
 The tests of one xdist_group mark run on one worker, one after the other. The tests that run make, and so build into build/ and .venv, are in the group make, and those that share a slow module fixture (the drawn antenna and layout cases, the netlist of the closed loop, the ngspice runs of the open loop and the study's step) have a group each, so that the fixture runs once.
 
