@@ -19,7 +19,7 @@ PYTHON_CANDIDATES = python3 python3.11 python3.12 python3.13 \
 	$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3) /usr/bin/python3
 
 .PHONY: all setup apt schematic params layout layout-check lef antenna kit-lvs signoff test crossings tables mismatch sweep \
-	poles models parasitics cedge predict
+	poles models parasitics cedge predict layout-ranges
 .DELETE_ON_ERROR:
 
 all: setup antenna layout-check kit-lvs signoff
@@ -180,3 +180,7 @@ predict: build/tia10.spice build/tia10.gds | $(VENV_STAMP)
 
 test: setup
 	$(PYTHON) -m pytest -q -n 2 --dist loadgroup $(TESTS)
+
+# the sizes that the layout generator draws clean, a copy of the tree a case, outside CI; writes studies/layout_ranges
+layout-ranges: | $(VENV_STAMP)
+	$(PYTHON) -m restia layout-ranges $(SIZES)

@@ -11,7 +11,7 @@ import numpy as np
 
 from restia import against as against_module
 from restia import (abdeck, bias, cedge, closedloop, csweep, fit, gmid, mismatch, models, openloop, parasitics,
-                    poles, predict)
+                    poles, predict, ranges)
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
@@ -253,6 +253,25 @@ def model_study(arguments):
     print(f"wrote {models.report(rows, gds, arguments.out, stamp(), command, seconds, arguments.jobs)}")
 
 
+def layout_ranges(arguments):
+    started = time.monotonic()
+    base = ranges.read_base(arguments.sizes)
+    chosen = ranges.cases(base)
+    if arguments.case:
+        unknown = sorted(set(arguments.case) - {case.name for case in chosen})
+        if unknown:
+            names = ", ".join(case.name for case in chosen)
+            raise ranges.RangesError(f"no case {unknown[0]}; the cases are {names}")
+        chosen = [case for case in chosen if case.name in arguments.case]
+    results = ranges.run(chosen, Path.cwd(), arguments.work, arguments.jobs)
+    seconds = time.monotonic() - started
+    command = " ".join(["python -m restia layout-ranges", str(arguments.sizes), "--jobs", str(arguments.jobs)]
+                       + [f"--case {name}" for name in arguments.case or []])
+    for path in ranges.write(results, arguments.out, command, stamp(), seconds, arguments.jobs, arguments.sizes):
+        print(f"wrote {path}")
+    print(f"{sum(result.clean for result in results)} of {len(results)} cases clean in {seconds / 60:.1f} min")
+
+
 def parser():
     main = argparse.ArgumentParser(prog="restia", description="Sizing of inverter-based TIAs on IHP SG13G2.")
     commands = main.add_subparsers(dest="command", required=True, metavar="command")
@@ -385,6 +404,19 @@ def parser():
     spread.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3], help="seeds of the block's runs")
     spread.set_defaults(run=mismatch_table)
 
+    drawn = commands.add_parser("layout-ranges", help="the sizes that the layout generator draws clean",
+                                description="Moves one variable of a sizes file at a time to each end of its range "
+                                            "and points between, builds each case in a copy of the committed tree "
+                                            "and runs signoff's drc, lvs and pex on it, and writes report.md and "
+                                            "cases.csv.")
+    drawn.add_argument("sizes", type=Path, nargs="?", default=ranges.SIZES,
+                       help=f"today's sizes (default: {ranges.SIZES})")
+    drawn.add_argument("--case", action="append", help="run only this case, by name (repeatable)")
+    drawn.add_argument("--out", type=Path, default=Path("studies/layout_ranges"))
+    drawn.add_argument("--work", type=Path, default=Path("build/layout_ranges"), help="a copy of the tree a case")
+    drawn.add_argument("--jobs", type=int, default=2, help="cases at a time (default: 2)")
+    drawn.set_defaults(run=layout_ranges)
+
     every = commands.add_parser("predict", help="every row of the configuration at every point and light state",
                                 description="Solves the operating point of the stages and the replica from the "
                                             "tables, in the dark and at each photocurrent of the ac bench, and "
@@ -420,8 +452,8 @@ def main(argv=None):
         status = arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
-            mismatch.MismatchError, cedge.EdgeError, predict.PredictError, SizesError, SpiceError,
-            ValueError) as error:
+            mismatch.MismatchError, cedge.EdgeError, predict.PredictError, ranges.RangesError, SizesError,
+            SpiceError, ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     # a study that ran and missed returns 1
