@@ -35,8 +35,25 @@ VARIABLES = {
     "rf.segments": ([("rf", "segments")], (1, 2, 4, 6, 8, 12, 16, 24)),
     "rf.w": ([("rf", "w")], (0.5, 1.0, 2.0, 4.0)),
     "rf.l": ([("rf", "l")], (2.0, 5.0, 13.0, 20.0, 40.0, 60.0)),
-    "c side": ([("c", "w"), ("c", "l")], (1.0, 2.0, 4.42, 10.0, 20.0)),
-    "cf side": ([("cf", "w"), ("cf", "l")], (1.0, 3.0, 7.16, 12.0, 20.0)),
+    "c side": ([("c", "w"), ("c", "l")], (1.0, 1.14, 1.2, 1.3, 1.5, 2.0, 4.42, 10.0, 20.0)),
+    "cf side": ([("cf", "w"), ("cf", "l")], (1.0, 1.14, 1.2, 1.3, 1.5, 3.0, 7.16, 12.0, 20.0)),
+}
+
+# several variables at their ends at once, where one part of the floorplan sets the room of another: the
+# arrays' height that C must fit under, rf's length that Cf hangs from
+LEAST_ARRAYS = {"l": 0.13, "nmos_w": 1.0, "pmos_w": 1.0, "diode_w": 1.0, "stage1.fingers": 4,
+                "replica.fingers": 1, "stage2.fingers": 1, "stage3.fingers": 1}
+GREATEST_ARRAYS = {"l": 2.0, "nmos_w": 4.0, "pmos_w": 4.0, "diode_w": 4.0, "stage1.fingers": 48,
+                   "replica.fingers": 6, "stage2.fingers": 8, "stage3.fingers": 8}
+JOINT = {
+    "least arrays, C 10": LEAST_ARRAYS | {"c side": 10.0},
+    "least arrays, C 12": LEAST_ARRAYS | {"c side": 12.0},
+    "least arrays, C and Cf 20": LEAST_ARRAYS | {"c side": 20.0, "cf side": 20.0},
+    "least of all": LEAST_ARRAYS | {"rf.segments": 1, "rf.w": 0.5, "rf.l": 2.0, "c side": 1.5, "cf side": 1.5},
+    "greatest of all": GREATEST_ARRAYS | {"rf.segments": 24, "rf.w": 4.0, "rf.l": 60.0, "c side": 20.0,
+                                          "cf side": 20.0},
+    "short rf, Cf 20": {"rf.segments": 1, "rf.l": 2.0, "cf side": 20.0},
+    "short rf in 24, Cf 20": {"rf.segments": 24, "rf.l": 2.0, "cf side": 20.0},
 }
 
 
@@ -83,8 +100,9 @@ def value_text(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
-def cases(base, variables=VARIABLES):
-    """Today's sizes, then one case for every value of every variable that differs from today's."""
+def cases(base, variables=VARIABLES, joint=JOINT):
+    """Today's sizes, one case for every value of every variable that differs from today's, then the joint
+    cases."""
     found = [Case("base", "today", "", base)]
     for variable, (places, values) in variables.items():
         now = {base[group][key] for group, key in places}
@@ -96,6 +114,13 @@ def cases(base, variables=VARIABLES):
                 data[group][key] = value
             name = re.sub(r"[^a-z0-9]+", "_", f"{variable} {value_text(value)}".lower()).strip("_")
             found.append(Case(name, variable, value, data))
+    for label, moved in joint.items():
+        data = {group: dict(table) for group, table in base.items()}
+        for variable, value in moved.items():
+            for group, key in variables[variable][0]:
+                data[group][key] = value
+        text = ", ".join(f"{variable} {value_text(value)}" for variable, value in moved.items())
+        found.append(Case(re.sub(r"[^a-z0-9]+", "_", label.lower()).strip("_"), "joint", text, data))
     return found
 
 
@@ -175,18 +200,6 @@ def read_report(path, checks=CHECKS, cell=CELL):
     return statuses, failures, area
 
 
-def drc_rules(folder):
-    """Rule names and counts of the DRC deck's result databases in a case's signoff folder."""
-    counts = {}
-    for database in sorted((folder / "build/signoff" / CELL / "drc").glob("*.lyrdb")):
-        text = database.read_text(errors="replace")
-        for item in text.split("<item>")[1:]:
-            category = re.search(r"<category>'?([^<']+?)'?</category>", item)
-            rule = category.group(1) if category else "an item with no rule"
-            counts[rule] = counts.get(rule, 0) + 1
-    return counts
-
-
 def run_case(case, root, folder):
     started = time.monotonic()
     result = Result(case)
@@ -212,10 +225,6 @@ def run_case(case, root, folder):
     except RangesError as error:
         result.checks = {check: "error" for check in CHECKS}
         result.failures = {"signoff": [f"exit {checked.returncode}, {error}"]}
-    if result.checks.get("drc") != "pass":
-        rules = drc_rules(folder)
-        if rules:
-            result.failures["drc rules"] = [", ".join(f"{rule} ({count})" for rule, count in sorted(rules.items()))]
     result.seconds = time.monotonic() - started
     return result
 
@@ -250,6 +259,25 @@ def findings(result):
     if not result.built:
         return result.make_error
     return "; ".join(f"{check}: {' / '.join(texts)}" for check, texts in result.failures.items())
+
+
+def brief(result):
+    """The findings in short: DRC's rules with their counts, and the first clause of every other failure."""
+    if result.case.refused or not result.built:
+        return findings(result)
+    parts = []
+    for check, texts in result.failures.items():
+        if check == "drc":
+            rules = []
+            for text in texts:
+                name, _, said = text.partition(": ")
+                count = re.search(r"(\d+) of '", said)
+                rule = name.split("/", 1)[-1]
+                rules.append(f"{rule} ({count.group(1)})" if count else rule)
+            parts.append("DRC " + ", ".join(rules))
+        else:
+            parts.append(f"{check.upper()} " + " / ".join(text.split(";")[0] for text in texts))
+    return "; ".join(parts)
 
 
 def yes_no(result, check):
@@ -307,11 +335,13 @@ def report_text(results, command, stamp, seconds, jobs, base):
     ]
     for variable, (good, bad) in reach(results).items():
         lines.append(f"| {variable} | {', '.join(good) or '-'} | {', '.join(bad) or '-'} |")
-    lines += ["", "| case | value | built | DRC clean | LVS match | area um2 | findings |", "|---|---|---|---|---|---|---|"]
+    lines += ["", "| case | value | built | DRC clean | LVS match | area um2 | findings |",
+              "|---|---|---|---|---|---|---|"]
     for result in results:
         row = columns(result)
-        finding = row[10].replace("|", "\\|")
-        lines.append(f"| {row[0]} | {row[2] or '-'} | {row[4]} | {row[5]} | {row[6]} | {row[8] or '-'} | {finding} |")
+        finding = brief(result).replace("|", "\\|")
+        lines.append(f"| {row[0]} | {row[2] or '-'} | {row[4]} | {row[5]} | {row[6]} | {row[8] or '-'} | "
+                     f"{finding} |")
     return "\n".join(lines) + "\n"
 
 
