@@ -35,8 +35,8 @@ VARIABLES = {
     "rf.segments": ([("rf", "segments")], (1, 2, 4, 6, 8, 12, 16, 24)),
     "rf.w": ([("rf", "w")], (0.5, 1.0, 2.0, 4.0)),
     "rf.l": ([("rf", "l")], (2.0, 5.0, 13.0, 20.0, 40.0, 60.0)),
-    "c side": ([("c", "w"), ("c", "l")], (1.0, 1.14, 1.2, 1.3, 1.5, 2.0, 4.42, 10.0, 20.0)),
-    "cf side": ([("cf", "w"), ("cf", "l")], (1.0, 1.14, 1.2, 1.3, 1.5, 3.0, 7.16, 12.0, 20.0)),
+    "c side": ([("c", "w"), ("c", "l")], (1.0, 1.14, 1.5, 1.9, 2.0, 4.42, 10.0, 20.0, 30.0)),
+    "cf side": ([("cf", "w"), ("cf", "l")], (1.0, 1.14, 1.5, 1.9, 2.0, 3.0, 7.16, 12.0, 20.0, 30.0)),
 }
 
 # several variables at their ends at once, where one part of the floorplan sets the room of another: the
@@ -48,8 +48,11 @@ GREATEST_ARRAYS = {"l": 2.0, "nmos_w": 4.0, "pmos_w": 4.0, "diode_w": 4.0, "stag
 JOINT = {
     "least arrays, C 10": LEAST_ARRAYS | {"c side": 10.0},
     "least arrays, C 12": LEAST_ARRAYS | {"c side": 12.0},
+    "least arrays, C 14": LEAST_ARRAYS | {"c side": 14.0},
+    "least arrays, C 16": LEAST_ARRAYS | {"c side": 16.0},
+    "least arrays, C 18": LEAST_ARRAYS | {"c side": 18.0},
     "least arrays, C and Cf 20": LEAST_ARRAYS | {"c side": 20.0, "cf side": 20.0},
-    "least of all": LEAST_ARRAYS | {"rf.segments": 1, "rf.w": 0.5, "rf.l": 2.0, "c side": 1.5, "cf side": 1.5},
+    "least of all": LEAST_ARRAYS | {"rf.segments": 1, "rf.w": 0.5, "rf.l": 2.0, "c side": 2.0, "cf side": 2.0},
     "greatest of all": GREATEST_ARRAYS | {"rf.segments": 24, "rf.w": 4.0, "rf.l": 60.0, "c side": 20.0,
                                           "cf side": 20.0},
     "short rf, Cf 20": {"rf.segments": 1, "rf.l": 2.0, "cf side": 20.0},
@@ -174,7 +177,7 @@ def make_error(log):
     """The lines of a make log that say why it stopped."""
     said = [line.strip() for line in log.splitlines()
             if re.match(r"\s*(tia10\.tcl|tia10_views|layout|lef|setup):", line)
-            or "Error" in line or line.startswith("make: ***") or "Traceback" in line]
+            or "Error" in line or re.match(r"make(\[\d+\])?: \*\*\*", line) or "Traceback" in line]
     return " / ".join(dict.fromkeys(said)) or "make stopped with no message"
 
 
@@ -206,7 +209,9 @@ def run_case(case, root, folder):
     copy_tree(root, folder)
     (folder / SIZES).write_text(toml_text(case.data))
 
-    made = subprocess.run(["make", *MAKE_TARGETS], cwd=folder, capture_output=True, text=True)
+    # the case's make is a make of its own, not a sub-make of make layout-ranges
+    alone = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    made = subprocess.run(["make", *MAKE_TARGETS], cwd=folder, capture_output=True, text=True, env=alone)
     log = made.stdout + made.stderr
     (folder / "make.log").write_text(log)
     patterns = re.findall(r"^tia10: (stage one and replica: .*)$", log, re.MULTILINE)
