@@ -319,7 +319,8 @@ def reach(results):
         if result.case.variable == "today":
             continue
         clean, other = found.setdefault(result.case.variable, ([], []))
-        (clean if result.clean else other).append(value_text(result.case.value))
+        joint = result.case.variable == "joint"
+        (clean if result.clean else other).append(result.case.name if joint else value_text(result.case.value))
     return found
 
 
@@ -344,9 +345,14 @@ def report_text(results, command, stamp, seconds, jobs, base):
               "|---|---|---|---|---|---|---|"]
     for result in results:
         row = columns(result)
+        value = "joint" if result.case.variable == "joint" else row[2] or "-"
         finding = brief(result).replace("|", "\\|")
-        lines.append(f"| {row[0]} | {row[2] or '-'} | {row[4]} | {row[5]} | {row[6]} | {row[8] or '-'} | "
-                     f"{finding} |")
+        lines.append(f"| {row[0]} | {value} | {row[4]} | {row[5]} | {row[6]} | {row[8] or '-'} | {finding} |")
+    joint = [result.case for result in results if result.case.variable == "joint"]
+    if joint:
+        lines += ["", "The joint cases move several variables at once from today's sizes.", "",
+                  "| case | sizes |", "|---|---|"]
+        lines += [f"| {case.name} | {case.value} |" for case in joint]
     return "\n".join(lines) + "\n"
 
 

@@ -228,3 +228,14 @@ def test_missing_sizes_stop_the_command(capsys, tmp_path):
     code = cli.main(["layout-ranges", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out")])
     assert code == 1 and "none.toml" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_joint_cases_are_reached_by_name_and_listed_apart(tmp_path):
+    joint = ranges.Result(ranges.Case("least_arrays_c_18", "joint", "l 0.13, c side 18", {}), built=False,
+                          make_error="tia10.tcl: C of 18.0 x 18.0 um reaches above stage two's n2 strap")
+    results = [result_of(value=2.0), joint]
+    assert ranges.reach(results) == {"c side": (["2"], []), "joint": ([], ["least_arrays_c_18"])}
+    report, _ = ranges.write(results, tmp_path, "command", "stamp", 1.0, 2, "sizes.toml")
+    text = report.read_text()
+    assert "| least_arrays_c_18 | joint | no | - | - | - | tia10.tcl: C of 18.0 x 18.0 um" in text
+    assert "| least_arrays_c_18 | l 0.13, c side 18 |" in text
