@@ -37,6 +37,7 @@ ref is the dark level of out, not a decision threshold. The photodiode drives cu
 | `make crossings` | runs every crossing of the specification's ranges on the extracted block, outside CI, and writes build/crossings/table.md and, for each light state of the ac bench, build/crossings/states.md |
 | `make cedge` | sweeps C from 0 to 160 fF at x_ss_108_m40_bcs on the extracted block with the ac bench, outside CI, and writes studies/predict/c_edge.csv and c_edge.md (about 1 minute on 2 cores) |
 | `make predict` | runs signoff's spec group over the crossings on one core, then `restia predict --against` on its figures, outside CI, and writes studies/predict/report.md with both times |
+| `make layout-ranges` | builds the block in a copy of the committed tree for each of 74 sizes files, one variable of design/tia10/sizes.toml moved at a time and some jointly, runs signoff's drc, lvs and pex on each, outside CI, and writes studies/layout_ranges (about 5 minutes on 2 cores) |
 
 Both `make` and `make test` run `make setup` first. The virtual environment is created again only when requirements.txt changes. It needs Python 3.11 or newer with the venv module.
 
