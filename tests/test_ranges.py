@@ -93,7 +93,7 @@ def test_garbled_or_missing_base_fails(tmp_path):
 # make's and signoff's word on a case
 
 def test_make_error_gives_the_generator_and_make_lines():
-    said = ranges.make_error((CASES / "make_stopped.log").read_text())
+    said = ranges.make_error((CASES / "make_stopped.txt").read_text())
     assert said == ("tia10.tcl: C of 20.0 x 20.0 um reaches above stage two's n2 strap / "
                     "make: *** [Makefile:75: build/tia10.gds] Error 1")
 
