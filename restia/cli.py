@@ -11,7 +11,7 @@ import numpy as np
 
 from restia import against as against_module
 from restia import (abdeck, bias, cedge, closedloop, csweep, fit, gmid, mismatch, models, openloop, parasitics,
-                    poles, predict, ranges)
+                    poles, predict, ranges, size)
 from restia.sizes import SizesError
 from restia.spice import read_corners
 from restia.spice import SpiceError
@@ -151,6 +151,16 @@ def spec_seconds(log):
     if len(found) != 1:
         raise predict.PredictError(f"{log}: {len(found)} lines give the spec group's time, not one")
     return float(found[0])
+
+
+def sized(arguments):
+    spec = size.read_spec(arguments.spec)
+    found = size.search(spec, size.REDUCED if arguments.reduced else size.FULL, arguments.parasitics,
+                        jobs=arguments.jobs)
+    for line in size.summary(found):
+        print(line)
+    command = f"restia size {arguments.spec}" + (" --reduced" if arguments.reduced else "")
+    print(f"wrote {size.write(found.chosen, arguments.out, command)}")
 
 
 def against(arguments, prediction, elapsed):
@@ -440,6 +450,19 @@ def parser():
     every.add_argument("--cedge", type=Path, metavar="CSV",
                        help="with --against: ngspice's sweep of C at the worst lit crossing (studies/predict/c_edge.csv)")
     every.set_defaults(run=predicted)
+
+    sizing = commands.add_parser("size", help="every size of the block from its specification",
+                                 description="Searches the tables' lengths and widths, the finger counts, Rf and "
+                                             "the cmims for the least input-referred noise within the current "
+                                             "budget, every row of the configuration held by restia predict with "
+                                             "its measured error as margin, and writes the sizes file.")
+    sizing.add_argument("spec", type=Path, help="specification, e.g. design/tia10/spec.toml")
+    sizing.add_argument("--out", type=Path, default=Path("design/tia10/sizes.toml"))
+    sizing.add_argument("--parasitics", type=Path, default=predict.PARASITICS,
+                        help=f"node and coupling capacitances (default: {predict.PARASITICS})")
+    sizing.add_argument("--reduced", action="store_true", help="the reduced grid of the tests")
+    sizing.add_argument("--jobs", type=int, default=2, help="processes (default: 2)")
+    sizing.set_defaults(run=sized)
     return main
 
 
@@ -452,8 +475,8 @@ def main(argv=None):
         status = arguments.run(arguments)
     except (gmid.TableError, bias.BiasError, openloop.OpenLoopError, closedloop.ClosedLoopError, csweep.SweepError,
             poles.PoleError, fit.FitError, abdeck.AbDeckError, models.ModelsError, parasitics.ParasiticsError,
-            mismatch.MismatchError, cedge.EdgeError, predict.PredictError, ranges.RangesError, SizesError,
-            SpiceError, ValueError) as error:
+            mismatch.MismatchError, cedge.EdgeError, predict.PredictError, ranges.RangesError, size.SizeError,
+            SizesError, SpiceError, ValueError) as error:
         print(f"restia {arguments.command}: {error}", file=sys.stderr)
         return 1
     # a study that ran and missed returns 1
