@@ -544,7 +544,7 @@ def search(spec, grid=FULL, parasitics=predict.PARASITICS, tables=gmid.TABLES, j
         tasks = []
         for unit, count, per_finger, budget in pairs:
             design = Design(*unit, count, min(grid.replica), min(grid.stage2), min(grid.stage3), grid.rf_widths[0],
-                            grid.rf_segments[len(grid.rf_segments) // 2])
+                            grid.rf_segments[0])
             tasks.append(design)
         screened = list(pool.map(_screen, [(design, tuple(screen)) for design in tasks]))
         found.screened = screened
