@@ -610,3 +610,20 @@ Peaking against C
 C is set by the peaking margin at the worst lit crossing, x_ss_108_m40_bcs. ``make cedge`` runs the ac bench there on signoff's RC extraction with only C changed, as a square cap_cmim from 0 to 160 fF in 20 fF steps, and writes studies/predict/c_edge.csv and c_edge.md (restia/cedge.py). restia's peaking at the same point on a 2 fF grid is held to it in the report of ``make predict``. Its 1 dB edges lie 3.8 to 6.2 fF below ngspice's in the five states that reach 1 dB within the sweep (dark 144.6 against 148.4 fF, drawn_2u0 41.1 against 47.3 fF), so restia's margin in C errs on the safe side. With twice the drawn C (54.16 fF at cap_bcs) restia predicts peaking_lit at 1.214 dB and ngspice's sweep gives 1.115 dB, interpolated between its steps, and both break peaking_lit and not peaking (``make cedge`` at 52bb6dd and restia at fd46e38, 2026-12-22).
 
 Behind 50 pF the C sweep's wider run, on the tables with cdg and cdd, puts restia's closed-loop limit at 1360 fF and ngspice's first unsettled step at 1280 fF, 80 fF apart where it was 100 fF (design review B5, ``make sweep`` at 5d93ac2).
+
+Sizing
+------
+
+``python -m restia size SPEC`` chooses every size of the block and writes a sizes file (design/tia10/sizes.toml unless ``--out`` names another), whose first lines name the command. The spec, design/tia10/spec.toml, gives the photodiode capacitance, the bandwidth, the current budget, the load, the supply and temperature ranges and the largest photocurrent, and names the configuration. The rows, their limits and the points come from that configuration. The photodiode and load must equal every point's cpd and cload, the ranges must equal the span of the points, and the photocurrent must lie within predict's light states, or the command stops. The bandwidth rows are held to the greater of their minimum and the spec's bandwidth, and the supply row to the lesser of its maximum and the budget. Every figure is restia predict's, with the parasitics file carried to the candidate's sizes.
+
+Each row keeps a margin of restia predict's largest error for it against signoff's crossings run, a percentage being taken of the row's bound (``size.ERRORS``, from the comparison above), and C keeps a further 6.2 fF below restia's 1 dB edge of peaking at the worst lit point, the largest distance of restia's edge from ngspice's in the C sweep above. Stretch rows and rows measured on the layout are not held.
+
+The variables are the tables' lengths and finger widths of the unit from which every stage is built, the finger counts (stage one even), the rppd width, segment count and segment length, and C and Cf as square cap_cmim of 2 to 30 um. The search runs in steps:
+
+#. Each unit is self-biased from the tables at every point. Every stage sits at that point in the dark, so the budget less its margin fixes each unit's largest finger count.
+#. Each unit takes the three largest even stage-one counts that fit beside one finger of each other stage, and every such pair is evaluated once at six points where the drawn sizes' rows bind.
+#. The quietest pairs are solved with the splits of the other stages that draw least. Cf is the least side that holds the peaking rows' margins and the segment length the longest that holds the bandwidth rows', twice in turn, and then C the largest side that keeps both the dB margins and the 6.2 fF below the edge. Each is a bisection on its step grid.
+#. The quietest solved designs are solved again with every rppd width and segment count, and the best of the quietest groups of L and stage-one fingers are evaluated at every point. A design that misses a row there is solved again with that point added.
+#. The pick has the least noise_input at its worst point. Designs within restia's noise error (4.38 %) of it count as equal, and among them the largest C at the worst lit point is taken (design review R23). The next best is chosen by the same rule among the designs that differ in L or stage-one fingers.
+
+The command prints the margins of each row at its worst point for the pick and the next best, every confirmed design, and the evaluations spent. A spec with a key missing, a capacitance, bandwidth or budget that is not positive, a configuration point whose process has no tables, or a budget that no design meets stops the command with a message that names the input, and nothing is written. When no design meets every row, the message names the binding row and by how much: supply_current when no unit fits the budget, else the row that the nearest design missed. tests/test_size.py holds the budget on one unit of the tables, the pick in both orders of its candidates, and the solve of C against stand-in figures with the dark and the lit peaking binding. On the full grid the search took 354 s on 2 cores (restia size on tia10, which gives the pick, the next best and every confirmed design).
