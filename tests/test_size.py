@@ -204,3 +204,16 @@ def test_a_process_the_tables_lack_stops_and_writes_nothing(tmp_path, capsys):
     assert cli.main(["size", str(write_spec(tmp_path, config=f'"{config}"')), "--out", str(out), "--reduced"]) == 1
     assert "point sf: process nokit" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_a_budget_that_fits_but_misses_a_row_names_that_row(tmp_path):
+    spec = size.read_spec(write_spec(tmp_path))
+    limits = size.read_limits(spec)
+    near, far = candidate(19.5, 10.0), candidate(21.0, 10.0, stage1=16)
+    for design, value in ((near, 19.5), (far, 21.0)):
+        design.rows = size.margins([dict(row="noise_input", where="x_ss_108_t85_bcs", value=value)], limits)
+    for order in ([near, far], [far, near]):
+        found = size.Search(spec, limits, viable=1, solved=order)
+        message = size.shortfall(found, 1.5e-3)
+        assert "noise_input binds" in message and "fingers 20" in message
+        assert "misses it by 0.3751 nA at x_ss_108_t85_bcs" in message
