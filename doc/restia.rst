@@ -618,7 +618,7 @@ Sizing
 
 Each row keeps a margin of restia predict's largest error for it against signoff's crossings run, a percentage being taken of the row's bound (``size.ERRORS``, from the comparison above), and C keeps a further 6.2 fF below restia's 1 dB edge of peaking at the worst lit point, the largest distance of restia's edge from ngspice's in the C sweep above. Stretch rows and rows measured on the layout are not held.
 
-The variables are the tables' lengths and finger widths of the unit from which every stage is built, the finger counts (stage one even), the rppd width, segment count and segment length, and C and Cf as square cap_cmim of 2 to 30 um. The search runs in steps:
+The variables are the tables' lengths and finger widths of the unit from which every stage is built, the finger counts (stage one even), the rppd width, segment count and segment length, and C and Cf as square cap_cmim. Cf's side runs from 2 to 30 um, the kit generator's range, and C's from 2 to 16 um, because C sits under stage two's n2 strap, which a larger side reaches with the least arrays. The segment length runs from 2 to 40 um. These limits come from the Layout ranges report (studies/layout_ranges), which builds and checks the layout one variable at a time. The search runs in steps:
 
 #. Each unit is self-biased from the tables at every point. Every stage sits at that point in the dark, so the budget less its margin fixes each unit's largest finger count.
 #. Each unit takes the three largest even stage-one counts that fit beside one finger of each other stage, and every such pair is evaluated once at six points where the drawn sizes' rows bind.
@@ -626,4 +626,4 @@ The variables are the tables' lengths and finger widths of the unit from which e
 #. The quietest solved designs are solved again with every rppd width and segment count, and the best of the quietest groups of L and stage-one fingers are evaluated at every point. A design that misses a row there is solved again with that point added.
 #. The pick has the least noise_input at its worst point. Designs within restia's noise error (4.38 %) of it count as equal, and among them the largest C at the worst lit point is taken (design review R23). The next best is chosen by the same rule among the designs that differ in L or stage-one fingers.
 
-The command prints the margins of each row at its worst point for the pick and the next best, every confirmed design, and the evaluations spent. A spec with a key missing, a capacitance, bandwidth or budget that is not positive, a configuration point whose process has no tables, or a budget that no design meets stops the command with a message that names the input, and nothing is written. When no design meets every row, the message names the binding row and by how much: supply_current when no unit fits the budget, else the row that the nearest design missed. tests/test_size.py holds the budget on one unit of the tables, the pick in both orders of its candidates, and the solve of C against stand-in figures with the dark and the lit peaking binding. On the full grid the search took 354 s on 2 cores (restia size on tia10, which gives the pick, the next best and every confirmed design).
+The command prints the margins of each row at its worst point for the pick and the next best, every confirmed design, and the evaluations spent. A spec with a key missing, a capacitance, bandwidth or budget that is not positive, a configuration point whose process has no tables, or a budget that no design meets stops the command with a message that names the input, and nothing is written. When no design meets every row, the message names the binding row and by how much: supply_current when no unit fits the budget, else the row that the nearest design missed. tests/test_size.py holds the budget on one unit of the tables, the pick in both orders of its candidates, and the solve of C against stand-in figures with the dark and the lit peaking binding. On the full grid the search took 354 s on 2 cores (restia size on tia10, which gives the pick, the next best and every confirmed design). That run, at 40302b7, let C reach 30 um and the segment length 1 um; its pick (C side 3.95 um, segments 13.75 um) lies inside the narrower ranges. restia size does not yet write the committed sizes file, and no block has been drawn from its pick (restia:sizing on signoff/pending).

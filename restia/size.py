@@ -52,7 +52,10 @@ SCREEN = ("x_ss_108_t85_bcs", "ff_cold", "x_ff_108_t85_wcs", "x_ss_108_m40_bcs",
 
 # cap_cmim and rppd sides that the kit's Magic generators draw
 CMIM_SIDES = (2.0, 30.0)
-RPPD_LENGTHS = (1.0, 40.0)
+# C is placed under stage two's n2 strap, which a side above 16 um reaches with the least arrays, and rppd
+# segments were drawn clean from 2 to 60 um (Layout ranges report)
+C_SIDES = (2.0, 16.0)
+RPPD_LENGTHS = (2.0, 40.0)
 SIDE_STEP = 0.05
 LENGTH_STEP = 0.25
 PASSES = 2
@@ -387,6 +390,7 @@ class Solver:
             design.rf_l = length
 
         # the edge of peaking in C without the rows' margins, then C held the measured edge error below it
+        sides = steps(*C_SIDES, SIDE_STEP)
         bare = {name: replace(limit, needed=0.0) for name, limit in self.limits.items()}
         plain = Solver(self.evaluate, bare, self.caps)
         edge = _largest(sides, lambda side: plain.holds(design, points, peaking, c_side=side))

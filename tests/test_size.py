@@ -129,17 +129,17 @@ def least_peaking_margin(design):
 
 
 def test_lit_peaking_binds_c():
-    # 0.9 dB at 19.15 um
-    design = solved(lambda side: 0.02 * side, lambda side: 0.047 * side)
-    assert design.met and design.c_side == pytest.approx(19.1)
+    # 0.9 dB at 12.857 um, inside the 16 um that C may reach
+    design = solved(lambda side: 0.02 * side, lambda side: 0.07 * side)
+    assert design.met and design.c_side == pytest.approx(12.85, rel=1e-9, abs=0)
     assert least_peaking_margin(design)["row"] == "peaking_lit"
     assert (design.cf_side, design.rf_l) == (2.0, 40.0)
 
 
 def test_dark_peaking_binds_c():
-    # 0.95 dB at 18.27 um
-    design = solved(lambda side: 0.052 * side, lambda side: 0.02 * side)
-    assert design.met and design.c_side == pytest.approx(18.25)
+    # 0.95 dB at 13.571 um
+    design = solved(lambda side: 0.07 * side, lambda side: 0.02 * side)
+    assert design.met and design.c_side == pytest.approx(13.55, rel=1e-9, abs=0)
     assert least_peaking_margin(design)["row"] == "peaking"
 
 
