@@ -626,4 +626,4 @@ The variables are the tables' lengths and finger widths of the unit from which e
 #. The quietest solved designs are solved again with every rppd width and segment count, and the best of the quietest groups of L and stage-one fingers are evaluated at every point. A design that misses a row there is solved again with that point added.
 #. The pick has the least noise_input at its worst point. Designs within restia's noise error (4.38 %) of it count as equal, and among them the largest C at the worst lit point is taken (design review R23). The next best is chosen by the same rule among the designs that differ in L or stage-one fingers.
 
-The command prints the margins of each row at its worst point for the pick and the next best, every confirmed design, and the evaluations spent. A spec with a key missing, a capacitance, bandwidth or budget that is not positive, a configuration point whose process has no tables, or a budget that no design meets stops the command with a message that names the input, and nothing is written. When no design meets every row, the message names the binding row and by how much: supply_current when no unit fits the budget, else the row that the nearest design missed. tests/test_size.py holds the budget on one unit of the tables, the pick in both orders of its candidates, and the solve of C against stand-in figures with the dark and the lit peaking binding. On the full grid the search took 354 s on 2 cores (restia size on tia10, which gives the pick, the next best and every confirmed design). That run, at 40302b7, let C reach 30 um and the segment length 1 um; its pick (C side 3.95 um, segments 13.75 um) lies inside the narrower ranges. restia size does not yet write the committed sizes file, and no block has been drawn from its pick (restia:sizing on signoff/pending).
+The command prints the margins of each row at its worst point for the pick and the next best, every confirmed design, and the evaluations spent. A spec with a key missing, a capacitance, bandwidth or budget that is not positive, a configuration point whose process has no tables, or a budget that no design meets stops the command with a message that names the input, and nothing is written. When no design meets every row, the message names the binding row and by how much: supply_current when no unit fits the budget, else the row that the nearest design missed. tests/test_size.py holds the budget on one unit of the tables, the pick in both orders of its candidates, and the solve of C against stand-in figures with the dark and the lit peaking binding. On the full grid the search took 354 s on 2 cores (restia size on tia10, which gives the pick, the next best and every confirmed design). That run, at 40302b7, let C reach 30 um and the segment length 1 um; its pick (C side 3.95 um, segments 13.75 um) lies inside the narrower ranges. The committed sizes file is still the drawn design and not restia size's output, and no block has been drawn from its pick (restia:sizing on signoff/pending).
