@@ -628,4 +628,4 @@ The variables are the tables' lengths and finger widths of the unit from which e
 
 The command prints the margins of each row at its worst point for the pick and the next best, every confirmed design, and the evaluations spent. A spec with a key missing, a capacitance, bandwidth or budget that is not positive, a configuration point whose process has no tables, or a budget that no design meets stops the command with a message that names the input, and nothing is written. When no design meets every row, the message names the binding row and by how much: supply_current when no unit fits the budget, else the row that the nearest design missed. tests/test_size.py holds the budget on one unit of the tables, the pick in both orders of its candidates, and the solve of C against stand-in figures with the dark and the lit peaking binding. On the full grid the search took 354 s on 2 cores (restia size on tia10, which gives the pick, the next best and every confirmed design). That run, at 40302b7, let C reach 30 um and the segment length 1 um; its pick (C side 3.95 um, segments 13.75 um) lies inside the narrower ranges. The committed sizes file is still the drawn design and not restia size's output (restia:sizing on signoff/pending).
 
-The pick was drawn once in a scratch copy of the tree at d596d22, with restia size's output (the same pick, from a rerun with the narrower ranges, 354 s on 2 cores) in place of design/tia10/sizes.toml. ``make`` drew and extracted it clean in DRC, LVS and extraction, and signoff's spec check passed at the 12 corners of the configuration. ``make crossings`` then met every row at all 63 points: noise 17.53 nA and noise_input 16.86 nA at their worst, against 18.57 and 18.88 nA for the drawn sizes, the supply current 1.349 mA at ff_cold, and bandwidth_lit 10.80 MHz at x_ff_132_t85_wcs and peaking_lit 0.901 dB at x_ss_108_m40_bcs, both within 10 % of their limits (2026-12-22). restia predict held to that run, with the wiring scaled from the drawn layout, kept all 2458 figures within their tolerance (bandwidth within 6.9 %, noise within 7.1 %, peaking_lit 0.090 dB low) and missed the same two worst points as on the drawn sizes. The sizes were not committed: the committed LEF, the double_c and halve_stage1_nmos patches and the parasitics record must follow them, and the C sweep's 7 pF case, which reads design/tia10/sizes.toml, missed its thesis noise at 20 fF by +291 % on them.
+The pick was drawn once in a scratch copy of the tree at d596d22, with restia size's output (the same pick, from a rerun with the narrower ranges, 354 s on 2 cores) in place of design/tia10/sizes.toml. ``make`` drew and extracted it clean in DRC, LVS and extraction, and signoff's spec check passed at the 12 corners of the configuration. ``make crossings`` then met every row at all 63 points: noise 17.53 nA and noise_input 16.86 nA at their worst, against 18.57 and 18.88 nA for the drawn sizes, the supply current 1.349 mA at ff_cold, and bandwidth_lit 10.80 MHz at x_ff_132_t85_wcs and peaking_lit 0.901 dB at x_ss_108_m40_bcs, both within 10 % of their limits (2026-12-22). restia predict held to that run, with the wiring scaled from the drawn layout, kept all 2458 figures within their tolerance (bandwidth within 6.9 %, noise within 7.1 %, peaking_lit 0.090 dB low) and missed the same two worst points as on the drawn sizes. The sizes were not committed: the committed LEF, the double_c and halve_stage1_nmos patches and the parasitics record must follow them, and the C sweep's 7 pF case, which reads design/tia10/sizes.toml, missed its thesis noise at 20 fF by +291 % on them. On those sizes behind 7 pF restia puts a pair of Z's poles near 62 MHz at −9.2e6 /s at 0 fF and in the right half-plane from 20 fF (+1.1e6 /s at 20 fF, +9.3e6 /s at 40 fF), while ngspice's thesis noise stays near restia's at 0 and 40 fF. Whether that pair is real was not checked with a transient run.
