@@ -74,12 +74,7 @@ class Row:
         return self.kind == "stretch"
 
     def margin(self, value):
-        rooms = []
-        if self.low is not None:
-            rooms.append(value - self.low)
-        if self.high is not None:
-            rooms.append(self.high - value)
-        return min(rooms)
+        return predict.room(value, self.low, self.high)
 
     def reach(self, value):
         # with both bounds, how far the figure lies from their middle, so that the least margin is the largest reach

@@ -271,16 +271,8 @@ def margins(rows, limits):
         if not present:
             continue
 
-        def room(value):
-            rooms = []
-            if limit.low is not None:
-                rooms.append(value - limit.low)
-            if limit.high is not None:
-                rooms.append(limit.high - value)
-            return min(rooms)
-
-        worst = min(present, key=lambda entry: room(entry["value"]))
-        space = room(worst["value"])
+        worst = min(present, key=lambda entry: predict.room(entry["value"], limit.low, limit.high))
+        space = predict.room(worst["value"], limit.low, limit.high)
         found.append(dict(row=limit.name, figure=limit.figure, where=worst["where"], value=worst["value"],
                           unit=limit.unit, room=space, needed=limit.needed, margin=space - limit.needed))
     return found
