@@ -65,7 +65,7 @@ The package runs from the project root as `.venv/bin/python -m restia COMMAND`.
 | `predict SIZES --out DIR --against VALUES --states STATES` | holds that prediction to signoff's values.csv and light-state table of a crossings run, and writes report.md and compared.csv into DIR; exit 1 on a miss |
 | `cedge NETLIST` | runs the ac bench on an extracted netlist with only C changed, from 0 to 160 fF, and writes each light state's 1 dB edge |
 | `size SPEC --out FILE` | searches every size of tia10 for the least worst-point input noise within the current budget, holding every row at every point with restia predict's error as its margin, and writes a sizes file and studies/size/report.md; without `--out` it writes design/tia10/sizes.toml (about 6 minutes on 2 cores) |
-| `layout-ranges` | builds and checks the layout for sizes moved one at a time from the drawn ones, as `make layout-ranges` runs it |
+| `layout-ranges SIZES` | builds and checks the layout for sizes moved one at a time from the drawn ones, as `make layout-ranges` runs it |
 | `parasitics NETLIST SIZES --out FILE` | reads the node and coupling capacitances of in, n1, n2, out and ref from an RC-extracted netlist and writes them with the sizes they came from |
 
 The tables, the lookup, the models and the stability limits are described in restia reference, and the noise models in restia noise (both in doc/).
