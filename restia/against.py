@@ -19,6 +19,9 @@ STATE_FIGURES = {"zt_dbohm": ("dBOhm", "ac.zt_dbohm", "ac.zt_dbohm"),
                  "bw_mhz": ("MHz", "ac.bw_mhz", "ac.bw_lit_mhz"),
                  "peaking_db": ("dB", "ac.peaking_db", "ac.peaking_lit_db")}
 
+# figures are printed as the crossings table prints them
+short = predict.crossings().short
+
 WORST_SHARE = Decimal("0.02")
 EVERY_LEVEL = "every light level"
 
@@ -74,7 +77,7 @@ class Row:
         return self.kind == "stretch"
 
     def margin(self, value):
-        return predict.room(value, self.low, self.high)
+        return predict.crossings().margin(self, value)
 
     def reach(self, value):
         # with both bounds, how far the figure lies from their middle, so that the least margin is the largest reach
@@ -434,10 +437,6 @@ def compare(predicted_rows, predicted_states, values, states, config):
 
 
 # report and table
-
-def short(value):
-    return f"{float(value):.5g}"
-
 
 def error_text(figure):
     if figure.error_unit == "%":

@@ -493,14 +493,6 @@ def form_rows(states, figures, config=CONFIG, names=None):
     return formed
 
 
-def room(value, low, high):
-    """How far a value lies inside the nearer of its bounds, negative outside; low or high may be None."""
-    rooms = [] if low is None else [value - low]
-    if high is not None:
-        rooms.append(high - value)
-    return min(rooms)
-
-
 def limit_text(low, high):
     parts = []
     if low is not None:

@@ -271,8 +271,8 @@ def margins(rows, limits):
         if not present:
             continue
 
-        worst = min(present, key=lambda entry: predict.room(entry["value"], limit.low, limit.high))
-        space = predict.room(worst["value"], limit.low, limit.high)
+        worst = min(present, key=lambda entry: predict.crossings().margin(limit, entry["value"]))
+        space = predict.crossings().margin(limit, worst["value"])
         found.append(dict(row=limit.name, figure=limit.figure, where=worst["where"], value=worst["value"],
                           unit=limit.unit, room=space, needed=limit.needed, margin=space - limit.needed))
     return found
