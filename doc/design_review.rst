@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review, R15 to R19 from its second review of the plan, R20 to R25 from its second block review, R26 to R30 from its review of the doubler's draft, R31 to R35 from its review of the doubler's specification and R36 to R38 from its third block review. The project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, B5 in the C sweep, B6 in the pole study, and B7 and B8 while running the benches in both senses of photocurrent. Each row names the test or run that must show the finding stays fixed. The state gives today's result and the run that made it, by command and date, and the history of each finding is kept in the study reports and the commit log.
+The table holds every finding against the plan and the block, one row each. R1 to R10 come from the Design review of the plan, R11 to R14 from its section on the first block review, R15 to R19 from its second review of the plan, R20 to R25 from its second block review, R26 to R30 from its review of the doubler's draft, R31 to R35 from its review of the doubler's specification and R36 to R38 from its third block review. The project found B1 and B2 itself in the plan and the specification, B3 and B4 in the thesis while coding its models, B5 in the C sweep, B6 in the pole study, B7 and B8 while running the benches in both senses of photocurrent, and B9 in the README's account of the block's use. Each row names the test or run that must show the finding stays fixed. The state gives today's result and the run that made it, by command and date, and the history of each finding is kept in the study reports and the commit log.
 
-The Design review gives no severity for R1 to R10, and B1 to B8 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong or fails openly.
+The Design review gives no severity for R1 to R10, and B1 to B9 are the project's own, so theirs were judged here from the failing case, as high where a row would be missed or a failure would pass CI and as medium where a check cannot tell right from wrong, fails openly, or a document leaves out a condition of use.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +291,9 @@ The Design review gives no severity for R1 to R10, and B1 to B8 are the project'
      - Rf's segments shortened from 20 to 13 um, Cf raised from 47 to 78 fF and C lowered from 61 to 30 fF, and x_ff_108_t85_wcs kept as a corner.
      - the bandwidth_lit and peaking_lit rows, ``make crossings``
      - Fixed. bandwidth_lit is at least 12.10 MHz and peaking_lit at most 0.683 dB at all 63 points (``make crossings``, 2026-12-22).
+   * - B9
+     - The README gave vdd as 1.2 V alone and the noise rows without their 10 MHz band limit.
+     - medium
+     - The README states both conditions.
+     - ``make`` (the noise bench's irn_wide_na)
+     - Fixed in the README, with figures from ``make`` at 186f388, 2026-12-23.

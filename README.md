@@ -11,10 +11,12 @@ tia10 is a 1.2 V TIA of three cascaded inverter stages for 14 Mbit/s behind a 50
 | in | input | photodiode current of up to 2 uA in either sense: drawn out of in by a photodiode from in to vss, or pushed into in by one whose cathode is biased and whose anode drives in |
 | out | output | single-ended output, at the trip point of stage one in the dark, about 54 mV above it under 1 uA drawn out of in and as far below it under 1 uA pushed into in (typical) |
 | ref | output | replica output, equal to the dark level of out |
-| vdd | supply | 1.2 V |
+| vdd | supply | 1.2 V, from a quiet analog supply. Supply noise near the band reaches out − ref amplified, because stage one takes vdd as an input and ref does not follow it. |
 | vss | ground | substrate and ground |
 
 ref is the dark level of out, not a decision threshold. The photodiode drives current in one direction only, so a dark bit leaves out at ref, within the offset, and a lit bit moves it by the photocurrent times Rf, up when the current is drawn out of in and down when it is pushed in. The next stage must set its threshold near mid-swing, for example by DC restoration or by adding half the swing to ref. The op bench prints the smaller of the two swings under 1 uA as swing_mv.
+
+The noise rows count the output noise from 1 kHz to 10 MHz only. The block's own band is wider and its output noise peaks above 10 MHz, so these figures hold only where the next stage limits the band to 10 MHz. Without that limit the noise at out is several times larger. The noise bench's irn_wide_na counts the output noise from 1 kHz to 1 GHz over the 10 kHz transimpedance: at the 12 corners that `make` runs, in the dark behind 50 pF, it is 79 to 112 nA against irn_na of 9.5 to 18.6 nA, and at tt it is 97.6 nA, or 5.3 mV RMS at out (`make` at 186f388, 2026-12-23).
 
 ## Building
 
