@@ -295,5 +295,5 @@ The Design review gives no severity for R1 to R10, and B1 to B9 are the project'
      - The README gave vdd as 1.2 V alone and the noise rows without their 10 MHz band limit.
      - medium
      - The README states both conditions.
-     - ``make`` (the noise bench's irn_wide_na)
-     - Fixed in the README, with figures from ``make`` at 186f388, 2026-12-23.
+     - ``make``'s irn_wide_na for the noise; no project run covers vdd
+     - Fixed in the README, figures from ``make`` at 186f388, 2026-12-23.
